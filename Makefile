@@ -9,9 +9,13 @@ CORNER  ?= tt
 
 .PHONY: run check tests expfit flow signoff pending clean
 
-# Main job
+# Main job, with its pulse report
 run: expfit
-	./bin/feint flows/first_release.tcl
+	@started=$$(date +%s); \
+	./bin/feint flows/first_release.tcl || exit 1; \
+	./bin/report_pulse $(CORNER) $$(( $$(date +%s) - started )) \
+	    "\`make run\` on commit $$(git describe --always --dirty 2>/dev/null || echo unknown) with FEINT_JOBS=$${FEINT_JOBS:-$$(nproc)}" \
+	    build/reports/pulse_report_$(CORNER).md
 
 # Test command
 check: tests flow signoff pending
@@ -33,10 +37,11 @@ $(EXPFIT_DIR)/pkgIndex.tcl: src/pkgIndex.tcl.in
 	mkdir -p $(EXPFIT_DIR)
 	cp $< $@
 
+# CI's fixed sample from an empty build
 flow:
 	rm -rf build
 	$(MAKE) expfit
-	./bin/feint flows/first_release.tcl
+	./bin/feint flows/ci.tcl
 
 signoff:
 	$(SIGNOFF) run signoff/feint.toml 2>&1 | tee build/signoff.txt; \

@@ -8,8 +8,9 @@ FEINT pulse @WHERE@
 @CIRCUIT@
 
 * Input pulse
-* Two ramps in series over the rest level keep each PWL strictly increasing,
-* also at the domain start where the width equals the ramp.
+* Two ramps in series over the rest level keep each PWL strictly increasing.
+* A pulse narrower than its ramp turns back before the rail, and one narrower
+* than half its ramp never reaches half the supply.
 vrest  pulse_rest  0           {rest}
 vfront pulse_front pulse_rest  pwl(0 0 {start} 0 {start+ramp} {swing})
 vback  @PIN@       pulse_front pwl(0 0 {start+width} 0 {start+width+ramp} {-swing})

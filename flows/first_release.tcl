@@ -12,6 +12,8 @@ fe_write_liberty -cells {inv_1 nor2_1} -out build/lib/tt/sample/feint_tt_sample.
 # Pulse method on every arc
 fe_define_template pulse5x5 -slew_from_liberty -load_from_liberty
 fe_bisect_cancel
+fe_sample -points 9
+fe_fit -channel table
 fe_sample -points 4
 fe_fit -channel exp
 fe_compare -spice -unseen 12 -histogram

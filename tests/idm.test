@@ -38,21 +38,6 @@ test idm-verdict-both-bounds {an arc fails just past either bound and holds at b
         [feint::idm::verdict Inf 0.2]
 } -result {1 0 0 0}
 
-test idm-cancel-width-cases {a held bracket gives its width, a crossing low end lies below the domain, a silent high end fails} -body {
-    set saved_cancel $feint::idm::cancel
-    set arc {id inv_1:A->Y}
-    set feint::idm::cancel [dict create inv_1:A->Y [dict create \
-        [feint::idm::point_key 1e-11 1e-15 high] {bracket_ok 1 low_crosses 0 high_crosses 1 width 3e-11 low 2.98e-11 high 3.02e-11} \
-        [feint::idm::point_key 1e-11 1e-15 low] {bracket_ok 0 low_crosses 1 high_crosses 1 low 1.7e-11 high 9e-11} \
-        [feint::idm::point_key 1e-10 1e-15 high] {bracket_ok 0 low_crosses 0 high_crosses 0 low 1.7e-10 high 4e-10}]]
-    set held [feint::idm::cancel_width $arc 1e-11 1e-15 high]
-    set below [feint::idm::cancel_width $arc 1e-11 1e-15 low]
-    set code [catch {feint::idm::cancel_width $arc 1e-10 1e-15 high} message]
-    set missing [catch {feint::idm::cancel_width $arc 1e-10 1e-15 low} missing_message]
-    set feint::idm::cancel $saved_cancel
-    list $held $below $code [string match "*never crosses*" $message] $missing [string match "no cancellation width*" $missing_message]
-} -result {3e-11 {} 1 1 1 1}
-
 test idm-region {widths fall into near, middle and long} -body {
     # cancellation 100 ps, long-pulse delay 80 ps
     list [feint::idm::region 109e-12 100e-12 80e-12] [feint::idm::region 111e-12 100e-12 80e-12] \
@@ -83,6 +68,96 @@ test idm-template-before-cells {a template without cells fails} -body {
 test idm-template-points-option {a garbled point count fails} -body {
     fe_define_template pulse5x5 -slew_from_liberty -load_from_liberty -points x
 } -returnCodes error -result {fe_define_template: -points must be an integer of at least 2, not 'x'}
+
+###########################################################################
+# Cancellation width of a bisection result
+###########################################################################
+
+# The 3-step entry is the RC bisection of pulse-rc-bisect-step-limit in
+# pulse.test, with 11.4 ps left; the 24-step entry stops just past the
+# method's 0.1 ps resolution. The deck marks both as held brackets.
+set cancel_arc {id inv_1:A->Y}
+set saved_cancel $feint::idm::cancel
+set feint::idm::cancel [dict create inv_1:A->Y [dict create \
+    [feint::idm::point_key 1e-11 1e-15 high] {bracket_ok 1 low_crosses 0 high_crosses 1 steps 9 width 3e-11 low 2.996e-11 high 3.004e-11} \
+    [feint::idm::point_key 1e-11 1e-15 low] {bracket_ok 0 low_crosses 1 high_crosses 1 steps 0 low 0.5e-12 high 9e-11} \
+    [feint::idm::point_key 1e-10 1e-15 high] {bracket_ok 0 low_crosses 0 high_crosses 0 steps 0 low 0.5e-12 high 4e-10} \
+    [feint::idm::point_key 1e-10 1e-14 high] {low 6.616031e-11 high 7.757032e-11 steps 3 bracket_ok 1 low_crosses 0 high_crosses 1 width 7.1865315e-11} \
+    [feint::idm::point_key 1e-10 1e-14 low] {low 1.2e-10 high 1.2011e-10 steps 24 bracket_ok 1 low_crosses 0 high_crosses 1 width 1.20055e-10}]]
+
+test idm-cancel-width-held {a held bracket gives its width} -body {
+    feint::idm::cancel_width $cancel_arc 1e-11 1e-15 high
+} -result 3e-11
+
+test idm-cancel-width-low-crosses {a low end that already crosses fails} -body {
+    feint::idm::cancel_width $cancel_arc 1e-11 1e-15 low
+} -returnCodes error -result {inv_1:A->Y at 1.000000e-11,1.000000e-15,low: a pulse of 0.5 ps already crosses, so the cancellation width lies below the bracket}
+
+test idm-cancel-width-high-silent {a high end that never crosses fails} -body {
+    feint::idm::cancel_width $cancel_arc 1e-10 1e-15 high
+} -returnCodes error -result {inv_1:A->Y at 1.000000e-10,1.000000e-15,high: a pulse of 400 ps never crosses, so the bracket failed}
+
+test idm-cancel-width-wide {a bisection stopped by its step limit with a bracket wider than 0.1 ps fails} -body {
+    list [catch {feint::idm::cancel_width $cancel_arc 1e-10 1e-14 high} wide] $wide \
+        [catch {feint::idm::cancel_width $cancel_arc 1e-10 1e-14 low} just_past] $just_past
+} -result {1 {inv_1:A->Y at 1.000000e-10,1.000000e-14,high: the bisection stopped after 3 steps with 11.4 ps left, wider than 0.1 ps} 1 {inv_1:A->Y at 1.000000e-10,1.000000e-14,low: the bisection stopped after 24 steps with 0.11 ps left, wider than 0.1 ps}}
+
+test idm-cancel-width-missing {a point without a bisection result fails} -body {
+    feint::idm::cancel_width $cancel_arc 1e-10 1e-15 low
+} -returnCodes error -result {no cancellation width of inv_1:A->Y at 1.000000e-10,1.000000e-15,low}
+
+set feint::idm::cancel $saved_cancel
+
+###########################################################################
+# Bracket and sample widths
+###########################################################################
+
+test idm-bisect-defaults {the method bisects to 0.1 ps in at most 24 steps from a 0.5 ps low end} -body {
+    list [format %.1e $feint::idm::resolution] $feint::idm::bisect_steps [format %.1e $feint::idm::bisect_low]
+} -result {1.0e-13 24 5.0e-13}
+
+test idm-bracket-both-orders {the bracket reaches past the greater delay and transition in either order} -body {
+    # 0.5 + 2 * 30 + 6 * 12 + 50 = 182.5 ps, the same with rise and fall swapped;
+    # a delay of -40 ps counts as 40 ps: 0.5 + 80 + 72 + 50 = 202.5 ps
+    set values {delay_rise 30e-12 delay_fall 20e-12 transition_rise 10e-12 transition_fall 12e-12}
+    set swapped {delay_rise 20e-12 delay_fall 30e-12 transition_rise 12e-12 transition_fall 10e-12}
+    set negative {delay_rise -40e-12 delay_fall 20e-12 transition_rise 10e-12 transition_fall 12e-12}
+    lmap entry [list $values $swapped $negative] {lmap end [feint::idm::bracket $entry] {format %.4g [expr {$end * 1e12}]}}
+} -result {{0.5 182.5} {0.5 182.5} {0.5 202.5}}
+
+test idm-table-widths {degradation samples lie at Wc + s^2 D, three at onset and five spread} -body {
+    # Wc 100 ps, D 50 ps: s^2 of 0.005, 0.02, 0.05, then 0.16, 0.4225, 1, 1.96, 4
+    lmap entry [feint::idm::table_widths 100e-12 50e-12] {
+        list [format %.4g [expr {[lindex $entry 0] * 1e12}]] [lindex $entry 1]
+    }
+} -result {{100.2 onset} {101 onset} {102.5 onset} {108 spread} {121.1 spread} {150 spread} {198 spread} {300 spread}}
+
+test idm-exp-widths {exp-channel samples run from 1.1 Wc to twice the first delay, then one long pulse} -body {
+    # First delay 100 ps: 110, sqrt(110 * 200) = 148.3, 200 ps; long 200 + 200 + 10 * 12 = 520 ps
+    set values {transition_rise 10e-12 transition_fall 12e-12}
+    lmap entry [feint::idm::exp_widths 100e-12 100e-12 $values] {
+        list [format %.4g [expr {[lindex $entry 0] * 1e12}]] [lindex $entry 1]
+    }
+} -result {{110 short} {148.3 short} {200 short} {520 long}}
+
+test idm-exp-widths-late-cancel {a cancellation width past the first delay still spans half again} -body {
+    # 1.1 * 200 = 220 ps above 2 * 80 ps, so the short pulses end at 1.5 * 220 = 330 ps;
+    # transitions swapped against the test above: long 330 + 160 + 10 * 12 = 610 ps
+    set values {transition_rise 12e-12 transition_fall 10e-12}
+    lmap entry [feint::idm::exp_widths 200e-12 80e-12 $values] {format %.4g [expr {[lindex $entry 0] * 1e12}]}
+} -result {220 269.4 330 610}
+
+test idm-sample-points-option {fe_sample takes 9 or 4 points, 5 fails} -body {
+    set saved_kit $feint::kit
+    set feint::kit {corner tt}
+    set code [catch {fe_sample -points 5} message]
+    set feint::kit $saved_kit
+    list $code $message
+} -result {1 {fe_sample: -points is 9 (cancellation width and eight pulses) or 4 (long pulse and three short ones), not '5'}}
+
+test idm-fit-channel-option {fe_fit takes table or exp, a missing or other channel fails} -body {
+    list [catch {fe_fit -channel degradation} other] $other [catch {fe_fit} missing] $missing
+} -result {1 {fe_fit: -channel is table (the degradation channel) or exp (the exp-channel reference), not 'degradation'} 1 {fe_fit: -channel is table (the degradation channel) or exp (the exp-channel reference), not ''}}
 
 ###########################################################################
 # Involution check of written tables
@@ -191,7 +266,7 @@ test channel-last-interval-extrapolated {past the last template point the corner
 
 test channel-inverting-input-rise {an inverting arc's high input pulse starts with δ↓} -body {
     set channel [feint::idm::channel_at $arc_inv 55e-12 7.75e-15]
-    set predicted [feint::idm::predict_width $arc_inv $channel high 150e-12]
+    set predicted [feint::idm::exp_width $arc_inv $channel high 150e-12]
     set expected [expfit::width down 150e-12 [dict get $channel d_up] [dict get $channel d_down] [dict get $channel tp] [dict get $channel vth]]
     set swapped [expfit::width up 150e-12 [dict get $channel d_up] [dict get $channel d_down] [dict get $channel tp] [dict get $channel vth]]
     list [expr {$predicted == $expected}] [expr {abs($predicted - $swapped) > 1e-12}]

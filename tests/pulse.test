@@ -19,9 +19,11 @@ set rc_bench [dict create where "pulse_rc in->out" circuit [read $channel] pin i
 close $channel
 set inverting_bench [dict replace $rc_bench sense negative_unate]
 
-# Measures of one point, crossing times as name value pairs
+# Measures of one point, crossing times as name value pairs. The input
+# crossings sit at the nominal instants of measure_point: start 2 ps plus half
+# of the 166.667 ps ramp of a 100 ps slew, 85.333 ps, and that plus 200 ps.
 proc pulse_values {index args} {
-    set values [dict create ia_$index 1.0e-10 ib_$index 3.0e-10 pk_$index 1.7]
+    set values [dict create ia_$index 85.3333e-12 ib_$index 285.3333e-12 pk_$index 1.7]
     foreach {name value} $args {
         dict set values ${name}_$index $value
     }
@@ -31,27 +33,39 @@ proc pulse_values {index args} {
 set measure_point {slew 1e-10 load 1e-14 width 2e-10 polarity high stop 2e-9 step 1e-12}
 
 ###########################################################################
-# Domain and points
+# Half ramp and points
 ###########################################################################
 
-test pulse-domain-start-full-ramp {the domain starts at the full ramp of the slew} -body {
-    format %.4e [feint::pulse::domain_start 1e-10]
-} -result 1.6667e-10
+test pulse-half-ramp {half the full ramp of a 100 ps slew is 83.333 ps, with or without the kit named} -body {
+    # 100 ps / 0.6 / 2
+    list [format %.4e [feint::pulse::half_ramp 1e-10]] [format %.4e [feint::pulse::half_ramp 1e-10 $kit]]
+} -result {8.3333e-11 8.3333e-11}
 
-test pulse-width-at-domain-start {a width at the domain start passes the check} -body {
-    feint::pulse::check_width $rc_bench 1e-10 [feint::pulse::domain_start 1e-10]
-} -result {}
+test pulse-half-ramp-no-kit {half the ramp without a loaded kit fails} -body {
+    set saved_kit $feint::kit
+    set feint::kit ""
+    set code [catch {feint::pulse::half_ramp 1e-10} message]
+    set feint::kit $saved_kit
+    list $code $message
+} -result {1 {feint::pulse::half_ramp: no kit loaded; run fe_load_kit first}}
 
-test pulse-measure-below-domain {measure refuses a width just below the domain start} -body {
-    set width [expr {[feint::pulse::domain_start 1e-10] - 0.01e-12}]
-    feint::pulse::run_measure $rc_bench [list [dict create slew 1e-10 load 1e-14 width $width \
-        polarity high stop 2e-9 step 1e-12]]
-} -returnCodes error -match glob -result {pulse: pulse_rc in->out at slew 100 ps refuses width 166.657 ps, below the domain start of 166.667 ps*}
+test pulse-point-narrow-width {a width of a third of the full ramp passes the check, zero and below fail} -body {
+    # 166.667 ps / 3 = 55.556 ps, under the old domain start of the full ramp
+    feint::pulse::check_point $rc_bench {slew 1e-10 width 55.556e-12} {slew width}
+    list [catch {feint::pulse::check_point $rc_bench {slew 1e-10 width 0} {slew width}} zero] $zero \
+        [catch {feint::pulse::check_point $rc_bench {slew 1e-10 width -1e-15} {slew width}} negative] $negative
+} -result {1 {pulse: pulse_rc in->out point 'slew 1e-10 width 0' has width '0', out of range} 1 {pulse: pulse_rc in->out point 'slew 1e-10 width -1e-15' has width '-1e-15', out of range}}
 
-test pulse-bisect-low-below-domain {bisect refuses a low end below the domain start} -body {
-    feint::pulse::run_bisect $rc_bench {{slew 1e-10 load 1e-14 polarity high low 1e-10 high 4e-10
-        stop_extra 1e-9 step 1e-12}} 0.5e-12 14
-} -returnCodes error -match glob -result {pulse: pulse_rc in->out at slew 100 ps refuses width 100 ps*}
+test pulse-bisect-low-end-near-zero {a bisection deck takes the 0.5 ps low end of the method, a low end of zero fails} -body {
+    set point {slew 1e-10 load 1e-14 polarity high low 0.5e-12 high 4e-10 stop_extra 1e-9 step 1e-12}
+    set deck [feint::pulse::bisect_deck $rc_bench [list $point] 0.1e-12 24]
+    list [regexp {set lows += \( 5\.000000e-13 \)} [dict get $deck deck]] \
+        [catch {feint::pulse::bisect_deck $rc_bench [list [dict replace $point low 0]] 0.1e-12 24} message] $message
+} -match glob -result {1 1 {*has low '0', out of range}}
+
+test pulse-bisect-defaults {bisection defaults to 0.1 ps and 24 steps} -body {
+    list [format %.1e $feint::pulse::resolution] $feint::pulse::step_limit
+} -result {1.0e-13 24}
 
 test pulse-point-missing-key {a point without its stop time fails and names the key} -body {
     feint::pulse::run_measure $rc_bench {{slew 1e-10 load 1e-14 width 2e-10 polarity high step 1e-12}}
@@ -98,7 +112,8 @@ test pulse-output-sign {the output pulse follows the input for a positive arc on
 ###########################################################################
 
 test pulse-reduce-two-crossings {two crossings give the output width and both delays} -body {
-    set result [feint::pulse::reduce $rc_bench $measure_point [pulse_values 0 oa 1.5e-10 ob 3.2e-10] 0]
+    # Output 50 ps after the input's 85.333 ps, 20 ps after its 285.333 ps
+    set result [feint::pulse::reduce $rc_bench $measure_point [pulse_values 0 oa 135.3333e-12 ob 305.3333e-12] 0]
     list [format %.3e [dict get $result width_in]] [format %.3e [dict get $result width_out]] \
         [format %.3e [dict get $result delay_first]] [format %.3e [dict get $result delay_second]] \
         [dict get $result crossings] [dict get $result glitch]
@@ -129,6 +144,45 @@ test pulse-reduce-missing-peak {a point without its peak fails} -body {
 test pulse-reduce-crossing-gap {a second crossing without a first fails} -body {
     feint::pulse::reduce $rc_bench $measure_point [pulse_values 0 ob 3.2e-10] 0
 } -returnCodes error -match glob -result {*output crossing ob_0 after a missing one}
+
+test pulse-reduce-input-off-nominal {an input crossing 0.011 ps off its nominal instant fails, 0.009 ps off passes} -body {
+    # Nominal instants 85.3333 and 285.3333 ps
+    set late [catch {feint::pulse::reduce $rc_bench $measure_point [pulse_values 0 ia 85.3443e-12] 0} late_message]
+    set early [catch {feint::pulse::reduce $rc_bench $measure_point [pulse_values 0 ib 285.3223e-12] 0} early_message]
+    set inside [dict get [feint::pulse::reduce $rc_bench $measure_point [pulse_values 0 ia 85.3423e-12] 0] input_crossings]
+    list $late $late_message $early $early_message $inside
+} -result {1 {pulse: pulse_rc in->out at slew 100 ps, load 10 fF, width 200 ps, high pulse: input crossing ia_0 at 85.3443 ps, not at its nominal 85.3333 ps} 1 {pulse: pulse_rc in->out at slew 100 ps, load 10 fF, width 200 ps, high pulse: input crossing ib_0 at 285.322 ps, not at its nominal 285.333 ps} 2}
+
+test pulse-reduce-input-late-digits {a late crossing is judged within the six digits that ngspice prints} -body {
+    # Nominal instants 85.3333 and 10085.3333 ps; six digits at 10 ns are 0.01 ps,
+    # so the tolerance is 0.01 ps + 2e-6 of 10085 ps, about 0.0302 ps
+    set point [dict replace $measure_point width 10e-9 stop 12e-9]
+    set inside [dict get [feint::pulse::reduce $rc_bench $point [pulse_values 0 ib 10085.36e-12] 0] input_crossings]
+    set past [catch {feint::pulse::reduce $rc_bench $point [pulse_values 0 ib 10085.37e-12] 0}]
+    list $inside $past
+} -result {2 1}
+
+test pulse-reduce-one-input-crossing {an input that crosses half the supply once fails, either crossing missing} -body {
+    set answer {}
+    foreach tag {ia ib} {
+        set values [pulse_values 0 oa 135.3333e-12 ob 305.3333e-12]
+        dict unset values ${tag}_0
+        lappend answer [catch {feint::pulse::reduce $rc_bench $measure_point $values 0} message] $message
+    }
+    set answer
+} -match glob -result {1 {*width 200 ps, high pulse: input crossed half the supply 1 times, a pulse of this width crosses twice} 1 {*input crossed half the supply 1 times*}}
+
+test pulse-reduce-garbled-input-crossing {a garbled input crossing from ngspice fails as a missing one} -body {
+    set values [feint::runner::parse_output "ia_0 = 8.533330e-11\nib_0 = nan\npk_0 = 1.7" {pk_0}]
+    feint::pulse::reduce $rc_bench $measure_point $values 0
+} -returnCodes error -match glob -result {*input crossed half the supply 1 times*}
+
+test pulse-reduce-no-input-crossing {no input crossing passes just below half the ramp and fails just past it} -body {
+    # Half the ramp is 83.333 ps; the limit allows 0.01 ps over it
+    set below [feint::pulse::reduce $rc_bench [dict replace $measure_point width 83.32e-12] {pk_0 0.2} 0]
+    set code [catch {feint::pulse::reduce $rc_bench [dict replace $measure_point width 83.35e-12] {pk_0 0.2} 0} message]
+    list [dict get $below input_crossings] [dict get $below crossings] [dict get $below width_out] $code $message
+} -result {0 0 0.0 1 {pulse: pulse_rc in->out at slew 100 ps, load 10 fF, width 83.35 ps, high pulse: input crossed half the supply 0 times, a pulse of this width crosses twice}}
 
 ###########################################################################
 # RC in ngspice
@@ -189,6 +243,37 @@ test pulse-rc-window-too-short {an output that has not come back by the window's
     feint::pulse::run_measure $rc_bench {{slew 1e-13 load 1e-14 width 2e-10 polarity high stop 2.2e-10 step 1e-13}}
 } -returnCodes error -match glob -result {run of 'pulse_rc in->out pulse, 1 points' failed, ngspice reported 'error: output crossed once and the window ended first at point 0 slew 1E-13 load 1E-14 width 2E-10', log *}
 
+# Pulses inside their full ramp
+# At 1 fF the time constant is 10 ps. The full ramp of a 100 ps slew is
+# slew / 0.6 = 166.667 ps, so a pulse of a third of it, 55.556 ps, tops out at
+# 0.6 V and never reaches half the supply; one of two thirds, 111.111 ps, tops
+# out at 1.2 V after crossing at the nominal 85.333 ps, and 196.444 ps on return.
+set ramp [expr {1e-10 / 0.6}]
+set narrow_points [list \
+    [dict create slew 1e-10 load 1e-15 width [expr {$ramp / 3.0}] polarity high stop 1e-9 step 1e-13] \
+    [dict create slew 1e-10 load 1e-15 width [expr {2.0 * $ramp / 3.0}] polarity high stop 1e-9 step 1e-13]]
+
+test pulse-rc-below-half-ramp {a pulse of a third of its full ramp is measured with no input or output crossing} -body {
+    set narrow [feint::pulse::run_measure $rc_bench $narrow_points]
+    set result [lindex $narrow 0]
+    list [format %.3e [dict get $result width_in]] [dict get $result input_crossings] \
+        [dict get $result crossings] [dict get $result width_out] \
+        [expr {abs([dict get $result peak] - 0.6) < 1e-3}]
+} -result {5.556e-11 0 0 0.0 1}
+
+test pulse-rc-inside-full-ramp {a pulse between half and all of its full ramp gives an output and is named by its width} -body {
+    # On the rising ramp the output lags by tau(1 - exp(-t/tau)): 9.999 ps at
+    # the input's 83.333 ps. The falling ramp starts 55.556 ps, 5.6 tau, after
+    # the top, so its lag at the input's 27.778 ps is s - 27.778 ps where
+    # s - tau(1 - exp(-s/tau)) = 27.778 ps: s = 37.543 ps, 9.765 ps of lag.
+    # Output width 111.111 + 9.765 - 9.999 = 110.877 ps.
+    set result [lindex $narrow 1]
+    list [format %.3e [dict get $result width_in]] [dict get $result input_crossings] [dict get $result crossings] \
+        [expr {abs([dict get $result delay_first] - 9.999e-12) < 0.05e-12}] \
+        [expr {abs([dict get $result delay_second] - 9.765e-12) < 0.05e-12}] \
+        [expr {abs([dict get $result width_out] - 110.877e-12) < 0.05e-12}]
+} -result {1.111e-10 2 2 1 1 1}
+
 ###########################################################################
 # inv_1 in ngspice
 ###########################################################################
@@ -198,30 +283,33 @@ set feint::cells [dict create sky130_fd_sc_hd__inv_1 [dict create name sky130_fd
     ports {A VGND VNB VPB VPWR Y} netlist $netlist]]
 set arc {id inv_1:A->Y cell sky130_fd_sc_hd__inv_1 pin A output Y sense negative_unate side {}}
 
-# At 100 ps and 10 fF a high input pulse already swings the output at the
-# domain start, so the low input pulse, a high output pulse, is bisected.
-set start [feint::pulse::domain_start 1e-10]
-set inv_point [dict create slew 1e-10 load 1e-14 polarity low low $start high 4e-10 stop_extra 1e-9 step 1e-12]
+# At 100 ps and 10 fF the high input pulse of inv_1 cancels at about 118 ps,
+# between half its 166.667 ps ramp and all of it. The 0.5 ps low end is the
+# method's own.
+set half_ramp [feint::pulse::half_ramp 1e-10 $kit]
+set inv_point [dict create slew 1e-10 load 1e-14 polarity high low 0.5e-12 high 4e-10 stop_extra 1e-9 step 1e-12]
 
 proc inv_measure_point {width} {
-    return [dict create slew 1e-10 load 1e-14 width $width polarity low stop [expr {$width + 2e-9}] step 1e-12]
+    return [dict create slew 1e-10 load 1e-14 width $width polarity high stop [expr {$width + 2e-9}] step 1e-12]
 }
 
-test pulse-inv1-bisect {inv_1 brackets its cancellation width within the resolution} -body {
+test pulse-inv1-bisect {inv_1 brackets its cancellation width within the resolution, inside its full ramp} -body {
     set cancellation [lindex [feint::pulse::bisect $kit sky130_fd_sc_hd__inv_1 $arc [list $inv_point]] 0]
+    set width [dict get $cancellation width]
     list [dict get $cancellation bracket_ok] \
-        [expr {[dict get $cancellation high] - [dict get $cancellation low] <= 0.5e-12}] \
-        [expr {[dict get $cancellation width] > $start}]
+        [expr {[dict get $cancellation high] - [dict get $cancellation low] <= $feint::pulse::resolution}] \
+        [expr {$width > $half_ramp && $width < 2.0 * $half_ramp}]
 } -result {1 1 1}
 
-test pulse-inv1-measure-around {a second run crosses 1 ps above the cancellation width and not 1 ps below} -body {
+test pulse-inv1-measure-around {a second run crosses 1 ps above the cancellation width and not 1 ps below, its input crossing twice} -body {
     set width [dict get $cancellation width]
     set around [feint::pulse::measure $kit sky130_fd_sc_hd__inv_1 $arc [list \
         [inv_measure_point [expr {$width + 1e-12}]] [inv_measure_point [expr {$width - 1e-12}]] \
         [inv_measure_point 1e-9]]]
     list [dict get [lindex $around 0] crossings] [dict get [lindex $around 1] crossings] \
-        [dict get [lindex $around 1] width_out]
-} -result {2 0 0.0}
+        [dict get [lindex $around 1] width_out] \
+        [dict get [lindex $around 0] input_crossings] [dict get [lindex $around 1] input_crossings]
+} -result {2 0 0.0 2 2}
 
 test pulse-inv1-wide-pulse {a pulse far above cancellation keeps its width and both delays are positive} -body {
     set wide [lindex $around 2]

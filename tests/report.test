@@ -45,11 +45,20 @@ test report-figure-missing {a missing figure fails} -body {
     feint::report::figure $signoff_json kit_median_error_ss_extracted_pct
 } -returnCodes error -match glob -result {report: * has no figure kit_median_error_ss_extracted_pct}
 
-test report-cancel-summary {excess over the first-edge delay by arc, below-domain points counted} -body {
+test report-cancel-summary {excess over the first-edge delay by arc, failed and under-half-ramp points counted} -body {
     set summary [feint::report::cancel_summary [file join $cases_dir report_cancel.txt]]
-    list [dict get $summary inv_1:A->Y points] [dict get $summary inv_1:A->Y below] \
-        [dict get $summary inv_1:A->Y excess] [dict get $summary xor2_1:A->X\[!B\] excess]
-} -result {3 1 {5.00 10.00} -2.00}
+    list [dict get $summary inv_1:A->Y points] [dict get $summary inv_1:A->Y failed] \
+        [dict get $summary inv_1:A->Y excess] [dict get $summary inv_1:A->Y under_half] \
+        [dict get $summary xor2_1:A->X\[!B\] excess] [dict get $summary xor2_1:A->X\[!B\] under_half]
+} -result {3 1 {5.00 10.00} 0 -20.00 1}
+
+test report-cancel-summary-half-ramp {excess is read from its own column of the report that fe_bisect_cancel writes now} -body {
+    # Written by feint::idm::cancel_report for inv_1 with delay_fall 25 ps and
+    # delay_rise 40 ps: excess 30 - 25, 50 - 40 and 130 - 40 ps; the failed
+    # point has none. The last column is half the ramp, not an excess.
+    set summary [feint::report::cancel_summary [file join $cases_dir report_cancel_half_ramp.txt]]
+    list [dict get $summary inv_1:A->Y points] [dict get $summary inv_1:A->Y excess]
+} -result {4 {5.00 10.00 90.00}}
 
 test report-cancel-garbled {a garbled excess fails} -body {
     feint::report::cancel_summary [file join $cases_dir report_cancel_garbled.txt]

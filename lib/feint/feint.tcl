@@ -26,6 +26,13 @@ foreach feint_file {
     pulse.tcl
     liberty.tcl
     idm.tcl
+    template.tcl
+    cancel.tcl
+    sample.tcl
+    degradation.tcl
+    fit.tcl
+    compare.tcl
+    predict.tcl
     pending.tcl
     report.tcl
 } {

@@ -8,7 +8,7 @@ namespace eval feint::pending {
     # Accuracy items that may never stand on the list
     variable accuracy_checks {reference}
     variable accuracy_items  {*/delay/* */slew/*}
-    variable accuracy_rows   {}
+    variable accuracy_rows   {unseen_points edge_delays}
 }
 
 # Rows as {key reason}; comments and blank lines are passed over

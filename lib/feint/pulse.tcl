@@ -4,12 +4,13 @@
 
 namespace eval feint::pulse {
     # Decks
-    variable start         2e-12
-    variable points_a_deck 400
+    variable start              2e-12
+    variable points_a_deck      400
+    variable crossing_tolerance 0.01e-12
 
     # Bisection
-    variable resolution 0.5e-12
-    variable step_limit 14
+    variable resolution 0.1e-12
+    variable step_limit 24
 }
 
 ###########################################################################
@@ -63,12 +64,14 @@ proc feint::pulse::bench {kit cell arc} {
 # Points
 ###########################################################################
 
-# Narrower pulses never reach the rail
-proc feint::pulse::domain_start {slew {kit {}}} {
+# A pulse of the deck's family is two straight ramps of the slew, their
+# starts WIDTH apart. Its 50 % width is WIDTH whenever it reaches half the
+# supply, which takes more than half the full ramp.
+proc feint::pulse::half_ramp {slew {kit {}}} {
     if {$kit eq ""} {
-        set kit [feint::kit::require feint::pulse::domain_start]
+        set kit [feint::kit::require feint::pulse::half_ramp]
     }
-    return [expr {$slew * [feint::static::ramp_per_slew $kit]}]
+    return [expr {0.5 * $slew * [feint::static::ramp_per_slew $kit]}]
 }
 
 proc feint::pulse::describe {point} {
@@ -100,14 +103,6 @@ proc feint::pulse::check_point {bench point keys} {
         } elseif {$value < 0 || ($value == 0 && $key ni {load stop_extra})} {
             error "pulse: [dict get $bench where] point '$point' has $key '$value', out of range"
         }
-    }
-}
-
-proc feint::pulse::check_width {bench slew width} {
-    set domain [expr {$slew * [dict get $bench ramp_per_slew]}]
-    if {$width < $domain} {
-        error "pulse: [dict get $bench where] at slew [ps $slew] ps refuses width [ps $width] ps,\
-            below the domain start of [ps $domain] ps, the full ramp the input needs to reach its rail"
     }
 }
 
@@ -211,7 +206,6 @@ proc feint::pulse::measure_costs {bench points} {
     set costs {}
     foreach point $points {
         check_point $bench $point {slew load width polarity stop step}
-        check_width $bench [dict get $point slew] [dict get $point width]
         lappend costs [expr {[dict get $point stop] / [dict get $point step]}]
     }
     return $costs
@@ -235,7 +229,7 @@ proc feint::pulse::measure_plan {bench points costs target} {
             dict lappend lists SENSES    [output_sign $bench $polarity]
             dict lappend lists STOPS     [dict get $point stop]
             dict lappend lists MAX_STEPS [dict get $point step]
-            lappend needs ia_$local ib_$local pk_$local
+            lappend needs pk_$local
             incr local
         }
         lappend plan [list [dict create label "[dict get $bench where] pulse, [llength $part] points" \
@@ -256,16 +250,38 @@ proc feint::pulse::collect_measure {bench points plan outputs} {
     return $results
 }
 
-# Output width, peak and delays of one point. Three crossings stand for
-# three or more.
+# Output width, peak and delays of one point. Input edges are timed at their
+# nominal half-supply instants, which the measured crossings must match where
+# the pulse reaches them. Three output crossings stand for three or more.
 proc feint::pulse::reduce {bench point values index} {
+    variable start
+    variable crossing_tolerance
     set where "[dict get $bench where] at [describe $point]"
-    set first  [dict get $values ia_$index]
-    set second [dict get $values ib_$index]
-    set result [dict create width_in [expr {$second - $first}] width_out 0.0 \
-        peak [dict get $values pk_$index] crossings 0 glitch 0]
+    set width [dict get $point width]
+    set half_ramp [expr {0.5 * [dict get $point slew] * [dict get $bench ramp_per_slew]}]
+    set first [expr {$start + $half_ramp}]
+    set second [expr {$first + $width}]
+    set result [dict create width_in $width width_out 0.0 \
+        peak [dict get $values pk_$index] crossings 0 glitch 0 input_crossings 0]
 
-    # Crossings in order
+    # Input crossings against the nominal instants
+    set inputs 0
+    foreach tag {ia ib} nominal [list $first $second] {
+        if {[dict exists $values ${tag}_$index]} {
+            incr inputs
+            set measured [dict get $values ${tag}_$index]
+            # ngspice substitutes and prints six significant digits
+            if {abs($measured - $nominal) > $crossing_tolerance + 2e-6 * abs($nominal)} {
+                error "pulse: $where: input crossing ${tag}_$index at [ps $measured] ps, not at its nominal [ps $nominal] ps"
+            }
+        }
+    }
+    if {$inputs == 1 || ($inputs == 0 && $width > $half_ramp + $crossing_tolerance)} {
+        error "pulse: $where: input crossed half the supply $inputs times, a pulse of this width crosses twice"
+    }
+    dict set result input_crossings $inputs
+
+    # Output crossings in order
     set times {}
     set gap 0
     foreach tag {oa ob oc} {
@@ -396,7 +412,6 @@ proc feint::pulse::bisect_deck {bench points resolution steps} {
     set index 0
     foreach point $points {
         check_point $bench $point {slew load polarity low high stop_extra step}
-        check_width $bench [dict get $point slew] [dict get $point low]
         if {[dict get $point high] <= [dict get $point low]} {
             error "pulse: $where at [describe $point] has high [ps [dict get $point high]] ps\
                 not above low [ps [dict get $point low]] ps"

@@ -1,0 +1,698 @@
+###########################################################################
+# compare.tcl: unseen points against ngspice
+###########################################################################
+
+namespace eval feint::idm {
+    variable unseen_format "# feint unseen points, format 1"
+}
+
+feint::define_cmd_args "fe_compare" {[-arc name] -spice [-unseen count] [-histogram]}
+
+proc fe_compare {args} {
+    feint::parse_key_args fe_compare args keys {-arc -unseen} flags {-spice -histogram}
+    feint::check_argc_eq0 fe_compare $args
+    set kit [feint::kit::require fe_compare]
+    if {![dict exists $flags -spice]} {
+        error "fe_compare: -spice is the only reference built"
+    }
+    package require expfit
+    set count [expr {[dict exists $keys -unseen] ? [dict get $keys -unseen] : 12}]
+    if {![string is integer -strict $count] || $count < 1} {
+        error "fe_compare: -unseen must be a positive integer, not '$count'"
+    }
+    set arcs [feint::idm::arcs_of $keys]
+    feint::idm::compare $kit $arcs $count
+    set path [feint::idm::compare_report $kit $arcs]
+    feint::idm::write_unseen $kit $arcs
+    if {[dict exists $flags -histogram]} {
+        feint::idm::histograms $kit $arcs
+    }
+    foreach arc $arcs {
+        set result [dict get $feint::idm::compared [dict get $arc id]]
+        if {![dict get $result pass]} {
+            puts "miss: [dict get $arc id] [dict get $result summary]"
+        }
+    }
+    return $path
+}
+
+###########################################################################
+# Unseen points
+###########################################################################
+
+# Twelve points an arc: slews and loads strictly between template breakpoints,
+# three in the last interval of each axis, and widths in three regions. Near
+# widths are placed from a cancellation width bisected at the point itself,
+# which the model never reads.
+proc feint::idm::unseen_points {kit arc count} {
+    variable templates
+    variable polarities
+    variable resolution
+    variable bisect_steps
+    set template [dict get $templates [dict get $arc cell]]
+    set slews [dict get $template slews]
+    set loads [dict get $template loads]
+    set last_slew [expr {[llength $slews] - 2}]
+    set last_load [expr {[llength $loads] - 2}]
+    set state [seed_of [dict get $arc id]]
+    set regions {near middle long}
+
+    set draws {}
+    set bisections {}
+    for {set index 0} {$index < $count} {incr index} {
+        set slew_at [expr {$index % 4 == 0 ? $last_slew : int([draw state] * ($last_slew + 1))}]
+        set load_at [expr {$index % 4 == 1 ? $last_load : int([draw state] * ($last_load + 1))}]
+        set slew [inside $slews $slew_at [draw state]]
+        set load [inside $loads $load_at [draw state]]
+        set polarity [lindex $polarities [expr {$index % 2}]]
+        lappend draws [list $slew $load $polarity]
+        if {[lindex $regions [expr {$index % 3}]] eq "near"} {
+            lappend bisections $index [bisection_point [static_at $arc $slew $load] $slew $load $polarity]
+        }
+    }
+    set cancels [dict create]
+    if {[llength $bisections] > 0} {
+        set found [lindex [feint::pulse::bisect_jobs $kit [list [list [dict get $arc cell] $arc [dict values $bisections]]] \
+            -resolution $resolution -steps $bisect_steps] 0]
+        foreach index [dict keys $bisections] result $found {
+            dict set cancels $index [held_width "[dict get $arc id] unseen point $index" bisected $result]
+        }
+    }
+    for {set index 0} {$index < $count} {incr index} {
+        if {![dict exists $cancels $index]} {
+            lassign [lindex $draws $index] slew load polarity
+            dict set cancels $index [interpolated_cancel $arc $slew $load $polarity]
+        }
+    }
+
+    set points {}
+    for {set index 0} {$index < $count} {incr index} {
+        lassign [lindex $draws $index] slew load polarity
+        set region [lindex $regions [expr {$index % 3}]]
+        set values [static_at $arc $slew $load]
+        set first [lindex [edge_delays $arc $values $polarity] 0]
+        set cancel [dict get $cancels $index]
+        set near_low [expr {1.005 * $cancel}]
+        set near_high [expr {1.095 * $cancel}]
+        set long_low [expr {max(2.0 * $first, $near_high)}]
+        switch $region {
+            near   { set width [expr {$near_low + [draw state] * ($near_high - $near_low)}] }
+            middle { set width [expr {$near_high + [draw state] * ($long_low - $near_high)}] }
+            long   { set width [expr {$long_low * (1.0 + 1.5 * [draw state])}] }
+        }
+        lappend points [window $kit $values [dict create slew $slew load $load width $width \
+            polarity $polarity kind unseen region $region cancel $cancel \
+            bisected [expr {$region eq "near"}] first_delay $first]]
+    }
+    return $points
+}
+
+###########################################################################
+# Judging a point
+###########################################################################
+
+# Ratio of a prediction's error to the bound; an undecided point or a
+# missing prediction is infinite
+proc feint::idm::judge {entry predicted} {
+    if {![dict get $entry decided] || $predicted eq ""} {
+        return Inf
+    }
+    return [ratio $predicted [dict get $entry width_out]]
+}
+
+# A point whose run at half the step moves the output by more than a
+# quarter of the allowance is undecided
+proc feint::idm::decided {full half} {
+    return [expr {abs($full - $half) <= 0.25 * [allowed $half]}]
+}
+
+proc feint::idm::table_prediction {model entry} {
+    return [table_width $model [dict get $entry slew] [dict get $entry load] [dict get $entry polarity] \
+        [dict get $entry d1] [dict get $entry d2] [dict get $entry width_in]]
+}
+
+###########################################################################
+# Comparison
+###########################################################################
+
+proc feint::idm::compare {kit arcs count} {
+    variable compared
+    variable subsets
+    set jobs {}
+    foreach arc $arcs {
+        set points [unseen_points $kit $arc $count]
+        # Near points run again at half the step
+        foreach point $points {
+            if {[dict get $point region] eq "near"} {
+                dict set point step [expr {[dict get $point step] / 2.0}]
+                dict set point kind half_step
+                lappend points $point
+            }
+        }
+        lappend jobs [list [dict get $arc cell] $arc $points]
+    }
+    feint::progress "compare: [llength $jobs] arcs, $count unseen points each, near points twice"
+    foreach job $jobs results [feint::pulse::measure_jobs $kit $jobs] {
+        lassign $job cell arc points
+        set id [dict get $arc id]
+        set model [model_of $arc]
+        set entries [unseen_entries $arc $model [lrange $points 0 [expr {$count - 1}]] [lrange $results 0 [expr {$count - 1}]] \
+            [lrange $results $count end]]
+
+        set table [region_worst $entries table_ratio]
+        set exp [region_worst $entries exp_ratio]
+        set delays [edge_check $arc]
+        set pass [verdict [dict get $table worst ratio] [dict get $delays ratio]]
+
+        # Subsets of the same samples, no new runs
+        set by_count [dict create]
+        dict for {size subset} $subsets {
+            set sub_model [model_of_subset $arc $subset]
+            set sub_entries {}
+            foreach entry $entries {
+                if {[catch {table_prediction $sub_model $entry} predicted]} {
+                    set predicted ""
+                }
+                lappend sub_entries [dict merge $entry [dict create sub_ratio [judge $entry $predicted]]]
+            }
+            dict set by_count $size [dict get [region_worst $sub_entries sub_ratio] regions]
+        }
+
+        dict set compared $id [dict create entries $entries table $table exp $exp delays $delays \
+            pass $pass summary [miss_summary $table $delays] subsets $by_count \
+            involution [involution_figures $arc $model]]
+    }
+}
+
+# Entries of the unseen points with both channels' predictions
+proc feint::idm::unseen_entries {arc model points results halves} {
+    set entries {}
+    set half_at 0
+    foreach point $points result $results {
+        set values [static_at $arc [dict get $point slew] [dict get $point load]]
+        lassign [edge_delays $arc $values [dict get $point polarity]] d1 d2
+        set entry [dict merge $point $result [dict create d1 $d1 d2 $d2 decided 1]]
+        if {[dict get $point region] eq "near"} {
+            set half [lindex $halves $half_at]
+            incr half_at
+            dict set entry width_full [dict get $result width_out]
+            dict set entry width_out [dict get $half width_out]
+            dict set entry decided [decided [dict get $result width_out] [dict get $half width_out]]
+        }
+
+        # Degradation channel
+        if {[catch {table_prediction $model $entry} predicted]} {
+            dict set entry table_reason $predicted
+            set predicted ""
+        }
+        dict set entry table_predicted $predicted
+        dict set entry table_ratio [judge $entry $predicted]
+
+        # Exp-channel reference
+        if {[catch {exp_width $arc [channel_at $arc [dict get $point slew] [dict get $point load]] \
+                [dict get $point polarity] [dict get $entry width_in]} predicted]} {
+            dict set entry exp_reason $predicted
+            set predicted ""
+        }
+        dict set entry exp_predicted $predicted
+        dict set entry exp_ratio [judge $entry $predicted]
+
+        # Near points: steepness and the share of the error that Wc explains
+        if {[dict get $point region] eq "near" && [dict get $entry table_predicted] ne ""} {
+            set slew [dict get $point slew]
+            set load [dict get $point load]
+            set polarity [dict get $point polarity]
+            set interpolated [model_cancel $model $slew $load $polarity]
+            set own [table_width $model $slew $load $polarity $d1 $d2 [dict get $entry width_in] [dict get $point cancel]]
+            dict set entry k [model_steepness $model $slew $load $polarity]
+            dict set entry cancel_error [expr {$interpolated - [dict get $point cancel]}]
+            dict set entry share [wc_share [dict get $entry table_predicted] $own [dict get $entry width_out]]
+        }
+        lappend entries $entry
+    }
+    return $entries
+}
+
+# Share of the error that the interpolated Wc explains: the part of it that
+# goes when the point's own bisected Wc is used instead
+proc feint::idm::wc_share {predicted with_own simulated} {
+    set error [expr {$predicted - $simulated}]
+    if {$error == 0} {
+        return 0.0
+    }
+    return [expr {($error - ($with_own - $simulated)) / $error}]
+}
+
+# Worst entry over all and by region of one ratio
+proc feint::idm::region_worst {entries field} {
+    set by_region [dict create]
+    set all {}
+    foreach entry $entries {
+        set scored [dict merge $entry [dict create ratio [dict get $entry $field]]]
+        dict lappend by_region [dict get $entry region] $scored
+        lappend all $scored
+    }
+    set regions [dict create]
+    foreach name {near middle long} {
+        if {[dict exists $by_region $name]} {
+            dict set regions $name [dict get [worst [dict get $by_region $name]] ratio]
+        }
+    }
+    return [dict create worst [worst $all] regions $regions]
+}
+
+proc feint::idm::model_of_subset {arc subset} {
+    variable templates
+    set template [dict get $templates [dict get $arc cell]]
+    lassign [fit_table_arc $arc $subset] found
+    return [model [dict get $template slews] [dict get $template loads] $found]
+}
+
+proc feint::idm::miss_summary {table delays} {
+    set worst [dict get $table worst]
+    set predicted [dict get $worst table_predicted]
+    set summary [format "worst %.2f times the bound at slew %.4g ps, load %.4g fF, %s pulse of %.4g ps (%s): predicted %s, ngspice %.4g ps" \
+        [dict get $worst ratio] [expr {[dict get $worst slew]*1e12}] [expr {[dict get $worst load]*1e15}] \
+        [dict get $worst polarity] [expr {[dict get $worst width_in]*1e12}] [dict get $worst region] \
+        [expr {$predicted eq "" ? "nothing ([dict get $worst table_reason])" : [format "%.4g ps" [expr {$predicted*1e12}]]}] \
+        [expr {[dict get $worst width_out]*1e12}]]
+    if {![dict get $worst decided]} {
+        append summary [format ", undecided: %.4g ps at the step and %.4g ps at half of it" \
+            [expr {[dict get $worst width_full]*1e12}] [expr {[dict get $worst width_out]*1e12}]]
+    }
+    if {[dict get $delays ratio] > 1.0} {
+        append summary [format "; %s edge delay %.4g ps against %.4g ps in the static tables (%.2f times the bound) at slew %.4g ps, load %.4g fF" \
+            [dict get $delays edge] [expr {[dict get $delays measured]*1e12}] [expr {[dict get $delays table]*1e12}] \
+            [dict get $delays ratio] [expr {[dict get $delays slew]*1e12}] [expr {[dict get $delays load]*1e15}]]
+    }
+    return $summary
+}
+
+###########################################################################
+# Edge delays of the widest samples
+###########################################################################
+
+# First- and second-edge delays of each template point's widest degradation
+# sample (s = 2) against the arc's own static tables
+proc feint::idm::edge_check {arc} {
+    variable samples
+    set id [dict get $arc id]
+    if {![dict exists $samples $id 9]} {
+        error "$id has no samples of -points 9; run fe_sample -points 9 first"
+    }
+    set entries {}
+    dict for {key results} [dict get $samples $id 9] {
+        set widest [lindex $results end]
+        if {[dict exists $widest failed]} {
+            continue
+        }
+        lappend entries {*}[edge_entries $arc $widest [static_at $arc [dict get $widest slew] [dict get $widest load]]]
+    }
+    if {[llength $entries] == 0} {
+        error "$id has no widest sample to compare with its static tables"
+    }
+    set found [worst $entries]
+    set liberty_worst 0.0
+    foreach entry $entries {
+        set group [liberty_at $arc [dict get $entry slew] [dict get $entry load]]
+        set liberty_worst [expr {max($liberty_worst, [ratio [long_delay $group [dict get $entry edge]] [dict get $entry measured]])}]
+    }
+    dict set found liberty_worst $liberty_worst
+    return $found
+}
+
+# Entries of one sample: an edge that never came is infinitely wrong
+proc feint::idm::edge_entries {arc result values} {
+    set first [first_edge $arc [dict get $result polarity]]
+    set second [expr {$first eq "up" ? "down" : "up"}]
+    set entries {}
+    foreach edge [list $first $second] name {delay_first delay_second} {
+        set table [long_delay $values $edge]
+        set entry [dict create slew [dict get $result slew] load [dict get $result load] edge $edge \
+            table $table measured "" ratio Inf]
+        if {[dict exists $result $name]} {
+            dict set entry measured [dict get $result $name]
+            dict set entry ratio [ratio $table [dict get $result $name]]
+        }
+        lappend entries $entry
+    }
+    return $entries
+}
+
+# The Liberty group tables, slowest of the side states
+proc feint::idm::liberty_at {arc slew load} {
+    set results $feint::static::results
+    dict for {name group} [dict get $results groups] {
+        foreach member [dict get $group arcs] {
+            if {[dict get $member id] eq [dict get $arc id]} {
+                set values [dict create]
+                foreach quantity {delay_rise delay_fall} {
+                    dict set values $quantity [feint::table::interpolate [feint::static::table_of [dict get $results memo] \
+                        [dict get $group arcs] $quantity [dict get $group slews] [dict get $group loads]] $slew $load]
+                }
+                return $values
+            }
+        }
+    }
+    error "arc [dict get $arc id] has no Liberty group"
+}
+
+###########################################################################
+# Involution figures of the degradation channel
+###########################################################################
+
+# Second-edge delay of one polarity's channel at a template point, empty
+# outside its domain
+proc feint::idm::channel_delay {model slew load polarity t} {
+    set channel [corner_channel $model $slew $load $polarity]
+    set d1 [dict get $channel d1]
+    set d2 [dict get $channel d2]
+    set width [table_width $model $slew $load $polarity $d1 $d2 [expr {$t + $d1}]]
+    if {$width <= 0} {
+        return ""
+    }
+    return [expr {$width - $t}]
+}
+
+# Greatest |-δ↑(-δ↓(T)) - T| over T from the cancellation of the high
+# pulse's channel to its widest sample, where the pair composes, and the
+# slope product (s1 - 1)(s2 - 1) of the output width between Wc and 1.1 Wc.
+# Template points without both channels are passed over; neither figure is a gate.
+proc feint::idm::involution_figures {arc model} {
+    set residual ""
+    set composed 0
+    set products {}
+    foreach pair [template_points [dict get $arc cell]] {
+        lassign $pair slew load
+        set ready 1
+        foreach polarity {high low} {
+            if {[dict get $model channels [point_key $slew $load $polarity] status] ne "ok"} {
+                set ready 0
+            }
+        }
+        if {!$ready} {
+            continue
+        }
+
+        # Slope product
+        set product 1.0
+        foreach polarity {high low} {
+            set channel [corner_channel $model $slew $load $polarity]
+            set cancel [dict get $channel cancel]
+            set width [table_width $model $slew $load $polarity [dict get $channel d1] [dict get $channel d2] [expr {1.1 * $cancel}]]
+            set product [expr {$product * ($width / (0.1 * $cancel) - 1.0)}]
+        }
+        lappend products $product
+
+        # Residual where -δ↓(T) lies in the other channel's domain
+        set high [corner_channel $model $slew $load high]
+        set t_low [expr {[dict get $high cancel] - [dict get $high d1]}]
+        set t_high [expr {$t_low + 4.0 * [dict get $high scale]}]
+        foreach fraction {0.001 0.003 0.01 0.03 0.1 0.3 0.6 1.0} {
+            set t [expr {$t_low + $fraction * ($t_high - $t_low)}]
+            set back [channel_delay $model $slew $load high $t]
+            if {$back eq ""} {
+                continue
+            }
+            set there [channel_delay $model $slew $load low [expr {-$back}]]
+            if {$there eq ""} {
+                continue
+            }
+            incr composed
+            set distance [expr {abs(-$there - $t)}]
+            if {$residual eq "" || $distance > $residual} {
+                set residual $distance
+            }
+        }
+    }
+    return [dict create residual $residual composed $composed products $products]
+}
+
+###########################################################################
+# Unseen file for the pulse row
+###########################################################################
+
+# Format: a title line, then per arc 'arc ID EDGE_RATIO' and its 'unseen
+# SLEW LOAD POLARITY REGION WIDTH D1 D2 WIDTH_OUT DECIDED' lines, in seconds
+proc feint::idm::write_unseen {kit arcs} {
+    variable unseen_format
+    variable compared
+    set lines [list "$unseen_format: [dict get $kit corner], written by fe_compare"]
+    foreach arc $arcs {
+        set id [dict get $arc id]
+        set result [dict get $compared $id]
+        lappend lines [format "arc %s %s" $id [dict get $result delays ratio]]
+        foreach entry [dict get $result entries] {
+            lappend lines [format "unseen %.9e %.9e %s %s %.9e %.9e %.9e %.9e %d" \
+                [dict get $entry slew] [dict get $entry load] [dict get $entry polarity] [dict get $entry region] \
+                [dict get $entry width_in] [dict get $entry d1] [dict get $entry d2] [dict get $entry width_out] \
+                [dict get $entry decided]]
+        }
+    }
+    set path [file join $feint::build reports unseen_[dict get $kit corner].txt]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    return $path
+}
+
+###########################################################################
+# Reports
+###########################################################################
+
+proc feint::idm::ratio_text {value} {
+    if {$value eq ""} {
+        return -
+    }
+    if {$value eq "Inf"} {
+        return inf
+    }
+    return [format %.2f $value]
+}
+
+proc feint::idm::region_cells {worst} {
+    set cells {}
+    foreach name {near middle long} {
+        lappend cells [ratio_text [expr {[dict exists $worst regions $name] ? [dict get $worst regions $name] : ""}]]
+    }
+    return $cells
+}
+
+proc feint::idm::compare_report {kit arcs} {
+    variable compared
+    variable subsets
+    set corner [dict get $kit corner]
+    set lines [list "FEINT pulse channels against ngspice at $corner, output pulse width at unseen points" "" \
+        "Ratios are error over the bound of 5 % or 2 ps. Near is below 1.1 times the cancellation width," \
+        "middle up to twice the first-edge delay, long beyond. An arc passes when its degradation channel" \
+        "holds at every unseen point and the edge delays of its widest samples hold against its static tables." \
+        "The residual is the greatest |-δ↑(-δ↓(T)) - T| at the template points, none where -δ↓(T) never" \
+        "reaches the domain of δ↑." "" \
+        [format "%-22s %-4s %7s %7s %7s %7s   %7s %7s %7s %7s %7s %9s %9s" arc pass table near middle long \
+            exp near middle long edges liberty residual]]
+    set misses {}
+    foreach arc $arcs {
+        set id [dict get $arc id]
+        set result [dict get $compared $id]
+        set residual [dict get $result involution residual]
+        lappend lines [format "%-22s %-4s %7s %7s %7s %7s   %7s %7s %7s %7s %7s %9s %9s" $id \
+            [expr {[dict get $result pass] ? "yes" : "no"}] \
+            [ratio_text [dict get $result table worst ratio]] {*}[region_cells [dict get $result table]] \
+            [ratio_text [dict get $result exp worst ratio]] {*}[region_cells [dict get $result exp]] \
+            [ratio_text [dict get $result delays ratio]] [ratio_text [dict get $result delays liberty_worst]] \
+            [expr {$residual eq "" ? "none" : [format "%.3g ps" [expr {$residual*1e12}]]}]]
+        if {![dict get $result pass]} {
+            lappend misses [list $id [dict get $result summary]]
+        }
+    }
+
+    lappend lines "" "Slope product (s1 - 1)(s2 - 1) between Wc and 1.1 Wc at the template points, 1 for an involution"
+    foreach arc $arcs {
+        set products [dict get $compared [dict get $arc id] involution products]
+        lappend lines [format "%-22s %s" [dict get $arc id] [expr {[llength $products] ? \
+            [format "%.3g to %.3g" [tcl::mathfunc::min {*}$products] [tcl::mathfunc::max {*}$products]] : "-"}]]
+    }
+
+    lappend lines "" "Degradation channel by samples read, worst ratio near, middle and long (same runs)"
+    foreach arc $arcs {
+        set row [format "%-22s" [dict get $arc id]]
+        dict for {size regions} [dict get $compared [dict get $arc id] subsets] {
+            append row [format "  %d: %s" $size [join [region_cells [dict create regions $regions]] " "]]
+        }
+        lappend lines $row
+    }
+
+    lappend lines "" "Near points: onset steepness k, Wc interpolated less Wc bisected at the point, share of the error that it explains"
+    foreach arc $arcs {
+        foreach entry [dict get $compared [dict get $arc id] entries] {
+            if {[dict get $entry region] ne "near" || ![dict exists $entry k]} {
+                continue
+            }
+            set k [dict get $entry k]
+            lappend lines [format "%-22s %-4s slew %8.4g ps load %8.4g fF Wc %9.4g ps  k %6s  Wc error %8.3f ps  share %6.2f  ratio %s" \
+                [dict get $arc id] [dict get $entry polarity] [expr {[dict get $entry slew]*1e12}] [expr {[dict get $entry load]*1e15}] \
+                [expr {[dict get $entry cancel]*1e12}] [expr {$k eq "" ? "-" : [format %.3g [expr {$k*1e6}]]}] \
+                [expr {[dict get $entry cancel_error]*1e12}] [dict get $entry share] [ratio_text [dict get $entry table_ratio]]]
+        }
+    }
+
+    lappend lines "" "Unseen points (widths in ps; k in ps per square-root ps)"
+    foreach arc $arcs {
+        foreach entry [dict get $compared [dict get $arc id] entries] {
+            set table [dict get $entry table_predicted]
+            set exp [dict get $entry exp_predicted]
+            lappend lines [format "%-22s %-4s %-6s slew %8.4g ps load %8.4g fF width %9.4g ps  ngspice %9.4g%s  table %9s %6s  exp %9s %6s" \
+                [dict get $arc id] [dict get $entry polarity] [dict get $entry region] \
+                [expr {[dict get $entry slew]*1e12}] [expr {[dict get $entry load]*1e15}] \
+                [expr {[dict get $entry width_in]*1e12}] [expr {[dict get $entry width_out]*1e12}] \
+                [expr {[dict get $entry decided] ? "" : " undecided"}] \
+                [expr {$table eq "" ? "none" : [format %.4g [expr {$table*1e12}]]}] [ratio_text [dict get $entry table_ratio]] \
+                [expr {$exp eq "" ? "none" : [format %.4g [expr {$exp*1e12}]]}] [ratio_text [dict get $entry exp_ratio]]]
+        }
+    }
+    set path [file join $feint::build reports compare_$corner.txt]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+
+    # Misses keyed as on the pending list
+    set misses_path [file join $feint::build reports misses_pulse_$corner.txt]
+    set channel [open $misses_path w]
+    puts $channel "# arcs whose degradation channel misses the bound, with the measured error"
+    foreach miss $misses {
+        lassign $miss id summary
+        puts $channel "pulse:$id  $summary"
+    }
+    close $channel
+    return $path
+}
+
+# One histogram of error ratios a channel and arc
+proc feint::idm::histograms {kit arcs} {
+    variable compared
+    if {[auto_execok gnuplot] eq ""} {
+        error "fe_compare: gnuplot is not on PATH, so no histogram can be drawn"
+    }
+    set folder [file join $feint::build reports histograms]
+    file mkdir $folder
+    foreach arc $arcs {
+        set id [dict get $arc id]
+        foreach channel_name {table exp} title {"degradation channel" "exp-channel"} {
+            set name [file_name $id]_$channel_name
+            set data [file join $folder $name.dat]
+            set channel [open $data w]
+            foreach entry [dict get $compared $id entries] {
+                set ratio [dict get $entry ${channel_name}_ratio]
+                puts $channel [expr {$ratio eq "Inf" ? 1e3 : max($ratio, 1e-3)}]
+            }
+            close $channel
+            set script [file join $folder $name.gp]
+            set channel [open $script w]
+            puts $channel [join [list \
+                "set terminal png size 640,400" \
+                "set output '[file join $folder $name.png]'" \
+                "set title '$id, $title: predicted against ngspice output width'" \
+                "set xlabel 'log10 of error over the bound'" \
+                "set ylabel 'unseen points'" \
+                "set style fill solid 0.5" \
+                "set arrow from 0, graph 0 to 0, graph 1 nohead dt 2" \
+                "bin(x) = 0.25 * floor(log10(x) / 0.25)" \
+                "plot '$data' using (bin(\$1)):(1) smooth frequency with boxes notitle"] \n]
+            close $channel
+            # gnuplot warns on stderr about a histogram of one bin; its exit status decides
+            exec -ignorestderr gnuplot $script
+            if {![file exists [file join $folder $name.png]]} {
+                error "fe_compare: gnuplot wrote no histogram for $id"
+            }
+        }
+    }
+    return $folder
+}
+
+###########################################################################
+# Pulse row
+###########################################################################
+
+proc feint::idm::read_unseen {path} {
+    variable unseen_format
+    set text [feint::read_file $path "unseen points"]
+    set lines [split [string trimright $text \n] \n]
+    if {![string match "$unseen_format:*" [lindex $lines 0]]} {
+        error "unseen points: $path does not start with '$unseen_format'"
+    }
+    set arcs [dict create]
+    set id ""
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        set garbled "unseen points: $path line $number is garbled: '$line'"
+        switch [lindex $words 0] {
+            arc {
+                if {[llength $words] != 3 || ([lindex $words 2] ne "Inf" && ![string is double -strict [lindex $words 2]])} {
+                    error $garbled
+                }
+                set id [lindex $words 1]
+                if {[dict exists $arcs $id]} {
+                    error "unseen points: $path line $number repeats arc $id"
+                }
+                dict set arcs $id [dict create edge_ratio [lindex $words 2] entries {}]
+            }
+            unseen {
+                if {$id eq "" || [llength $words] != 10} {
+                    error $garbled
+                }
+                lassign [lrange $words 1 end] slew load polarity region width_in d1 d2 width_out decided
+                if {$polarity ni {high low} || $region ni {near middle long} || $decided ni {0 1}
+                        || ![all_numbers [list $slew $load $width_in $d1 $d2 $width_out]]} {
+                    error $garbled
+                }
+                dict with arcs $id {
+                    lappend entries [dict create slew $slew load $load polarity $polarity region $region \
+                        width_in $width_in d1 $d1 d2 $d2 width_out $width_out decided $decided]
+                }
+            }
+            default {
+                error $garbled
+            }
+        }
+    }
+    if {[dict size $arcs] == 0} {
+        error "unseen points: $path holds no arc"
+    }
+    return $arcs
+}
+
+# Worst unseen ratio and worst edge ratio over the arcs of the run that do
+# not stand on the pending list, predicted afresh from their channel files
+proc feint::idm::row {unseen_path channel_folder pending_path} {
+    set listed {}
+    foreach row [feint::pending::read $pending_path] {
+        if {[string match pulse:* [lindex $row 0]]} {
+            lappend listed [string range [lindex $row 0] 6 end]
+        }
+    }
+    set judged {}
+    set unseen {}
+    set edges {}
+    dict for {id arc} [read_unseen $unseen_path] {
+        if {$id in $listed} {
+            continue
+        }
+        set model [read_channels [file join $channel_folder [file_name $id].txt]]
+        foreach entry [dict get $arc entries] {
+            if {[catch {table_prediction $model $entry} predicted]} {
+                error "$id: no prediction at [feint::pulse::describe $entry]: $predicted"
+            }
+            lappend unseen [dict merge $entry [dict create id $id ratio [judge $entry $predicted] predicted $predicted]]
+        }
+        lappend edges [dict create id $id ratio [dict get $arc edge_ratio]]
+        lappend judged $id
+    }
+    if {[llength $judged] == 0} {
+        error "every arc of the run stands on the pending list, so no arc is left to judge"
+    }
+    return [dict create arcs $judged unseen [worst $unseen] edges [worst $edges]]
+}

@@ -1,0 +1,424 @@
+###########################################################################
+# degradation.tcl: measured degradation channel of an arc
+###########################################################################
+
+namespace eval feint::idm {
+    variable least_degradation 0.1e-12
+    variable channel_format    "# feint degradation channel, format 1"
+}
+
+###########################################################################
+# Channel of one template point and polarity
+###########################################################################
+
+# Samples are dicts of width_in and width_out. The channel holds (s, y)
+# pairs from the anchor (0, -1), where s = sqrt((Wi - Wc) / D) and
+# y = (Wo - (Wi + d2 - d1)) / (Wc + d2 - d1).
+proc feint::idm::build_channel {where d1 d2 cancel results resolution} {
+    variable least_degradation
+    set scale [expr {max(abs($d1), abs($d2))}]
+    set degradation [expr {$cancel + $d2 - $d1}]
+    set values [format "Wc %.4g ps, d1 %.4g ps, d2 %.4g ps" [expr {$cancel*1e12}] [expr {$d1*1e12}] [expr {$d2*1e12}]]
+    if {$scale <= 0} {
+        error "$where: long-pulse delays are both zero ($values)"
+    }
+    if {$degradation < $least_degradation} {
+        error "$where: Wc + d2 - d1 is [format %.4g [expr {$degradation*1e12}]] ps, below\
+            [format %.2g [expr {$least_degradation*1e12}]] ps ($values)"
+    }
+    if {[llength $results] == 0} {
+        error "$where: no samples"
+    }
+
+    # Monotone in the input width within the bisection resolution
+    set pairs [list {0.0 -1.0}]
+    set onset {}
+    set last_in $cancel
+    set last_out 0.0
+    foreach result [lsort -real -index 1 [lmap result $results {list $result [dict get $result width_in]}]] {
+        set result [lindex $result 0]
+        set width_in [dict get $result width_in]
+        set width_out [dict get $result width_out]
+        set shown [format "Wi %.4g ps, Wo %.4g ps" [expr {$width_in*1e12}] [expr {$width_out*1e12}]]
+        if {$width_in <= $last_in} {
+            error "$where: a sample at $shown lies at or below the one before it or Wc ($values)"
+        }
+        if {$width_out <= 0 && $width_in > $cancel + $resolution} {
+            error "$where: the sample at $shown is swallowed above the cancellation width ($values)"
+        }
+        if {$width_out < $last_out - $resolution} {
+            error "$where: samples are not monotone, $shown after Wo\
+                [format %.4g [expr {$last_out*1e12}]] ps ($values)"
+        }
+        set excess [expr {$width_in - $cancel}]
+        lappend pairs [list [expr {sqrt($excess / $scale)}] \
+            [expr {($width_out - ($width_in + $d2 - $d1)) / $degradation}]]
+        if {[dict exists $result kind] && [dict get $result kind] eq "onset"} {
+            lappend onset [list $excess $width_out]
+        }
+        set last_in $width_in
+        set last_out $width_out
+    }
+
+    # Onset steepness, Wo = k sqrt(Wi - Wc) in the least-squares sense
+    set k ""
+    if {[llength $onset] > 0} {
+        set numerator 0.0
+        set denominator 0.0
+        foreach entry $onset {
+            lassign $entry excess width_out
+            set numerator [expr {$numerator + $width_out * sqrt($excess)}]
+            set denominator [expr {$denominator + $excess}]
+        }
+        set k [expr {$numerator / $denominator}]
+    }
+    return [dict create status ok cancel $cancel d1 $d1 d2 $d2 scale $scale k $k pairs $pairs]
+}
+
+###########################################################################
+# Monotone cubic
+###########################################################################
+
+# Fritsch-Carlson tangents of pairs sorted by s
+proc feint::idm::tangents {pairs} {
+    set count [llength $pairs]
+    if {$count < 2} {
+        error "monotone cubic: needs two pairs or more, not $count"
+    }
+    set secants {}
+    for {set i 0} {$i < $count - 1} {incr i} {
+        lassign [lindex $pairs $i] x0 y0
+        lassign [lindex $pairs [expr {$i + 1}]] x1 y1
+        if {$x1 <= $x0} {
+            error "monotone cubic: s does not rise at pair [expr {$i + 1}]"
+        }
+        lappend secants [expr {($y1 - $y0) / ($x1 - $x0)}]
+    }
+    set slopes [list [lindex $secants 0]]
+    for {set i 1} {$i < $count - 1} {incr i} {
+        set left [lindex $secants [expr {$i - 1}]]
+        set right [lindex $secants $i]
+        lappend slopes [expr {$left * $right <= 0 ? 0.0 : ($left + $right) / 2.0}]
+    }
+    lappend slopes [lindex $secants end]
+
+    # Limit the tangents to the monotone region
+    for {set i 0} {$i < $count - 1} {incr i} {
+        set secant [lindex $secants $i]
+        if {$secant == 0} {
+            lset slopes $i 0.0
+            lset slopes [expr {$i + 1}] 0.0
+            continue
+        }
+        set alpha [expr {[lindex $slopes $i] / $secant}]
+        set beta [expr {[lindex $slopes [expr {$i + 1}]] / $secant}]
+        set size [expr {$alpha * $alpha + $beta * $beta}]
+        if {$size > 9.0} {
+            set tau [expr {3.0 / sqrt($size)}]
+            lset slopes $i [expr {$tau * $alpha * $secant}]
+            lset slopes [expr {$i + 1}] [expr {$tau * $beta * $secant}]
+        }
+    }
+    return $slopes
+}
+
+# y at s; beyond the last pair y holds its last value
+proc feint::idm::curve {pairs slopes s} {
+    if {$s <= [lindex $pairs 0 0]} {
+        return [lindex $pairs 0 1]
+    }
+    if {$s >= [lindex $pairs end 0]} {
+        return [lindex $pairs end 1]
+    }
+    set at 0
+    while {[lindex $pairs [expr {$at + 1}] 0] < $s} {
+        incr at
+    }
+    lassign [lindex $pairs $at] x0 y0
+    lassign [lindex $pairs [expr {$at + 1}]] x1 y1
+    set m0 [lindex $slopes $at]
+    set m1 [lindex $slopes [expr {$at + 1}]]
+    set h [expr {$x1 - $x0}]
+    set t [expr {($s - $x0) / $h}]
+    set t2 [expr {$t * $t}]
+    set t3 [expr {$t2 * $t}]
+    return [expr {(2*$t3 - 3*$t2 + 1) * $y0 + ($t3 - 2*$t2 + $t) * $h * $m0 \
+        + (-2*$t3 + 3*$t2) * $y1 + ($t3 - $t2) * $h * $m1}]
+}
+
+###########################################################################
+# Model of an arc
+###########################################################################
+
+# A model is a dict of the template's slews and loads and the channels by
+# point_key; each channel gains its tangents here
+proc feint::idm::model {slews loads channels} {
+    set ready [dict create]
+    dict for {key channel} $channels {
+        if {[dict get $channel status] eq "ok"} {
+            dict set channel slopes [tangents [dict get $channel pairs]]
+        }
+        dict set ready $key $channel
+    }
+    return [dict create slews $slews loads $loads channels $ready]
+}
+
+proc feint::idm::model_of {arc} {
+    variable channels
+    variable templates
+    set id [dict get $arc id]
+    if {![dict exists $channels $id]} {
+        error "$id has no degradation channel; run fe_fit -channel table first"
+    }
+    set template [dict get $templates [dict get $arc cell]]
+    return [model [dict get $template slews] [dict get $template loads] [dict get $channels $id]]
+}
+
+# Channel of a template point for a pulse polarity
+proc feint::idm::corner_channel {model slew load polarity} {
+    set key [point_key $slew $load $polarity]
+    if {![dict exists $model channels $key]} {
+        error "no degradation channel at template point $key"
+    }
+    set channel [dict get $model channels $key]
+    if {[dict get $channel status] ne "ok"} {
+        error "no degradation channel at template point $key: [dict get $channel reason]"
+    }
+    return $channel
+}
+
+# Bilinear weights of the four template points about (slew, load), on
+# linear axes as OpenSTA interpolates; outside the grid the end intervals extend
+proc feint::idm::corners {model slew load} {
+    set slews [dict get $model slews]
+    set loads [dict get $model loads]
+    set i [segment $slews $slew]
+    set j [segment $loads $load]
+    set s0 [lindex $slews $i]
+    set s1 [lindex $slews [expr {$i + 1}]]
+    set l0 [lindex $loads $j]
+    set l1 [lindex $loads [expr {$j + 1}]]
+    set u [expr {($slew - $s0) / ($s1 - $s0)}]
+    set v [expr {($load - $l0) / ($l1 - $l0)}]
+    return [list \
+        [list $s0 $l0 [expr {(1 - $u) * (1 - $v)}]] [list $s0 $l1 [expr {(1 - $u) * $v}]] \
+        [list $s1 $l0 [expr {$u * (1 - $v)}]] [list $s1 $l1 [expr {$u * $v}]]]
+}
+
+# Cancellation width and onset steepness between template points
+proc feint::idm::model_cancel {model slew load polarity} {
+    set cancel 0.0
+    foreach corner [corners $model $slew $load] {
+        lassign $corner s l weight
+        set cancel [expr {$cancel + $weight * [dict get [corner_channel $model $s $l $polarity] cancel]}]
+    }
+    return $cancel
+}
+
+proc feint::idm::model_steepness {model slew load polarity} {
+    set k 0.0
+    foreach corner [corners $model $slew $load] {
+        lassign $corner s l weight
+        set own [dict get [corner_channel $model $s $l $polarity] k]
+        if {$own eq ""} {
+            return ""
+        }
+        set k [expr {$k + $weight * $own}]
+    }
+    return $k
+}
+
+# Output width of a pulse of width Wi with long-pulse delays d1 and d2 at
+# the point. In the Involution Delay Model's terms T is the time from the
+# first output edge to the second input edge, the channel's effective pure
+# delay is d1 - Wc, and the second edge's delay is
+#   δ2(T) = d2 + (d2 - pure) y(sqrt((T + pure) / D)),
+# so that Wo = T + δ2(T). CANCEL overrides the interpolated Wc.
+proc feint::idm::table_width {model slew load polarity d1 d2 width {cancel ""}} {
+    if {$cancel eq ""} {
+        set cancel [model_cancel $model $slew $load $polarity]
+    }
+    set scale [expr {max(abs($d1), abs($d2))}]
+    set pure [expr {$d1 - $cancel}]
+    set t [expr {$width - $d1}]
+    if {$t + $pure <= 0} {
+        return 0.0
+    }
+    set s [expr {sqrt(($t + $pure) / $scale)}]
+    set y 0.0
+    foreach corner [corners $model $slew $load] {
+        lassign $corner s_corner l_corner weight
+        set channel [corner_channel $model $s_corner $l_corner $polarity]
+        set y [expr {$y + $weight * [curve [dict get $channel pairs] [dict get $channel slopes] $s]}]
+    }
+    set delay [expr {$d2 + ($d2 - $pure) * $y}]
+    return [expr {max(0.0, $t + $delay)}]
+}
+
+###########################################################################
+# fe_fit -channel table
+###########################################################################
+
+proc feint::idm::fit_table_arc {arc {subset {}}} {
+    variable polarities
+    variable resolution
+    set id [dict get $arc id]
+    set found [dict create]
+    set failed 0
+    foreach pair [template_points [dict get $arc cell]] {
+        lassign $pair slew load
+        set values [static_at $arc $slew $load]
+        foreach polarity $polarities {
+            set key [point_key $slew $load $polarity]
+            set where "$id at [feint::pulse::describe [dict create slew $slew load $load polarity $polarity]]"
+            lassign [edge_delays $arc $values $polarity] d1 d2
+            if {[catch {
+                set results [samples_of $id 9 $key]
+                if {$subset ne ""} {
+                    set results [lmap index $subset {lindex $results $index}]
+                }
+                build_channel $where $d1 $d2 [cancel_width $arc $slew $load $polarity] $results $resolution
+            } channel]} {
+                set channel [dict create status failed reason $channel d1 $d1 d2 $d2]
+                incr failed
+            }
+            dict set found $key $channel
+        }
+    }
+    return [list $found $failed]
+}
+
+###########################################################################
+# Channel files
+###########################################################################
+
+# Format: a title line, then 'grid slews' and 'grid loads' lines, then a
+# 'point SLEW LOAD POLARITY ok CANCEL D1 D2 K' line per template point and
+# polarity followed by its 'pair S Y' lines, or 'point SLEW LOAD POLARITY
+# failed REASON'. Times in seconds.
+proc feint::idm::write_channels {arc path} {
+    variable channel_format
+    variable channels
+    variable templates
+    set id [dict get $arc id]
+    set template [dict get $templates [dict get $arc cell]]
+    set lines [list "$channel_format: $id, written by fe_fit -channel table"]
+    lappend lines "grid slews [join [lmap value [dict get $template slews] {format %.9e $value}]]"
+    lappend lines "grid loads [join [lmap value [dict get $template loads] {format %.9e $value}]]"
+    dict for {key channel} [dict get $channels $id] {
+        lassign [split $key ,] slew load polarity
+        if {[dict get $channel status] ne "ok"} {
+            lappend lines "point $slew $load $polarity failed [string map {\n " "} [dict get $channel reason]]"
+            continue
+        }
+        set k [dict get $channel k]
+        lappend lines [format "point %s %s %s ok %.9e %.9e %.9e %s" $slew $load $polarity \
+            [dict get $channel cancel] [dict get $channel d1] [dict get $channel d2] \
+            [expr {$k eq "" ? "-" : [format %.9e $k]}]]
+        foreach pair [dict get $channel pairs] {
+            lappend lines [format "pair %.12e %.12e" {*}$pair]
+        }
+    }
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    return $path
+}
+
+proc feint::idm::read_channels {path} {
+    variable channel_format
+    set text [feint::read_file $path "degradation channel"]
+    set lines [split [string trimright $text \n] \n]
+    if {![string match "$channel_format:*" [lindex $lines 0]]} {
+        error "degradation channel: $path does not start with '$channel_format'"
+    }
+    set slews {}
+    set loads {}
+    set channels [dict create]
+    set key ""
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        set garbled "degradation channel: $path line $number is garbled: '$line'"
+        switch [lindex $words 0] {
+            grid {
+                set values [lrange $words 2 end]
+                if {[llength $values] < 2 || ![all_numbers $values]} {
+                    error $garbled
+                }
+                switch [lindex $words 1] {
+                    slews { set slews $values }
+                    loads { set loads $values }
+                    default { error $garbled }
+                }
+            }
+            point {
+                lassign $words - slew load polarity status
+                if {$polarity ni {high low} || ![all_numbers [list $slew $load]]} {
+                    error $garbled
+                }
+                set key [point_key $slew $load $polarity]
+                if {[dict exists $channels $key]} {
+                    error "degradation channel: $path line $number repeats point $key"
+                }
+                if {$status eq "failed"} {
+                    dict set channels $key [dict create status failed reason [join [lrange $words 5 end]]]
+                    set key ""
+                } elseif {$status eq "ok" && [llength $words] == 9 && [all_numbers [lrange $words 5 7]]} {
+                    lassign [lrange $words 5 end] cancel d1 d2 k
+                    if {$k eq "-"} {
+                        set k ""
+                    } elseif {![string is double -strict $k]} {
+                        error $garbled
+                    }
+                    dict set channels $key [dict create status ok cancel $cancel d1 $d1 d2 $d2 \
+                        scale [expr {max(abs($d1), abs($d2))}] k $k pairs {}]
+                } else {
+                    error $garbled
+                }
+            }
+            pair {
+                if {$key eq "" || [llength $words] != 3 || ![all_numbers [lrange $words 1 2]]} {
+                    error $garbled
+                }
+                dict set channels $key pairs [linsert [dict get $channels $key pairs] end [lrange $words 1 2]]
+            }
+            default {
+                error $garbled
+            }
+        }
+    }
+    if {[llength $slews] < 2 || [llength $loads] < 2} {
+        error "degradation channel: $path has no grid"
+    }
+    set expected [expr {2 * [llength $slews] * [llength $loads]}]
+    if {[dict size $channels] != $expected} {
+        error "degradation channel: $path holds [dict size $channels] points, not the $expected of its grid"
+    }
+    foreach slew $slews {
+        foreach load $loads {
+            foreach polarity {high low} {
+                set key [point_key $slew $load $polarity]
+                if {![dict exists $channels $key]} {
+                    error "degradation channel: $path has no point $key"
+                }
+                set channel [dict get $channels $key]
+                if {[dict get $channel status] eq "ok" && [llength [dict get $channel pairs]] < 2} {
+                    error "degradation channel: $path point $key has fewer than two pairs"
+                }
+            }
+        }
+    }
+    return [model $slews $loads $channels]
+}
+
+proc feint::idm::all_numbers {values} {
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            return 0
+        }
+    }
+    return 1
+}

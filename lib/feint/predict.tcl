@@ -1,0 +1,279 @@
+###########################################################################
+# predict.tcl: degradation tables and the involution check
+###########################################################################
+
+feint::define_cmd_args "fe_predict" {[-arc name] -table degradation -out folder}
+
+# Writes the degradation table of every arc that passed its comparison, and
+# the exp-channel table, checked for the involution, of every arc whose
+# exp-channel held as well
+proc fe_predict {args} {
+    feint::parse_key_args fe_predict args keys {-arc -table -out} flags {}
+    feint::check_argc_eq0 fe_predict $args
+    if {![dict exists $keys -table] || [dict get $keys -table] ne "degradation"} {
+        error "fe_predict: -table degradation is the only table built"
+    }
+    if {![dict exists $keys -out]} {
+        error "fe_predict: -out names the folder of the tables"
+    }
+    package require expfit
+    set folder [dict get $keys -out]
+    if {[file pathtype $folder] eq "relative"} {
+        set folder [file join $feint::build $folder]
+    }
+    file mkdir $folder
+    set written {}
+    set left_out {}
+    set exp_written 0
+    foreach arc [feint::idm::arcs_of $keys] {
+        set id [dict get $arc id]
+        if {![dict exists $feint::idm::compared $id]} {
+            error "fe_predict: $id has not been compared; run fe_compare first, because an arc that misses is never written"
+        }
+        set result [dict get $feint::idm::compared $id]
+        if {![dict get $result pass]} {
+            lappend left_out $id
+            continue
+        }
+        lappend written [feint::idm::write_degradation $arc $folder]
+        if {[dict get $result exp worst ratio] <= 1.0} {
+            set path [feint::idm::write_table $arc [file join $folder exp]]
+            feint::idm::check_involution $path
+            lappend written $path
+            incr exp_written
+        }
+    }
+    feint::progress "predict: [expr {[llength $written] - $exp_written}] degradation tables and $exp_written exp-channel tables written,\
+        [llength $left_out] arcs left out as misses"
+    return $written
+}
+
+proc feint::idm::file_name {id} {
+    return [string map {: __ > "" - _ \[ _ \] "" ! n & _} $id]
+}
+
+###########################################################################
+# Degradation tables
+###########################################################################
+
+# Format: comment lines, then per template point and polarity a 'point
+# SLEW LOAD POLARITY cancel WC d1 D1 d2 D2' line, 'rise' or 'fall' rows of T
+# and the second output edge's delay δ(T) = Wo - T with T = Wi - d1, and
+# 'width' rows of Wi and Wo. Times in seconds.
+proc feint::idm::write_degradation {arc folder} {
+    set id [dict get $arc id]
+    set model [model_of $arc]
+    set lines [list "# feint degradation table of $id, degradation channel, written by fe_predict" \
+        "# point SLEW LOAD POLARITY cancel WC d1 D1 d2 D2 (seconds)" \
+        "# rise T DELTA_UP or fall T DELTA_DOWN, the second output edge's delay with T = Wi - d1" \
+        "# width WIDTH_IN WIDTH_OUT"]
+    foreach pair [template_points [dict get $arc cell]] {
+        lassign $pair slew load
+        foreach polarity {high low} {
+            set channel [corner_channel $model $slew $load $polarity]
+            set d1 [dict get $channel d1]
+            set d2 [dict get $channel d2]
+            set cancel [dict get $channel cancel]
+            set second [expr {[first_edge $arc $polarity] eq "up" ? "fall" : "rise"}]
+            lappend lines [format "point %.6e %.6e %s cancel %.9e d1 %.9e d2 %.9e" $slew $load $polarity $cancel $d1 $d2]
+            set rows {}
+            foreach s {0.0 0.02 0.05 0.1 0.15 0.224 0.3 0.4 0.5 0.65 0.8 1.0 1.2 1.4 1.7 2.0} {
+                set width [expr {$cancel + $s * $s * [dict get $channel scale]}]
+                set output [table_width $model $slew $load $polarity $d1 $d2 $width]
+                lappend lines [format "%s %.9e %.9e" $second [expr {$width - $d1}] [expr {$output - ($width - $d1)}]]
+                lappend rows [format "width %.9e %.9e" $width $output]
+            }
+            lappend lines {*}$rows
+        }
+    }
+    set path [file join $folder [file_name $id].txt]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    return $path
+}
+
+###########################################################################
+# Exp-channel tables
+###########################################################################
+
+# Format: comment lines, then per template point a 'point' line stating its
+# channel, 'rise' and 'fall' rows of OFFSET and delay where T = OFFSET less the
+# other edge's long-pulse delay, and 'width' rows of input and output widths.
+# Offsets run geometrically so that rows reach far into the log singularity.
+proc feint::idm::write_table {arc folder} {
+    set id [dict get $arc id]
+    file mkdir $folder
+    set lines [list "# feint exp-channel table of $id, generated by fe_predict" \
+        "# point SLEW LOAD d_up D_UP d_down D_DOWN tau_up TAU_UP tau_down TAU_DOWN tp TP vth VTH (seconds)" \
+        "# rise OFFSET DELTA_UP with T = OFFSET - D_DOWN; fall OFFSET DELTA_DOWN with T = OFFSET - D_UP" \
+        "# width WIDTH_IN WIDTH_OUT_HIGH WIDTH_OUT_LOW (input pulse high or low)"]
+    foreach pair [template_points [dict get $arc cell]] {
+        lassign $pair slew load
+        set channel [channel_at $arc $slew $load]
+        set up [dict get $channel d_up]
+        set down [dict get $channel d_down]
+        lassign [expfit::taus $up $down [dict get $channel tp] [dict get $channel vth]] tau_up tau_down
+        lappend lines {*}[point_rows $slew $load $up $down $tau_up $tau_down [dict get $channel tp] [dict get $channel vth]]
+        foreach fraction {0.5 0.8 1.0 1.2 1.5 2 3 5} {
+            set width [expr {$fraction * max($up, $down)}]
+            lappend lines [format "width %.9e %.9e %.9e" $width \
+                [exp_width $arc $channel high $width] [exp_width $arc $channel low $width]]
+        }
+    }
+    set path [file join $folder [file_name $id].txt]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    return $path
+}
+
+proc feint::idm::point_rows {slew load up down tau_up tau_down tp vth} {
+    set lines [list [format "point %.6e %.6e d_up %.17e d_down %.17e tau_up %.17e tau_down %.17e tp %.17e vth %.17f" \
+        $slew $load $up $down $tau_up $tau_down $tp $vth]]
+    foreach {kind self tau_self other tau_other} [list rise $up $tau_up $down $tau_down fall $down $tau_down $up $tau_up] {
+        for {set index 0} {$index < 300} {incr index} {
+            set offset [expr {[from_coordinate [expr {-23.0 + 51.0 * $index / 299.0}]] * $tau_other}]
+            lappend lines [format "%s %.17e %.17e" $kind $offset \
+                [expfit::edge $self $tau_self $other $tau_other [expr {$offset - $other}]]]
+        }
+    }
+    return $lines
+}
+
+# Row coordinate v = ln x + x of x = offset / tau: even steps in v resolve both
+# the log singularity at small x and the exponential approach at large x
+proc feint::idm::coordinate {offset tau} {
+    set x [expr {$offset / $tau}]
+    return [expr {log($x) + $x}]
+}
+
+proc feint::idm::from_coordinate {v} {
+    set x [expr {$v < 1.0 ? exp($v) : $v}]
+    for {set count 0} {$count < 60} {incr count} {
+        set x [expr {max($x - (log($x) + $x - $v) / (1.0 / $x + 1.0), 1e-300)}]
+    }
+    return $x
+}
+
+# Each point's rows, interpolated by cubics in their coordinate, must make
+# an involution: |-δ↑(-δ↓(T)) - T| within 0.01 ps from 1 ps above the domain limit
+# to where the exponential term falls below 1e-9
+proc feint::idm::check_involution {path} {
+    set text [feint::read_file $path "involution: degradation table"]
+    set points {}
+    set point {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        set words [split [regsub -all {\s+} [string trim $line] " "]]
+        set kind [lindex $words 0]
+        switch $kind {
+            point {
+                if {$point ne ""} {
+                    lappend points $point
+                }
+                if {[llength $words] != 15} {
+                    error "involution: $path line $number is not a point line"
+                }
+                set point [dict create line $number rise {} fall {}]
+                foreach {name value} [lrange $words 3 end] {
+                    if {![string is double -strict $value]} {
+                        error "involution: $path line $number has a garbled $name"
+                    }
+                    dict set point $name $value
+                }
+            }
+            rise - fall {
+                if {$point eq "" || [llength $words] != 3} {
+                    error "involution: $path line $number is a delay row outside a point"
+                }
+                lassign [lrange $words 1 end] offset value
+                if {![string is double -strict $offset] || ![string is double -strict $value] || $offset <= 0} {
+                    error "involution: $path line $number has a garbled $kind row"
+                }
+                # The log of the distance below the long-pulse delay keeps its digits
+                # where the delay has almost reached it
+                set tau [dict get $point [expr {$kind eq "rise" ? "tau_down" : "tau_up"}]]
+                set below [expr {[dict get $point [expr {$kind eq "rise" ? "d_up" : "d_down"}]] - $value}]
+                if {$below <= 0} {
+                    error "involution: $path line $number: a $kind delay at or above its long-pulse delay"
+                }
+                dict lappend point $kind [list [coordinate $offset $tau] [expr {log($below)}]]
+            }
+            width {}
+            default {
+                error "involution: $path line $number is not a point, rise, fall or width row"
+            }
+        }
+    }
+    if {$point ne ""} {
+        lappend points $point
+    }
+    if {[llength $points] == 0} {
+        error "involution: $path holds no point"
+    }
+    set checked 0
+    foreach point $points {
+        incr checked [involution_residuals $path $point]
+    }
+    return $checked
+}
+
+# Cubic through the four rows about X, rows sorted by their first entry
+proc feint::idm::cubic {rows x what} {
+    set count [llength $rows]
+    if {$count < 4} {
+        error "involution: $what has fewer than four rows"
+    }
+    if {$x < [lindex $rows 0 0] || $x > [lindex $rows end 0]} {
+        error "involution: $what is asked outside its rows"
+    }
+    set at 1
+    while {$at < $count - 3 && [lindex $rows [expr {$at + 1}] 0] < $x} {
+        incr at
+    }
+    set first [expr {$at - 1}]
+    set value 0.0
+    for {set i 0} {$i < 4} {incr i} {
+        lassign [lindex $rows [expr {$first + $i}]] xi yi
+        set term $yi
+        for {set j 0} {$j < 4} {incr j} {
+            if {$j != $i} {
+                set xj [lindex $rows [expr {$first + $j}] 0]
+                set term [expr {$term * ($x - $xj) / ($xi - $xj)}]
+            }
+        }
+        set value [expr {$value + $term}]
+    }
+    return $value
+}
+
+proc feint::idm::involution_residuals {path point} {
+    set where "$path point at line [dict get $point line]"
+    set up [dict get $point d_up]
+    set down [dict get $point d_down]
+    set rise [lsort -real -index 0 [dict get $point rise]]
+    set fall [lsort -real -index 0 [dict get $point fall]]
+    set low 1e-12
+    set high [expr {[dict get $point tau_up] * log(1e9)}]
+    set count 0
+    foreach fraction [feint::table::geometric 1.0 [expr {$high / $low}] 120] {
+        set offset [expr {$low * $fraction}]
+        set t [expr {$offset - $up}]
+        set back [expr {exp([cubic $fall [coordinate $offset [dict get $point tau_up]] "$where fall rows"])}]
+        if {$back <= 0} {
+            error "involution: $where: -δ↓([format %.4g [expr {$t*1e12}]] ps) lies outside the domain of δ↑"
+        }
+        set rising [expr {$up - exp([cubic $rise [coordinate $back [dict get $point tau_down]] "$where rise rows"])}]
+        set residual [expr {abs(-$rising - $t)}]
+        if {$residual > 0.01e-12} {
+            error "involution: $where: |-δ↑(-δ↓(T)) - T| is [format %.3g [expr {$residual*1e12}]] ps at T = [format %.4g [expr {$t*1e12}]] ps"
+        }
+        incr count
+    }
+    return $count
+}

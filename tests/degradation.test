@@ -1,0 +1,488 @@
+###########################################################################
+# degradation.test: measured degradation channel and the pulse row
+###########################################################################
+
+source [file join [file dirname [file normalize [info script]]] setup.tcl]
+
+# Readable values
+proc ps {seconds} {
+    return [format %.9g [expr {$seconds * 1e12}]]
+}
+
+proc plain {value} {
+    return [format %.9g $value]
+}
+
+proc write_text {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+    return $path
+}
+
+# One channel of pairs, Wc and long-pulse delays in ps
+proc channel_of {cancel d1 d2 pairs} {
+    set d1 ${d1}e-12
+    set d2 ${d2}e-12
+    return [dict create status ok cancel ${cancel}e-12 d1 $d1 d2 $d2 scale [expr {max(abs($d1), abs($d2))}] k "" pairs $pairs]
+}
+
+# Same channel at every point of a 2 by 2 grid
+set small_slews {10e-12 100e-12}
+set small_loads {1e-15 10e-15}
+
+proc uniform_channels {channel} {
+    set channels [dict create]
+    foreach slew $::small_slews {
+        foreach load $::small_loads {
+            foreach polarity {high low} {
+                dict set channels [feint::idm::point_key $slew $load $polarity] $channel
+            }
+        }
+    }
+    return $channels
+}
+
+###########################################################################
+# Building a channel
+###########################################################################
+
+test channel-pair-by-hand {a sample becomes the (s, y) pair of the definition} -body {
+    # d1 80 ps, d2 100 ps, Wc 120 ps, Wi 150 ps, Wo 110 ps: D = 100 ps,
+    # s = sqrt(30 / 100) = 0.547722558, y = (110 - 170) / (120 + 20) = -3/7 = -0.428571429
+    set channel [feint::idm::build_channel here 80e-12 100e-12 120e-12 {{width_in 150e-12 width_out 110e-12}} 0.1e-12]
+    list [ps [dict get $channel scale]] [lindex [dict get $channel pairs] 0] \
+        [lmap value [lindex [dict get $channel pairs] 1] {plain $value}]
+} -result {100 {0.0 -1.0} {0.547722558 -0.428571429}}
+
+test channel-onset-steepness {onset samples give k of Wo = k sqrt(Wi - Wc)} -body {
+    # one onset sample at Wi - Wc = 4 ps with Wo 6 ps: k = 6e-12 / sqrt(4e-12) = 3e-6
+    set channel [feint::idm::build_channel here 80e-12 100e-12 120e-12 \
+        {{width_in 124e-12 width_out 6e-12 kind onset} {width_in 150e-12 width_out 110e-12}} 0.1e-12]
+    plain [dict get $channel k]
+} -result 3e-06
+
+test channel-reproduces-sample {the table gives back a sample's own output width} -body {
+    set channel [feint::idm::build_channel here 80e-12 100e-12 120e-12 \
+        {{width_in 130e-12 width_out 60e-12} {width_in 150e-12 width_out 110e-12} {width_in 220e-12 width_out 238e-12}} 0.1e-12]
+    set model [feint::idm::model $small_slews $small_loads [uniform_channels $channel]]
+    lmap width {130e-12 150e-12 220e-12} {ps [feint::idm::table_width $model 10e-12 1e-15 high 80e-12 100e-12 $width]}
+} -result {60 110 238}
+
+###########################################################################
+# Polarity of an arc
+###########################################################################
+
+test channel-polarity-inverting {an inverting arc's high pulse starts with its fall delay} -body {
+    set values {delay_rise R delay_fall F}
+    set inverting {id inv_1:A->Y sense negative_unate}
+    set following {id buf_1:A->X sense positive_unate}
+    list [feint::idm::first_edge $inverting high] [feint::idm::edge_delays $inverting $values high] \
+        [feint::idm::edge_delays $inverting $values low] \
+        [feint::idm::first_edge $following high] [feint::idm::edge_delays $following $values high] \
+        [feint::idm::edge_delays $following $values low]
+} -result {down {F R} {R F} up {R F} {F R}}
+
+###########################################################################
+# Monotone cubic
+###########################################################################
+
+test cubic-monotone-steep-step {the cubic on monotone data with a steep step never falls or overshoots} -body {
+    # the step from 0.2 to 0.4 has a secant of 7 beside 0.5 and 0.25, so both of its ends are limited
+    set pairs {{0.0 -1.0} {0.2 -0.9} {0.4 0.5} {0.6 0.55} {1.0 0.6}}
+    set slopes [feint::idm::tangents $pairs]
+    set last -1.0
+    set problems {}
+    for {set step 0} {$step <= 2000} {incr step} {
+        set s [expr {$step / 2000.0}]
+        set y [feint::idm::curve $pairs $slopes $s]
+        if {$y < $last} {
+            lappend problems "falls at s = $s"
+        }
+        if {$y < -1.0 || $y > 0.6} {
+            lappend problems "leaves the data at s = $s"
+        }
+        set last $y
+    }
+    set problems
+} -result {}
+
+test cubic-hermite-by-hand {the cubic between two pairs is the Hermite form of the limited tangents} -body {
+    # secants 1 and 2, tangents 1, 1.5 and 2; at t = 0.5 the Hermite weights are 1/2, 1/8, 1/2, -1/8:
+    # y(0.5) = -0.5 + 0.125 - 0.1875 = -0.5625, y(1.5) = 0.1875 + 1 - 0.25 = 0.9375
+    set pairs {{0.0 -1.0} {1.0 0.0} {2.0 2.0}}
+    set slopes [feint::idm::tangents $pairs]
+    list {*}$slopes [feint::idm::curve $pairs $slopes 0.5] [feint::idm::curve $pairs $slopes 1.5] \
+        [feint::idm::curve $pairs $slopes 3.0]
+} -result {1.0 1.5 2.0 -0.5625 0.9375 2.0}
+
+test cubic-anchor-at-cancel {s = 0 gives y = -1} -body {
+    set channel [feint::idm::build_channel here 80e-12 100e-12 120e-12 {{width_in 150e-12 width_out 110e-12}} 0.1e-12]
+    feint::idm::curve [dict get $channel pairs] [feint::idm::tangents [dict get $channel pairs]] 0.0
+} -result -1.0
+
+test table-width-at-cancel {a pulse at or below Wc vanishes, one just above gives a small width} -body {
+    # 0.01 ps above Wc: s = 0.01, y = -1 + 0.01 (4/7) / sqrt(0.3), and with d2 - pure = 140 ps
+    # Wo = 0.01 + 140 * 0.01 * 1.04328106 = 1.47059349 ps
+    set channel [feint::idm::build_channel here 80e-12 100e-12 120e-12 {{width_in 150e-12 width_out 110e-12}} 0.1e-12]
+    set model [feint::idm::model $small_slews $small_loads [uniform_channels $channel]]
+    list [feint::idm::table_width $model 10e-12 1e-15 high 80e-12 100e-12 120e-12] \
+        [feint::idm::table_width $model 10e-12 1e-15 high 80e-12 100e-12 119.9e-12] \
+        [format %.6g [expr {[feint::idm::table_width $model 10e-12 1e-15 high 80e-12 100e-12 120.01e-12] * 1e12}]]
+} -result {0.0 0.0 1.47059}
+
+###########################################################################
+# Between template points
+###########################################################################
+
+# A 3 by 3 model whose points all differ. Wc in ps and y at s = 0.5, high pulses:
+#             1 fF    5 fF   20 fF
+#   10 ps     30      34     45        -0.60  -0.55  -0.50
+#   50 ps     40      47     60        -0.45  -0.40  -0.30
+#  200 ps     70      78     96        -0.35  -0.20  -0.10
+# Low pulses have Wc 5 ps more and y 0.05 less. Each curve rises by
+# 0.3 more to s = 1 and by 0.45 more to s = 2.
+set wide_slews {10e-12 50e-12 200e-12}
+set wide_loads {1e-15 5e-15 20e-15}
+set wide_cancel {{30 34 45} {40 47 60} {70 78 96}}
+set wide_y {{-0.60 -0.55 -0.50} {-0.45 -0.40 -0.30} {-0.35 -0.20 -0.10}}
+
+proc wide_channels {} {
+    set channels [dict create]
+    foreach slew $::wide_slews cancels $::wide_cancel ys $::wide_y {
+        foreach load $::wide_loads cancel $cancels y $ys {
+            foreach polarity {high low} shift {0 5} lower {0.0 0.05} {
+                set at [expr {$y - $lower}]
+                set pairs [list {0.0 -1.0} [list 0.5 [format %.4f $at]] [list 1.0 [format %.4f [expr {$at + 0.3}]]] \
+                    [list 2.0 [format %.4f [expr {$at + 0.45}]]]]
+                dict set channels [feint::idm::point_key $slew $load $polarity] \
+                    [channel_of [expr {$cancel + $shift}] 70 100 $pairs]
+            }
+        }
+    }
+    return $channels
+}
+set wide_model [feint::idm::model $wide_slews $wide_loads [wide_channels]]
+
+test table-last-interval-both-axes {Wc and Wo inside the last slew and load intervals are bilinear in the corners} -body {
+    # slew 87.5 ps (u = 0.25 of 50..200), load 16.25 fF (v = 0.75 of 5..20); weights 0.1875 0.5625 0.0625 0.1875
+    # Wc = 47*0.1875 + 60*0.5625 + 78*0.0625 + 96*0.1875 = 65.4375 ps
+    # y(0.5) = -0.40*0.1875 - 0.30*0.5625 - 0.20*0.0625 - 0.10*0.1875 = -0.275
+    # d1 70, d2 100: pure = 4.5625, Wi = 65.4375 + 25 = 90.4375 gives s = 0.5, T = 20.4375,
+    # Wo = 20.4375 + 100 + 95.4375 * -0.275 = 94.1921875 ps
+    list [ps [feint::idm::model_cancel $wide_model 87.5e-12 16.25e-15 high]] \
+        [ps [feint::idm::table_width $wide_model 87.5e-12 16.25e-15 high 70e-12 100e-12 90.4375e-12]]
+} -result {65.4375 94.1921875}
+
+test table-first-interval-both-axes {Wc and Wo inside the first slew and load intervals are bilinear in the corners} -body {
+    # slew 20 ps (u = 0.25 of 10..50), load 4 fF (v = 0.75 of 1..5)
+    # Wc = 30*0.1875 + 34*0.5625 + 40*0.0625 + 47*0.1875 = 36.0625 ps
+    # y(0.5) = -0.60*0.1875 - 0.55*0.5625 - 0.45*0.0625 - 0.40*0.1875 = -0.525
+    # pure = 33.9375, Wi = 61.0625, T = -8.9375, Wo = -8.9375 + 100 + 66.0625 * -0.525 = 56.3796875 ps
+    list [ps [feint::idm::model_cancel $wide_model 20e-12 4e-15 high]] \
+        [ps [feint::idm::table_width $wide_model 20e-12 4e-15 high 70e-12 100e-12 61.0625e-12]]
+} -result {36.0625 56.3796875}
+
+test table-low-polarity-own-corners {a low pulse uses the low channels of the same corners} -body {
+    # Wc 5 ps more than for high pulses: 70.4375 ps; y 0.05 less: -0.325
+    # Wi = 95.4375 gives s = 0.5, pure = -0.4375, T = 25.4375, Wo = 125.4375 + 100.4375 * -0.325 = 92.7953125 ps
+    list [ps [feint::idm::model_cancel $wide_model 87.5e-12 16.25e-15 low]] \
+        [ps [feint::idm::table_width $wide_model 87.5e-12 16.25e-15 low 70e-12 100e-12 95.4375e-12]]
+} -result {70.4375 92.7953125}
+
+test table-on-template-point {a point of use on a template point takes that point's own channel} -body {
+    # 50 ps, 5 fF: Wc 47, y(0.5) -0.40; Wi 72: pure 23, T 2, Wo = 102 + 77 * -0.4 = 71.2 ps
+    # 200 ps, 20 fF (last point): Wc 96, y(0.5) -0.10; Wi 121: pure -26, T 51, Wo = 151 + 126 * -0.1 = 138.4 ps
+    list [expr {[feint::idm::model_cancel $wide_model 50e-12 5e-15 high] == 47e-12}] \
+        [ps [feint::idm::table_width $wide_model 50e-12 5e-15 high 70e-12 100e-12 72e-12]] \
+        [expr {[feint::idm::model_cancel $wide_model 200e-12 20e-15 high] == 96e-12}] \
+        [ps [feint::idm::table_width $wide_model 200e-12 20e-15 high 70e-12 100e-12 121e-12]]
+} -result {1 71.2 1 138.4}
+
+test table-failed-corner {a failed corner of the interval gives no prediction} -body {
+    set channels [wide_channels]
+    dict set channels [feint::idm::point_key 200e-12 20e-15 high] {status failed reason {samples are not monotone}}
+    set model [feint::idm::model $wide_slews $wide_loads $channels]
+    feint::idm::table_width $model 87.5e-12 16.25e-15 high 70e-12 100e-12 90e-12
+} -returnCodes error -result {no degradation channel at template point 2.000000e-10,2.000000e-14,high: samples are not monotone}
+
+###########################################################################
+# Refused channels
+###########################################################################
+
+test build-degradation-floor {Wc + d2 - d1 of 0.099 ps fails, 0.101 ps passes} -body {
+    set samples {{width_in 150e-12 width_out 80e-12}}
+    set code [catch {feint::idm::build_channel here 100e-12 20e-12 80.099e-12 $samples 0.1e-12} message]
+    set passing [feint::idm::build_channel here 100e-12 20e-12 80.101e-12 $samples 0.1e-12]
+    list $code $message [dict get $passing status]
+} -result {1 {here: Wc + d2 - d1 is 0.099 ps, below 0.1 ps (Wc 80.1 ps, d1 100 ps, d2 20 ps)} ok}
+
+test build-not-monotone {Wo falling by more than the resolution fails, by less passes} -body {
+    # resolution 0.1 ps: 110 to 109.89 ps fails, 110 to 109.91 ps passes
+    set code [catch {feint::idm::build_channel here 80e-12 100e-12 120e-12 \
+        {{width_in 150e-12 width_out 110e-12} {width_in 160e-12 width_out 109.89e-12}} 0.1e-12} message]
+    set passing [feint::idm::build_channel here 80e-12 100e-12 120e-12 \
+        {{width_in 150e-12 width_out 110e-12} {width_in 160e-12 width_out 109.91e-12}} 0.1e-12]
+    list $code $message [llength [dict get $passing pairs]]
+} -result {1 {here: samples are not monotone, Wi 160 ps, Wo 109.9 ps after Wo 110 ps (Wc 120 ps, d1 80 ps, d2 100 ps)} 3}
+
+test build-swallowed {a sample swallowed past Wc plus the resolution fails, one within it passes} -body {
+    set code [catch {feint::idm::build_channel here 80e-12 100e-12 120e-12 \
+        {{width_in 120.2e-12 width_out 0.0} {width_in 150e-12 width_out 110e-12}} 0.1e-12} message]
+    set passing [feint::idm::build_channel here 80e-12 100e-12 120e-12 \
+        {{width_in 120.05e-12 width_out 0.0} {width_in 150e-12 width_out 110e-12}} 0.1e-12]
+    list $code $message [dict get $passing status]
+} -result {1 {here: the sample at Wi 120.2 ps, Wo 0 ps is swallowed above the cancellation width (Wc 120 ps, d1 80 ps, d2 100 ps)} ok}
+
+test build-sample-at-cancel {a sample at Wc fails} -body {
+    feint::idm::build_channel here 80e-12 100e-12 120e-12 {{width_in 120e-12 width_out 0.0}} 0.1e-12
+} -returnCodes error -result {here: a sample at Wi 120 ps, Wo 0 ps lies at or below the one before it or Wc (Wc 120 ps, d1 80 ps, d2 100 ps)}
+
+test build-negative-d1 {a negative first delay is accepted and D is the larger magnitude} -body {
+    # D = max(10, 200) = 200 ps; Wi 150, Wc 50: s = sqrt(100 / 200) = 0.707106781,
+    # y = (300 - (150 + 210)) / (50 + 210) = -60 / 260 = -0.230769231
+    set channel [feint::idm::build_channel here -10e-12 200e-12 50e-12 {{width_in 150e-12 width_out 300e-12}} 0.1e-12]
+    list [ps [dict get $channel scale]] [lmap value [lindex [dict get $channel pairs] 1] {plain $value}]
+} -result {200 {0.707106781 -0.230769231}}
+
+###########################################################################
+# Judging points
+###########################################################################
+
+test judge-undecided-or-empty {an undecided point or an empty prediction is infinite} -body {
+    list [feint::idm::judge {decided 0 width_out 100e-12} 100e-12] [feint::idm::judge {decided 1 width_out 100e-12} ""]
+} -result {Inf Inf}
+
+test judge-past-pct {an error just past 5 % is over the bound, one just inside is not} -body {
+    # 5 % of 100 ps is 5 ps
+    set entry {decided 1 width_out 100e-12}
+    list [expr {[feint::idm::judge $entry 105.01e-12] > 1}] [expr {[feint::idm::judge $entry 104.99e-12] > 1}]
+} -result {1 0}
+
+test judge-past-ps {an error just past 2 ps where 5 % is smaller is over the bound} -body {
+    # 5 % of 20 ps is 1 ps, so 2 ps applies
+    set entry {decided 1 width_out 20e-12}
+    list [expr {[feint::idm::judge $entry 22.01e-12] > 1}] [expr {[feint::idm::judge $entry 21.99e-12] > 1}]
+} -result {1 0}
+
+test decided-quarter-allowance {a half-step run off by more than a quarter of the allowance is undecided} -body {
+    # 100 ps: allowance 5 ps, quarter 1.25 ps; 20 ps: allowance 2 ps, quarter 0.5 ps
+    list [feint::idm::decided 101.26e-12 100e-12] [feint::idm::decided 101.24e-12 100e-12] \
+        [feint::idm::decided 20.51e-12 20e-12] [feint::idm::decided 19.51e-12 20e-12]
+} -result {0 1 0 1}
+
+test region-worst-both-orders {the worst of each region and over all is found in either order} -body {
+    set entries {
+        {name a region near table_ratio 0.5} {name b region near table_ratio 2.0}
+        {name c region middle table_ratio 1.5} {name d region middle table_ratio 0.3}
+        {name e region long table_ratio 0.7} {name f region long table_ratio 0.9}
+    }
+    set forward [feint::idm::region_worst $entries table_ratio]
+    set backward [feint::idm::region_worst [lreverse $entries] table_ratio]
+    list [dict get $forward worst name] [dict get $forward regions] \
+        [dict get $backward worst name] [dict get $backward regions]
+} -result {b {near 2.0 middle 1.5 long 0.9} b {near 2.0 middle 1.5 long 0.9}}
+
+test region-worst-infinite {an infinite ratio is the worst} -body {
+    set entries {{name a region middle table_ratio 3.0} {name b region long table_ratio Inf}}
+    list [dict get [feint::idm::region_worst $entries table_ratio] worst name] \
+        [dict get [feint::idm::region_worst [lreverse $entries] table_ratio] worst name]
+} -result {b b}
+
+test wc-share-by-hand {the share of the error that the point's own Wc removes} -body {
+    # error 30 - 20 = 10 ps, with its own Wc 21 - 20 = 1 ps: (10 - 1) / 10 = 0.9
+    list [plain [feint::idm::wc_share 30e-12 21e-12 20e-12]] [feint::idm::wc_share 20e-12 21e-12 20e-12]
+} -result {0.9 0.0}
+
+###########################################################################
+# Channel files
+###########################################################################
+
+set wide_arc {id inv_1:A->Y cell sky130_fd_sc_hd__inv_1}
+
+# The namespace's channels and templates hold one arc of the wide model
+proc hold_wide_model {} {
+    set ::saved_channels $feint::idm::channels
+    set ::saved_templates $feint::idm::templates
+    set feint::idm::channels [dict create inv_1:A->Y [wide_channels]]
+    set feint::idm::templates [dict create sky130_fd_sc_hd__inv_1 [dict create name test slews $::wide_slews loads $::wide_loads]]
+}
+
+proc release_wide_model {} {
+    set feint::idm::channels $::saved_channels
+    set feint::idm::templates $::saved_templates
+}
+
+# Written file with its lines passed through a filter
+proc channel_variant {name filter} {
+    hold_wide_model
+    set folder [scratch_dir channel-$name]
+    set written [feint::idm::write_channels $::wide_arc [file join $folder written.txt]]
+    release_wide_model
+    set lines {}
+    foreach line [split [string trimright [feint::read_file $written written] \n] \n] {
+        set line [apply [list line $filter] $line]
+        if {$line ne ""} {
+            lappend lines $line
+        }
+    }
+    return [write_text [file join $folder $name.txt] [join $lines \n]]
+}
+
+test channel-file-round-trip {a written channel file gives the same predictions} -setup hold_wide_model -body {
+    set path [feint::idm::write_channels $wide_arc [file join [scratch_dir channel-round] inv_1__A_Y.txt]]
+    set read [feint::idm::read_channels $path]
+    set same {}
+    foreach point {{87.5e-12 16.25e-15 high 90.4375e-12} {20e-12 4e-15 low 60e-12} {50e-12 5e-15 high 72e-12}} {
+        lassign $point slew load polarity width
+        lappend same [expr {[feint::idm::table_width $read $slew $load $polarity 70e-12 100e-12 $width] \
+            == [feint::idm::table_width $wide_model $slew $load $polarity 70e-12 100e-12 $width]}]
+        lappend same [expr {[feint::idm::model_cancel $read $slew $load $polarity] \
+            == [feint::idm::model_cancel $wide_model $slew $load $polarity]}]
+    }
+    set same
+} -cleanup release_wide_model -result {1 1 1 1 1 1}
+
+test channel-file-failed-point {a failed point is written and read back with its reason} -setup hold_wide_model -body {
+    dict set feint::idm::channels inv_1:A->Y [feint::idm::point_key 10e-12 1e-15 low] {status failed reason {samples are not monotone}}
+    set path [feint::idm::write_channels $wide_arc [file join [scratch_dir channel-failed] inv_1__A_Y.txt]]
+    dict get [feint::idm::read_channels $path] channels [feint::idm::point_key 10e-12 1e-15 low]
+} -cleanup release_wide_model -result {status failed reason {samples are not monotone}}
+
+test channel-file-missing {a missing channel file fails} -body {
+    feint::idm::read_channels [file join [scratch_dir channel-missing] inv_1__A_Y.txt]
+} -returnCodes error -match glob -result {degradation channel */inv_1__A_Y.txt is missing}
+
+test channel-file-garbled-pair {a pair line with a word for a number fails} -body {
+    feint::idm::read_channels [channel_variant garbled_pair {
+        regsub {^pair 5.000000000000e-01 -4.000000000000e-01$} $line {pair 5.000000000000e-01 minus}
+    }]
+} -returnCodes error -match glob -result {degradation channel: */garbled_pair.txt line * is garbled: 'pair 5.000000000000e-01 minus'}
+
+test channel-file-bad-polarity {a point line with a polarity other than high or low fails} -body {
+    feint::idm::read_channels [channel_variant bad_polarity {
+        regsub {^(point 1.000000e-11 1.000000e-15) high } $line {\1 rise }
+    }]
+} -returnCodes error -match glob -result {degradation channel: */bad_polarity.txt line * is garbled: 'point 1.000000e-11 1.000000e-15 rise ok *'}
+
+test channel-file-no-title {a file without its title line fails} -body {
+    feint::idm::read_channels [channel_variant no_title {
+        expr {[string match "# feint*" $line] ? "" : $line}
+    }]
+} -returnCodes error -match glob -result {degradation channel: */no_title.txt does not start with '# feint degradation channel, format 1'}
+
+test channel-file-lacks-point {a file without one template point fails} -body {
+    # the last point line and its four pair lines are dropped
+    set path [channel_variant lacks_point {set line}]
+    set lines [split [string trimright [feint::read_file $path case] \n] \n]
+    feint::idm::read_channels [write_text $path [join [lrange $lines 0 end-5] \n]]
+} -returnCodes error -match glob -result {degradation channel: */lacks_point.txt holds 17 points, not the 18 of its grid}
+
+test channel-file-repeated-point {a point line given twice fails} -body {
+    set path [channel_variant repeated_point {set line}]
+    set lines [split [string trimright [feint::read_file $path case] \n] \n]
+    feint::idm::read_channels [write_text $path [join [concat $lines [lrange $lines end-4 end]] \n]]
+} -returnCodes error -match glob -result {degradation channel: */repeated_point.txt line * repeats point 2.000000e-10,2.000000e-14,low}
+
+test channel-file-off-grid-point {a point off the grid fails even with every grid point present} -body {
+    set path [channel_variant off_grid {set line}]
+    set lines [split [string trimright [feint::read_file $path case] \n] \n]
+    set extra [string map {2.000000e-10 3.000000e-10} [lrange $lines end-4 end]]
+    feint::idm::read_channels [write_text $path [join [concat $lines $extra] \n]]
+} -returnCodes error -match glob -result {degradation channel: */off_grid.txt holds 19 points, not the 18 of its grid}
+
+###########################################################################
+# Pulse row
+###########################################################################
+
+# Channels at every point: Wc 40 ps, d1 70 ps, d2 100 ps, y(0.5) = -0.4.
+# At Wi 65 ps, s = sqrt(25 / 100) = 0.5, pure = 30 ps, T = -5 ps, so
+# Wo = -5 + 100 + 70 * -0.4 = 67 ps anywhere on the grid.
+set row_channel [channel_of 40 70 100 {{0.0 -1.0} {0.5 -0.4} {1.0 -0.1} {2.0 0.0}}]
+
+# Channel files of arcs in a folder
+proc row_channels {folder ids} {
+    set saved_channels $feint::idm::channels
+    set saved_templates $feint::idm::templates
+    foreach id $ids {
+        set cell sky130_fd_sc_hd__[lindex [split $id :] 0]
+        dict set feint::idm::templates $cell [dict create name test slews $::small_slews loads $::small_loads]
+        dict set feint::idm::channels $id [uniform_channels $::row_channel]
+        feint::idm::write_channels [dict create id $id cell $cell] [file join $folder [feint::idm::file_name $id].txt]
+    }
+    set feint::idm::channels $saved_channels
+    set feint::idm::templates $saved_templates
+}
+
+# Unseen line of Wi 65 ps at 30 ps and 4 fF, d1 70 ps, d2 100 ps
+proc row_line {polarity width_out} {
+    return "unseen 3.000000000e-11 4.000000000e-15 $polarity middle 6.500000000e-11 7.000000000e-11 1.000000000e-10 $width_out 1"
+}
+
+# Scratch folder with channels of both arcs, the unseen file and the pending list
+proc row_case {name unseen pending} {
+    set folder [scratch_dir row-$name]
+    row_channels [file join $folder channels] {inv_1:A->Y nand2_1:A->Y}
+    write_text [file join $folder unseen_tt.txt] "# feint unseen points, format 1: tt, written by fe_compare\n$unseen"
+    write_text [file join $folder pending] "# pending\n$pending"
+    return $folder
+}
+
+proc row_of {folder} {
+    feint::idm::row [file join $folder unseen_tt.txt] [file join $folder channels] [file join $folder pending]
+}
+
+# Arcs of the unseen file: inv_1 misses by 13 ps of 80 (ratio 3.25), nand2_1 by 3 ps of 70 (ratio 0.857)
+set row_missing "arc inv_1:A->Y 0.2\n[row_line high 8.000000000e-11]"
+set row_near "arc nand2_1:A->Y 0.6\n[row_line low 7.000000000e-11]"
+
+test row-listed-left-out {an arc listed as pulse:ID is left out of the row} -body {
+    set folder [row_case listed "$row_missing\n$row_near" "pulse:inv_1:A->Y near points wait for a finer step"]
+    set row [row_of $folder]
+    list [dict get $row arcs] [dict get $row unseen id] [format %.4f [dict get $row unseen ratio]] [dict get $row edges id]
+} -result {nand2_1:A->Y nand2_1:A->Y 0.8571 nand2_1:A->Y}
+
+test row-unlisted-miss {an unlisted miss gives a worst ratio above 1 with its arc} -body {
+    set folder [row_case unlisted "$row_missing\n$row_near" "pulse_method not finished in full"]
+    set row [row_of $folder]
+    list [dict get $row unseen id] [ps [dict get $row unseen predicted]] [format %.4f [dict get $row unseen ratio]]
+} -result {inv_1:A->Y 67 3.2500}
+
+test row-worst-both-orders {the worst unseen point and the worst edge are found in either order} -body {
+    set forward [row_of [row_case forward "$row_missing\n$row_near" "pulse_method not finished in full"]]
+    set backward [row_of [row_case backward "$row_near\n$row_missing" "pulse_method not finished in full"]]
+    list [dict get $forward unseen id] [dict get $forward edges id] [dict get $backward unseen id] [dict get $backward edges id]
+} -result {inv_1:A->Y nand2_1:A->Y inv_1:A->Y nand2_1:A->Y}
+
+test row-all-listed {a row whose every arc stands on the pending list fails} -body {
+    row_of [row_case all "$row_missing\n$row_near" \
+        "pulse:inv_1:A->Y near points wait for a finer step\npulse:nand2_1:A->Y near points wait for a finer step"]
+} -returnCodes error -result {every arc of the run stands on the pending list, so no arc is left to judge}
+
+test row-missing-channel-file {an unlisted arc without its channel file fails} -body {
+    set folder [row_case no_channel "$row_missing\n$row_near" "pulse_method not finished in full"]
+    file delete [file join $folder channels nand2_1__A_Y.txt]
+    row_of $folder
+} -returnCodes error -match glob -result {degradation channel */nand2_1__A_Y.txt is missing}
+
+test row-garbled-unseen {an unseen line with a word for a number fails} -body {
+    row_of [row_case garbled "$row_missing\n[string map {6.500000000e-11 wide} [row_line low 7.000000000e-11]]" \
+        "pulse_method not finished in full"]
+} -returnCodes error -match glob -result {unseen points: */unseen_tt.txt line 4 is garbled: 'unseen * low middle wide *'}
+
+test row-unseen-before-arc {an unseen line before any arc line fails} -body {
+    row_of [row_case orphan "[row_line low 7.000000000e-11]\n$row_near" "pulse_method not finished in full"]
+} -returnCodes error -match glob -result {unseen points: */unseen_tt.txt line 2 is garbled: *}
+
+test row-repeated-arc {an arc line given twice fails} -body {
+    row_of [row_case repeated "$row_missing\n$row_near\narc inv_1:A->Y 0.2" "pulse_method not finished in full"]
+} -returnCodes error -match glob -result {unseen points: */unseen_tt.txt line 6 repeats arc inv_1:A->Y}
+
+test row-missing-unseen {a missing unseen file fails} -body {
+    set folder [row_case missing "$row_missing" "pulse_method not finished in full"]
+    file delete [file join $folder unseen_tt.txt]
+    row_of $folder
+} -returnCodes error -match glob -result {unseen points */unseen_tt.txt is missing}
+
+cleanupTests

@@ -8,10 +8,10 @@ The two commands below do all set-up on a fresh machine.
 
 | Command | What it does |
 |---|---|
-| `make run` | the main job, `flows/first_release.tcl`, which writes `build/lib/tt/feint_tt.lib` |
-| `make check` | the test command: tcltest suite, the main job from an empty `build/`, `signoff run signoff/feint.toml`, and the list of unmet figures |
+| `make run` | the main job, `flows/first_release.tcl`: the Liberty of the six cells and the pulse method on all 16 arcs, with its report in `build/reports/pulse_report_tt.md` |
+| `make check` | the test command: tcltest suite, CI's fixed sample `flows/ci.tcl` from an empty `build/`, `signoff run signoff/feint.toml`, and the list of unmet figures |
 
-`make check` ends in a line `N passed, N failed` for the tcltest suite, then runs the flow and sign-off. It fails on a failed test, a failed flow, a sign-off verdict of SIGNOFF FAIL or SIGNOFF ERROR, or a pending list that holds an accuracy check or lacks a miss of the run. CI (`.ci/run`) installs the Debian packages it uses, checks the tools, calls `make check` and prints its wall time.
+`make check` ends in a line `N passed, N failed` for the tcltest suite, then runs the flow and sign-off. CI's sample writes the Liberty of all six cells, because the kit median is a figure of the corner, and runs the pulse method on nor2_1:A->Y and or2_2:A->X, the arcs that the specification's example commands name. It fails on a failed test, a failed flow, a sign-off verdict of SIGNOFF FAIL or SIGNOFF ERROR, or a pending list that holds an accuracy check or lacks a miss of the run. CI (`.ci/run`) installs the Debian packages it uses, checks the tools, calls `make check` and prints its wall time.
 
 ## 2. Tools
 
@@ -37,25 +37,30 @@ A Tcl script of `fe_*` commands is run with `bin/feint SCRIPT`. The commands bui
     fe_read_cells {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nor2_1}
     fe_write_liberty
     fe_define_template pulse5x5 -slew_from_liberty -load_from_liberty
-    fe_bisect_cancel
-    fe_sample -points 4
-    fe_fit -channel exp
-    fe_compare -spice -unseen 12 -histogram
-    fe_predict -table degradation -out tables/
+    fe_bisect_cancel -arc nor2_1:A->Y
+    fe_sample -arc nor2_1:A->Y -points 9
+    fe_fit -arc nor2_1:A->Y -channel table
+    fe_sample -arc nor2_1:A->Y -points 4
+    fe_fit -arc nor2_1:A->Y -channel exp
+    fe_compare -arc nor2_1:A->Y -spice -unseen 12 -histogram
+    fe_predict -arc nor2_1:A->Y -table degradation -out tables/
 
-The following table lists what each command writes under `build/`.
+`-arc` takes an arc name, a prefix or a list of them, and every arc without it. The following table lists what each command writes under `build/`.
 
 | Command | Writes |
 |---|---|
 | `fe_read_cells` | `extracted/CELL.spice` (Magic R and C) or `plain/netlists/CELL.spice` |
 | `fe_write_liberty` | `lib/tt/feint_tt.lib`, `reports/static_tt.txt`, `reports/misses_tt.txt` |
-| `fe_bisect_cancel` | `reports/cancel_tt.txt`, the cancellation width of every arc, template point and polarity |
-| `fe_compare` | `reports/compare_tt.txt`, `reports/misses_pulse_tt.txt`, `reports/histograms/*.png` |
-| `fe_predict` | `tables/ARC.txt` for every arc that met the bound at its unseen points |
+| `fe_bisect_cancel` | `reports/cancel_tt.txt`, the cancellation width of every arc, template point and polarity, bisected to 0.1 ps |
+| `fe_fit -channel table` | `channels/tt/ARC.txt`, the degradation channel of every template point and polarity |
+| `fe_compare` | `reports/compare_tt.txt`, `reports/unseen_tt.txt`, `reports/misses_pulse_tt.txt`, `reports/histograms/*.png` |
+| `fe_predict` | `tables/ARC.txt` for every arc that met the bound, and `tables/exp/ARC.txt` where its exp-channel met it too |
 
-A pulse narrower than its own full input ramp (slew/0.6) never reaches the rail, so it lies outside the characterised domain. Such widths are refused, and a cancellation width below that start is reported as below the domain. An arc whose exp-channel misses the bound of 5 % or 2 ps at an unseen point is printed with its error, is left out of the degradation tables and stands on `signoff/pending`.
+The written pulse model is the degradation channel. At each template point and pulse polarity it holds the cancellation width Wc, bisected in ngspice, and the measured output width of eight pulses as pairs of s = sqrt((Wi - Wc)/D) and y = (Wo - (Wi + d2 - d1))/(Wc + d2 - d1), where d1 and d2 are the long-pulse delays of the first and second output edge and D the larger of their magnitudes. Between template points Wc and y are interpolated bilinearly on linear axes, y along s by a monotone cubic, and d1 and d2 come from the static tables. The exp-channel of the specification is fitted to a long pulse and three short ones at the same points and reported beside it as the analytic reference.
 
-`FEINT_JOBS` sets the number of ngspice processes that run at once (default: the number of cores). Results of every deck are cached under `build/cache`, keyed by the deck text with its included project files, the model path and the ngspice version.
+An input pulse is two straight ramps of the table's slew. Its width is the time between their starts, which is its 50 % width whenever it reaches half the supply. A pulse narrower than its ramp turns back before the rail and is measured like any other. An arc whose degradation channel misses the bound of 5 % or 2 ps at an unseen point, or whose widest samples' edge delays miss its static tables, is printed with its error, is left out of the tables and stands on `signoff/pending`.
+
+`FEINT_JOBS` sets the number of ngspice processes that run at once (default: the number of cores). Results of every deck are cached under `build/cache`, keyed by the deck text with its included project files, the model path and the ngspice version. Decks are cut by cost for the worker count, so a cache serves a later run with the same `FEINT_JOBS`.
 
 ## 4. Layout
 
