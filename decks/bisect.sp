@@ -2,7 +2,11 @@ FEINT bisection @WHERE@
 *****************************************************************************
 * bisect.sp: narrowest input pulse that crosses the output
 *****************************************************************************
-.param vdd=@VDD@ slew=10p load=1f width=100p rest=0 start=@START@
+.param vdd=@VDD@ slew=10p load=1f wbase=100p wdelta=0 rest=0 start=@START@
+* $ substitution writes six significant digits, too few for a width of a
+* nanosecond to a hundredth of a picosecond, so the width is the bracket's
+* low end as listed plus a small offset
+.param width={wbase+wdelta}
 .param ramp={slew*@RAMP_PER_SLEW@} swing={vdd-2*rest}
 
 @CIRCUIT@
@@ -17,6 +21,8 @@ vback  @PIN@       pulse_front pwl(0 0 {start+width} 0 {start+width+ramp} {-swin
 
 .control
 set num_threads=1
+* Widths are resolved below what the default six digits print
+set numdgt=15
 
 * Points
 set slews     = ( @SLEWS@ )
@@ -27,15 +33,17 @@ set lows      = ( @LOWS@ )
 set highs     = ( @HIGHS@ )
 set settles   = ( @SETTLES@ )
 set max_steps = ( @MAX_STEPS@ )
+set resolutions = ( @RESOLUTIONS@ )
+set reltols   = ( @RELTOLS@ )
 
 * Limits
-let resolution = @RESOLUTION@
 let step_limit = @STEP_LIMIT@
 
 * A vector first made while a tran plot is current goes with that plot at
 * destroy all, so loop vectors are made here in the const plot.
 let point = 1
 let index = 0
+let transients = 0
 let serial = 0
 let sense = 0
 let ramp = 0
@@ -56,6 +64,8 @@ let g_hi = 0
 let g_w = 0
 let side = 0
 let span = 0
+let resolution = 0
+let offset = 0
 
 * Lists index from 1 and $ substitution writes six significant digits.
 * Inside let, > is an output redirection, so comparisons use gt and lt.
@@ -65,6 +75,7 @@ while point le @COUNT@
   let ramp = $slews[$&point] * @RAMP_PER_SLEW@
   let lo = $lows[$&point]
   let hi = $highs[$&point]
+  let resolution = $resolutions[$&point]
   let low_crosses = 0
   let high_crosses = 0
   let count = 0
@@ -74,6 +85,7 @@ while point le @COUNT@
   alterparam slew=$slews[$&point]
   alterparam load=$loads[$&point]
   alterparam rest=$rests[$&point]
+  alterparam wbase=$lows[$&point]
 
   * Trial 0 runs the low end, trial 1 the high end, then bisection steps
   while going
@@ -97,12 +109,17 @@ while point le @COUNT@
         end
       end
     end
+    * A window that ends between steps once stopped a fine-step run with
+    * "timestep too small", so it ends on a whole step past the settling
     let stop = @START@ + width + ramp + $settles[$&point]
-    alterparam width=$&width
+    let stop = (floor(stop / $max_steps[$&point]) + 2) * $max_steps[$&point]
+    let offset = width - $lows[$&point]
+    alterparam wdelta=$&offset
     reset
-    option klu method=gear reltol=1e-3
+    option klu method=gear reltol=$reltols[$&point]
     tran $max_steps[$&point] $&stop 0 $max_steps[$&point]
     let serial = serial + 1
+    let transients = transients + 1
 
     * Output extreme against half the supply, in the direction of the output pulse
     if sense gt 0
@@ -162,6 +179,7 @@ while point le @COUNT@
   print n_$&index
   let point = point + 1
 end
+print transients
 quit
 .endc
 .end

@@ -17,6 +17,8 @@ vback  @PIN@       pulse_front pwl(0 0 {start+width} 0 {start+width+ramp} {-swin
 
 .control
 set num_threads=1
+* Widths are resolved below what the default six digits print
+set numdgt=15
 
 * Points
 set slews     = ( @SLEWS@ )
@@ -31,6 +33,7 @@ set max_steps = ( @MAX_STEPS@ )
 * destroy all, so loop vectors are made here in the const plot.
 let point = 1
 let index = 0
+let transients = 0
 let crossings = 0
 
 * Lists index from 1 and $ substitution writes six significant digits.
@@ -49,6 +52,7 @@ while point le @COUNT@
   let oc_$&index = -1
 
   tran $max_steps[$&point] $stops[$&point] 0 $max_steps[$&point]
+  let transients = transients + 1
   meas tran ia_$&index when v(@PIN@)=@HALF@ cross=1
   meas tran ib_$&index when v(@PIN@)=@HALF@ cross=2
   if $senses[$&point] gt 0
@@ -70,6 +74,7 @@ while point le @COUNT@
   destroy all
   let point = point + 1
 end
+print transients
 quit
 .endc
 .end

@@ -12,7 +12,8 @@ and the plan was changed wherever a case broke it.
 The table gives each case with its severity, the fix or the reason for none,
 and the test or run that covers it. R1 to R12 were worked on the plan and R13
 came from probes of the pulse model. S1 to S6 were found later by reading the
-plan alone and have not been simulated.
+plan alone. R14 to R21 come from the second reading of the plan, on the
+degradation channel and its refinement.
 
 .. list-table::
    :header-rows: 1
@@ -27,12 +28,12 @@ plan alone and have not been simulated.
      - high
      - On nor2_1 B->Y at 45.2 fF, inside the last template interval of 23.8 to 86.1 fF, δ∞ interpolated on the template in log load overshoots by about 20 %. The output width is then 87 ps off against a 38 ps bound, and buf_8 up to 5 pF misses by a factor of five.
      - δ∞ is read from the refined static tables with OpenSTA's linear interpolation. Only Tp/δ∞ and Vth are interpolated on the template, which gains breakpoints where a midpoint misses by more than half the bound.
-     - idm.test: channel-between-points and channel-last-interval-extrapolated, table.test: interp-last-interval-both-axes. The template's midpoint breakpoints are not built yet, pending row ``pulse_template_refinement``.
+     - idm.test: channel-between-points and channel-last-interval-extrapolated, table.test: interp-last-interval-both-axes, degradation.test: table-last-interval-both-axes and table-first-interval-both-axes. The template's breakpoints are built by ``fe_refine_template`` (R17, R18, R21).
    * - R2
      - high
      - A fault that swaps f↑ and f↓ inside the fit is undone by the refit, because free Tp and Vth recover the same delay curves. Such a planted fault could never fail.
      - Faults are planted where prediction and the Verilog writer choose a time constant. Unseen points include short T, and a second entry in the Verilog writer must fail the SR latch row.
-     - idm.test: channel-inverting-input-rise. The faults wait for a passing arc, pending rows ``fault_waveforms_exchanged`` and ``review_case_2``.
+     - idm.test: channel-inverting-input-rise. The three faults are patches in tests/faults/ on the prediction of the degradation channel (``table_width`` and ``corner_channel``), never on its fit.
    * - R3
      - high
      - Sample widths were placed relative to a cancellation width measured only later, and for one arc. Bisecting every arc and point for 20 steps would cost 16,000 transients for a resolution far below the time step.
@@ -91,13 +92,13 @@ plan alone and have not been simulated.
    * - S1
      - high
      - With δ∞ of 70 ps on both edges and a cell that cancels up to 90 ps, the exp-channel still predicts about 37 ps at 90 ps, and every Tp above zero is worse. The fit settles at Tp = 0, so the no-pure-delay fault changes nothing and left-out arcs leave the circuits without modules.
-     - A replacement model is chosen and worked through before the Verilog writer, circuits and faults are built. Its pure delay must be non-zero, and removing it must break the bound.
-     - Not built yet, pending row ``review_case_1``.
+     - The degradation channel is the written model. Its effective pure delay d1 - Wc is measured at every point and is negative where a cell cancels pulses wider than d1, and the fault that drops it anchors the curve at Wc = d1.
+     - degradation.test: channel-pair-by-hand and channel-reproduces-sample, method.test: method-below-wc-predicts-cancel, tests/faults/no_pure_delay.patch.
    * - S2
      - high
      - If the unseen-points row judges only arcs that remain, a fault that makes nor2_1 miss drops the arc and the row stays green. If it judges all arcs, one listed arc keeps it red and every fault looks caught.
      - Exclusions live in a committed list that the flow never extends. The row covers every unlisted arc and fails if one misses or none remain, and faults go on passing arcs.
-     - Not built yet, pending row ``review_case_2``.
+     - degradation.test: row-listed-left-out, row-unlisted-miss and row-all-listed; ``[[spec]]`` rows unseen_points and edge_delays of signoff/feint.toml through bin/pulse_row.
    * - S3
      - high
      - WL rises when CLK falls, and a rising CLK ends it early. With a 300 ps chain and a limit measured on high pulses only, a 150 ps low phase halves WL and OpenSTA reports nothing.
@@ -106,18 +107,44 @@ plan alone and have not been simulated.
    * - S4
      - medium
      - At 1.5 ns slew and the smallest load, pulses start at 2.5 ns, beyond twice δ∞. No short sample fits and the cancellation width cannot be bracketed, so Tp and Vth there have no data.
-     - The slew/0.6 limit goes. Narrower pulses are ramps of the same slope that turn before the rail, named by their 50 % width, and join samples and unseen points.
-     - Not built yet, pending row ``review_case_4``.
+     - The slew/0.6 limit goes. Narrower pulses are ramps of the same slope that turn before the rail, named by their 50 % width, and join samples, bisection brackets and unseen points.
+     - pulse.test: pulse-rc-inside-full-ramp and pulse-point-narrow-width, method.test: method-runt-accepted.
    * - S5
      - high
      - nor2_1 A->Y falling at 1.5 ns slew and light load may switch before its input's 50 % crossing, giving a negative δ↓∞. The channel's δ↓∞ is positive for all valid parameters, so such a point cannot be fitted.
-     - The channel's input is timed from the cell's switching threshold at each template point. Written delays and widths are converted back to 50 % crossings.
-     - Not built yet, pending row ``review_case_5``. In the static tables of the CI run of reports/static_tt.md, nor2_1 falls after its input at 1.5 ns and 0.5 fF (A->Y 52.4 ps, B->Y 2.1 ps), while inv_1 A->Y falls 10.0 ps before it, so negative δ∞ does occur on these cells.
+     - The degradation channel needs no special case: its scale D is the larger magnitude of d1 and d2, and y divides by Wc + d2 - d1, which stays positive. The exp-channel still cannot represent a negative delay and reports those points as having no channel.
+     - degradation.test: build-negative-d1. In the static tables of the CI run of reports/static_tt.md, nor2_1 falls after its input at 1.5 ns and 0.5 fF (A->Y 52.4 ps, B->Y 2.1 ps), while inv_1 A->Y falls 10.0 ps before it, so negative δ∞ does occur on these cells.
    * - S6
      - medium
      - Pulse trains are compared only outside twice the model error around the critical width. With a 60 ps error, inputs from 80 to 320 ps go unchecked, so a worse model makes the row easier.
      - Compared input widths are fixed multiples of the ngspice critical width on both sides, independent of model error. Any disagreement there fails.
      - Not built yet, pending rows ``circuit_or_loop`` and ``review_case_6``.
+
+   * - R14
+     - high
+     - Probe 7 fitted five models at the 5 by 5 template points of 16 arcs and judged them at 192 fresh points. The exp-channel missed 111 of them, up to 104 times the bound. A table of the measured output width in s = sqrt((Wi - Wc)/D) missed no long point and 4 of 64 middle ones, but 42 of 64 near points, where Wc interpolated on the template was off by a median of 1.7 ps while the output grew by 1.4 to 17 ps a picosecond of input.
+     - The degradation channel is written: eight pulses a point and polarity, y read by a monotone cubic in s, Wc and y bilinear between points, d1 and d2 from the static tables. The exp-channel is fitted to the same runs and reported beside it, and both template grids are refined (R17, R18, R21).
+     - degradation.test: channel-pair-by-hand, cubic-monotone-steep-step, table-last-interval-both-axes, row-unlisted-miss; method.test; ``[[spec]]`` row unseen_points; reports/pulse_tt.md.
+   * - R17
+     - high
+     - or2_2 A->X cancels a high pulse at 21 ps and 2.0 fF at Wc = 59.4 ps, and just above it Wo is about 50.5 sqrt(Wi - Wc) ps. A Wc error of 0.25 ps moves the output by 8 to 10 ps at 0.5 ps above Wc, where the allowance is 2 ps.
+     - Each Wc node gets a tolerance from its onset steepness k, the Wc error that moves the output by half the allowance at 0.5 % above Wc. It is bisected to a fifth of that, with a step of at most twenty tolerances, and again at half the step; a node whose two results differ by more than the tolerance is undecided and its arc misses. Near unseen points run twice, at the step and at half of it, and a point whose two outputs differ by more than a quarter of the allowance is undecided. The spread of Wc over step and reltol on the CI arcs is measured by flows/resolution.tcl.
+     - refine.test: tolerance-by-hand, tolerance-steeper-tighter, refine-undecided-node-fails; degradation.test: judge-undecided-or-empty and decided-quarter-allowance; the resolution study in reports/pulse_tt.md.
+   * - R18
+     - high
+     - maj3_1 C->X[A&!B] misses its 5 by 5 Wc by up to 13.3 ps. With full samples at every new node its grid would cost about 18,700 transients, and CI with it about 90 minutes on 2 cores.
+     - Wc has its own grid per polarity, refined by bisections alone, and a new node starts from the Wc that the grid expects there. The bisections of every arc of a round run as one batch over the pool. CI's arcs are nor2_1:A->Y and or2_2:A->X, fixed in flows/ci.tcl.
+     - refine.test: refine-kink-slew-only and refine-bilinear-no-breakpoint; the grids and cost table of reports/pulse_tt.md; the two-core measurement of ``.ci/run``.
+   * - R20
+     - medium
+     - Once the pulse method takes its long-pulse delays from the static sweep, the delay row compares the sweep with itself, and a pulse deck that swaps one polarity's edges or builds 10 to 90 % ramps passes it.
+     - The first- and second-edge delays of each template point's widest sample (s = 2) are compared with the arc's own static tables within 5 % or 2 ps, as the ``[[spec]]`` row edge_delays.
+     - method.test: method-edge-check-holds, method-edge-check-swapped-edge, method-edge-check-ramp-10-90 and method-edge-check-swallowed-pulse.
+   * - R21
+     - medium
+     - A curve check at s = 0.2 only lies above the whole near region at 16 of the probe's 64 near points. OpenSTA keeps an unconditioned timing group enabled beside conditioned ones by default.
+     - The curve grid's midpoint check runs at s = 0.1 and s = 0.7 for both polarities, with the midpoint's own bisected Wc, so that it judges the curve alone. Timed paths are not built yet.
+     - refine.test: curve-miss-past-half-bound and curve-miss-worst-both-orders. Timed paths wait in pending row ``timed_paths``.
 
 2. Found While Building
 -----------------------
@@ -166,10 +193,40 @@ pulse methods were built, and changed the design as the table states.
      - None in the method: the Liberty keeps the settled, slower value. The arc's long-pulse delays miss the static tables, so the arc fails its verdict and stands on the pending list with both errors.
      - ``make check``, compare_tt.txt and pending row ``pulse:xor2_1:B->X[A]``.
 
-3. Coverage
+   * - B7
+     - high
+     - ngspice substitutes a ``$`` value with six significant digits and prints with seven, so a 1.4 ns width was set to 0.01 ps and a bisection met in ngspice looked wider than its resolution in Tcl.
+     - The bisection deck sets a width as the bracket's listed low end plus a small offset, both decks print with ``numdgt=15``, and the check of measured input crossings allows the six printed digits.
+     - pulse.test: pulse-reduce-input-late-digits; idm.test: idm-cancel-width-wide.
+   * - B8
+     - medium
+     - A nor2_1 bisection at a 0.25 ps step stopped with "timestep too small" at the very end of its window.
+     - Every pulse and bisection window ends on a whole step past its stop time.
+     - ``make check``, the refinement of the CI arcs.
+   * - B9
+     - high
+     - A bisection that stopped at its step limit with its ends still 11 ps apart was taken as a cancellation width, because the deck's flag only says that the ends straddle it. Refining a node then left its finer resolution in the method's own setting for every later point.
+     - A width is taken only from a bracket within the resolution that its point asked for, kept in the point itself.
+     - idm.test: idm-cancel-width-wide; refine.test: refine-keeps-method-resolution.
+   * - B10
+     - high
+     - The curve grid's check at s = 0.1 needs the midpoint's Wc to a few hundredths of a picosecond on a steep arc, so curve nodes and midpoints bisected to 0.1 ps made every cell miss.
+     - Curve nodes and midpoints are bisected to a fifth of their own tolerance before the curve is judged, each from its old bracket or from the Wc that the grid expects there, and from the full bracket only where that does not hold.
+     - refine.test: tolerance-by-hand; the refinement of the CI arcs in reports/pulse_tt.md.
+
+3. Measured and Not Taken
+-------------------------
+
+Reading each corner's curve at an equal onset-normalised excess, k sqrt(u)/A,
+in place of equal s, was tried once on the 128 midpoint pulses of the first
+curve round of the CI arcs, in a diagnostic run outside the repository. It
+left as many pulses past the bound (12 against 12 on nor2_1:A->Y, 12 against
+13 on or2_2:A->X), so the curve is read at equal s as planned.
+
+4. Coverage
 -----------
 
-``make check`` runs the tcltest suite, the first release flow and
+``make check`` runs the tcltest suite, CI's fixed sample ``flows/ci.tcl`` and
 ``signoff run signoff/feint.toml``. A row not built yet stands on the pending
 list under its key, whose description carries the rule of the fix. A claim
 that ``library.extracted`` is no key of the models kind did not hold, as

@@ -15,6 +15,7 @@ fe_define_template pulse5x5 -slew_from_liberty -load_from_liberty
 fe_bisect_cancel -arc $pulse_arcs
 fe_sample -arc $pulse_arcs -points 9
 fe_fit -arc $pulse_arcs -channel table
+fe_refine_template -arc $pulse_arcs
 fe_sample -arc $pulse_arcs -points 4
 fe_fit -arc $pulse_arcs -channel exp
 fe_compare -arc $pulse_arcs -spice -unseen 12 -histogram

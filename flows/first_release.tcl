@@ -14,6 +14,7 @@ fe_define_template pulse5x5 -slew_from_liberty -load_from_liberty
 fe_bisect_cancel
 fe_sample -points 9
 fe_fit -channel table
+fe_refine_template
 fe_sample -points 4
 fe_fit -channel exp
 fe_compare -spice -unseen 12 -histogram

@@ -28,6 +28,44 @@ proc channel_of {cancel d1 d2 pairs} {
     return [dict create status ok cancel ${cancel}e-12 d1 $d1 d2 $d2 scale [expr {max(abs($d1), abs($d2))}] k "" pairs $pairs]
 }
 
+# Wc grids whose nodes are the channels' own anchors
+proc anchor_cancels {slews loads channels} {
+    set cancels [dict create]
+    foreach polarity {high low} {
+        set nodes [dict create]
+        foreach slew $slews {
+            foreach load $loads {
+                set key [feint::idm::point_key $slew $load $polarity]
+                set channel [dict get $channels $key]
+                if {[dict get $channel status] eq "ok"} {
+                    dict set nodes $key [dict create status ok width [dict get $channel cancel]]
+                } else {
+                    dict set nodes $key [dict create status failed reason [dict get $channel reason]]
+                }
+            }
+        }
+        dict set cancels $polarity [dict create slews $slews loads $loads nodes $nodes]
+    }
+    return $cancels
+}
+
+proc test_model {slews loads channels} {
+    return [feint::idm::model $slews $loads $channels [anchor_cancels $slews $loads $channels]]
+}
+
+# Held bisections at the channels' anchors, as fe_bisect_cancel leaves them
+proc anchor_bisections {slews loads channels} {
+    set found [dict create]
+    dict for {key channel} $channels {
+        if {[dict get $channel status] eq "ok"} {
+            set width [dict get $channel cancel]
+            dict set found $key [dict create bracket_ok 1 low_crosses 0 high_crosses 1 \
+                low [expr {$width - 0.04e-12}] high [expr {$width + 0.04e-12}] width $width]
+        }
+    }
+    return $found
+}
+
 # Same channel at every point of a 2 by 2 grid
 set small_slews {10e-12 100e-12}
 set small_loads {1e-15 10e-15}
@@ -66,7 +104,7 @@ test channel-onset-steepness {onset samples give k of Wo = k sqrt(Wi - Wc)} -bod
 test channel-reproduces-sample {the table gives back a sample's own output width} -body {
     set channel [feint::idm::build_channel here 80e-12 100e-12 120e-12 \
         {{width_in 130e-12 width_out 60e-12} {width_in 150e-12 width_out 110e-12} {width_in 220e-12 width_out 238e-12}} 0.1e-12]
-    set model [feint::idm::model $small_slews $small_loads [uniform_channels $channel]]
+    set model [test_model $small_slews $small_loads [uniform_channels $channel]]
     lmap width {130e-12 150e-12 220e-12} {ps [feint::idm::table_width $model 10e-12 1e-15 high 80e-12 100e-12 $width]}
 } -result {60 110 238}
 
@@ -126,7 +164,7 @@ test table-width-at-cancel {a pulse at or below Wc vanishes, one just above give
     # 0.01 ps above Wc: s = 0.01, y = -1 + 0.01 (4/7) / sqrt(0.3), and with d2 - pure = 140 ps
     # Wo = 0.01 + 140 * 0.01 * 1.04328106 = 1.47059349 ps
     set channel [feint::idm::build_channel here 80e-12 100e-12 120e-12 {{width_in 150e-12 width_out 110e-12}} 0.1e-12]
-    set model [feint::idm::model $small_slews $small_loads [uniform_channels $channel]]
+    set model [test_model $small_slews $small_loads [uniform_channels $channel]]
     list [feint::idm::table_width $model 10e-12 1e-15 high 80e-12 100e-12 120e-12] \
         [feint::idm::table_width $model 10e-12 1e-15 high 80e-12 100e-12 119.9e-12] \
         [format %.6g [expr {[feint::idm::table_width $model 10e-12 1e-15 high 80e-12 100e-12 120.01e-12] * 1e12}]]
@@ -163,7 +201,7 @@ proc wide_channels {} {
     }
     return $channels
 }
-set wide_model [feint::idm::model $wide_slews $wide_loads [wide_channels]]
+set wide_model [test_model $wide_slews $wide_loads [wide_channels]]
 
 test table-last-interval-both-axes {Wc and Wo inside the last slew and load intervals are bilinear in the corners} -body {
     # slew 87.5 ps (u = 0.25 of 50..200), load 16.25 fF (v = 0.75 of 5..20); weights 0.1875 0.5625 0.0625 0.1875
@@ -202,8 +240,9 @@ test table-on-template-point {a point of use on a template point takes that poin
 
 test table-failed-corner {a failed corner of the interval gives no prediction} -body {
     set channels [wide_channels]
+    set cancels [anchor_cancels $wide_slews $wide_loads $channels]
     dict set channels [feint::idm::point_key 200e-12 20e-15 high] {status failed reason {samples are not monotone}}
-    set model [feint::idm::model $wide_slews $wide_loads $channels]
+    set model [feint::idm::model $wide_slews $wide_loads $channels $cancels]
     feint::idm::table_width $model 87.5e-12 16.25e-15 high 70e-12 100e-12 90e-12
 } -returnCodes error -result {no degradation channel at template point 2.000000e-10,2.000000e-14,high: samples are not monotone}
 
@@ -305,13 +344,16 @@ set wide_arc {id inv_1:A->Y cell sky130_fd_sc_hd__inv_1}
 proc hold_wide_model {} {
     set ::saved_channels $feint::idm::channels
     set ::saved_templates $feint::idm::templates
+    set ::saved_cancel $feint::idm::cancel
     set feint::idm::channels [dict create inv_1:A->Y [wide_channels]]
+    set feint::idm::cancel [dict create inv_1:A->Y [anchor_bisections $::wide_slews $::wide_loads [wide_channels]]]
     set feint::idm::templates [dict create sky130_fd_sc_hd__inv_1 [dict create name test slews $::wide_slews loads $::wide_loads]]
 }
 
 proc release_wide_model {} {
     set feint::idm::channels $::saved_channels
     set feint::idm::templates $::saved_templates
+    set feint::idm::cancel $::saved_cancel
 }
 
 # Written file with its lines passed through a filter
@@ -372,25 +414,66 @@ test channel-file-no-title {a file without its title line fails} -body {
     }]
 } -returnCodes error -match glob -result {degradation channel: */no_title.txt does not start with '# feint degradation channel, format 1'}
 
+# Lines of a written file: the block of one point line with its pairs, and the rest
+proc point_block {lines point} {
+    set start [lsearch -glob $lines "point $point *"]
+    set end $start
+    while {[string match "pair *" [lindex $lines [expr {$end + 1}]]]} {
+        incr end
+    }
+    return [list [lrange $lines $start $end] [lreplace $lines $start $end]]
+}
+
+proc written_lines {name} {
+    set path [channel_variant $name {set line}]
+    return [list $path [split [string trimright [feint::read_file $path case] \n] \n]]
+}
+
 test channel-file-lacks-point {a file without one template point fails} -body {
-    # the last point line and its four pair lines are dropped
-    set path [channel_variant lacks_point {set line}]
-    set lines [split [string trimright [feint::read_file $path case] \n] \n]
-    feint::idm::read_channels [write_text $path [join [lrange $lines 0 end-5] \n]]
+    lassign [written_lines lacks_point] path lines
+    lassign [point_block $lines "2.000000e-10 2.000000e-14 low"] block rest
+    feint::idm::read_channels [write_text $path [join $rest \n]]
 } -returnCodes error -match glob -result {degradation channel: */lacks_point.txt holds 17 points, not the 18 of its grid}
 
 test channel-file-repeated-point {a point line given twice fails} -body {
-    set path [channel_variant repeated_point {set line}]
-    set lines [split [string trimright [feint::read_file $path case] \n] \n]
-    feint::idm::read_channels [write_text $path [join [concat $lines [lrange $lines end-4 end]] \n]]
+    lassign [written_lines repeated_point] path lines
+    lassign [point_block $lines "2.000000e-10 2.000000e-14 low"] block rest
+    feint::idm::read_channels [write_text $path [join [concat $lines $block] \n]]
 } -returnCodes error -match glob -result {degradation channel: */repeated_point.txt line * repeats point 2.000000e-10,2.000000e-14,low}
 
 test channel-file-off-grid-point {a point off the grid fails even with every grid point present} -body {
-    set path [channel_variant off_grid {set line}]
-    set lines [split [string trimright [feint::read_file $path case] \n] \n]
-    set extra [string map {2.000000e-10 3.000000e-10} [lrange $lines end-4 end]]
+    lassign [written_lines off_grid] path lines
+    lassign [point_block $lines "2.000000e-10 2.000000e-14 low"] block rest
+    set extra [string map {2.000000e-10 3.000000e-10} $block]
     feint::idm::read_channels [write_text $path [join [concat $lines $extra] \n]]
 } -returnCodes error -match glob -result {degradation channel: */off_grid.txt holds 19 points, not the 18 of its grid}
+
+test channel-file-lacks-node {a file without one Wc node fails} -body {
+    lassign [written_lines lacks_node] path lines
+    set at [lsearch -glob $lines "node low 2.000000e-10 2.000000e-14 *"]
+    feint::idm::read_channels [write_text $path [join [lreplace $lines $at $at] \n]]
+} -returnCodes error -match glob -result {degradation channel: */lacks_node.txt holds 8 Wc nodes for low pulses, not the 9 of its grid}
+
+test channel-file-repeated-node {a Wc node given twice fails} -body {
+    lassign [written_lines repeated_node] path lines
+    set line [lsearch -inline -glob $lines "node high 1.000000e-11 1.000000e-15 *"]
+    feint::idm::read_channels [write_text $path [join [concat $lines [list $line]] \n]]
+} -returnCodes error -match glob -result {degradation channel: */repeated_node.txt line * repeats node 1.000000e-11,1.000000e-15,high}
+
+test channel-file-garbled-node {a node line with a word for its width fails} -body {
+    feint::idm::read_channels [channel_variant garbled_node {
+        regsub {^(node high 1.000000e-11 1.000000e-15 ok) \S+$} $line {\1 wide}
+    }]
+} -returnCodes error -match glob -result {degradation channel: */garbled_node.txt line * is garbled: 'node high 1.000000e-11 1.000000e-15 ok wide'}
+
+test channel-file-wc-grid-read {the Wc grid read back interpolates its own nodes, not the curve anchors} -setup hold_wide_model -body {
+    # Node 50 ps, 5 fF of high pulses moved from 47 to 49 ps: at the centre of
+    # the cell 10..50 ps by 1..5 fF its weight is 0.25, so Wc rises by 0.5 ps
+    dict set feint::idm::cancel inv_1:A->Y [feint::idm::point_key 50e-12 5e-15 high] width 49e-12
+    set path [feint::idm::write_channels $wide_arc [file join [scratch_dir channel-wc-grid] inv_1__A_Y.txt]]
+    set read [feint::idm::read_channels $path]
+    list [ps [feint::idm::model_cancel $read 30e-12 3e-15 high]] [ps [feint::idm::model_cancel $wide_model 30e-12 3e-15 high]]
+} -cleanup release_wide_model -result {38.25 37.75}
 
 ###########################################################################
 # Pulse row
@@ -405,14 +488,18 @@ set row_channel [channel_of 40 70 100 {{0.0 -1.0} {0.5 -0.4} {1.0 -0.1} {2.0 0.0
 proc row_channels {folder ids} {
     set saved_channels $feint::idm::channels
     set saved_templates $feint::idm::templates
+    set saved_cancel $feint::idm::cancel
     foreach id $ids {
         set cell sky130_fd_sc_hd__[lindex [split $id :] 0]
+        set channels [uniform_channels $::row_channel]
         dict set feint::idm::templates $cell [dict create name test slews $::small_slews loads $::small_loads]
-        dict set feint::idm::channels $id [uniform_channels $::row_channel]
+        dict set feint::idm::channels $id $channels
+        dict set feint::idm::cancel $id [anchor_bisections $::small_slews $::small_loads $channels]
         feint::idm::write_channels [dict create id $id cell $cell] [file join $folder [feint::idm::file_name $id].txt]
     }
     set feint::idm::channels $saved_channels
     set feint::idm::templates $saved_templates
+    set feint::idm::cancel $saved_cancel
 }
 
 # Unseen line of Wi 65 ps at 30 ps and 4 fF, d1 70 ps, d2 100 ps
@@ -434,8 +521,8 @@ proc row_of {folder} {
 }
 
 # Arcs of the unseen file: inv_1 misses by 13 ps of 80 (ratio 3.25), nand2_1 by 3 ps of 70 (ratio 0.857)
-set row_missing "arc inv_1:A->Y 0.2\n[row_line high 8.000000000e-11]"
-set row_near "arc nand2_1:A->Y 0.6\n[row_line low 7.000000000e-11]"
+set row_missing "arc inv_1:A->Y 0.2 0\n[row_line high 8.000000000e-11]"
+set row_near "arc nand2_1:A->Y 0.6 0\n[row_line low 7.000000000e-11]"
 
 test row-listed-left-out {an arc listed as pulse:ID is left out of the row} -body {
     set folder [row_case listed "$row_missing\n$row_near" "pulse:inv_1:A->Y near points wait for a finer step"]
@@ -476,7 +563,7 @@ test row-unseen-before-arc {an unseen line before any arc line fails} -body {
 } -returnCodes error -match glob -result {unseen points: */unseen_tt.txt line 2 is garbled: *}
 
 test row-repeated-arc {an arc line given twice fails} -body {
-    row_of [row_case repeated "$row_missing\n$row_near\narc inv_1:A->Y 0.2" "pulse_method not finished in full"]
+    row_of [row_case repeated "$row_missing\n$row_near\narc inv_1:A->Y 0.2 0" "pulse_method not finished in full"]
 } -returnCodes error -match glob -result {unseen points: */unseen_tt.txt line 6 repeats arc inv_1:A->Y}
 
 test row-missing-unseen {a missing unseen file fails} -body {
@@ -484,5 +571,22 @@ test row-missing-unseen {a missing unseen file fails} -body {
     file delete [file join $folder unseen_tt.txt]
     row_of $folder
 } -returnCodes error -match glob -result {unseen points */unseen_tt.txt is missing}
+
+test row-arc-with-faults {an unlisted arc with an undecided Wc node fails the row} -body {
+    row_of [row_case faults "arc inv_1:A->Y 0.2 1\n[row_line high 6.700000000e-11]\n$row_near" "pulse_method not finished in full"]
+} -returnCodes error -result {inv_1:A->Y: 1 channels or Wc nodes failed or are undecided, so the arc cannot pass}
+
+test row-garbled-fault-count {an arc line whose fault count is not a count fails} -body {
+    row_of [row_case fault_count "arc inv_1:A->Y 0.2 one\n[row_line high 6.700000000e-11]" "pulse_method not finished in full"]
+} -returnCodes error -match glob -result {unseen points: */unseen_tt.txt line 2 is garbled: 'arc inv_1:A->Y 0.2 one'}
+
+test model-faults-listed {a failed channel and an undecided Wc node are each a fault of the model} -body {
+    set channels [wide_channels]
+    set cancels [anchor_cancels $wide_slews $wide_loads $channels]
+    dict set channels [feint::idm::point_key 50e-12 5e-15 low] {status failed reason {samples are not monotone}}
+    dict set cancels high nodes [feint::idm::point_key 10e-12 1e-15 high] {status failed reason {undecided, Wc moved 0.06 ps}}
+    set faults [feint::idm::model_faults [feint::idm::model $wide_slews $wide_loads $channels $cancels]]
+    list [llength $faults] [lsort $faults] [llength [feint::idm::model_faults $wide_model]]
+} -result {2 {{Wc node 1.000000e-11,1.000000e-15,high: undecided, Wc moved 0.06 ps} {channel 5.000000e-11,5.000000e-15,low: samples are not monotone}} 0}
 
 cleanupTests

@@ -144,7 +144,7 @@ test run-good-then-cached {a good deck gives its measures, the second run comes 
         [expr {[dict get $after run] - [dict get $middle run]}] \
         [expr {[dict get $after cached] - [dict get $middle cached]}] \
         [llength [cache_entries $build]]
-} -result {{tdelay vpeak} 6.931510e-10 1 1 0 1 1}
+} -result {{tdelay vpeak run_seconds} 6.931510e-10 1 1 0 1 1}
 
 test run-optional-failed-absent {the failed optional measure is absent and the deck passes} -setup {
     use_build optional
@@ -269,5 +269,16 @@ test cut-by-cost {parts close when their cost reaches the target} -body {
 test cut-by-count {parts close at the point limit} -body {
     feint::runner::cut {1 1 1 1 1} 100 2
 } -result {{0 1} {2 3} 4}
+
+test run-account-pulse-decks {pulse and bisection decks add their transients and run time to their arc, static ones do not} -body {
+    set saved $feint::runner::costs
+    set feint::runner::costs [dict create]
+    feint::runner::account "sky130_fd_sc_hd__nor2_1 nor2_1:A->Y pulse, 3 points" {pk_0 1.7 transients 3 run_seconds 1.5}
+    feint::runner::account "sky130_fd_sc_hd__nor2_1 nor2_1:A->Y bisection, 2 points" {bl_0 1e-10 transients 30 run_seconds 4.25}
+    feint::runner::account "sky130_fd_sc_hd__nor2_1 nor2_1:A->Y round 1, 40 points" {transients 80 run_seconds 9.0}
+    set found [list [feint::runner::cost nor2_1:A->Y] [feint::runner::cost or2_2:A->X]]
+    set feint::runner::costs $saved
+    set found
+} -result {{transients 33 seconds 5.75 decks 2} {transients 0 seconds 0.0 decks 0}}
 
 cleanupTests

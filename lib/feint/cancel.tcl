@@ -22,52 +22,53 @@ proc feint::idm::bisection_point {values slew load polarity} {
         stop_extra [settle $values] step [step $values]]
 }
 
-# Bisect every template point and polarity of the arcs not done yet
+# Bisect every curve grid point and polarity of the arcs not done yet
 proc feint::idm::bisect {kit arcs} {
     variable cancel
     variable polarities
     variable resolution
     variable bisect_steps
     set jobs {}
+    set total 0
     foreach arc $arcs {
         set id [dict get $arc id]
-        if {[dict exists $cancel $id]} {
-            continue
-        }
         set points {}
-        foreach pair [template_points [dict get $arc cell]] {
+        foreach pair [curve_points $arc] {
             lassign $pair slew load
             set values [static_at $arc $slew $load]
             foreach polarity $polarities {
-                lappend points [bisection_point $values $slew $load $polarity]
+                if {![dict exists $cancel $id [point_key $slew $load $polarity]]} {
+                    lappend points [bisection_point $values $slew $load $polarity]
+                }
             }
         }
-        lappend jobs [list [dict get $arc cell] $arc $points]
+        if {[llength $points] > 0} {
+            lappend jobs [list [dict get $arc cell] $arc $points]
+            incr total [llength $points]
+        }
     }
     if {[llength $jobs] == 0} {
         return
     }
-    set total 0
-    foreach job $jobs {
-        incr total [llength [lindex $job 2]]
-    }
     feint::progress "bisect: [llength $jobs] arcs, $total points to [format %.2g [expr {$resolution * 1e12}]] ps"
     foreach job $jobs results [feint::pulse::bisect_jobs $kit $jobs -resolution $resolution -steps $bisect_steps] {
         lassign $job cell arc points
-        set found [dict create]
         foreach point $points result $results {
             set key [point_key [dict get $point slew] [dict get $point load] [dict get $point polarity]]
-            dict set found $key [dict merge $point $result]
+            dict set cancel [dict get $arc id] $key [dict merge $point $result]
         }
-        dict set cancel [dict get $arc id] $found
     }
 }
 
 # Cancellation width of a bisection result
 proc feint::idm::held_width {id key result} {
     variable resolution
+    set limit $resolution
+    if {[dict exists $result resolution]} {
+        set limit [dict get $result resolution]
+    }
     set left [expr {[dict get $result high] - [dict get $result low]}]
-    if {[dict get $result bracket_ok] && $left <= 1.000001 * $resolution} {
+    if {[dict get $result bracket_ok] && $left <= 1.000001 * $limit} {
         return [dict get $result width]
     }
     if {[dict get $result low_crosses]} {
@@ -78,7 +79,7 @@ proc feint::idm::held_width {id key result} {
         error "$id at $key: a pulse of [format %.4g [expr {[dict get $result high]*1e12}]] ps never crosses, so the bracket failed"
     }
     error "$id at $key: the bisection stopped after [dict get $result steps] steps with\
-        [format %.3g [expr {$left*1e12}]] ps left, wider than [format %.2g [expr {$resolution*1e12}]] ps"
+        [format %.3g [expr {$left*1e12}]] ps left, wider than [format %.2g [expr {$limit*1e12}]] ps"
 }
 
 proc feint::idm::cancel_width {arc slew load polarity} {
@@ -97,7 +98,7 @@ proc feint::idm::cancel_report {kit arcs} {
     set lines [list "FEINT cancellation widths, bisected in ngspice to [format %.2g [expr {$resolution*1e12}]] ps" "" \
         [format "%-22s %-5s %9s %9s %11s %10s %10s %10s" arc pulse "slew ps" "load fF" "cancel ps" "excess ps" "d1inf ps" "half ramp"]]
     foreach arc $arcs {
-        foreach pair [template_points [dict get $arc cell]] {
+        foreach pair [curve_points $arc] {
             lassign $pair slew load
             set values [static_at $arc $slew $load]
             set half_ramp [feint::pulse::half_ramp $slew $kit]

@@ -161,8 +161,13 @@ proc feint::idm::compare {kit arcs count} {
 
         set table [region_worst $entries table_ratio]
         set exp [region_worst $entries exp_ratio]
+        set unrefined ""
+        if {[dict exists $feint::idm::before $id]} {
+            set unrefined [region_worst $entries before_ratio]
+        }
         set delays [edge_check $arc]
-        set pass [verdict [dict get $table worst ratio] [dict get $delays ratio]]
+        set faults [model_faults $model]
+        set pass [expr {[verdict [dict get $table worst ratio] [dict get $delays ratio]] && [llength $faults] == 0}]
 
         # Subsets of the same samples, no new runs
         set by_count [dict create]
@@ -179,8 +184,8 @@ proc feint::idm::compare {kit arcs count} {
         }
 
         dict set compared $id [dict create entries $entries table $table exp $exp delays $delays \
-            pass $pass summary [miss_summary $table $delays] subsets $by_count \
-            involution [involution_figures $arc $model]]
+            pass $pass summary [miss_summary $table $delays $faults] faults $faults subsets $by_count \
+            involution [involution_figures $arc $model] before $unrefined cost [feint::runner::cost $id]]
     }
 }
 
@@ -207,6 +212,14 @@ proc feint::idm::unseen_entries {arc model points results halves} {
         }
         dict set entry table_predicted $predicted
         dict set entry table_ratio [judge $entry $predicted]
+
+        # Same channel before refinement
+        if {[dict exists $feint::idm::before [dict get $arc id]]} {
+            if {[catch {table_prediction [dict get $feint::idm::before [dict get $arc id]] $entry} predicted]} {
+                set predicted ""
+            }
+            dict set entry before_ratio [judge $entry $predicted]
+        }
 
         # Exp-channel reference
         if {[catch {exp_width $arc [channel_at $arc [dict get $point slew] [dict get $point load]] \
@@ -262,13 +275,30 @@ proc feint::idm::region_worst {entries field} {
 }
 
 proc feint::idm::model_of_subset {arc subset} {
-    variable templates
-    set template [dict get $templates [dict get $arc cell]]
+    set curve [arc_grid $arc curve]
     lassign [fit_table_arc $arc $subset] found
-    return [model [dict get $template slews] [dict get $template loads] $found]
+    return [model [dict get $curve slews] [dict get $curve loads] $found [cancel_grids $arc]]
 }
 
-proc feint::idm::miss_summary {table delays} {
+# Channels and Wc nodes of a model that failed or were left undecided
+proc feint::idm::model_faults {model} {
+    set faults {}
+    dict for {key channel} [dict get $model channels] {
+        if {[dict get $channel status] ne "ok"} {
+            lappend faults "channel $key: [dict get $channel reason]"
+        }
+    }
+    dict for {polarity grid} [dict get $model cancels] {
+        dict for {key node} [dict get $grid nodes] {
+            if {[dict get $node status] ne "ok"} {
+                lappend faults "Wc node $key: [dict get $node reason]"
+            }
+        }
+    }
+    return $faults
+}
+
+proc feint::idm::miss_summary {table delays {faults {}}} {
     set worst [dict get $table worst]
     set predicted [dict get $worst table_predicted]
     set summary [format "worst %.2f times the bound at slew %.4g ps, load %.4g fF, %s pulse of %.4g ps (%s): predicted %s, ngspice %.4g ps" \
@@ -279,6 +309,9 @@ proc feint::idm::miss_summary {table delays} {
     if {![dict get $worst decided]} {
         append summary [format ", undecided: %.4g ps at the step and %.4g ps at half of it" \
             [expr {[dict get $worst width_full]*1e12}] [expr {[dict get $worst width_out]*1e12}]]
+    }
+    if {[llength $faults] > 0} {
+        append summary "; [llength $faults] channels or Wc nodes failed or undecided, first [lindex $faults 0]"
     }
     if {[dict get $delays ratio] > 1.0} {
         append summary [format "; %s edge delay %.4g ps against %.4g ps in the static tables (%.2f times the bound) at slew %.4g ps, load %.4g fF" \
@@ -361,13 +394,13 @@ proc feint::idm::liberty_at {arc slew load} {
 # Involution figures of the degradation channel
 ###########################################################################
 
-# Second-edge delay of one polarity's channel at a template point, empty
-# outside its domain
+# Second-edge delay of one polarity's channel at a template point, from
+# its own Wc, empty outside its domain
 proc feint::idm::channel_delay {model slew load polarity t} {
     set channel [corner_channel $model $slew $load $polarity]
     set d1 [dict get $channel d1]
     set d2 [dict get $channel d2]
-    set width [table_width $model $slew $load $polarity $d1 $d2 [expr {$t + $d1}]]
+    set width [table_width $model $slew $load $polarity $d1 $d2 [expr {$t + $d1}] [dict get $channel cancel]]
     if {$width <= 0} {
         return ""
     }
@@ -382,7 +415,7 @@ proc feint::idm::involution_figures {arc model} {
     set residual ""
     set composed 0
     set products {}
-    foreach pair [template_points [dict get $arc cell]] {
+    foreach pair [curve_points $arc] {
         lassign $pair slew load
         set ready 1
         foreach polarity {high low} {
@@ -399,7 +432,8 @@ proc feint::idm::involution_figures {arc model} {
         foreach polarity {high low} {
             set channel [corner_channel $model $slew $load $polarity]
             set cancel [dict get $channel cancel]
-            set width [table_width $model $slew $load $polarity [dict get $channel d1] [dict get $channel d2] [expr {1.1 * $cancel}]]
+            set width [table_width $model $slew $load $polarity [dict get $channel d1] [dict get $channel d2] \
+                [expr {1.1 * $cancel}] $cancel]
             set product [expr {$product * ($width / (0.1 * $cancel) - 1.0)}]
         }
         lappend products $product
@@ -432,7 +466,8 @@ proc feint::idm::involution_figures {arc model} {
 # Unseen file for the pulse row
 ###########################################################################
 
-# Format: a title line, then per arc 'arc ID EDGE_RATIO' and its 'unseen
+# Format: a title line, then per arc 'arc ID EDGE_RATIO FAULTS', FAULTS the
+# count of its failed channels and failed or undecided Wc nodes, and its 'unseen
 # SLEW LOAD POLARITY REGION WIDTH D1 D2 WIDTH_OUT DECIDED' lines, in seconds
 proc feint::idm::write_unseen {kit arcs} {
     variable unseen_format
@@ -441,7 +476,7 @@ proc feint::idm::write_unseen {kit arcs} {
     foreach arc $arcs {
         set id [dict get $arc id]
         set result [dict get $compared $id]
-        lappend lines [format "arc %s %s" $id [dict get $result delays ratio]]
+        lappend lines [format "arc %s %s %d" $id [dict get $result delays ratio] [llength [dict get $result faults]]]
         foreach entry [dict get $result entries] {
             lappend lines [format "unseen %.9e %.9e %s %s %.9e %.9e %.9e %.9e %d" \
                 [dict get $entry slew] [dict get $entry load] [dict get $entry polarity] [dict get $entry region] \
@@ -505,6 +540,24 @@ proc feint::idm::compare_report {kit arcs} {
         if {![dict get $result pass]} {
             lappend misses [list $id [dict get $result summary]]
         }
+    }
+
+    lappend lines "" "Grids and cost: breakpoints of the curve grid and of the Wc grids of high and low pulses, the near" \
+        "region's worst ratio on the 5 by 5 template and refined, and the pulse method's transients and core time" \
+        [format "%-22s %7s %7s %7s %9s %9s %11s %10s" arc curve high low "near 5x5" refined transients "core min"]
+    foreach arc $arcs {
+        set id [dict get $arc id]
+        set result [dict get $compared $id]
+        set sizes {}
+        foreach which {curve high low} {
+            set grid [arc_grid $arc $which]
+            lappend sizes "[llength [dict get $grid slews]]x[llength [dict get $grid loads]]"
+        }
+        set before [dict get $result before]
+        set cost [dict get $result cost]
+        lappend lines [format "%-22s %7s %7s %7s %9s %9s %11d %10.1f" $id {*}$sizes \
+            [expr {$before eq "" ? "-" : [lindex [region_cells $before] 0]}] [lindex [region_cells [dict get $result table]] 0] \
+            [expr {int([dict get $cost transients])}] [expr {[dict get $cost seconds] / 60.0}]]
     }
 
     lappend lines "" "Slope product (s1 - 1)(s2 - 1) between Wc and 1.1 Wc at the template points, 1 for an involution"
@@ -631,14 +684,15 @@ proc feint::idm::read_unseen {path} {
         set garbled "unseen points: $path line $number is garbled: '$line'"
         switch [lindex $words 0] {
             arc {
-                if {[llength $words] != 3 || ([lindex $words 2] ne "Inf" && ![string is double -strict [lindex $words 2]])} {
+                if {[llength $words] != 4 || ([lindex $words 2] ne "Inf" && ![string is double -strict [lindex $words 2]])
+                        || ![string is integer -strict [lindex $words 3]] || [lindex $words 3] < 0} {
                     error $garbled
                 }
                 set id [lindex $words 1]
                 if {[dict exists $arcs $id]} {
                     error "unseen points: $path line $number repeats arc $id"
                 }
-                dict set arcs $id [dict create edge_ratio [lindex $words 2] entries {}]
+                dict set arcs $id [dict create edge_ratio [lindex $words 2] faults [lindex $words 3] entries {}]
             }
             unseen {
                 if {$id eq "" || [llength $words] != 10} {
@@ -687,6 +741,9 @@ proc feint::idm::row {unseen_path channel_folder pending_path} {
                 error "$id: no prediction at [feint::pulse::describe $entry]: $predicted"
             }
             lappend unseen [dict merge $entry [dict create id $id ratio [judge $entry $predicted] predicted $predicted]]
+        }
+        if {[dict get $arc faults] > 0} {
+            error "$id: [dict get $arc faults] channels or Wc nodes failed or are undecided, so the arc cannot pass"
         }
         lappend edges [dict create id $id ratio [dict get $arc edge_ratio]]
         lappend judged $id

@@ -150,9 +150,11 @@ proc feint::idm::curve {pairs slopes s} {
 # Model of an arc
 ###########################################################################
 
-# A model is a dict of the template's slews and loads and the channels by
-# point_key; each channel gains its tangents here
-proc feint::idm::model {slews loads channels} {
+# A model is a dict of the curve grid's slews and loads, its channels by
+# point_key, and per polarity the Wc grid with its nodes by point_key, each
+# {status ok width W} or {status failed reason R}. Each channel gains its
+# tangents here.
+proc feint::idm::model {slews loads channels cancels} {
     set ready [dict create]
     dict for {key channel} $channels {
         if {[dict get $channel status] eq "ok"} {
@@ -160,18 +162,48 @@ proc feint::idm::model {slews loads channels} {
         }
         dict set ready $key $channel
     }
-    return [dict create slews $slews loads $loads channels $ready]
+    foreach polarity {high low} {
+        if {![dict exists $cancels $polarity]} {
+            error "model: no Wc grid for $polarity pulses"
+        }
+    }
+    return [dict create slews $slews loads $loads channels $ready cancels $cancels]
 }
 
 proc feint::idm::model_of {arc} {
     variable channels
-    variable templates
     set id [dict get $arc id]
     if {![dict exists $channels $id]} {
         error "$id has no degradation channel; run fe_fit -channel table first"
     }
-    set template [dict get $templates [dict get $arc cell]]
-    return [model [dict get $template slews] [dict get $template loads] [dict get $channels $id]]
+    set curve [arc_grid $arc curve]
+    return [model [dict get $curve slews] [dict get $curve loads] [dict get $channels $id] [cancel_grids $arc]]
+}
+
+# Wc grids of an arc from its bisected nodes
+proc feint::idm::cancel_grids {arc} {
+    variable cancel
+    set id [dict get $arc id]
+    set cancels [dict create]
+    foreach polarity {high low} {
+        set grid [arc_grid $arc $polarity]
+        set nodes [dict create]
+        foreach point [grid_points $grid] {
+            lassign $point slew load
+            set key [point_key $slew $load $polarity]
+            if {![dict exists $cancel $id $key]} {
+                dict set nodes $key [dict create status failed reason "not bisected"]
+            } elseif {[dict exists $cancel $id $key undecided]} {
+                dict set nodes $key [dict create status failed reason "undecided, [dict get $cancel $id $key undecided]"]
+            } elseif {[catch {held_width $id $key [dict get $cancel $id $key]} width]} {
+                dict set nodes $key [dict create status failed reason $width]
+            } else {
+                dict set nodes $key [dict create status ok width $width]
+            }
+        }
+        dict set cancels $polarity [dict create slews [dict get $grid slews] loads [dict get $grid loads] nodes $nodes]
+    }
+    return $cancels
 }
 
 # Channel of a template point for a pulse polarity
@@ -187,11 +219,9 @@ proc feint::idm::corner_channel {model slew load polarity} {
     return $channel
 }
 
-# Bilinear weights of the four template points about (slew, load), on
-# linear axes as OpenSTA interpolates; outside the grid the end intervals extend
-proc feint::idm::corners {model slew load} {
-    set slews [dict get $model slews]
-    set loads [dict get $model loads]
+# Bilinear weights of the four grid points about (slew, load), on linear
+# axes as OpenSTA interpolates; outside the grid the end intervals extend
+proc feint::idm::grid_corners {slews loads slew load} {
     set i [segment $slews $slew]
     set j [segment $loads $load]
     set s0 [lindex $slews $i]
@@ -205,12 +235,25 @@ proc feint::idm::corners {model slew load} {
         [list $s1 $l0 [expr {$u * (1 - $v)}]] [list $s1 $l1 [expr {$u * $v}]]]
 }
 
+proc feint::idm::corners {model slew load} {
+    return [grid_corners [dict get $model slews] [dict get $model loads] $slew $load]
+}
+
 # Cancellation width and onset steepness between template points
 proc feint::idm::model_cancel {model slew load polarity} {
+    set grid [dict get $model cancels $polarity]
     set cancel 0.0
-    foreach corner [corners $model $slew $load] {
+    foreach corner [grid_corners [dict get $grid slews] [dict get $grid loads] $slew $load] {
         lassign $corner s l weight
-        set cancel [expr {$cancel + $weight * [dict get [corner_channel $model $s $l $polarity] cancel]}]
+        set key [point_key $s $l $polarity]
+        if {![dict exists $grid nodes $key]} {
+            error "no Wc node at $key"
+        }
+        set node [dict get $grid nodes $key]
+        if {[dict get $node status] ne "ok"} {
+            error "no Wc at node $key: [dict get $node reason]"
+        }
+        set cancel [expr {$cancel + $weight * [dict get $node width]}]
     }
     return $cancel
 }
@@ -265,7 +308,7 @@ proc feint::idm::fit_table_arc {arc {subset {}}} {
     set id [dict get $arc id]
     set found [dict create]
     set failed 0
-    foreach pair [template_points [dict get $arc cell]] {
+    foreach pair [curve_points $arc] {
         lassign $pair slew load
         set values [static_at $arc $slew $load]
         foreach polarity $polarities {
@@ -292,20 +335,21 @@ proc feint::idm::fit_table_arc {arc {subset {}}} {
 # Channel files
 ###########################################################################
 
-# Format: a title line, then 'grid slews' and 'grid loads' lines, then a
-# 'point SLEW LOAD POLARITY ok CANCEL D1 D2 K' line per template point and
-# polarity followed by its 'pair S Y' lines, or 'point SLEW LOAD POLARITY
-# failed REASON'. Times in seconds.
+# Format: a title line, then 'grid slews' and 'grid loads' lines of the
+# curve grid, a 'point SLEW LOAD POLARITY ok CANCEL D1 D2 K' line per grid
+# point and polarity followed by its 'pair S Y' lines, or 'point SLEW LOAD
+# POLARITY failed REASON'; then per polarity 'cancel POLARITY slews' and
+# 'cancel POLARITY loads' lines of its Wc grid and a 'node POLARITY SLEW LOAD
+# ok WC' or 'node POLARITY SLEW LOAD failed REASON' line per node. Times in
+# seconds, loads in farads.
 proc feint::idm::write_channels {arc path} {
     variable channel_format
-    variable channels
-    variable templates
     set id [dict get $arc id]
-    set template [dict get $templates [dict get $arc cell]]
+    set model [model_of $arc]
     set lines [list "$channel_format: $id, written by fe_fit -channel table"]
-    lappend lines "grid slews [join [lmap value [dict get $template slews] {format %.9e $value}]]"
-    lappend lines "grid loads [join [lmap value [dict get $template loads] {format %.9e $value}]]"
-    dict for {key channel} [dict get $channels $id] {
+    lappend lines "grid slews [join [lmap value [dict get $model slews] {format %.9e $value}]]"
+    lappend lines "grid loads [join [lmap value [dict get $model loads] {format %.9e $value}]]"
+    dict for {key channel} [dict get $model channels] {
         lassign [split $key ,] slew load polarity
         if {[dict get $channel status] ne "ok"} {
             lappend lines "point $slew $load $polarity failed [string map {\n " "} [dict get $channel reason]]"
@@ -317,6 +361,18 @@ proc feint::idm::write_channels {arc path} {
             [expr {$k eq "" ? "-" : [format %.9e $k]}]]
         foreach pair [dict get $channel pairs] {
             lappend lines [format "pair %.12e %.12e" {*}$pair]
+        }
+    }
+    dict for {polarity grid} [dict get $model cancels] {
+        lappend lines "cancel $polarity slews [join [lmap value [dict get $grid slews] {format %.9e $value}]]"
+        lappend lines "cancel $polarity loads [join [lmap value [dict get $grid loads] {format %.9e $value}]]"
+        dict for {key node} [dict get $grid nodes] {
+            lassign [split $key ,] slew load
+            if {[dict get $node status] eq "ok"} {
+                lappend lines [format "node %s %s %s ok %.12e" $polarity $slew $load [dict get $node width]]
+            } else {
+                lappend lines "node $polarity $slew $load failed [string map {\n " "} [dict get $node reason]]"
+            }
         }
     }
     file mkdir [file dirname $path]
@@ -336,6 +392,7 @@ proc feint::idm::read_channels {path} {
     set slews {}
     set loads {}
     set channels [dict create]
+    set cancels [dict create]
     set key ""
     set number 1
     foreach line [lrange $lines 1 end] {
@@ -385,6 +442,33 @@ proc feint::idm::read_channels {path} {
                 }
                 dict set channels $key pairs [linsert [dict get $channels $key pairs] end [lrange $words 1 2]]
             }
+            cancel {
+                lassign $words - polarity axis
+                set values [lrange $words 3 end]
+                if {$polarity ni {high low} || $axis ni {slews loads} || [llength $values] < 2 || ![all_numbers $values]} {
+                    error $garbled
+                }
+                dict set cancels $polarity $axis $values
+                set key ""
+            }
+            node {
+                lassign $words - polarity slew load status width
+                if {$polarity ni {high low} || ![all_numbers [list $slew $load]]} {
+                    error $garbled
+                }
+                set node_key [point_key $slew $load $polarity]
+                if {[dict exists $cancels $polarity nodes $node_key]} {
+                    error "degradation channel: $path line $number repeats node $node_key"
+                }
+                if {$status eq "ok" && [llength $words] == 6 && [string is double -strict $width]} {
+                    dict set cancels $polarity nodes $node_key [dict create status ok width $width]
+                } elseif {$status eq "failed"} {
+                    dict set cancels $polarity nodes $node_key [dict create status failed reason [join [lrange $words 5 end]]]
+                } else {
+                    error $garbled
+                }
+                set key ""
+            }
             default {
                 error $garbled
             }
@@ -411,7 +495,23 @@ proc feint::idm::read_channels {path} {
             }
         }
     }
-    return [model $slews $loads $channels]
+    foreach polarity {high low} {
+        if {![dict exists $cancels $polarity slews] || ![dict exists $cancels $polarity loads]} {
+            error "degradation channel: $path has no Wc grid for $polarity pulses"
+        }
+        set grid [dict get $cancels $polarity]
+        set expected [expr {[llength [dict get $grid slews]] * [llength [dict get $grid loads]]}]
+        if {![dict exists $grid nodes] || [dict size [dict get $grid nodes]] != $expected} {
+            error "degradation channel: $path holds [expr {[dict exists $grid nodes] ? [dict size [dict get $grid nodes]] : 0}]\
+                Wc nodes for $polarity pulses, not the $expected of its grid"
+        }
+        foreach point [grid_points $grid] {
+            if {![dict exists $grid nodes [point_key {*}$point $polarity]]} {
+                error "degradation channel: $path has no Wc node [point_key {*}$point $polarity]"
+            }
+        }
+    }
+    return [model $slews $loads $channels $cancels]
 }
 
 proc feint::idm::all_numbers {values} {

@@ -30,6 +30,7 @@ foreach feint_file {
     cancel.tcl
     sample.tcl
     degradation.tcl
+    refine.tcl
     fit.tcl
     compare.tcl
     predict.tcl

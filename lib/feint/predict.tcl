@@ -67,7 +67,7 @@ proc feint::idm::write_degradation {arc folder} {
         "# point SLEW LOAD POLARITY cancel WC d1 D1 d2 D2 (seconds)" \
         "# rise T DELTA_UP or fall T DELTA_DOWN, the second output edge's delay with T = Wi - d1" \
         "# width WIDTH_IN WIDTH_OUT"]
-    foreach pair [template_points [dict get $arc cell]] {
+    foreach pair [curve_points $arc] {
         lassign $pair slew load
         foreach polarity {high low} {
             set channel [corner_channel $model $slew $load $polarity]
@@ -79,7 +79,7 @@ proc feint::idm::write_degradation {arc folder} {
             set rows {}
             foreach s {0.0 0.02 0.05 0.1 0.15 0.224 0.3 0.4 0.5 0.65 0.8 1.0 1.2 1.4 1.7 2.0} {
                 set width [expr {$cancel + $s * $s * [dict get $channel scale]}]
-                set output [table_width $model $slew $load $polarity $d1 $d2 $width]
+                set output [table_width $model $slew $load $polarity $d1 $d2 $width $cancel]
                 lappend lines [format "%s %.9e %.9e" $second [expr {$width - $d1}] [expr {$output - ($width - $d1)}]]
                 lappend rows [format "width %.9e %.9e" $width $output]
             }

@@ -8,9 +8,15 @@ namespace eval feint::pulse {
     variable points_a_deck      400
     variable crossing_tolerance 0.01e-12
 
+    # Loading the models costs as much as a few dozen transients, so a small
+    # batch is cut into fewer decks than two a worker
+    variable least_pulses      24
+    variable least_bisections  4
+
     # Bisection
     variable resolution 0.1e-12
     variable step_limit 24
+    variable reltol     1e-3
 }
 
 ###########################################################################
@@ -160,10 +166,17 @@ proc feint::pulse::measure {kit cell arc points} {
     return [run_measure [bench $kit $cell $arc] $points]
 }
 
-proc feint::pulse::run_measure {bench points} {
-    set costs [measure_costs $bench $points]
+# Decks a batch of COUNT points is cut into
+proc feint::pulse::deck_count {count least} {
     set workers [dict get [feint::runner::configure] jobs]
-    set plan [measure_plan $bench $points $costs [expr {[tcl::mathop::+ {*}$costs] / (2.0 * $workers)}]]
+    return [expr {max(1, min(2 * $workers, $count / $least))}]
+}
+
+proc feint::pulse::run_measure {bench points} {
+    variable least_pulses
+    set costs [measure_costs $bench $points]
+    set plan [measure_plan $bench $points $costs \
+        [expr {[tcl::mathop::+ {*}$costs] / [deck_count [llength $points] $least_pulses]}]]
     return [collect_measure $bench $points $plan [feint::runner::run [lmap entry $plan {lindex $entry 0}]]]
 }
 
@@ -180,11 +193,12 @@ proc feint::pulse::measure_jobs {kit jobs} {
         lappend costs $job_costs
         set total [expr {$total + [tcl::mathop::+ {*}$job_costs]}]
     }
-    set workers [dict get [feint::runner::configure] jobs]
+    set count [tcl::mathop::+ {*}[lmap job $jobs {llength [lindex $job 2]}]]
+    set target [expr {$total / [deck_count $count $feint::pulse::least_pulses]}]
     set plans {}
     set decks {}
     foreach job $jobs bench $benches job_costs $costs {
-        set plan [measure_plan $bench [lindex $job 2] $job_costs [expr {$total / (2.0 * $workers)}]]
+        set plan [measure_plan $bench [lindex $job 2] $job_costs $target]
         lappend plans $plan
         lappend decks {*}[lmap entry $plan {lindex $entry 0}]
     }
@@ -227,7 +241,10 @@ proc feint::pulse::measure_plan {bench points costs target} {
             dict lappend lists WIDTHS    [dict get $point width]
             dict lappend lists RESTS     [rest_level $bench $polarity]
             dict lappend lists SENSES    [output_sign $bench $polarity]
-            dict lappend lists STOPS     [dict get $point stop]
+            # A window that ends between steps once stopped a fine-step run
+            # with "timestep too small", so it ends on a whole step past its stop
+            set step [dict get $point step]
+            dict lappend lists STOPS     [expr {(floor([dict get $point stop] / $step) + 2) * $step}]
             dict lappend lists MAX_STEPS [dict get $point step]
             lappend needs pk_$local
             incr local
@@ -352,7 +369,6 @@ proc feint::pulse::bisect_jobs {kit jobs args} {
         error "$command: no jobs"
     }
     # Cost of a point: its longest window in steps, times the netlist's size
-    set workers [dict get [feint::runner::configure] jobs]
     set costs {}
     set total 0.0
     foreach job $jobs {
@@ -366,12 +382,14 @@ proc feint::pulse::bisect_jobs {kit jobs args} {
         }
         lappend costs $job_costs
     }
+    set count [tcl::mathop::+ {*}[lmap job $jobs {llength [lindex $job 2]}]]
+    set target [expr {$total / [deck_count $count $feint::pulse::least_bisections]}]
     set decks {}
     set owners {}
     foreach job $jobs job_costs $costs {
         lassign $job cell arc points
         set bench [bench $kit $cell $arc]
-        foreach part [feint::runner::cut $job_costs [expr {$total / (2.0 * $workers)}] $points_a_deck] {
+        foreach part [feint::runner::cut $job_costs $target $points_a_deck] {
             set chosen [lmap index $part {lindex $points $index}]
             lappend decks [bisect_deck $bench $chosen $chosen_resolution $chosen_steps]
             lappend owners [llength $chosen]
@@ -407,7 +425,8 @@ proc feint::pulse::bisect_deck {bench points resolution steps} {
         error "pulse: $where has no points to bisect"
     }
 
-    set lists [dict create SLEWS {} LOADS {} RESTS {} SENSES {} LOWS {} HIGHS {} SETTLES {} MAX_STEPS {}]
+    set lists [dict create SLEWS {} LOADS {} RESTS {} SENSES {} LOWS {} HIGHS {} SETTLES {} MAX_STEPS {} \
+        RESOLUTIONS {} RELTOLS {}]
     set needs {}
     set index 0
     foreach point $points {
@@ -425,13 +444,24 @@ proc feint::pulse::bisect_deck {bench points resolution steps} {
         dict lappend lists HIGHS     [dict get $point high]
         dict lappend lists SETTLES   [dict get $point stop_extra]
         dict lappend lists MAX_STEPS [dict get $point step]
+
+        # A point may carry its own resolution and reltol
+        set own [expr {[dict exists $point resolution] ? [dict get $point resolution] : $resolution}]
+        if {![string is double -strict $own] || $own <= 0} {
+            error "pulse: $where at [describe $point] has resolution '$own', not a positive time"
+        }
+        dict lappend lists RESOLUTIONS $own
+        set reltol [expr {[dict exists $point reltol] ? [dict get $point reltol] : $feint::pulse::reltol}]
+        if {![string is double -strict $reltol] || $reltol <= 0 || $reltol >= 0.1} {
+            error "pulse: $where at [describe $point] has reltol '$reltol', not between 0 and 0.1"
+        }
+        dict lappend lists RELTOLS $reltol
         foreach name {bl bh ok lx hx n} {
             lappend needs ${name}_$index
         }
         incr index
     }
-    set text [deck $bench bisect.sp [llength $points] $lists \
-        [dict create RESOLUTION [format %.6e $resolution] STEP_LIMIT $steps]]
+    set text [deck $bench bisect.sp [llength $points] $lists [dict create STEP_LIMIT $steps]]
     return [dict create label "$where bisection, [llength $points] points" deck $text needs $needs]
 }
 

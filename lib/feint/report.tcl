@@ -202,12 +202,12 @@ proc feint::report::pulse_report {corner reports wall_seconds {origin ""}} {
     set sections [dict create]
     set name head
     foreach line $compare {
-        if {[regexp {^(Slope product|Degradation channel by samples|Near points|Unseen points)} $line -> title]} {
+        if {[regexp {^(Grids and cost|Slope product|Degradation channel by samples|Near points|Unseen points)} $line -> title]} {
             set name $title
         }
         dict lappend sections $name $line
     }
-    foreach name {head {Slope product} {Degradation channel by samples} {Near points}} {
+    foreach name {head {Grids and cost} {Slope product} {Degradation channel by samples} {Near points}} {
         if {![dict exists $sections $name]} {
             error "report: [file join $reports compare_$corner.txt] has no section '$name'"
         }
@@ -246,12 +246,17 @@ proc feint::report::pulse_report {corner reports wall_seconds {origin ""}} {
         liberty column with the Liberty group, which holds the slowest side state. The residual is the greatest\
         |-δ↑(-δ↓(T)) - T| of the degradation channel at the template points; it measures how far the cell is from an\
         involution and is not a gate." "" "\`\`\`" {*}[dict get $sections head] "\`\`\`"
-    lappend lines "" "## 3. Involution and Sample Count" "" \
+    lappend lines "" "## 3. Refined Grids and Cost" "" \
+        "The table below gives each arc's refined grids, the worst ratio of its near region on the 5 by 5 template and on\
+        the refined grids at the same unseen points, and the transients and core time of its pulse method. The cells\
+        whose breakpoint reached the limit are listed in refine_tt.txt of the same run." "" \
+        "\`\`\`" {*}[dict get $sections {Grids and cost}] "\`\`\`"
+    lappend lines "" "## 4. Involution and Sample Count" "" \
         "The slope product is (s1 - 1)(s2 - 1) of the two polarities' output-width slopes between the cancellation width\
         and 1.1 times it, 1 for an involution channel. The second table refits the degradation channel from 3, 5 or all 8\
         of each point's samples (the same runs) and gives its worst ratio near, middle and long." "" \
         "\`\`\`" {*}[dict get $sections {Slope product}] {*}[dict get $sections {Degradation channel by samples}] "\`\`\`"
-    lappend lines "" "## 4. Near Points" "" \
+    lappend lines "" "## 5. Near Points" "" \
         "Each near point gives the onset steepness k of Wo = k sqrt(Wi - Wc), the error of the interpolated cancellation\
         width against the one bisected at the point, and the share of the point's error that this Wc error explains." "" \
         "\`\`\`" {*}[dict get $sections {Near points}] "\`\`\`"

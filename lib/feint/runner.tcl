@@ -8,6 +8,7 @@ namespace eval feint::runner {
     variable settings [dict create jobs {} build {} ngspice ngspice]
     variable version  {}
     variable counts   [dict create run 0 cached 0]
+    variable costs    [dict create]
     variable pool
     array set pool {}
     variable wake     0
@@ -459,6 +460,7 @@ proc feint::runner::run {decks} {
         }
         lappend results $result
         dict incr counts cached
+        account $label $result
     }
 
     if {[llength $pending] == 0} {
@@ -468,8 +470,34 @@ proc feint::runner::run {decks} {
         [dict get $config ngspice]]
     dict for {sequence result} $outcome {
         lset results $sequence-1 $result
+        account [lindex $pending [lsearch -index 0 $pending $sequence] 1] $result
     }
     return $results
+}
+
+# Transients and core time of the pulse method by arc, from each deck's own
+# count and its run time, which a cache entry keeps from when it ran. A deck
+# label names its cell, then its arc.
+proc feint::runner::account {label result} {
+    variable costs
+    if {![regexp {^\S+ (\S+) (pulse|bisection), } $label -> id]} {
+        return
+    }
+    foreach {name field} {transients transients run_seconds seconds} {
+        if {[dict exists $result $name]} {
+            dict set costs $id $field [expr {([dict exists $costs $id $field] ? [dict get $costs $id $field] : 0) \
+                + [dict get $result $name]}]
+        }
+    }
+    dict set costs $id decks [expr {([dict exists $costs $id decks] ? [dict get $costs $id decks] : 0) + 1}]
+}
+
+proc feint::runner::cost {id} {
+    variable costs
+    if {![dict exists $costs $id]} {
+        return [dict create transients 0 seconds 0.0 decks 0]
+    }
+    return [dict merge [dict create transients 0 seconds 0.0 decks 0] [dict get $costs $id]]
 }
 
 proc feint::runner::run_pool {pending jobs build program} {
@@ -563,6 +591,7 @@ proc feint::runner::launch {folder job} {
         cd $here
     }
     fconfigure $output -blocking 0 -translation binary
+    set pool(started,$sequence) [clock milliseconds]
     fileevent $output readable [list feint::runner::collect $output $log $folder $job]
     incr pool(running)
     dict incr counts run
@@ -627,6 +656,7 @@ proc feint::runner::finish {folder job status} {
                 error $status
             }
             set result [parse_output $output $needs]
+            dict set result run_seconds [format %.3f [expr {([clock milliseconds] - $pool(started,$sequence)) / 1000.0}]]
             write_entry $entry $label $sequence $result
             dict set pool(results) $sequence $result
         } on error {message} {

@@ -64,11 +64,19 @@ proc feint::idm::sample {kit arcs count} {
     foreach arc $arcs {
         set id [dict get $arc id]
         set points {}
-        foreach pair [template_points [dict get $arc cell]] {
+        if {$count == 9} {
+            set nodes [curve_points $arc]
+        } else {
+            set nodes [template_points [dict get $arc cell]]
+        }
+        foreach pair $nodes {
             lassign $pair slew load
             set values [static_at $arc $slew $load]
             foreach polarity $polarities {
                 set key [point_key $slew $load $polarity]
+                if {[dict exists $samples $id $count $key]} {
+                    continue
+                }
                 # A point without a cancellation width has no samples, and no channel later
                 if {[catch {cancel_width $arc $slew $load $polarity} cancel]} {
                     dict set failed $id $key $cancel
@@ -87,17 +95,33 @@ proc feint::idm::sample {kit arcs count} {
                 }
             }
         }
-        lappend jobs [list [dict get $arc cell] $arc $points]
+        if {[llength $points] > 0 || [dict exists $failed $id]} {
+            lappend jobs [list [dict get $arc cell] $arc $points]
+        }
     }
     set total 0
     foreach job $jobs {
         incr total [llength [lindex $job 2]]
     }
     feint::progress "sample: [llength $jobs] arcs, $total pulses for [expr {$count == 9 ? "the degradation channel" : "the exp-channel"}]"
-    foreach job $jobs results [feint::pulse::measure_jobs $kit $jobs] {
+    set measured {}
+    foreach job $jobs {
+        if {[llength [lindex $job 2]] > 0} {
+            lappend measured $job
+        }
+    }
+    set outputs {}
+    if {[llength $measured] > 0} {
+        set outputs [feint::pulse::measure_jobs $kit $measured]
+    }
+    foreach job $jobs {
         lassign $job cell arc points
         set id [dict get $arc id]
-        set found [dict create]
+        set results {}
+        if {[llength $points] > 0} {
+            set outputs [lassign $outputs results]
+        }
+        set found [expr {[dict exists $samples $id $count] ? [dict get $samples $id $count] : [dict create]}]
         foreach point $points result $results {
             dict lappend found [point_key [dict get $point slew] [dict get $point load] [dict get $point polarity]] \
                 [dict merge $point $result]
