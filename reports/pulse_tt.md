@@ -95,18 +95,18 @@ or2_2:A->X             low  slew    95.55 ps load    221.6 fF Wc     731.5 ps  k
 
 ## 6. Resolution of the Cancellation Width
 
-Before the grids were refined, the cancellation width of three high-pulse points of each CI arc was bisected to 0.002 ps at the point's own step and reltol 1e-3, at half and a quarter of that step, and at a quarter with reltol 1e-5. The table below is the report of flows/resolution.tcl, run once with FEINT_JOBS=2 in a build folder of its own on the working tree between commits c2e519f and d7df03d, whose bisection deck printed seven digits and whose windows ended on the stop time itself.
+The cancellation width of three high-pulse points of each CI arc was bisected to 0.002 ps at the point's own step and reltol 1e-3, at half and a quarter of that step, and at a quarter with reltol 1e-5. The table below is the report of flows/resolution.tcl, run once on commit 140e585 with FEINT_JOBS=8 in a build folder of its own.
 
 ```
 FEINT cancellation width against step and reltol, bisected to 0.002 ps
 
 arc          pulse  slew ps  load fF  step ps  Wc ps at: project step and reltol 1e-3, half step, quarter step, quarter step and reltol 1e-5; spread
 nor2_1:A->Y  high        10      0.5    0.317  22.7298 22.7407 22.7482 22.7367; 0.0184
-nor2_1:A->Y  high     122.5     6.56    1.103  130.3482 130.3558 130.3582 130.3513; 0.0100
-nor2_1:A->Y  high     428.6    86.07    7.982  628.0561 628.1138 628.1312 628.1279; 0.0752
+nor2_1:A->Y  high     122.5     6.56    1.103  130.3482 130.3557 130.3582 130.3513; 0.0099
+nor2_1:A->Y  high     428.6    86.07    7.982  628.0561 628.1138 628.1312 628.1280; 0.0751
 or2_2:A->X   high        10      0.5    0.434  49.5021 49.5110 49.5168 49.5124; 0.0147
 or2_2:A->X   high     122.5    12.23    1.655  143.6972 143.7061 143.7084 143.7071; 0.0112
-or2_2:A->X   high     428.6    299.4   13.877  1065.4545 1064.8650 1064.6755 1064.6745; 0.7800
+or2_2:A->X   high     428.6    299.4   13.877  1065.4546 1064.8650 1064.6752 1064.6745; 0.7800
 ```
 
 At steps of 0.3 to 1.7 ps the four settings agree within 0.02 ps, which is the same order as the reltol floor. At the slow, heavily loaded points, with steps of 8 and 14 ps, Wc moves by 0.08 and 0.78 ps, so a node's step in the refinement is at most twenty of its tolerances and each node is bisected again at half its step.
