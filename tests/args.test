@@ -28,4 +28,16 @@ test parse-negative-number {a negative number is a value, not an option} -body {
     set arguments
 } -result {-1.5}
 
+test write-file-makes-folder {written lines come back as they were, in a folder made for them} -body {
+    set path [file join [scratch_dir write-file] deeper report.txt]
+    feint::write_file $path {first {second line}}
+    feint::read_file $path written
+} -result "first\nsecond line\n"
+
+test write-file-unwritable {a path under a plain file fails} -body {
+    set folder [scratch_dir write-blocked]
+    feint::write_file [file join $folder taken] {x}
+    feint::write_file [file join $folder taken report.txt] {y}
+} -returnCodes error -match glob -result {can't create directory*}
+
 cleanupTests

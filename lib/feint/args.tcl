@@ -73,3 +73,12 @@ proc feint::read_file {path what} {
     close $channel
     return $text
 }
+
+# Writes lines to a file, making its folder
+proc feint::write_file {path lines} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    return $path
+}

@@ -114,10 +114,7 @@ proc feint::idm::cancel_report {kit arcs} {
             }
         }
     }
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts $channel [join $lines \n]
-    close $channel
+    feint::write_file $path $lines
     return $path
 }
 

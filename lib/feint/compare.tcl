@@ -485,10 +485,7 @@ proc feint::idm::write_unseen {kit arcs} {
         }
     }
     set path [file join $feint::build reports unseen_[dict get $kit corner].txt]
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts $channel [join $lines \n]
-    close $channel
+    feint::write_file $path $lines
     return $path
 }
 
@@ -605,20 +602,15 @@ proc feint::idm::compare_report {kit arcs} {
         }
     }
     set path [file join $feint::build reports compare_$corner.txt]
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts $channel [join $lines \n]
-    close $channel
+    feint::write_file $path $lines
 
     # Misses keyed as on the pending list
-    set misses_path [file join $feint::build reports misses_pulse_$corner.txt]
-    set channel [open $misses_path w]
-    puts $channel "# arcs whose degradation channel misses the bound, with the measured error"
+    set rows [list "# arcs whose degradation channel misses the bound, with the measured error"]
     foreach miss $misses {
         lassign $miss id summary
-        puts $channel "pulse:$id  $summary"
+        lappend rows "pulse:$id  $summary"
     }
-    close $channel
+    feint::write_file [file join $feint::build reports misses_pulse_$corner.txt] $rows
     return $path
 }
 

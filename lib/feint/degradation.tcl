@@ -375,10 +375,7 @@ proc feint::idm::write_channels {arc path} {
             }
         }
     }
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts $channel [join $lines \n]
-    close $channel
+    feint::write_file $path $lines
     return $path
 }
 

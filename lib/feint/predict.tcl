@@ -87,9 +87,7 @@ proc feint::idm::write_degradation {arc folder} {
         }
     }
     set path [file join $folder [file_name $id].txt]
-    set channel [open $path w]
-    puts $channel [join $lines \n]
-    close $channel
+    feint::write_file $path $lines
     return $path
 }
 
@@ -122,9 +120,7 @@ proc feint::idm::write_table {arc folder} {
         }
     }
     set path [file join $folder [file_name $id].txt]
-    set channel [open $path w]
-    puts $channel [join $lines \n]
-    close $channel
+    feint::write_file $path $lines
     return $path
 }
 

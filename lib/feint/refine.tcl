@@ -851,10 +851,7 @@ proc feint::idm::refine_report {kit arcs} {
         lappend lines none
     }
     set path [file join $feint::build reports refine_[dict get $kit corner].txt]
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts $channel [join $lines \n]
-    close $channel
+    feint::write_file $path $lines
     return $path
 }
 
