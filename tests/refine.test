@@ -445,6 +445,107 @@ test curve-miss-worst-both-orders {the worst polarity of a probe is found in eit
 } -result {1.010000 1.010000 1.010000 1.010000}
 
 ###########################################################################
+# Half-step check of a node
+###########################################################################
+
+# Static tables of the synthetic arc, flat at 70 ps and 100 ps with 20 ps
+# transitions, so that node brackets and steps can be drawn without a sweep
+proc hold_static {} {
+    set tables [dict create]
+    foreach {quantity value} {delay_rise 100e-12 delay_fall 70e-12 transition_rise 20e-12 transition_fall 20e-12} {
+        set rows [lrepeat 3 [lrepeat 3 $value]]
+        dict set tables $quantity [dict create index_1 $::template_slews index_2 $::template_loads values $rows]
+    }
+    set feint::idm::static_cache(inv_1:A->Y) $tables
+}
+
+proc release_static {} {
+    unset -nocomplain feint::idm::static_cache(inv_1:A->Y)
+}
+
+# Node at 50 ps, 5 fF for high pulses, bisected at a 1 ps step to 0.01 ps
+set half_key [feint::idm::point_key 50e-12 5e-15 high]
+
+proc hold_half_node {} {
+    hold_state
+    hold_channels
+    hold_template_nodes bilinear_wc
+    hold_static
+    set ::saved_cells $feint::cells
+    set feint::cells [dict create sky130_fd_sc_hd__inv_1 [dict create arcs [list $::arc]]]
+    set width [bilinear_wc 50e-12 5e-15 high]
+    dict set feint::idm::cancel inv_1:A->Y $::half_key [dict create slew 50e-12 load 5e-15 polarity high \
+        bracket_ok 1 low_crosses 0 high_crosses 1 low [expr {$width - 0.004e-12}] high [expr {$width + 0.004e-12}] \
+        width $width step 1e-12 resolution 0.01e-12]
+}
+
+proc release_half_node {} {
+    set feint::cells $::saved_cells
+    release_static
+    release_state
+}
+
+# Bracket runner standing in for ngspice: each call takes the next of the
+# widths, in ps above the node's own, and holds it to 0.008 ps; a width of
+# 'none' is a bracket that did not hold
+proc offset_runner {kit keys} {
+    set ::runner_steps [concat $::runner_steps [lmap points [dict values $keys] {dict size $points}]]
+    set ::runner_offsets [lassign $::runner_offsets offset]
+    set done [dict create]
+    dict for {id points} $keys {
+        dict for {key point} $points {
+            set width [expr {[bilinear_wc 50e-12 5e-15 high] + ($offset eq "none" ? 0.0 : $offset * 1e-12)}]
+            dict set done $id $key [dict merge [dict remove $point full] [dict create \
+                bracket_ok [expr {$offset ne "none"}] low_crosses 0 high_crosses [expr {$offset ne "none"}] \
+                low [expr {$width - 0.004e-12}] high [expr {$width + 0.004e-12}] width $width steps 4]]
+        }
+    }
+    return $done
+}
+
+proc run_half {offsets} {
+    set ::runner_offsets $offsets
+    set ::runner_steps {}
+    set models [dict create inv_1:A->Y [feint::idm::model_of $::arc]]
+    feint::idm::half_step_nodes $::kit [list [list $::arc 50e-12 5e-15 high]] $models offset_runner
+    return [dict get $feint::idm::cancel inv_1:A->Y $::half_key]
+}
+
+# Tolerance of the node: k = 21 ps per square-root ps, Wc = 87.5 ps
+proc half_tolerance {} {
+    return [feint::idm::node_tolerance [feint::idm::model_of $::arc] 50e-12 5e-15 high]
+}
+
+test half-step-agrees {a half-step run within the tolerance decides the node, with one run} -setup hold_half_node -body {
+    set offset [expr {0.9 * [half_tolerance] * 1e12}]
+    set node [run_half [list $offset]]
+    list [dict exists $node undecided] [format %.6f [expr {([dict get $node half_width] - [dict get $node width]) / [half_tolerance]}]] \
+        $::runner_steps
+} -cleanup release_half_node -result {0 0.900000 1}
+
+test half-step-quarter-decides {a half-step run past the tolerance whose quarter-step run agrees with it decides the node from the half-step run} -setup hold_half_node -body {
+    set tolerance [expr {[half_tolerance] * 1e12}]
+    set first [expr {1.1 * $tolerance}]
+    set second [expr {$first + 0.5 * $tolerance}]
+    set node [run_half [list $first $second]]
+    list [dict exists $node undecided] [format %.4f [expr {([dict get $node width] - [bilinear_wc 50e-12 5e-15 high]) * 1e12 / $tolerance}]] \
+        [format %.4f [expr {([dict get $node half_width] - [bilinear_wc 50e-12 5e-15 high]) * 1e12 / $tolerance}]] \
+        [ps [dict get $node step]] $::runner_steps
+} -cleanup release_half_node -result {0 1.1000 1.6000 0.5 {1 1}}
+
+test half-step-quarter-disagrees {a quarter-step run past the tolerance from the half-step one leaves the node undecided with its three widths} -setup hold_half_node -body {
+    set tolerance [expr {[half_tolerance] * 1e12}]
+    set node [run_half [list [expr {1.1 * $tolerance}] [expr {2.2 * $tolerance + 0.001}]]]
+    list [dict exists $node undecided] [string match "Wc * ps at the step, * ps at half and * ps at a quarter of it, tolerance * ps" \
+        [dict get $node undecided]] [dict exists $node half_width]
+} -cleanup release_half_node -result {1 1 0}
+
+test half-step-run-fails {a half-step run whose bracket does not hold leaves the node undecided and names the failure} -setup hold_half_node -body {
+    set node [run_half {none}]
+    string match "the run at a half of the step failed: *" [dict get $node undecided]
+} -cleanup release_half_node -result 1
+
+###########################################################################
 # Points of use
 ###########################################################################
 

@@ -473,8 +473,9 @@ proc feint::idm::cancel_table {arc grid polarity} {
 }
 
 # A node whose bisection at half the step moves Wc by more than its
-# tolerance is undecided
-proc feint::idm::half_step_nodes {kit requests models} {
+# tolerance is undecided. The bracket runner is a command, so a test can
+# stand its own results in for ngspice.
+proc feint::idm::half_step_nodes {kit requests models {runner feint::idm::bisect_brackets}} {
     variable cancel
     set keys [dict create]
     foreach request $requests {
@@ -498,7 +499,7 @@ proc feint::idm::half_step_nodes {kit requests models} {
     foreach attempt {half quarter} {
         feint::progress "refine Wc: [tcl::mathop::+ {*}[lmap points [dict values $keys] {dict size $points}]] nodes again at a $attempt of the step"
         set retry [dict create]
-        dict for {id found} [bisect_brackets $kit $keys] {
+        dict for {id found} [{*}$runner $kit $keys] {
             dict for {key point} $found {
                 set node [dict get $cancel $id $key]
                 set tolerance [dict get $point tolerance]
