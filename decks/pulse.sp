@@ -2,7 +2,11 @@ FEINT pulse @WHERE@
 *****************************************************************************
 * pulse.sp: output of one input pulse a point
 *****************************************************************************
-.param vdd=@VDD@ slew=10p load=1f width=100p rest=0 start=@START@
+.param vdd=@VDD@ slew=10p load=1f wbase=100p wdelta=0 rest=0 start=@START@
+* $ substitution writes six significant digits, too few for a width of ten
+* nanoseconds to a hundredth of a picosecond, so the width is its six-digit
+* part plus the remainder
+.param width={wbase+wdelta}
 .param ramp={slew*@RAMP_PER_SLEW@} swing={vdd-2*rest}
 
 @CIRCUIT@
@@ -23,7 +27,8 @@ set numdgt=15
 * Points
 set slews     = ( @SLEWS@ )
 set loads     = ( @LOADS@ )
-set widths    = ( @WIDTHS@ )
+set wbases    = ( @WBASES@ )
+set wdeltas   = ( @WDELTAS@ )
 set rests     = ( @RESTS@ )
 set senses    = ( @SENSES@ )
 set stops     = ( @STOPS@ )
@@ -41,7 +46,8 @@ while point le @COUNT@
   let index = point - 1
   alterparam slew=$slews[$&point]
   alterparam load=$loads[$&point]
-  alterparam width=$widths[$&point]
+  alterparam wbase=$wbases[$&point]
+  alterparam wdelta=$wdeltas[$&point]
   alterparam rest=$rests[$&point]
   reset
   option klu method=gear reltol=1e-3
@@ -68,7 +74,7 @@ while point le @COUNT@
   let crossings = (oa_$&index ge 0) + (ob_$&index ge 0) + (oc_$&index ge 0)
   if crossings eq 1
     * echo drops commas, so the line has none
-    echo error: output crossed once and the window ended first at point $&index slew $slews[$&point] load $loads[$&point] width $widths[$&point]
+    echo error: output crossed once and the window ended first at point $&index slew $slews[$&point] load $loads[$&point] width $wbases[$&point] plus $wdeltas[$&point]
   end
 
   destroy all

@@ -128,8 +128,8 @@ degradation channel and its refinement.
    * - R17
      - high
      - or2_2 A->X cancels a high pulse at 21 ps and 2.0 fF at Wc = 59.4 ps, and just above it Wo is about 50.5 sqrt(Wi - Wc) ps. A Wc error of 0.25 ps moves the output by 8 to 10 ps at 0.5 ps above Wc, where the allowance is 2 ps.
-     - Each Wc node gets a tolerance from its onset steepness k, the Wc error that moves the output by half the allowance at 0.5 % above Wc. It is bisected to a fifth of that, with a step of at most twenty tolerances, and again at half the step; a node whose two results differ by more than the tolerance is undecided and its arc misses. Near unseen points run twice, at the step and at half of it, and a point whose two outputs differ by more than a quarter of the allowance is undecided. The spread of Wc over step and reltol on the CI arcs is measured by flows/resolution.tcl.
-     - refine.test: tolerance-by-hand, tolerance-steeper-tighter, refine-undecided-node-fails; degradation.test: judge-undecided-or-empty and decided-quarter-allowance; the resolution study in reports/pulse_tt.md.
+     - Each Wc node gets a tolerance from its onset steepness k, the Wc error that moves the output by half the allowance at 0.5 % above Wc. It is bisected to a fifth of that, with a step of at most twenty tolerances, and again at half the step, then at a quarter and an eighth while two successive runs differ by more than the tolerance; a node whose runs never agree is undecided and its arc misses (B11). Near unseen points run twice, at the step and at half of it, and a point whose two outputs differ by more than a quarter of the allowance is undecided. The spread of Wc over step and reltol on the CI arcs is measured by flows/resolution.tcl.
+     - refine.test: tolerance-by-hand, tolerance-steeper-tighter, refine-undecided-node-fails, half-step-eighth-decides, half-step-eighth-disagrees; degradation.test: judge-undecided-or-empty and decided-quarter-allowance; the resolution study in reports/pulse_tt.md.
    * - R18
      - high
      - maj3_1 C->X[A&!B] misses its 5 by 5 Wc by up to 13.3 ps. With full samples at every new node its grid would cost about 18,700 transients, and CI with it about 90 minutes on 2 cores.
@@ -213,6 +213,27 @@ pulse methods were built, and changed the design as the table states.
      - The curve grid's check at s = 0.1 needs the midpoint's Wc to a few hundredths of a picosecond on a steep arc, so curve nodes and midpoints bisected to 0.1 ps made every cell miss.
      - Curve nodes and midpoints are bisected to a fifth of their own tolerance before the curve is judged, each from its old bracket or from the Wc that the grid expects there, and from the full bracket only where that does not hold.
      - refine.test: tolerance-by-hand; the refinement of the CI arcs in reports/pulse_tt.md.
+
+   * - B11
+     - high
+     - In the CI run on commit d7df03d, 7 low-pulse Wc nodes of nor2_1:A->Y at heavy loads stayed undecided, for example 895.66, 894.48 and 893.73 ps at the step, half and a quarter of it at 10 ps and 54.9 fF, against a tolerance of 0.556 ps. The differences shrink by about 0.64 a halving, so the next halving would agree within the tolerance.
+     - A node that disagrees at a quarter of the step runs once more at an eighth, and is decided from the coarser of the first two successive runs that agree.
+     - refine.test: half-step-eighth-decides and half-step-eighth-disagrees; the refine report of the CI run.
+   * - B12
+     - high
+     - A pulse deck set its width by ``$`` substitution, which keeps six significant digits, so a long exp-channel pulse of 11218.55 ps at 1.5 ns slew ran as 11218.50 ps and its measured input crossing failed the check against its nominal instant. Near-cancellation samples of a nanosecond were off by up to 0.005 ps in the same way.
+     - The pulse deck, like the bisection deck, sets a width as its six-digit part plus the remainder.
+     - pulse.test: pulse-rc-long-width-exact, which fails on the old deck.
+   * - B13
+     - medium
+     - At the limit of 16 breakpoints a grid took the wanted breakpoints in the string order of their values and refused the rest, so on or2_2:A->X the load interval 60.5 to 120.2 fF, where Wc jumps from about 195 to 415 ps, was refused while intervals of a few fF were split.
+     - Breakpoints go in worst-missed cell first, so the limit refuses the least missed.
+     - refine.test: grow-worst-first-at-limit.
+   * - B14
+     - high
+     - A run of flows/ci.tcl on commit f1849cf with its core time split by step (8 cores, 47.6 min of wall time, 282 core-minutes) spent on or2_2:A->X 54.1 core-minutes bisecting curve probes, 24.9 on the Wc grids, which started at the limit on both axes from the refined curve grid, 17.6 bisecting curve nodes again after each refit, 16.9 on the half-step runs and 10.3 bisecting new curve nodes to 0.1 ps from the full bracket before bisecting them again to their tolerance. Nodes were bisected again whenever a refit moved k by a little, and the edges of missed cells were probed on grids that could take no breakpoint.
+     - A new node bisection goes 1.2 times finer than a fifth of its tolerance and twenty tolerances of step, and a node done before holds while its resolution and step lie within the current tolerance's limits. A grid at the limit on both axes judges its cell centres but probes no edge. New curve nodes are bisected once, to the tolerance and from the Wc that the model before growth gives them. The comparison report gives each arc's core minutes by step.
+     - refine.test: node-point-margin, node-holds-limits, node-holds-after-small-k-change, refine-full-grid-skips-edges, new-curve-nodes-from-model; runner.test: run-account-stages; the core minutes by step of the CI run in reports/pulse_tt.md.
 
 3. Measured and Not Taken
 -------------------------

@@ -239,9 +239,19 @@ test pulse-rc-measure-hand {an RC pulse of one time constant peaks at 1 - 1/e of
         [dict get $result crossings]
 } -result {1 1 2}
 
+test pulse-rc-long-width-exact {a width of 11218.55 ps, whose six-digit form is 0.05 ps short, passes the check of the input crossings against their nominal instants} -body {
+    # Six significant digits make it 1.12185e-08, 0.05 ps short, past the crossing check's
+    # allowance of 0.01 ps + 2e-6 of the instant (0.035 ps at 11.2 ns); the deck adds the remainder
+    set width 11218.55e-12
+    set result [lindex [feint::pulse::run_measure $rc_bench [list [list slew 1e-12 load 1e-14 width $width \
+        polarity low stop [expr {$width + 3e-10}] step 2e-11]]] 0]
+    lassign [feint::pulse::width_parts $width] base delta
+    list $base [format %.4f [expr {$delta * 1e12}]] [dict get $result input_crossings]
+} -result {1.12185e-08 0.0500 2}
+
 test pulse-rc-window-too-short {an output that has not come back by the window's end fails} -body {
     feint::pulse::run_measure $rc_bench {{slew 1e-13 load 1e-14 width 2e-10 polarity high stop 2.2e-10 step 1e-13}}
-} -returnCodes error -match glob -result {run of 'pulse_rc in->out pulse, 1 points' failed, ngspice reported 'error: output crossed once and the window ended first at point 0 slew 1E-13 load 1E-14 width 2E-10', log *}
+} -returnCodes error -match glob -result {run of 'pulse_rc in->out pulse, 1 points' failed, ngspice reported 'error: output crossed once and the window ended first at point 0 slew 1E-13 load 1E-14 width 2E-10 plus 0', log *}
 
 # Pulses inside their full ramp
 # At 1 fF the time constant is 10 ps. The full ramp of a 100 ps slew is

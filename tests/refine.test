@@ -162,6 +162,30 @@ test tolerance-steeper-tighter {a larger k gives a smaller tolerance, a small on
     list [format %.8g [ps [feint::idm::wc_tolerance 2e-4 100e-12]]] [ps [feint::idm::wc_tolerance 1e-6 100e-12]]
 } -result {0.0246875 0.5}
 
+test node-point-margin {a new node bisection goes a margin of 1.2 finer than a fifth of the tolerance and twenty tolerances of step} -body {
+    # tolerance 0.06 ps: a fifth is 0.012 ps, /1.2 is 0.01 ps; twenty tolerances 1.2 ps, /1.2 is 1 ps,
+    # below the own step of 2 ps that the values give
+    set values [dict create delay_rise 150e-12 delay_fall 150e-12 transition_rise 100e-12 transition_fall 100e-12]
+    set point [feint::idm::node_point $values 50e-12 5e-15 high 0.06e-12]
+    list [format %.6f [ps [dict get $point resolution]]] [format %.6f [ps [dict get $point step]]]
+} -result {0.010000 1.000000}
+
+test node-holds-limits {a node done within a fifth of the tolerance and twenty tolerances of step holds; one just past either is bisected again} -body {
+    # own step 2 ps, tolerance 0.06 ps: limits 0.012 ps and 1.2 ps
+    set found {}
+    foreach {resolution step} {0.0119 1.19  0.0121 1.19  0.0119 1.21  0.010 1.0} {
+        lappend found [feint::idm::node_holds [dict create resolution [expr {$resolution * 1e-12}] \
+            step [expr {$step * 1e-12}]] 2e-12 0.06e-12]
+    }
+    set found
+} -result {1 0 0 1}
+
+test node-holds-after-small-k-change {a node bisected for one tolerance still holds when the tolerance shrinks by 10 %, and not by 20 %} -body {
+    set values [dict create delay_rise 150e-12 delay_fall 150e-12 transition_rise 100e-12 transition_fall 100e-12]
+    set done [feint::idm::node_point $values 50e-12 5e-15 high 0.06e-12]
+    list [feint::idm::node_holds $done 2e-12 0.054e-12] [feint::idm::node_holds $done 2e-12 0.048e-12]
+} -result {1 0}
+
 test tolerance-zero-steepness {a k of zero fails} -body {
     feint::idm::wc_tolerance 0 100e-12
 } -returnCodes error -result {Wc tolerance: onset steepness '0' is not positive}
@@ -204,7 +228,19 @@ set small_grid [dict create slews $template_slews loads $template_loads]
 test grow-below-limit {a breakpoint below the limit is added in order} -body {
     lassign [feint::idm::grow $small_grid {{slews 30e-12} {loads 10e-15}} 4] grid added refused
     list [lmap value [dict get $grid slews] {ps $value}] [lmap value [dict get $grid loads] {ff $value}] $added $refused
-} -result {{10 30 50 200} {1 5 10 20} {{loads 10e-15} {slews 30e-12}} {}}
+} -result {{10 30 50 200} {1 5 10 20} {{slews 30e-12} {loads 10e-15}} {}}
+
+test grow-worst-first-at-limit {with one place left on an axis, the breakpoint of the worse missed cell is added and the other refused, in both orders} -body {
+    set grid [dict create slews {10e-12 50e-12 200e-12} loads $template_loads]
+    set worse [list {slews 100e-12} {} 3.0]
+    set milder [list {slews 30e-12} {} 2.0]
+    set found {}
+    foreach wanted [list [list $worse $milder] [list $milder $worse]] {
+        lassign [feint::idm::grow $grid [feint::idm::ranked $wanted] 4] grown added refused
+        lappend found [lmap value [dict get $grown slews] {ps $value}] $added $refused
+    }
+    set found
+} -result {{10 50 100 200} {{slews 100e-12}} {{slews 30e-12}} {10 50 100 200} {{slews 100e-12}} {{slews 30e-12}}}
 
 test grow-refused-at-limit {a breakpoint on an axis at the limit is refused and reported, the other axis grows} -body {
     set full [dict create slews {10e-12 30e-12 50e-12 200e-12} loads $template_loads]
@@ -286,6 +322,50 @@ test refine-bump-past-tolerance {a centre missed by 1.01 tolerances adds its sle
     refine_bump 1.01
 } -cleanup release_state -result {{10 50 125 200} {1 5 12.5 20} {3 3}}
 
+# Bisector that records the points it is asked for
+proc recording_bisector {surface kit requests} {
+    lappend ::asked {*}[lmap request $requests {lrange $request 1 3}]
+    surface_bisector $surface $kit $requests
+}
+
+test refine-full-grid-skips-edges {a grid at the limit on both axes judges its centres, probes no edge of a missed cell, and reports the cell with both axes} -setup {
+    hold_state
+} -body {
+    hold_channels
+    hold_template_nodes bilinear_wc
+    lassign [centre_tolerance] k cancel tolerance
+    set ::asked {}
+    feint::idm::refine_cancels $::kit [list $::arc] 3 \
+        [list recording_bisector [list bumped_wc {125e-12 12.5e-15} [expr {1.01 * $tolerance}]]] agreeing_halver
+    # nine nodes and four centres a polarity; the missed cell's edges would be
+    # 125 ps at 5 fF and 50 ps at 12.5 fF
+    set edges [lmap point $::asked {
+        lassign $point slew load
+        expr {(abs($slew - 125e-12) < 1e-18 && abs($load - 5e-15) < 1e-21)
+            || (abs($slew - 50e-12) < 1e-18 && abs($load - 12.5e-15) < 1e-21) ? $point : [continue]}
+    }]
+    list [grid_size high] [llength $::asked] $edges [dict get $feint::idm::limits inv_1:A->Y high]
+} -cleanup release_state -result {{3 3} 26 {} {{{50e-12 200e-12} {5e-15 20e-15}} {loads slews}}}
+
+test new-curve-nodes-from-model {new curve nodes are asked at the tolerance and Wc that the model before growth gives them, and nodes done before are not} -setup {
+    hold_state
+} -body {
+    hold_channels
+    hold_template_nodes bilinear_wc
+    set model [feint::idm::model_of $::arc]
+    dict set feint::idm::grids inv_1:A->Y curve [dict create slews {10e-12 50e-12 125e-12 200e-12} loads $::template_loads]
+    set ::asked {}
+    proc asking_bisector {kit requests} {set ::asked $requests}
+    feint::idm::new_nodes $::kit [list $::arc] [dict create inv_1:A->Y $model] asking_bisector
+    set centre [lindex [lmap request $::asked {
+        lassign $request arc slew load polarity tolerance guess
+        expr {abs($load - 5e-15) < 1e-21 && $polarity eq "high" ? [list $slew $tolerance $guess] : [continue]}
+    }] 0]
+    list [llength $::asked] [lsort -unique [lmap request $::asked {ps [lindex $request 1]}]] \
+        [format %.6g [ps [lindex $centre 1]]] [format %.6g [ps [lindex $centre 2]]] \
+        [format %.6g [ps [feint::idm::node_tolerance $model 125e-12 5e-15 high]]] [format %.6g [ps [bilinear_wc 125e-12 5e-15 high]]]
+} -cleanup release_state -result {6 125 0.0729155 113.75 0.0729155 113.75}
+
 test refine-bump-inside-tolerance {a centre missed by 0.99 tolerances adds nothing} -setup {
     hold_state
 } -body {
@@ -323,7 +403,7 @@ test refine-kink-slew-only {a kink along one slew adds slew breakpoints closing 
         [grid_size low] [lsort -unique [dict values $cells]] \
         [lsort -unique [lmap cell [dict keys $cells] {lmap value [lindex $cell 0] {ps $value}}]] \
         [lsearch -all -inline -regexp $report {^inv_1:A->Y\s+high}]
-} -cleanup release_state -result {{10 50 54.6875 55.859375 56.1523438 56.2255859 56.2438965 56.262207 56.2988281 56.4453125 57.03125 59.375 68.75 87.5 125 200} {1 5 20} {3 3} slews {{56.2438965 56.262207}} {{inv_1:A->Y             high       16      3        2         0} {inv_1:A->Y             high   slews slew 56.24..56.26 ps, load 1..5 fF: Wc 20.00 20.00 20.12 20.12 ps} {inv_1:A->Y             high   slews slew 56.24..56.26 ps, load 5..20 fF: Wc 20.00 20.00 20.12 20.12 ps}}}
+} -cleanup release_state -result {{10 50 54.6875 55.859375 56.1523438 56.2255859 56.2438965 56.262207 56.2988281 56.4453125 57.03125 59.375 68.75 87.5 125 200} {1 5 20} {3 3} slews {{56.2438965 56.262207}} {{inv_1:A->Y             high       16      3        2         0} {inv_1:A->Y             high   slews       slew 56.24..56.26 ps, load 1..5 fF: Wc 20.00 20.00 20.12 20.12 ps} {inv_1:A->Y             high   slews       slew 56.24..56.26 ps, load 5..20 fF: Wc 20.00 20.00 20.12 20.12 ps}}}
 
 test refine-missing-steepness {a channel without an onset steepness stops that grid's refinement with its point, the other goes on} -setup {
     hold_state
@@ -533,12 +613,21 @@ test half-step-quarter-decides {a half-step run past the tolerance whose quarter
         [ps [dict get $node step]] $::runner_steps
 } -cleanup release_half_node -result {0 1.1000 1.6000 0.5 {1 1}}
 
-test half-step-quarter-disagrees {a quarter-step run past the tolerance from the half-step one leaves the node undecided with its three widths} -setup hold_half_node -body {
+test half-step-eighth-decides {a quarter-step run past the tolerance from the half-step one runs at an eighth, and an eighth that agrees decides the node from the quarter-step run} -setup hold_half_node -body {
     set tolerance [expr {[half_tolerance] * 1e12}]
-    set node [run_half [list [expr {1.1 * $tolerance}] [expr {2.2 * $tolerance + 0.001}]]]
-    list [dict exists $node undecided] [string match "Wc * ps at the step, * ps at half and * ps at a quarter of it, tolerance * ps" \
-        [dict get $node undecided]] [dict exists $node half_width]
-} -cleanup release_half_node -result {1 1 0}
+    set quarter [expr {2.2 * $tolerance + 0.001}]
+    set node [run_half [list [expr {1.1 * $tolerance}] $quarter [expr {$quarter + 0.9 * $tolerance}]]]
+    list [dict exists $node undecided] [format %.2f [expr {([dict get $node width] - [bilinear_wc 50e-12 5e-15 high]) * 1e12 / $tolerance}]] \
+        [format %.4f [expr {([dict get $node half_width] - [dict get $node width]) * 1e12 / $tolerance}]] \
+        [ps [dict get $node step]] $::runner_steps [dict exists $node runs]
+} -cleanup release_half_node -result {0 2.22 0.9000 0.25 {1 1 1} 0}
+
+test half-step-eighth-disagrees {an eighth-step run past the tolerance from the quarter-step one leaves the node undecided with its four widths} -setup hold_half_node -body {
+    set tolerance [expr {[half_tolerance] * 1e12}]
+    set node [run_half [list [expr {1.1 * $tolerance}] [expr {2.2 * $tolerance + 0.001}] [expr {3.3 * $tolerance + 0.002}]]]
+    list [dict exists $node undecided] [string match "Wc *, *, *, * ps at the step and at a half, a quarter and an eighth of it, tolerance * ps" \
+        [dict get $node undecided]] [dict exists $node half_width] $::runner_steps
+} -cleanup release_half_node -result {1 1 0 {1 1 1}}
 
 test half-step-run-fails {a half-step run whose bracket does not hold leaves the node undecided and names the failure} -setup hold_half_node -body {
     set node [run_half {none}]

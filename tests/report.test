@@ -64,6 +64,31 @@ test report-cancel-garbled {a garbled excess fails} -body {
     feint::report::cancel_summary [file join $cases_dir report_cancel_garbled.txt]
 } -returnCodes error -match glob -result {report: * has a garbled line: *}
 
+# A reports folder with the compare case and the cancellation case, one left out if asked
+proc pulse_reports {{without ""}} {
+    set folder [scratch_dir reports]
+    set lines [split [feint::read_file [file join $::cases_dir report_compare.txt] case] \n]
+    if {$without ne ""} {
+        # the section runs from its title to the next empty line
+        set first [lsearch -glob $lines "$without*"]
+        set last [lsearch -start $first -exact $lines ""]
+        set lines [lreplace $lines $first $last]
+    }
+    feint::write_file [file join $folder compare_tt.txt] $lines
+    file copy [file join $::cases_dir report_cancel.txt] [file join $folder cancel_tt.txt]
+    return $folder
+}
+
+test report-pulse-cost-steps {the pulse report carries the core minutes by step in its section 3} -body {
+    set text [feint::report::pulse_report tt [pulse_reports] 100 "a test"]
+    set section [lindex [regexp -inline {## 3\. Refined Grids and Cost.*?## 4\.} $text] 0]
+    list [string match "*Core minutes by step*" $section] [string match "*inv_1:A->Y                   1.0      0.5      1.5*" $section]
+} -result {1 1}
+
+test report-pulse-cost-steps-missing {a comparison report without the core minutes by step fails} -body {
+    feint::report::pulse_report tt [pulse_reports "Core minutes by step"] 100 "a test"
+} -returnCodes error -match glob -result {report: * has no section 'Core minutes by step'}
+
 test report-cancel-missing {a missing cancellation report fails} -body {
     feint::report::cancel_summary [file join $cases_dir no_cancel.txt]
 } -returnCodes error -match glob -result {report: cancellation report * is missing}

@@ -279,6 +279,22 @@ test run-account-pulse-decks {pulse and bisection decks add their transients and
     set found [list [feint::runner::cost nor2_1:A->Y] [feint::runner::cost or2_2:A->X]]
     set feint::runner::costs $saved
     set found
-} -result {{transients 33 seconds 5.75 decks 2} {transients 0 seconds 0.0 decks 0}}
+} -result {{transients 33 seconds 5.75 decks 2 stages {other {transients 33 seconds 5.75}}} {transients 0 seconds 0.0 decks 0 stages {}}}
+
+test run-account-stages {decks are accounted to the innermost step that in_stage names, and the step is restored after an error} -body {
+    set saved $feint::runner::costs
+    set feint::runner::costs [dict create]
+    feint::runner::in_stage "curve probes" {
+        feint::runner::account "sky130_fd_sc_hd__nor2_1 nor2_1:A->Y bisection, 2 points" {transients 10 run_seconds 2.0}
+        feint::runner::in_stage "curve nodes" {
+            feint::runner::account "sky130_fd_sc_hd__nor2_1 nor2_1:A->Y bisection, 1 points" {transients 7 run_seconds 1.0}
+        }
+        catch {feint::runner::in_stage "half step" {error stop}}
+        feint::runner::account "sky130_fd_sc_hd__nor2_1 nor2_1:A->Y pulse, 4 points" {transients 4 run_seconds 0.5}
+    }
+    set found [list [dict get [feint::runner::cost nor2_1:A->Y] stages] $feint::runner::stage]
+    set feint::runner::costs $saved
+    set found
+} -result {{{curve probes} {transients 14 seconds 2.5} {curve nodes} {transients 7 seconds 1.0}} {}}
 
 cleanupTests

@@ -9,7 +9,9 @@ proc fe_bisect_cancel {args} {
     feint::check_argc_eq0 fe_bisect_cancel $args
     set kit [feint::kit::require fe_bisect_cancel]
     set arcs [feint::idm::arcs_of $keys]
-    feint::idm::bisect $kit $arcs
+    feint::runner::in_stage template {
+        feint::idm::bisect $kit $arcs
+    }
     set path [feint::idm::cancel_report $kit $arcs]
     feint::progress "cancellation widths of [llength $arcs] arcs in $path"
     return $path

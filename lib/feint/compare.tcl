@@ -140,7 +140,7 @@ proc feint::idm::compare {kit arcs count} {
     variable subsets
     set jobs {}
     foreach arc $arcs {
-        set points [unseen_points $kit $arc $count]
+        set points [feint::runner::in_stage "unseen points" {unseen_points $kit $arc $count}]
         # Near points run again at half the step
         foreach point $points {
             if {[dict get $point region] eq "near"} {
@@ -152,7 +152,8 @@ proc feint::idm::compare {kit arcs count} {
         lappend jobs [list [dict get $arc cell] $arc $points]
     }
     feint::progress "compare: [llength $jobs] arcs, $count unseen points each, near points twice"
-    foreach job $jobs results [feint::pulse::measure_jobs $kit $jobs] {
+    set outputs [feint::runner::in_stage "unseen points" {feint::pulse::measure_jobs $kit $jobs}]
+    foreach job $jobs results $outputs {
         lassign $job cell arc points
         set id [dict get $arc id]
         set model [model_of $arc]
@@ -555,6 +556,22 @@ proc feint::idm::compare_report {kit arcs} {
         lappend lines [format "%-22s %7s %7s %7s %9s %9s %11d %10.1f" $id {*}$sizes \
             [expr {$before eq "" ? "-" : [lindex [region_cells $before] 0]}] [lindex [region_cells [dict get $result table]] 0] \
             [expr {int([dict get $cost transients])}] [expr {[dict get $cost seconds] / 60.0}]]
+    }
+
+    set steps {template "curve nodes" "curve probes" "curve samples" "Wc nodes" "half step" "exp samples" "unseen points" other}
+    set heads {template "curve nd" "curve pr" "curve sm" "Wc nodes" "half st" "exp sm" unseen other}
+    lappend lines "" "Core minutes by step: template bisections and samples, curve nodes bisected to their tolerance," \
+        "curve probes at cell centres and edges, curve samples at new nodes, Wc grid nodes and centres, the runs" \
+        "at half the step and finer, exp-channel samples, unseen points, and decks of no named step" \
+        [format "%-22s%s" arc [join [lmap head $heads {format %9s $head}] ""]]
+    foreach arc $arcs {
+        set id [dict get $arc id]
+        set stages [dict get $compared $id cost stages]
+        set row [format "%-22s" $id]
+        foreach step $steps {
+            append row [format %9.1f [expr {[dict exists $stages $step seconds] ? [dict get $stages $step seconds] / 60.0 : 0.0}]]
+        }
+        lappend lines $row
     }
 
     lappend lines "" "Slope product (s1 - 1)(s2 - 1) between Wc and 1.1 Wc at the template points, 1 for an involution"

@@ -230,7 +230,7 @@ proc feint::pulse::measure_plan {bench points costs target} {
     variable points_a_deck
     set plan {}
     foreach part [feint::runner::cut $costs $target $points_a_deck] {
-        set lists [dict create SLEWS {} LOADS {} WIDTHS {} RESTS {} SENSES {} STOPS {} MAX_STEPS {}]
+        set lists [dict create SLEWS {} LOADS {} WBASES {} WDELTAS {} RESTS {} SENSES {} STOPS {} MAX_STEPS {}]
         set needs {}
         set local 0
         foreach index $part {
@@ -238,7 +238,9 @@ proc feint::pulse::measure_plan {bench points costs target} {
             set polarity [dict get $point polarity]
             dict lappend lists SLEWS     [dict get $point slew]
             dict lappend lists LOADS     [dict get $point load]
-            dict lappend lists WIDTHS    [dict get $point width]
+            lassign [width_parts [dict get $point width]] base delta
+            dict lappend lists WBASES    $base
+            dict lappend lists WDELTAS   $delta
             dict lappend lists RESTS     [rest_level $bench $polarity]
             dict lappend lists SENSES    [output_sign $bench $polarity]
             # A window that ends between steps once stopped a fine-step run
@@ -253,6 +255,13 @@ proc feint::pulse::measure_plan {bench points costs target} {
             deck [deck $bench pulse.sp [llength $part] $lists {}] needs $needs] $part]
     }
     return $plan
+}
+
+# A width as its six-significant-digit part, which ngspice's $ substitution
+# keeps, and the remainder
+proc feint::pulse::width_parts {width} {
+    set base [format %.5e $width]
+    return [list $base [expr {$width - $base}]]
 }
 
 proc feint::pulse::collect_measure {bench points plan outputs} {

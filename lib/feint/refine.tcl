@@ -20,6 +20,8 @@ namespace eval feint::idm {
     variable step_share       20.0
     variable guess_share      0.02
     variable guess_least      1e-12
+    variable node_margin      1.2
+    variable refine_limit     16
 }
 
 ###########################################################################
@@ -94,17 +96,36 @@ proc feint::idm::wc_tolerance {k cancel} {
 
 # Bisection of a node to a fifth of its tolerance. Its step is at most
 # twenty tolerances, nor above the point's own, because a coarse step moves
-# Wc itself; the run at half the step checks it.
+# Wc itself; the run at half the step checks it. A new bisection goes a
+# margin finer than both, so that a node whose k moves a little when its
+# channel is refitted still holds and is not bisected again.
 proc feint::idm::node_point {values slew load polarity tolerance} {
+    variable node_margin
+    set point [bisection_point $values $slew $load $polarity]
+    lassign [node_limits [dict get $point step] $tolerance] resolution step
+    dict set point resolution [expr {$resolution / $node_margin}]
+    dict set point step [expr {min($step, max($feint::idm::finest_step, $step / $node_margin))}]
+    return $point
+}
+
+# Coarsest resolution and step that a node of a tolerance may have been
+# bisected with, given the point's own step
+proc feint::idm::node_limits {own_step tolerance} {
     variable node_divisor
     variable resolution
     variable finest_step
     variable step_share
-    set point [bisection_point $values $slew $load $polarity]
-    dict set point resolution [expr {min($resolution, $tolerance / $node_divisor)}]
-    set step [expr {min([dict get $point step], max($finest_step, $step_share * $tolerance))}]
-    dict set point step $step
-    return $point
+    return [list [expr {min($resolution, $tolerance / $node_divisor)}] \
+        [expr {min($own_step, max($finest_step, $step_share * $tolerance))}]]
+}
+
+# A node done before holds for a tolerance when its resolution and step lie
+# within that tolerance's limits
+proc feint::idm::node_holds {done own_step tolerance} {
+    lassign [node_limits $own_step $tolerance] resolution step
+    set had [expr {[dict exists $done resolution] ? [dict get $done resolution] : $feint::idm::resolution}]
+    set had_step [expr {[dict exists $done step] ? [dict get $done step] : $own_step}]
+    return [expr {$had <= $resolution * 1.000001 && $had_step <= $step * 1.000001}]
 }
 
 # Request of a node: its tolerance and the Wc that the model expects there
@@ -128,6 +149,7 @@ proc fe_refine_template {args} {
         error "fe_refine_template: -limit must be an integer of at least 2, not '$limit'"
     }
     set arcs [feint::idm::arcs_of $keys]
+    set feint::idm::refine_limit $limit
 
     # Models before refinement, judged beside the refined ones
     foreach arc $arcs {
@@ -188,11 +210,24 @@ proc feint::idm::cell_breakpoints {cell slew_miss load_miss} {
     return $found
 }
 
-# Adds breakpoints within the limit; returns those added and those refused
+# Breakpoints of missed cells, each item {breakpoint cell miss}, worst
+# miss first, so that the limit refuses the least missed ones
+proc feint::idm::ranked {wanted} {
+    set order [lsort -real -decreasing -index 2 $wanted]
+    return [lmap item $order {lindex $item 0}]
+}
+
+# Adds breakpoints in their given order within the limit; returns those
+# added and those refused
 proc feint::idm::grow {grid breakpoints limit} {
     set added {}
     set refused {}
-    foreach breakpoint [lsort -unique $breakpoints] {
+    set seen [dict create]
+    foreach breakpoint $breakpoints {
+        if {[dict exists $seen $breakpoint]} {
+            continue
+        }
+        dict set seen $breakpoint 1
         lassign $breakpoint axis value
         set index [dict get $grid $axis]
         if {[feint::table::key $value] in [lmap entry $index {feint::table::key $entry}]} {
@@ -206,6 +241,12 @@ proc feint::idm::grow {grid breakpoints limit} {
         lappend added $breakpoint
     }
     return [list $grid $added $refused]
+}
+
+# A grid at the limit on both axes can take no breakpoint, so the edges of
+# its missed cells, which only choose the axis, are not probed
+proc feint::idm::full {grid limit} {
+    return [expr {[llength [dict get $grid slews]] >= $limit && [llength [dict get $grid loads]] >= $limit}]
 }
 
 # A grid whose refinement cannot go on, because a node or a channel it
@@ -258,7 +299,11 @@ proc feint::idm::bisect_nodes {kit requests} {
         if {[dict exists $cancel $id $key]} {
             set done [dict get $cancel $id $key]
             set had [expr {[dict exists $done resolution] ? [dict get $done resolution] : $resolution}]
-            if {$had <= [dict get $point resolution] * 1.000001} {
+            if {$tolerance eq ""} {
+                if {$had <= [dict get $point resolution] * 1.000001} {
+                    continue
+                }
+            } elseif {[node_holds $done [step $values] $tolerance]} {
                 continue
             }
             if {[dict get $done bracket_ok]} {
@@ -367,7 +412,9 @@ proc feint::idm::refine_cancels {kit arcs limit {bisector feint::idm::bisect_nod
         }
         set active [lmap entry $active {expr {[refining [dict get [lindex $entry 0] id] [lindex $entry 1]] ? $entry : [continue]}}]
         feint::progress "refine Wc: round $round, [llength $active] grids, [llength $requests] nodes and centres"
-        {*}$bisector $kit $requests
+        feint::runner::in_stage "Wc nodes" {
+            {*}$bisector $kit $requests
+        }
 
         # Missed centres, then their edges
         set missed {}
@@ -385,7 +432,10 @@ proc feint::idm::refine_cancels {kit arcs limit {bisector feint::idm::bisect_nod
                     set tolerance [node_tolerance $model $slew $load $polarity]
                     set error [expr {[feint::table::interpolate $table $slew $load] - [cancel_width $arc $slew $load $polarity]}]
                     if {abs($error) > $tolerance} {
-                        lappend own_missed [list $entry $cell]
+                        lappend own_missed [list $entry $cell [expr {abs($error) / $tolerance}]]
+                        if {[full $grid $limit]} {
+                            continue
+                        }
                         foreach edge {slew_edge load_edge} {
                             lassign [dict get $cell $edge] edge_slew edge_load
                             lappend own [node_request $arc $model $edge_slew $edge_load $polarity]
@@ -398,13 +448,15 @@ proc feint::idm::refine_cancels {kit arcs limit {bisector feint::idm::bisect_nod
                 stop_refining [dict get $arc id] $polarity $message
             }
         }
-        {*}$bisector $kit $requests
+        feint::runner::in_stage "Wc nodes" {
+            {*}$bisector $kit $requests
+        }
 
         # Breakpoints
         set next {}
         set additions [dict create]
         foreach item $missed {
-            lassign $item entry cell
+            lassign $item entry cell miss
             lassign $entry arc polarity
             if {![refining [dict get $arc id] $polarity]} {
                 continue
@@ -412,15 +464,18 @@ proc feint::idm::refine_cancels {kit arcs limit {bisector feint::idm::bisect_nod
             set model [dict get $models [dict get $arc id]]
             try {
                 set table [cancel_table $arc [arc_grid $arc $polarity] $polarity]
-                set misses {}
-                foreach edge {slew_edge load_edge} {
+                set misses {1 1}
+                if {![full [arc_grid $arc $polarity] $limit]} {
+                    set misses {}
+                }
+                foreach edge [expr {[llength $misses] > 0 ? {} : {slew_edge load_edge}}] {
                     lassign [dict get $cell $edge] edge_slew edge_load
                     set error [expr {[feint::table::interpolate $table $edge_slew $edge_load] \
                         - [cancel_width $arc $edge_slew $edge_load $polarity]}]
                     lappend misses [expr {abs($error) > [node_tolerance $model $edge_slew $edge_load $polarity]}]
                 }
                 foreach breakpoint [cell_breakpoints $cell {*}$misses] {
-                    dict lappend additions $entry [list $breakpoint $cell]
+                    dict lappend additions $entry [list $breakpoint $cell $miss]
                 }
             } on error {message} {
                 stop_refining [dict get $arc id] $polarity $message
@@ -431,7 +486,7 @@ proc feint::idm::refine_cancels {kit arcs limit {bisector feint::idm::bisect_nod
             if {![refining [dict get $arc id] $polarity]} {
                 continue
             }
-            lassign [grow [arc_grid $arc $polarity] [lmap item $wanted {lindex $item 0}] $limit] grid added refused
+            lassign [grow [arc_grid $arc $polarity] [ranked $wanted] $limit] grid added refused
             dict set grids [dict get $arc id] $polarity $grid
             note_limits [dict get $arc id] $polarity $wanted $refused
             if {[llength $added] > 0} {
@@ -451,7 +506,9 @@ proc feint::idm::refine_cancels {kit arcs limit {bisector feint::idm::bisect_nod
             }
         }
     }
-    {*}$halver $kit $requests $models
+    feint::runner::in_stage "half step" {
+        {*}$halver $kit $requests $models
+    }
 }
 
 # Wc table of a grid from its bisected nodes; an undecided or failed node fails it
@@ -472,8 +529,8 @@ proc feint::idm::cancel_table {arc grid polarity} {
     return [dict create index_1 [dict get $grid slews] index_2 [dict get $grid loads] values $rows]
 }
 
-# A node whose bisection at half the step moves Wc by more than its
-# tolerance is undecided. The bracket runner is a command, so a test can
+# A node whose bisections at the step and at a half, a quarter and an
+# eighth of it never agree twice in a row within its tolerance is undecided. The bracket runner is a command, so a test can
 # stand its own results in for ngspice.
 proc feint::idm::half_step_nodes {kit requests models {runner feint::idm::bisect_brackets}} {
     variable cancel
@@ -493,41 +550,48 @@ proc feint::idm::half_step_nodes {kit requests models {runner feint::idm::bisect
         return
     }
 
-    # A node whose runs at the step and at half of it disagree runs once more
-    # at a quarter of the step, and is decided from its half-step run when
-    # those two agree
-    foreach attempt {half quarter} {
-        feint::progress "refine Wc: [tcl::mathop::+ {*}[lmap points [dict values $keys] {dict size $points}]] nodes again at a $attempt of the step"
+    # A node whose runs at the step and at half of it disagree runs again at
+    # a quarter, then at an eighth of the step, and is decided from the
+    # coarser of the first two successive runs that agree
+    set attempts {half quarter eighth}
+    foreach attempt $attempts {
+        feint::progress "refine Wc: [tcl::mathop::+ {*}[lmap points [dict values $keys] {dict size $points}]] nodes again at [expr {$attempt eq "eighth" ? "an" : "a"}] $attempt of the step"
         set retry [dict create]
         dict for {id found} [{*}$runner $kit $keys] {
             dict for {key point} $found {
                 set node [dict get $cancel $id $key]
                 set tolerance [dict get $point tolerance]
                 if {[catch {held_width $id $key $point} finer]} {
-                    dict set node undecided "the run at a $attempt of the step failed: $finer"
+                    dict set node undecided "the run at [expr {$attempt eq "eighth" ? "an" : "a"}] $attempt of the step failed: $finer"
+                    dict unset node finer
+                    dict unset node runs
                     dict set cancel $id $key $node
                     continue
                 }
                 if {$attempt eq "half"} {
                     set coarse [dict get $node width]
+                    dict set node runs [list $coarse]
                 } else {
                     set coarse [dict get $node finer width]
                 }
+                dict lappend node runs $finer
                 if {abs($finer - $coarse) <= $tolerance} {
-                    if {$attempt eq "quarter"} {
+                    if {$attempt ne "half"} {
                         set node [dict merge $node [dict get $node finer]]
                     }
                     dict set node half_width $finer
                     dict unset node finer
-                } elseif {$attempt eq "half"} {
+                    dict unset node runs
+                } elseif {$attempt ne [lindex $attempts end]} {
                     dict set node finer [dict filter $point key low high width step resolution bracket_ok \
                         low_crosses high_crosses steps]
                     dict set retry $id $key [finer_point [lindex [feint::cells::find_arcs $id] 0] \
                         [dict merge $node [dict get $node finer]] $tolerance]
                 } else {
-                    dict set node undecided [format "Wc %.4f ps at the step, %.4f ps at half and %.4f ps at a quarter of it, tolerance %.4f ps" \
-                        [expr {[dict get $node width]*1e12}] [expr {$coarse*1e12}] [expr {$finer*1e12}] [expr {$tolerance*1e12}]]
+                    dict set node undecided [format "Wc %s ps at the step and at a half, a quarter and an eighth of it, tolerance %.4f ps" \
+                        [join [lmap width [dict get $node runs] {format %.4f [expr {$width*1e12}]}] ", "] [expr {$tolerance*1e12}]]
                     dict unset node finer
+                    dict unset node runs
                 }
                 dict set cancel $id $key $node
             }
@@ -609,7 +673,9 @@ proc feint::idm::tighten {kit arcs} {
             }
         }
     }
-    bisect_nodes $kit $requests
+    feint::runner::in_stage "curve nodes" {
+        bisect_nodes $kit $requests
+    }
     foreach arc $arcs {
         lassign [fit_table_arc $arc] found count
         dict set channels [dict get $arc id] $found
@@ -635,13 +701,16 @@ proc feint::idm::refine_curves {kit arcs limit} {
                 foreach cell [cells [arc_grid $arc curve]] {
                     if {$stage eq "centre"} {
                         lappend wanted [list $arc [dict get $cell centre]]
-                    } elseif {[dict exists $missed $id] && [lsearch -exact [dict get $missed $id] $cell] >= 0} {
+                    } elseif {[dict exists $missed $id] && ![full [arc_grid $arc curve] $limit]
+                              && [lsearch -exact [dict get $missed $id] $cell] >= 0} {
                         lappend wanted [list $arc [dict get $cell slew_edge]] [list $arc [dict get $cell load_edge]]
                     }
                 }
             }
             feint::progress "refine curve: round $round, [llength $active] arcs, [llength $wanted] [expr {$stage eq "centre" ? "cell centres" : "cell edges"}]"
-            run_curve_probes $kit $wanted
+            feint::runner::in_stage "curve probes" {
+                run_curve_probes $kit $wanted
+            }
             set active [lmap arc $active {expr {[refining [dict get $arc id] curve] ? $arc : [continue]}}]
             if {$stage eq "centre"} {
                 foreach arc $active {
@@ -674,6 +743,7 @@ proc feint::idm::refine_curves {kit arcs limit} {
         # Breakpoints with full samples
         set next {}
         set grown {}
+        set models [dict create]
         foreach arc $active {
             set id [dict get $arc id]
             if {![dict exists $missed $id]} {
@@ -682,20 +752,25 @@ proc feint::idm::refine_curves {kit arcs limit} {
             set wanted {}
             try {
                 set model [model_of $arc]
+                dict set models $id $model
+                set at_limit [full [arc_grid $arc curve] $limit]
                 foreach cell [dict get $missed $id] {
-                    set misses {}
-                    foreach edge {slew_edge load_edge} {
-                        lappend misses [expr {[curve_miss $model [dict get $probes $id [dict get $cell $edge]]] > 1.0}]
+                    set misses {1 1}
+                    if {!$at_limit} {
+                        set misses {}
+                        foreach edge {slew_edge load_edge} {
+                            lappend misses [expr {[curve_miss $model [dict get $probes $id [dict get $cell $edge]]] > 1.0}]
+                        }
                     }
                     foreach breakpoint [cell_breakpoints $cell {*}$misses] {
-                        lappend wanted [list $breakpoint $cell]
+                        lappend wanted [list $breakpoint $cell [curve_miss $model [dict get $probes $id [dict get $cell centre]]]]
                     }
                 }
             } on error {message} {
                 stop_refining $id curve $message
                 continue
             }
-            lassign [grow [arc_grid $arc curve] [lmap item $wanted {lindex $item 0}] $limit] grid added refused
+            lassign [grow [arc_grid $arc curve] [ranked $wanted] $limit] grid added refused
             dict set grids $id curve $grid
             note_limits $id curve $wanted $refused
             if {[llength $added] > 0} {
@@ -704,8 +779,13 @@ proc feint::idm::refine_curves {kit arcs limit} {
             }
         }
         if {[llength $grown] > 0} {
-            bisect $kit $grown
-            sample $kit $grown 9
+            feint::runner::in_stage "curve nodes" {
+                new_nodes $kit $grown $models
+                bisect $kit $grown
+            }
+            feint::runner::in_stage "curve samples" {
+                sample $kit $grown 9
+            }
             foreach arc $grown {
                 lassign [fit_table_arc $arc] found count
                 dict set feint::idm::channels [dict get $arc id] $found
@@ -714,6 +794,29 @@ proc feint::idm::refine_curves {kit arcs limit} {
         }
         set active $next
     }
+}
+
+# New curve nodes bisected to the tolerance that the model before growth
+# gives them, from the Wc it expects; a node without one is left to the
+# method's own bisection
+proc feint::idm::new_nodes {kit arcs models {bisector feint::idm::bisect_nodes}} {
+    variable cancel
+    set requests {}
+    foreach arc $arcs {
+        set id [dict get $arc id]
+        foreach point [curve_points $arc] {
+            lassign $point slew load
+            foreach polarity {high low} {
+                if {[dict exists $cancel $id [cancel_key $slew $load $polarity]]} {
+                    continue
+                }
+                if {![catch {node_request $arc [dict get $models $id] $slew $load $polarity} request]} {
+                    lappend requests $request
+                }
+            }
+        }
+    }
+    {*}$bisector $kit $requests
 }
 
 # Bisections and pulses of probes not run yet
@@ -795,7 +898,15 @@ proc feint::idm::note_limits {id which wanted refused} {
     foreach item $wanted {
         lassign $item breakpoint cell
         if {[lsearch -exact $refused $breakpoint] >= 0} {
-            dict set limits $id $which [list [dict get $cell slews] [dict get $cell loads]] [lindex $breakpoint 0]
+            set key [list [dict get $cell slews] [dict get $cell loads]]
+            set axes {}
+            if {[dict exists $limits $id $which $key]} {
+                set axes [dict get $limits $id $which $key]
+            }
+            if {[lindex $breakpoint 0] ni $axes} {
+                lappend axes [lindex $breakpoint 0]
+            }
+            dict set limits $id $which $key [lsort $axes]
         }
     }
 }
@@ -808,8 +919,9 @@ proc feint::idm::refine_report {kit arcs} {
     variable limits
     set lines [list "FEINT refined grids at [dict get $kit corner]" "" \
         "Breakpoints of each arc's curve grid and of the Wc grid of each pulse polarity, the cells whose" \
-        "breakpoint the limit of [set feint::idm::axis_limit] an axis refused, and the Wc nodes left undecided" \
-        "by their run at half the step; then every cell at the limit, with Wc at its corners." "" \
+        "breakpoint the limit of [set feint::idm::refine_limit] an axis refused, and the Wc nodes left undecided" \
+        "by their runs at half, a quarter and an eighth of the step; then every cell at the limit, with Wc at" \
+        "its corners." "" \
         [format "%-22s %-6s %6s %6s %8s %9s" arc grid slews loads "at limit" undecided]]
     set cells {}
     foreach arc $arcs {
@@ -871,7 +983,7 @@ proc feint::idm::limit_line {arc which cell axis} {
             }
         }
     }
-    return [format "%-22s %-6s %-5s slew %s ps, load %s fF: Wc %s ps" [dict get $arc id] $which $axis \
+    return [format "%-22s %-6s %-11s slew %s ps, load %s fF: Wc %s ps" [dict get $arc id] $which [join $axis ,] \
         [join [lmap value $slews {format %.4g [expr {$value*1e12}]}] ..] \
         [join [lmap value $loads {format %.4g [expr {$value*1e15}]}] ..] [join $widths " "]]
 }

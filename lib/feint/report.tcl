@@ -202,12 +202,12 @@ proc feint::report::pulse_report {corner reports wall_seconds {origin ""}} {
     set sections [dict create]
     set name head
     foreach line $compare {
-        if {[regexp {^(Grids and cost|Slope product|Degradation channel by samples|Near points|Unseen points)} $line -> title]} {
+        if {[regexp {^(Grids and cost|Core minutes by step|Slope product|Degradation channel by samples|Near points|Unseen points)} $line -> title]} {
             set name $title
         }
         dict lappend sections $name $line
     }
-    foreach name {head {Grids and cost} {Slope product} {Degradation channel by samples} {Near points}} {
+    foreach name {head {Grids and cost} {Core minutes by step} {Slope product} {Degradation channel by samples} {Near points}} {
         if {![dict exists $sections $name]} {
             error "report: [file join $reports compare_$corner.txt] has no section '$name'"
         }
@@ -221,7 +221,8 @@ proc feint::report::pulse_report {corner reports wall_seconds {origin ""}} {
         Every figure comes from that run's ngspice decks on the Magic R and C netlists: cancellation widths bisected to\
         0.1 ps at the 5 by 5 template points and both pulse polarities, eight pulses a point for the degradation channel,\
         a long pulse and three short ones for the exp-channel, and 12 unseen points an arc, each near one run again at\
-        half the step." ""
+        half the step. The refined grids' Wc nodes are bisected to a fifth of their own tolerance and again at half the\
+        step, then at a quarter and an eighth where two successive runs disagree." ""
     lappend lines "## 1. Cancellation Widths" "" \
         "The table below gives, per arc, the template points whose bisection failed, those that cancel below half the\
         input ramp (the input never reaches half the supply there, yet the output crosses), and how far the cancellation\
@@ -249,8 +250,9 @@ proc feint::report::pulse_report {corner reports wall_seconds {origin ""}} {
     lappend lines "" "## 3. Refined Grids and Cost" "" \
         "The table below gives each arc's refined grids, the worst ratio of its near region on the 5 by 5 template and on\
         the refined grids at the same unseen points, and the transients and core time of its pulse method. The cells\
-        whose breakpoint reached the limit are listed in refine_tt.txt of the same run." "" \
-        "\`\`\`" {*}[dict get $sections {Grids and cost}] "\`\`\`"
+        whose breakpoint reached the limit are listed in refine_tt.txt of the same run. The second table splits the core\
+        time of each arc by the step of the method that ran its decks." "" \
+        "\`\`\`" {*}[dict get $sections {Grids and cost}] {*}[dict get $sections {Core minutes by step}] "\`\`\`"
     lappend lines "" "## 4. Involution and Sample Count" "" \
         "The slope product is (s1 - 1)(s2 - 1) of the two polarities' output-width slopes between the cancellation width\
         and 1.1 times it, 1 for an involution channel. The second table refits the degradation channel from 3, 5 or all 8\

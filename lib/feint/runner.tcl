@@ -9,6 +9,7 @@ namespace eval feint::runner {
     variable version  {}
     variable counts   [dict create run 0 cached 0]
     variable costs    [dict create]
+    variable stage    ""
     variable pool
     array set pool {}
     variable wake     0
@@ -475,29 +476,47 @@ proc feint::runner::run {decks} {
     return $results
 }
 
-# Transients and core time of the pulse method by arc, from each deck's own
-# count and its run time, which a cache entry keeps from when it ran. A deck
-# label names its cell, then its arc.
+# Transients and core time of the pulse method by arc and by step of the
+# method, from each deck's own count and its run time, which a cache entry
+# keeps from when it ran. A deck label names its cell, then its arc; the
+# step is the one that in_stage names while the deck runs.
 proc feint::runner::account {label result} {
     variable costs
+    variable stage
     if {![regexp {^\S+ (\S+) (pulse|bisection), } $label -> id]} {
         return
     }
-    foreach {name field} {transients transients run_seconds seconds} {
-        if {[dict exists $result $name]} {
-            dict set costs $id $field [expr {([dict exists $costs $id $field] ? [dict get $costs $id $field] : 0) \
-                + [dict get $result $name]}]
+    set name [expr {$stage eq "" ? "other" : $stage}]
+    foreach {entry field} {transients transients run_seconds seconds} {
+        if {[dict exists $result $entry]} {
+            set value [dict get $result $entry]
+            dict set costs $id $field [expr {([dict exists $costs $id $field] ? [dict get $costs $id $field] : 0) + $value}]
+            dict set costs $id stages $name $field \
+                [expr {([dict exists $costs $id stages $name $field] ? [dict get $costs $id stages $name $field] : 0) + $value}]
         }
     }
     dict set costs $id decks [expr {([dict exists $costs $id decks] ? [dict get $costs $id decks] : 0) + 1}]
 }
 
+# Runs a script in the caller's frame with the decks it runs accounted to a
+# step of the method; steps nest, the innermost counts
+proc feint::runner::in_stage {name script} {
+    variable stage
+    set saved $stage
+    set stage $name
+    try {
+        uplevel 1 $script
+    } finally {
+        set stage $saved
+    }
+}
+
 proc feint::runner::cost {id} {
     variable costs
     if {![dict exists $costs $id]} {
-        return [dict create transients 0 seconds 0.0 decks 0]
+        return [dict create transients 0 seconds 0.0 decks 0 stages {}]
     }
-    return [dict merge [dict create transients 0 seconds 0.0 decks 0] [dict get $costs $id]]
+    return [dict merge [dict create transients 0 seconds 0.0 decks 0 stages {}] [dict get $costs $id]]
 }
 
 proc feint::runner::run_pool {pending jobs build program} {

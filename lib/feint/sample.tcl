@@ -16,8 +16,10 @@ proc fe_sample {args} {
         error "fe_sample: -points is 9 (cancellation width and eight pulses) or 4 (long pulse and three short ones), not '$count'"
     }
     set arcs [feint::idm::arcs_of $keys]
-    feint::idm::bisect $kit $arcs
-    feint::idm::sample $kit $arcs $count
+    feint::runner::in_stage [expr {$count == 9 ? "template" : "exp samples"}] {
+        feint::idm::bisect $kit $arcs
+        feint::idm::sample $kit $arcs $count
+    }
     return [llength $arcs]
 }
 
