@@ -661,16 +661,11 @@ proc feint::idm::curve_miss {model probe} {
 proc feint::idm::tighten {kit arcs} {
     variable channels
     set requests {}
-    foreach arc $arcs {
-        set id [dict get $arc id]
-        foreach point [curve_points $arc] {
-            lassign $point slew load
-            foreach polarity {high low} {
-                set channel [dict get $channels $id [point_key $slew $load $polarity]]
-                if {[dict get $channel status] eq "ok" && [dict get $channel k] ne ""} {
-                    lappend requests [list $arc $slew $load $polarity [wc_tolerance [dict get $channel k] [dict get $channel cancel]]]
-                }
-            }
+    foreach node [curve_nodes $arcs] {
+        lassign $node arc slew load polarity
+        set channel [dict get $channels [dict get $arc id] [point_key $slew $load $polarity]]
+        if {[dict get $channel status] eq "ok" && [dict get $channel k] ne ""} {
+            lappend requests [list $arc $slew $load $polarity [wc_tolerance [dict get $channel k] [dict get $channel cancel]]]
         }
     }
     feint::runner::in_stage "curve nodes" {
@@ -802,21 +797,31 @@ proc feint::idm::refine_curves {kit arcs limit} {
 proc feint::idm::new_nodes {kit arcs models {bisector feint::idm::bisect_nodes}} {
     variable cancel
     set requests {}
-    foreach arc $arcs {
+    foreach node [curve_nodes $arcs] {
+        lassign $node arc slew load polarity
         set id [dict get $arc id]
-        foreach point [curve_points $arc] {
-            lassign $point slew load
-            foreach polarity {high low} {
-                if {[dict exists $cancel $id [cancel_key $slew $load $polarity]]} {
-                    continue
-                }
-                if {![catch {node_request $arc [dict get $models $id] $slew $load $polarity} request]} {
-                    lappend requests $request
-                }
-            }
+        if {[dict exists $cancel $id [cancel_key $slew $load $polarity]]} {
+            continue
+        }
+        if {![catch {node_request $arc [dict get $models $id] $slew $load $polarity} request]} {
+            lappend requests $request
         }
     }
     {*}$bisector $kit $requests
+}
+
+# Every node and polarity of the arcs' curve grids, as {arc slew load polarity}
+proc feint::idm::curve_nodes {arcs} {
+    set found {}
+    foreach arc $arcs {
+        foreach point [curve_points $arc] {
+            lassign $point slew load
+            foreach polarity {high low} {
+                lappend found [list $arc $slew $load $polarity]
+            }
+        }
+    }
+    return $found
 }
 
 # Bisections and pulses of probes not run yet
