@@ -233,7 +233,7 @@ pulse methods were built, and changed the design as the table states.
      - high
      - A run of flows/ci.tcl on commit f1849cf with its core time split by step (8 cores, 47.6 min of wall time, 282 core-minutes) spent on or2_2:A->X 54.1 core-minutes bisecting curve probes, 24.9 on the Wc grids, which started at the limit on both axes from the refined curve grid, 17.6 bisecting curve nodes again after each refit, 16.9 on the half-step runs and 10.3 bisecting new curve nodes to 0.1 ps from the full bracket before bisecting them again to their tolerance. Nodes were bisected again whenever a refit moved k by a little, and the edges of missed cells were probed on grids that could take no breakpoint.
      - A new node bisection goes 1.2 times finer than a fifth of its tolerance and twenty tolerances of step, and a node done before holds while its resolution and step lie within the current tolerance's limits. A grid at the limit on both axes judges its cell centres but probes no edge. New curve nodes are bisected once, to the tolerance and from the Wc that the model before growth gives them. The comparison report gives each arc's core minutes by step.
-     - refine.test: node-point-margin, node-holds-limits, node-holds-after-small-k-change, refine-full-grid-skips-edges, new-curve-nodes-from-model; runner.test: run-account-stages; the core minutes by step of the CI run in reports/pulse_tt.md.
+     - refine.test: node-point-margin, node-holds-limits, node-holds-after-small-k-change, refine-full-grid-skips-edges, new-curve-nodes-from-model; runner.test: run-account-stages; the core minutes by step of the CI run and of the two-core measurement in reports/pulse_tt.md, sections 3 and 7.
 
 3. Measured and Not Taken
 -------------------------
