@@ -467,12 +467,12 @@ proc feint::idm::refine_cancels {kit arcs limit {bisector feint::idm::bisect_nod
                 set misses {1 1}
                 if {![full [arc_grid $arc $polarity] $limit]} {
                     set misses {}
-                }
-                foreach edge [expr {[llength $misses] > 0 ? {} : {slew_edge load_edge}}] {
-                    lassign [dict get $cell $edge] edge_slew edge_load
-                    set error [expr {[feint::table::interpolate $table $edge_slew $edge_load] \
-                        - [cancel_width $arc $edge_slew $edge_load $polarity]}]
-                    lappend misses [expr {abs($error) > [node_tolerance $model $edge_slew $edge_load $polarity]}]
+                    foreach edge {slew_edge load_edge} {
+                        lassign [dict get $cell $edge] edge_slew edge_load
+                        set error [expr {[feint::table::interpolate $table $edge_slew $edge_load] \
+                            - [cancel_width $arc $edge_slew $edge_load $polarity]}]
+                        lappend misses [expr {abs($error) > [node_tolerance $model $edge_slew $edge_load $polarity]}]
+                    }
                 }
                 foreach breakpoint [cell_breakpoints $cell {*}$misses] {
                     dict lappend additions $entry [list $breakpoint $cell $miss]
@@ -689,6 +689,7 @@ proc feint::idm::refine_curves {kit arcs limit} {
 
         # Centres of every cell, then edges of missed ones
         set missed [dict create]
+        set centre_miss [dict create]
         foreach stage {centre edges} {
             set wanted {}
             foreach arc $active {
@@ -720,6 +721,7 @@ proc feint::idm::refine_curves {kit arcs limit} {
                             set worst [expr {max($worst, $miss)}]
                             if {$miss > 1.0} {
                                 lappend own $cell
+                                dict set centre_miss $id $cell $miss
                             }
                         }
                         if {[llength $own] > 0} {
@@ -758,7 +760,7 @@ proc feint::idm::refine_curves {kit arcs limit} {
                         }
                     }
                     foreach breakpoint [cell_breakpoints $cell {*}$misses] {
-                        lappend wanted [list $breakpoint $cell [curve_miss $model [dict get $probes $id [dict get $cell centre]]]]
+                        lappend wanted [list $breakpoint $cell [dict get $centre_miss $id $cell]]
                     }
                 }
             } on error {message} {
