@@ -634,6 +634,19 @@ test half-step-run-fails {a half-step run whose bracket does not hold leaves the
     string match "the run at a half of the step failed: *" [dict get $node undecided]
 } -cleanup release_half_node -result 1
 
+test half-step-no-tolerance {a node whose model has a failed channel about it stays undecided, names the channel and runs nothing} -setup hold_half_node -body {
+    set ::runner_offsets {0.0}
+    set ::runner_steps {}
+    set model [feint::idm::model_of $::arc]
+    set corner [lindex [feint::idm::corners $model 50e-12 5e-15] 0]
+    set failed [feint::idm::point_key [lindex $corner 0] [lindex $corner 1] high]
+    dict set model channels $failed [dict create status failed reason "a pulse of 2627 ps never crosses"]
+    feint::idm::half_step_nodes $::kit [list [list $::arc 50e-12 5e-15 high]] [dict create inv_1:A->Y $model] offset_runner
+    set node [dict get $feint::idm::cancel inv_1:A->Y $::half_key]
+    list [string match "no tolerance for the run at half the step: no degradation channel at template point *: a pulse of 2627 ps never crosses" \
+        [dict get $node undecided]] [dict exists $node half_width] $::runner_steps
+} -cleanup release_half_node -result {1 0 {}}
+
 ###########################################################################
 # Points of use
 ###########################################################################

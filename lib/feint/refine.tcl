@@ -543,7 +543,13 @@ proc feint::idm::half_step_nodes {kit requests models {runner feint::idm::bisect
         if {[dict exists $result half_width] || [dict exists $result undecided] || ![dict get $result bracket_ok]} {
             continue
         }
-        set tolerance [node_tolerance [dict get $models $id] $slew $load $polarity]
+        # A node whose tolerance the model cannot give, because a channel
+        # about it failed, cannot be checked and stays undecided
+        if {[catch {node_tolerance [dict get $models $id] $slew $load $polarity} tolerance]} {
+            dict set result undecided "no tolerance for the run at half the step: $tolerance"
+            dict set cancel $id $key $result
+            continue
+        }
         dict set keys $id $key [finer_point $arc $result $tolerance]
     }
     if {[dict size $keys] == 0} {
