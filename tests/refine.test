@@ -648,6 +648,91 @@ test half-step-no-tolerance {a node whose model has a failed channel about it st
 } -cleanup release_half_node -result {1 0 {}}
 
 ###########################################################################
+# Unseen points about a failed template node
+###########################################################################
+
+# Bisection batch standing in for ngspice: each point gets the surface's Wc,
+# or a bracket that never crosses above 100 ps of slew; the count asked is kept
+proc split_bisect_jobs {kit jobs args} {
+    lassign [lindex $jobs 0] cell arc points
+    set ::asked [llength $points]
+    set found {}
+    foreach point $points {
+        set slew [dict get $point slew]
+        if {$slew > 100e-12} {
+            lappend found [dict create bracket_ok 0 low_crosses 0 high_crosses 0 low 10e-12 high 2627e-12 width 0 steps 0]
+        } else {
+            set width [bilinear_wc $slew [dict get $point load] [dict get $point polarity]]
+            lappend found [dict create bracket_ok 1 low_crosses 0 high_crosses 1 low $width high $width width $width steps 4]
+        }
+    }
+    return [list $found]
+}
+
+# Kit with the slew thresholds and derate of the tt header, which placing a
+# point's window reads
+set unseen_kit [dict merge $kit [dict create header [dict create slew_lower_threshold_pct_rise 20.0 \
+    slew_upper_threshold_pct_rise 80.0 slew_derate_from_library 1.0]]]
+
+proc hold_split_bisect {} {
+    hold_half_node
+    rename feint::pulse::bisect_jobs ::saved_bisect_jobs
+    rename split_bisect_jobs feint::pulse::bisect_jobs
+}
+
+proc release_split_bisect {} {
+    rename feint::pulse::bisect_jobs split_bisect_jobs
+    rename ::saved_bisect_jobs feint::pulse::bisect_jobs
+    release_half_node
+}
+
+test unseen-nodes-held {with every template node held only the near points are bisected, and only near points whose bisection fails are not placed} -setup hold_split_bisect -body {
+    set points [feint::idm::unseen_points $::unseen_kit $::arc 12]
+    set wrong [lmap point $points {expr {[dict exists $point failed] && ([dict get $point region] ne "near" \
+        || [dict get $point slew] <= 100e-12) ? $point : [continue]}}]
+    set failed [llength [lmap point $points {expr {[dict exists $point failed] ? 1 : [continue]}}]]
+    list $::asked [expr {$failed > 0}] $wrong
+} -cleanup release_split_bisect -result {4 1 {}}
+
+test unseen-failed-node {with one template node failed every point is bisected at itself; those whose bisection fails are not placed and name it, the others take their own Wc} -setup hold_split_bisect -body {
+    foreach polarity {high low} {
+        dict set feint::idm::cancel inv_1:A->Y [feint::idm::point_key 200e-12 20e-15 $polarity] \
+            [dict create bracket_ok 0 low_crosses 0 high_crosses 0 low 10e-12 high 2627e-12 width 0 steps 0]
+    }
+    set points [feint::idm::unseen_points $::unseen_kit $::arc 12]
+    set wrong {}
+    set failed 0
+    foreach point $points {
+        set slew [dict get $point slew]
+        if {[dict exists $point failed]} {
+            incr failed
+            if {$slew <= 100e-12 || ![string match "inv_1:A->Y unseen point * never crosses, so the bracket failed" [dict get $point failed]]} {
+                lappend wrong $point
+            }
+        } elseif {$slew > 100e-12 || abs([dict get $point cancel] - [bilinear_wc $slew [dict get $point load] [dict get $point polarity]]) > 1e-18} {
+            lappend wrong $point
+        }
+    }
+    list $::asked [expr {$failed > 0 && $failed < 12}] $wrong
+} -cleanup release_split_bisect -result {12 1 {}}
+
+test unseen-entry-not-placed {a point not placed is infinitely wrong on both channels, and the placed point after it keeps its own run} -setup hold_half_node -body {
+    set model [feint::idm::model_of $::arc]
+    set failed [dict create slew 150e-12 load 10e-15 polarity high kind unseen region middle failed "a pulse of 2627 ps never crosses"]
+    set width [expr {3.0 * [bilinear_wc 50e-12 5e-15 high]}]
+    set placed [dict create slew 50e-12 load 5e-15 polarity high kind unseen region long width $width \
+        cancel [bilinear_wc 50e-12 5e-15 high]]
+    set entries [feint::idm::unseen_entries $::arc $model [list $failed $placed] \
+        [list [dict create width_in $width width_out 250e-12]] {}]
+    lassign $entries first second
+    set worst [feint::idm::region_worst $entries table_ratio]
+    list [dict get $first table_ratio] [dict get $first exp_ratio] [dict get $first table_reason] \
+        [ps [dict get $second width_out]] [string is double -strict [dict get $second table_ratio]] \
+        [string match "worst inf at slew 150 ps, load 10 fF, high pulse (middle): not placed, a pulse of 2627 ps never crosses" \
+            [feint::idm::miss_summary $worst [dict create ratio 0.1]]]
+} -cleanup release_half_node -result {Inf Inf {not placed, a pulse of 2627 ps never crosses} 250 1 1}
+
+###########################################################################
 # Points of use
 ###########################################################################
 

@@ -70,18 +70,32 @@ proc feint::idm::unseen_points {kit arc count} {
             lappend bisections $index [bisection_point [static_at $arc $slew $load] $slew $load $polarity]
         }
     }
+
+    # Wc of the other points from the template, or bisected at the point
+    # where a template node about it failed
     set cancels [dict create]
-    if {[llength $bisections] > 0} {
+    for {set index 0} {$index < $count} {incr index} {
+        if {![dict exists $bisections $index]} {
+            lassign [lindex $draws $index] slew load polarity
+            if {[catch {interpolated_cancel $arc $slew $load $polarity} cancel]} {
+                dict set bisections $index [bisection_point [static_at $arc $slew $load] $slew $load $polarity]
+            } else {
+                dict set cancels $index $cancel
+            }
+        }
+    }
+
+    # A point whose bisection fails is not placed, and fails as a miss
+    set failures [dict create]
+    if {[dict size $bisections] > 0} {
         set found [lindex [feint::pulse::bisect_jobs $kit [list [list [dict get $arc cell] $arc [dict values $bisections]]] \
             -resolution $resolution -steps $bisect_steps] 0]
         foreach index [dict keys $bisections] result $found {
-            dict set cancels $index [held_width "[dict get $arc id] unseen point $index" bisected $result]
-        }
-    }
-    for {set index 0} {$index < $count} {incr index} {
-        if {![dict exists $cancels $index]} {
-            lassign [lindex $draws $index] slew load polarity
-            dict set cancels $index [interpolated_cancel $arc $slew $load $polarity]
+            if {[catch {held_width "[dict get $arc id] unseen point $index" bisected $result} cancel]} {
+                dict set failures $index $cancel
+            } else {
+                dict set cancels $index $cancel
+            }
         }
     }
 
@@ -91,6 +105,12 @@ proc feint::idm::unseen_points {kit arc count} {
         set region [lindex $regions [expr {$index % 3}]]
         set values [static_at $arc $slew $load]
         set first [lindex [edge_delays $arc $values $polarity] 0]
+        if {[dict exists $failures $index]} {
+            draw state
+            lappend points [dict create slew $slew load $load polarity $polarity kind unseen region $region \
+                failed [dict get $failures $index]]
+            continue
+        }
         set cancel [dict get $cancels $index]
         set near_low [expr {1.005 * $cancel}]
         set near_high [expr {1.095 * $cancel}]
@@ -139,26 +159,30 @@ proc feint::idm::compare {kit arcs count} {
     variable compared
     variable subsets
     set jobs {}
+    set drawn [dict create]
     foreach arc $arcs {
         set points [feint::runner::in_stage "unseen points" {unseen_points $kit $arc $count}]
-        # Near points run again at half the step
-        foreach point $points {
+        # Points placed, then the near ones again at half the step
+        set runs [lmap point $points {expr {[dict exists $point failed] ? [continue] : $point}}]
+        foreach point $runs {
             if {[dict get $point region] eq "near"} {
                 dict set point step [expr {[dict get $point step] / 2.0}]
                 dict set point kind half_step
-                lappend points $point
+                lappend runs $point
             }
         }
-        lappend jobs [list [dict get $arc cell] $arc $points]
+        lappend jobs [list [dict get $arc cell] $arc $runs]
+        dict set drawn [dict get $arc id] $points
     }
     feint::progress "compare: [llength $jobs] arcs, $count unseen points each, near points twice"
     set outputs [feint::runner::in_stage "unseen points" {feint::pulse::measure_jobs $kit $jobs}]
     foreach job $jobs results $outputs {
-        lassign $job cell arc points
+        lassign $job cell arc runs
         set id [dict get $arc id]
         set model [model_of $arc]
-        set entries [unseen_entries $arc $model [lrange $points 0 [expr {$count - 1}]] [lrange $results 0 [expr {$count - 1}]] \
-            [lrange $results $count end]]
+        set placed [expr {[llength $runs] - [llength [lsearch -all -exact [lmap run $runs {dict get $run kind}] half_step]]}]
+        set entries [unseen_entries $arc $model [dict get $drawn $id] [lrange $results 0 [expr {$placed - 1}]] \
+            [lrange $results $placed end]]
 
         set table [region_worst $entries table_ratio]
         set exp [region_worst $entries exp_ratio]
@@ -194,7 +218,20 @@ proc feint::idm::compare {kit arcs count} {
 proc feint::idm::unseen_entries {arc model points results halves} {
     set entries {}
     set half_at 0
-    foreach point $points result $results {
+    set result_at 0
+    foreach point $points {
+        # A point that could not be placed is a miss of both channels
+        if {[dict exists $point failed]} {
+            set entry [dict merge $point [dict create width_in "" width_out "" decided 0 table_predicted "" \
+                table_reason "not placed, [dict get $point failed]" table_ratio Inf exp_predicted "" exp_ratio Inf]]
+            if {[dict exists $feint::idm::before [dict get $arc id]]} {
+                dict set entry before_ratio Inf
+            }
+            lappend entries $entry
+            continue
+        }
+        set result [lindex $results $result_at]
+        incr result_at
         set values [static_at $arc [dict get $point slew] [dict get $point load]]
         lassign [edge_delays $arc $values [dict get $point polarity]] d1 d2
         set entry [dict merge $point $result [dict create d1 $d1 d2 $d2 decided 1]]
@@ -302,12 +339,18 @@ proc feint::idm::model_faults {model} {
 proc feint::idm::miss_summary {table delays {faults {}}} {
     set worst [dict get $table worst]
     set predicted [dict get $worst table_predicted]
-    set summary [format "worst %.2f times the bound at slew %.4g ps, load %.4g fF, %s pulse of %.4g ps (%s): predicted %s, ngspice %.4g ps" \
-        [dict get $worst ratio] [expr {[dict get $worst slew]*1e12}] [expr {[dict get $worst load]*1e15}] \
-        [dict get $worst polarity] [expr {[dict get $worst width_in]*1e12}] [dict get $worst region] \
-        [expr {$predicted eq "" ? "nothing ([dict get $worst table_reason])" : [format "%.4g ps" [expr {$predicted*1e12}]]}] \
-        [expr {[dict get $worst width_out]*1e12}]]
-    if {![dict get $worst decided]} {
+    if {[dict exists $worst failed]} {
+        set summary [format "worst inf at slew %.4g ps, load %.4g fF, %s pulse (%s): not placed, %s" \
+            [expr {[dict get $worst slew]*1e12}] [expr {[dict get $worst load]*1e15}] \
+            [dict get $worst polarity] [dict get $worst region] [dict get $worst failed]]
+    } else {
+        set summary [format "worst %.2f times the bound at slew %.4g ps, load %.4g fF, %s pulse of %.4g ps (%s): predicted %s, ngspice %.4g ps" \
+            [dict get $worst ratio] [expr {[dict get $worst slew]*1e12}] [expr {[dict get $worst load]*1e15}] \
+            [dict get $worst polarity] [expr {[dict get $worst width_in]*1e12}] [dict get $worst region] \
+            [expr {$predicted eq "" ? "nothing ([dict get $worst table_reason])" : [format "%.4g ps" [expr {$predicted*1e12}]]}] \
+            [expr {[dict get $worst width_out]*1e12}]]
+    }
+    if {![dict get $worst decided] && ![dict exists $worst failed]} {
         append summary [format ", undecided: %.4g ps at the step and %.4g ps at half of it" \
             [expr {[dict get $worst width_full]*1e12}] [expr {[dict get $worst width_out]*1e12}]]
     }
@@ -468,8 +511,9 @@ proc feint::idm::involution_figures {arc model} {
 ###########################################################################
 
 # Format: a title line, then per arc 'arc ID EDGE_RATIO FAULTS', FAULTS the
-# count of its failed channels and failed or undecided Wc nodes, and its 'unseen
-# SLEW LOAD POLARITY REGION WIDTH D1 D2 WIDTH_OUT DECIDED' lines, in seconds
+# count of its failed channels, failed or undecided Wc nodes and unseen
+# points that could not be placed, and the 'unseen SLEW LOAD POLARITY REGION
+# WIDTH D1 D2 WIDTH_OUT DECIDED' lines of its placed points, in seconds
 proc feint::idm::write_unseen {kit arcs} {
     variable unseen_format
     variable compared
@@ -477,8 +521,12 @@ proc feint::idm::write_unseen {kit arcs} {
     foreach arc $arcs {
         set id [dict get $arc id]
         set result [dict get $compared $id]
-        lappend lines [format "arc %s %s %d" $id [dict get $result delays ratio] [llength [dict get $result faults]]]
+        set unplaced [llength [lmap entry [dict get $result entries] {expr {[dict exists $entry failed] ? 1 : [continue]}}]]
+        lappend lines [format "arc %s %s %d" $id [dict get $result delays ratio] [expr {[llength [dict get $result faults]] + $unplaced}]]
         foreach entry [dict get $result entries] {
+            if {[dict exists $entry failed]} {
+                continue
+            }
             lappend lines [format "unseen %.9e %.9e %s %s %.9e %.9e %.9e %.9e %d" \
                 [dict get $entry slew] [dict get $entry load] [dict get $entry polarity] [dict get $entry region] \
                 [dict get $entry width_in] [dict get $entry d1] [dict get $entry d2] [dict get $entry width_out] \
@@ -607,6 +655,12 @@ proc feint::idm::compare_report {kit arcs} {
     lappend lines "" "Unseen points (widths in ps; k in ps per square-root ps)"
     foreach arc $arcs {
         foreach entry [dict get $compared [dict get $arc id] entries] {
+            if {[dict exists $entry failed]} {
+                lappend lines [format "%-22s %-4s %-6s slew %8.4g ps load %8.4g fF not placed, %s" \
+                    [dict get $arc id] [dict get $entry polarity] [dict get $entry region] \
+                    [expr {[dict get $entry slew]*1e12}] [expr {[dict get $entry load]*1e15}] [dict get $entry failed]]
+                continue
+            }
             set table [dict get $entry table_predicted]
             set exp [dict get $entry exp_predicted]
             lappend lines [format "%-22s %-4s %-6s slew %8.4g ps load %8.4g fF width %9.4g ps  ngspice %9.4g%s  table %9s %6s  exp %9s %6s" \
