@@ -246,6 +246,18 @@ test table-failed-corner {a failed corner of the interval gives no prediction} -
     feint::idm::table_width $model 87.5e-12 16.25e-15 high 70e-12 100e-12 90e-12
 } -returnCodes error -result {no degradation channel at template point 2.000000e-10,2.000000e-14,high: samples are not monotone}
 
+test table-breakpoint-beside-failed-corner {a point on a breakpoint reads only its own channel, so a failed neighbour gives no error, and a point just off it fails} -body {
+    set channels [wide_channels]
+    set cancels [anchor_cancels $wide_slews $wide_loads $channels]
+    set model [feint::idm::model $wide_slews $wide_loads $channels $cancels]
+    set held [feint::idm::table_width $model 50e-12 5e-15 high 70e-12 100e-12 90e-12]
+    dict set channels [feint::idm::point_key 200e-12 20e-15 high] {status failed reason {samples are not monotone}}
+    set model [feint::idm::model $wide_slews $wide_loads $channels $cancels]
+    list [expr {[feint::idm::table_width $model 50e-12 5e-15 high 70e-12 100e-12 90e-12] == $held}] \
+        [llength [feint::idm::corners $model 50e-12 5e-15]] \
+        [catch {feint::idm::table_width $model 50.001e-12 5.001e-15 high 70e-12 100e-12 90e-12}]
+} -result {1 1 1}
+
 ###########################################################################
 # Refused channels
 ###########################################################################

@@ -219,8 +219,10 @@ proc feint::idm::corner_channel {model slew load polarity} {
     return $channel
 }
 
-# Bilinear weights of the four grid points about (slew, load), on linear
-# axes as OpenSTA interpolates; outside the grid the end intervals extend
+# Bilinear weights of the grid points about (slew, load), on linear axes as
+# OpenSTA interpolates; outside the grid the end intervals extend. A corner
+# of weight zero is left out, so that a value on a breakpoint never reads a
+# neighbour, which may have failed.
 proc feint::idm::grid_corners {slews loads slew load} {
     set i [segment $slews $slew]
     set j [segment $loads $load]
@@ -230,9 +232,15 @@ proc feint::idm::grid_corners {slews loads slew load} {
     set l1 [lindex $loads [expr {$j + 1}]]
     set u [expr {($slew - $s0) / ($s1 - $s0)}]
     set v [expr {($load - $l0) / ($l1 - $l0)}]
-    return [list \
-        [list $s0 $l0 [expr {(1 - $u) * (1 - $v)}]] [list $s0 $l1 [expr {(1 - $u) * $v}]] \
-        [list $s1 $l0 [expr {$u * (1 - $v)}]] [list $s1 $l1 [expr {$u * $v}]]]
+    set found {}
+    foreach corner [list \
+            [list $s0 $l0 [expr {(1 - $u) * (1 - $v)}]] [list $s0 $l1 [expr {(1 - $u) * $v}]] \
+            [list $s1 $l0 [expr {$u * (1 - $v)}]] [list $s1 $l1 [expr {$u * $v}]]] {
+        if {[lindex $corner 2] != 0.0} {
+            lappend found $corner
+        }
+    }
+    return $found
 }
 
 proc feint::idm::corners {model slew load} {
