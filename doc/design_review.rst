@@ -129,12 +129,12 @@ degradation channel and its refinement.
      - high
      - or2_2 A->X cancels a high pulse at 21 ps and 2.0 fF at Wc = 59.4 ps, and just above it Wo is about 50.5 sqrt(Wi - Wc) ps. A Wc error of 0.25 ps moves the output by 8 to 10 ps at 0.5 ps above Wc, where the allowance is 2 ps.
      - Each Wc node gets a tolerance from its onset steepness k, the Wc error that moves the output by half the allowance at 0.5 % above Wc. It is bisected to a fifth of that, with a step of at most twenty tolerances, and again at half the step, then at a quarter and an eighth while two successive runs differ by more than the tolerance; a node whose runs never agree is undecided and its arc misses (B11). Near unseen points run twice, at the step and at half of it, and a point whose two outputs differ by more than a quarter of the allowance is undecided. The spread of Wc over step and reltol on the CI arcs is measured by flows/resolution.tcl.
-     - refine.test: tolerance-by-hand, tolerance-steeper-tighter, refine-undecided-node-fails, half-step-eighth-decides, half-step-eighth-disagrees; degradation.test: judge-undecided-or-empty and decided-quarter-allowance; the resolution study in reports/pulse_tt.md.
+     - refine.test: tolerance-by-hand, tolerance-steeper-tighter, refine-undecided-node-fails, half-step-eighth-decides, half-step-eighth-disagrees; degradation.test: judge-undecided-or-empty and decided-quarter-allowance; the resolution study and the near points of the main job on all 16 arcs in reports/pulse_tt.md, sections 5 and 6.
    * - R18
      - high
      - maj3_1 C->X[A&!B] misses its 5 by 5 Wc by up to 13.3 ps. With full samples at every new node its grid would cost about 18,700 transients, and CI with it about 90 minutes on 2 cores.
      - Wc has its own grid per polarity, refined by bisections alone, and a new node starts from the Wc that the grid expects there. The bisections of every arc of a round run as one batch over the pool. CI's arcs are nor2_1:A->Y and or2_2:A->X, fixed in flows/ci.tcl.
-     - refine.test: refine-kink-slew-only and refine-bilinear-no-breakpoint; the grids and cost table of reports/pulse_tt.md; the two-core measurement of ``.ci/run``.
+     - refine.test: refine-kink-slew-only and refine-bilinear-no-breakpoint; the grids and cost table of the main job on all 16 arcs in reports/pulse_tt.md, section 3; the two-core measurement of ``.ci/run``.
    * - R20
      - medium
      - Once the pulse method takes its long-pulse delays from the static sweep, the delay row compares the sweep with itself, and a pulse deck that swaps one polarity's edges or builds 10 to 90 % ramps passes it.
@@ -144,7 +144,7 @@ degradation channel and its refinement.
      - medium
      - A curve check at s = 0.2 only lies above the whole near region at 16 of the probe's 64 near points. OpenSTA keeps an unconditioned timing group enabled beside conditioned ones by default.
      - The curve grid's midpoint check runs at s = 0.1 and s = 0.7 for both polarities, with the midpoint's own bisected Wc, so that it judges the curve alone. Timed paths are not built yet.
-     - refine.test: curve-miss-past-half-bound and curve-miss-worst-both-orders. Timed paths wait in pending row ``timed_paths``.
+     - refine.test: curve-miss-past-half-bound and curve-miss-worst-both-orders; the curve grids of the main job in reports/pulse_tt.md, section 3. Timed paths wait in pending row ``timed_paths``.
 
 2. Found While Building
 -----------------------
@@ -212,7 +212,7 @@ pulse methods were built, and changed the design as the table states.
      - high
      - The curve grid's check at s = 0.1 needs the midpoint's Wc to a few hundredths of a picosecond on a steep arc, so curve nodes and midpoints bisected to 0.1 ps made every cell miss.
      - Curve nodes and midpoints are bisected to a fifth of their own tolerance before the curve is judged, each from its old bracket or from the Wc that the grid expects there, and from the full bracket only where that does not hold.
-     - refine.test: tolerance-by-hand; the refinement of the CI arcs in reports/pulse_tt.md.
+     - refine.test: tolerance-by-hand; the refinement of all 16 arcs in the main job's report, reports/pulse_tt.md.
 
    * - B11
      - high
@@ -233,7 +233,23 @@ pulse methods were built, and changed the design as the table states.
      - high
      - A run of flows/ci.tcl on commit f1849cf with its core time split by step (8 cores, 47.6 min of wall time, 282 core-minutes) spent on or2_2:A->X 54.1 core-minutes bisecting curve probes, 24.9 on the Wc grids, which started at the limit on both axes from the refined curve grid, 17.6 bisecting curve nodes again after each refit, 16.9 on the half-step runs and 10.3 bisecting new curve nodes to 0.1 ps from the full bracket before bisecting them again to their tolerance. Nodes were bisected again whenever a refit moved k by a little, and the edges of missed cells were probed on grids that could take no breakpoint.
      - A new node bisection goes 1.2 times finer than a fifth of its tolerance and twenty tolerances of step, and a node done before holds while its resolution and step lie within the current tolerance's limits. A grid at the limit on both axes judges its cell centres but probes no edge. New curve nodes are bisected once, to the tolerance and from the Wc that the model before growth gives them. The comparison report gives each arc's core minutes by step.
-     - refine.test: node-point-margin, node-holds-limits, node-holds-after-small-k-change, refine-full-grid-skips-edges, new-curve-nodes-from-model; runner.test: run-account-stages; the core minutes by step of the CI run and of the two-core measurement in reports/pulse_tt.md, sections 3 and 7.
+     - refine.test: node-point-margin, node-holds-limits, node-holds-after-small-k-change, refine-full-grid-skips-edges, new-curve-nodes-from-model; runner.test: run-account-stages; the core minutes by step of the main job and of the two-core measurement in reports/pulse_tt.md, sections 3 and 7.
+
+   * - B15
+     - high
+     - In the main job started on commit 25b5b85, the bisections of buf_8:A->X at 5 ns slew failed at six template points. The half-step check then asked the model for the tolerance of a Wc node beside them, which needs the failed channels, and the error ended the whole run.
+     - A node whose tolerance the model cannot give stays undecided with its reason, so its arc misses and the other arcs go on.
+     - refine.test: half-step-no-tolerance, which fails on the old check.
+   * - B16
+     - high
+     - In the same job on commit b5bb804, the unseen points of buf_8:A->X took the Wc of their middle and long pulses from the 5 by 5 template, whose failed nodes ended the run. A near point whose own bisection failed would have ended it the same way.
+     - Where a template node about a point failed, Wc is bisected at the point itself. A point whose bisection fails is not placed; it is a miss of both channels, and the arc's summary names it.
+     - refine.test: unseen-nodes-held, unseen-failed-node and unseen-entry-not-placed; the buf_8:A->X row of the main job's report.
+   * - B17
+     - medium
+     - A flow of buf_8:A->X alone on commit c78b894 stopped in the involution figures. At a template point every interpolation read all four corners of its interval, even those of weight zero, so a failed neighbour ended the run.
+     - A corner of zero weight is left out of every interpolation, which gives the same values.
+     - degradation.test: table-breakpoint-beside-failed-corner, which fails on the old weights.
 
 3. Measured and Not Taken
 -------------------------
