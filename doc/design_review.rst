@@ -243,7 +243,7 @@ pulse methods were built, and changed the design as the table states.
    * - B16
      - high
      - In the same job on commit b5bb804, the unseen points of buf_8:A->X took the Wc of their middle and long pulses from the 5 by 5 template, whose failed nodes ended the run. A near point whose own bisection failed would have ended it the same way.
-     - Where a template node about a point failed, Wc is bisected at the point itself. A point whose bisection fails is not placed; it is a miss of both channels, and the arc's summary names it.
+     - Where the template's Wc cannot be interpolated, because one of its nodes failed, Wc is bisected at the point itself. A point whose bisection fails is not placed; it is a miss of both channels, and the arc's summary names it.
      - refine.test: unseen-nodes-held, unseen-failed-node and unseen-entry-not-placed; the buf_8:A->X row of the main job's report.
    * - B17
      - medium

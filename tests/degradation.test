@@ -255,8 +255,8 @@ test table-breakpoint-beside-failed-corner {a point on a breakpoint reads only i
     set model [feint::idm::model $wide_slews $wide_loads $channels $cancels]
     list [expr {[feint::idm::table_width $model 50e-12 5e-15 high 70e-12 100e-12 90e-12] == $held}] \
         [llength [feint::idm::corners $model 50e-12 5e-15]] \
-        [catch {feint::idm::table_width $model 50.001e-12 5.001e-15 high 70e-12 100e-12 90e-12}]
-} -result {1 1 1}
+        [catch {feint::idm::table_width $model 50.001e-12 5.001e-15 high 70e-12 100e-12 90e-12} message] $message
+} -result {1 1 1 {no degradation channel at template point 2.000000e-10,2.000000e-14,high: samples are not monotone}}
 
 ###########################################################################
 # Refused channels

@@ -72,7 +72,8 @@ proc feint::idm::unseen_points {kit arc count} {
     }
 
     # Wc of the other points from the template, or bisected at the point
-    # where a template node about it failed
+    # where the template's Wc cannot be interpolated, because a node of it
+    # failed
     set cancels [dict create]
     for {set index 0} {$index < $count} {incr index} {
         if {![dict exists $bisections $index]} {
@@ -163,7 +164,7 @@ proc feint::idm::compare {kit arcs count} {
     foreach arc $arcs {
         set points [feint::runner::in_stage "unseen points" {unseen_points $kit $arc $count}]
         # Points placed, then the near ones again at half the step
-        set runs [lmap point $points {expr {[dict exists $point failed] ? [continue] : $point}}]
+        set runs [placed_points $points]
         foreach point $runs {
             if {[dict get $point region] eq "near"} {
                 dict set point step [expr {[dict get $point step] / 2.0}]
@@ -180,7 +181,7 @@ proc feint::idm::compare {kit arcs count} {
         lassign $job cell arc runs
         set id [dict get $arc id]
         set model [model_of $arc]
-        set placed [expr {[llength $runs] - [llength [lsearch -all -exact [lmap run $runs {dict get $run kind}] half_step]]}]
+        set placed [llength [placed_points [dict get $drawn $id]]]
         set entries [unseen_entries $arc $model [dict get $drawn $id] [lrange $results 0 [expr {$placed - 1}]] \
             [lrange $results $placed end]]
 
@@ -212,6 +213,11 @@ proc feint::idm::compare {kit arcs count} {
             pass $pass summary [miss_summary $table $delays $faults] faults $faults subsets $by_count \
             involution [involution_figures $arc $model] before $unrefined cost [feint::runner::cost $id]]
     }
+}
+
+# Points or entries that were placed, without those whose bisection failed
+proc feint::idm::placed_points {points} {
+    return [lmap point $points {expr {[dict exists $point failed] ? [continue] : $point}}]
 }
 
 # Entries of the unseen points with both channels' predictions
@@ -521,12 +527,11 @@ proc feint::idm::write_unseen {kit arcs} {
     foreach arc $arcs {
         set id [dict get $arc id]
         set result [dict get $compared $id]
-        set unplaced [llength [lmap entry [dict get $result entries] {expr {[dict exists $entry failed] ? 1 : [continue]}}]]
+        set entries [dict get $result entries]
+        set placed [placed_points $entries]
+        set unplaced [expr {[llength $entries] - [llength $placed]}]
         lappend lines [format "arc %s %s %d" $id [dict get $result delays ratio] [expr {[llength [dict get $result faults]] + $unplaced}]]
-        foreach entry [dict get $result entries] {
-            if {[dict exists $entry failed]} {
-                continue
-            }
+        foreach entry $placed {
             lappend lines [format "unseen %.9e %.9e %s %s %.9e %.9e %.9e %.9e %d" \
                 [dict get $entry slew] [dict get $entry load] [dict get $entry polarity] [dict get $entry region] \
                 [dict get $entry width_in] [dict get $entry d1] [dict get $entry d2] [dict get $entry width_out] \
