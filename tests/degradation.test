@@ -424,7 +424,7 @@ test channel-file-no-title {a file without its title line fails} -body {
     feint::idm::read_channels [channel_variant no_title {
         expr {[string match "# feint*" $line] ? "" : $line}
     }]
-} -returnCodes error -match glob -result {degradation channel: */no_title.txt does not start with '# feint degradation channel, format 1'}
+} -returnCodes error -match glob -result {degradation channel: */no_title.txt does not start with '# feint degradation channel, format 2'}
 
 # Lines of a written file: the block of one point line with its pairs, and the rest
 proc point_block {lines point} {

@@ -26,6 +26,7 @@ set template_loads {1e-15 5e-15 20e-15}
 set held_names {
     feint::idm::channels feint::idm::cancel feint::idm::templates
     feint::idm::grids feint::idm::limits feint::idm::stops feint::idm::resolution feint::build
+    feint::idm::filled feint::idm::checked feint::idm::counts feint::idm::old_errors
 }
 
 proc hold_state {} {
@@ -37,6 +38,9 @@ proc hold_state {} {
     set feint::idm::grids [dict create]
     set feint::idm::limits [dict create]
     set feint::idm::stops [dict create]
+    foreach name {filled checked counts old_errors} {
+        set feint::idm::$name [dict create]
+    }
     set feint::idm::templates [dict create sky130_fd_sc_hd__inv_1 \
         [dict create name test slews $::template_slews loads $::template_loads]]
 }
@@ -393,7 +397,8 @@ test refine-kink-slew-only {a kink along one slew adds slew breakpoints closing 
     # 13 breakpoints reach the limit of 16 at h = 150 / 2^13 = 0.018310547 ps, 56.243896 .. 56.262207 ps,
     # where the miss is 0.0305 ps. k = 200 ps per square-root ps puts the allowance at 5 %, so the
     # tolerance is 0.049375 * 0.005 * Wc; the template gives Wc = 20 + (6.25 / 150) * 1437.5 = 79.9 ps
-    # there, a tolerance of 0.0197 ps, so the 14th breakpoint is still wanted and refused.
+    # there, a tolerance of 0.0197 ps, so the 14th breakpoint is still wanted and refused. The kink
+    # is flat in load, so every new line misses its old grid at all three loads and is bisected whole.
     feint::idm::refine_cancels $kit [list $arc] 16 [list surface_bisector kinked_wc] agreeing_halver
     set high [feint::idm::arc_grid $arc high]
     set cells [dict get $feint::idm::limits inv_1:A->Y high]
@@ -402,8 +407,8 @@ test refine-kink-slew-only {a kink along one slew adds slew breakpoints closing 
     list [lmap value [dict get $high slews] {ps $value}] [lmap value [dict get $high loads] {ff $value}] \
         [grid_size low] [lsort -unique [dict values $cells]] \
         [lsort -unique [lmap cell [dict keys $cells] {lmap value [lindex $cell 0] {ps $value}}]] \
-        [lsearch -all -inline -regexp $report {^inv_1:A->Y\s+high}]
-} -cleanup release_state -result {{10 50 54.6875 55.859375 56.1523438 56.2255859 56.2438965 56.262207 56.2988281 56.4453125 57.03125 59.375 68.75 87.5 125 200} {1 5 20} {3 3} slews {{56.2438965 56.262207}} {{inv_1:A->Y             high       16      3        2         0} {inv_1:A->Y             high   slews       slew 56.24..56.26 ps, load 1..5 fF: Wc 20.00 20.00 20.12 20.12 ps} {inv_1:A->Y             high   slews       slew 56.24..56.26 ps, load 5..20 fF: Wc 20.00 20.00 20.12 20.12 ps}}}
+        [lsearch -all -inline -regexp $report {^inv_1:A->Y\s+high\s+(\d|slews)}]
+} -cleanup release_state -result {{10 50 54.6875 55.859375 56.1523438 56.2255859 56.2438965 56.262207 56.2988281 56.4453125 57.03125 59.375 68.75 87.5 125 200} {1 5 20} {3 3} slews {{56.2438965 56.262207}} {{inv_1:A->Y             high       16      3        2         0       39       0       -         -} {inv_1:A->Y             high   slews       slew 56.24..56.26 ps, load 1..5 fF: Wc 20.00 20.00 20.12 20.12 ps} {inv_1:A->Y             high   slews       slew 56.24..56.26 ps, load 5..20 fF: Wc 20.00 20.00 20.12 20.12 ps}}}
 
 test refine-missing-steepness {a channel without an onset steepness stops that grid's refinement with its point, the other goes on} -setup {
     hold_state

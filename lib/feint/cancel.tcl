@@ -35,7 +35,7 @@ proc feint::idm::bisect {kit arcs} {
     foreach arc $arcs {
         set id [dict get $arc id]
         set points {}
-        foreach pair [curve_points $arc] {
+        foreach pair [real_points $arc curve] {
             lassign $pair slew load
             set values [static_at $arc $slew $load]
             foreach polarity $polarities {
@@ -100,7 +100,7 @@ proc feint::idm::cancel_report {kit arcs} {
     set lines [list "FEINT cancellation widths, bisected in ngspice to [format %.2g [expr {$resolution*1e12}]] ps" "" \
         [format "%-22s %-5s %9s %9s %11s %10s %10s %10s" arc pulse "slew ps" "load fF" "cancel ps" "excess ps" "d1inf ps" "half ramp"]]
     foreach arc $arcs {
-        foreach pair [curve_points $arc] {
+        foreach pair [real_points $arc curve] {
             lassign $pair slew load
             set values [static_at $arc $slew $load]
             set half_ramp [feint::pulse::half_ramp $slew $kit]

@@ -4,7 +4,7 @@
 
 namespace eval feint::idm {
     variable least_degradation 0.1e-12
-    variable channel_format    "# feint degradation channel, format 1"
+    variable channel_format    "# feint degradation channel, format 2"
 }
 
 ###########################################################################
@@ -162,6 +162,24 @@ proc feint::idm::model {slews loads channels cancels} {
         }
         dict set ready $key $channel
     }
+
+    # A filled channel is a weighted sum of sampled ones, and fails with them
+    dict for {key channel} $ready {
+        if {[dict get $channel status] ne "filled"} {
+            continue
+        }
+        foreach part [dict get $channel from] {
+            lassign $part from_key weight
+            if {![dict exists $ready $from_key]} {
+                dict set ready $key [dict create status failed reason "filled from $from_key, which the grid does not hold"]
+                break
+            }
+            if {[dict get $ready $from_key status] ne "ok"} {
+                dict set ready $key [dict create status failed reason "filled from $from_key, which is not a sampled channel"]
+                break
+            }
+        }
+    }
     foreach polarity {high low} {
         if {![dict exists $cancels $polarity]} {
             error "model: no Wc grid for $polarity pulses"
@@ -200,23 +218,65 @@ proc feint::idm::cancel_grids {arc} {
             } else {
                 dict set nodes $key [dict create status ok width $width]
             }
+            if {[filled_at $arc $polarity $slew $load]} {
+                dict set nodes $key [dict create status ok width [filled_value $arc $polarity $slew $load] filled 1]
+            }
         }
         dict set cancels $polarity [dict create slews [dict get $grid slews] loads [dict get $grid loads] nodes $nodes]
     }
     return $cancels
 }
 
-# Channel of a template point for a pulse polarity
+# Channel of a template point for a pulse polarity, sampled or filled
 proc feint::idm::corner_channel {model slew load polarity} {
     set key [point_key $slew $load $polarity]
     if {![dict exists $model channels $key]} {
         error "no degradation channel at template point $key"
     }
     set channel [dict get $model channels $key]
-    if {[dict get $channel status] ne "ok"} {
+    if {[dict get $channel status] ni {ok filled}} {
         error "no degradation channel at template point $key: [dict get $channel reason]"
     }
     return $channel
+}
+
+# y of a channel at s; a filled channel sums its sampled ones
+proc feint::idm::channel_curve {model channel s} {
+    if {[dict get $channel status] eq "ok"} {
+        return [curve [dict get $channel pairs] [dict get $channel slopes] $s]
+    }
+    set y 0.0
+    foreach part [dict get $channel from] {
+        lassign $part key weight
+        set own [dict get $model channels $key]
+        set y [expr {$y + $weight * [curve [dict get $own pairs] [dict get $own slopes] $s]}]
+    }
+    return $y
+}
+
+# Filled channel of a node: the weights of sampled channels of its polarity
+# that the grid before it gave there, with the values they imply
+proc feint::idm::filled_channel {channels from polarity d1 d2} {
+    set parts {}
+    set cancel 0.0
+    set k 0.0
+    foreach part $from {
+        lassign $part slew load weight
+        set key [point_key $slew $load $polarity]
+        lappend parts [list $key $weight]
+        if {![dict exists $channels $key] || [dict get $channels $key status] ne "ok"} {
+            return [dict create status failed reason "filled from $key, which is not a sampled channel" d1 $d1 d2 $d2]
+        }
+        set own [dict get $channels $key]
+        set cancel [expr {$cancel + $weight * [dict get $own cancel]}]
+        if {$k ne "" && [dict get $own k] ne ""} {
+            set k [expr {$k + $weight * [dict get $own k]}]
+        } else {
+            set k ""
+        }
+    }
+    return [dict create status filled from $parts cancel $cancel d1 $d1 d2 $d2 \
+        scale [expr {max(abs($d1), abs($d2))}] k $k]
 }
 
 # Bilinear weights of the grid points about (slew, load), on linear axes as
@@ -300,7 +360,7 @@ proc feint::idm::table_width {model slew load polarity d1 d2 width {cancel ""}} 
     foreach corner [corners $model $slew $load] {
         lassign $corner s_corner l_corner weight
         set channel [corner_channel $model $s_corner $l_corner $polarity]
-        set y [expr {$y + $weight * [curve [dict get $channel pairs] [dict get $channel slopes] $s]}]
+        set y [expr {$y + $weight * [channel_curve $model $channel $s]}]
     }
     set delay [expr {$d2 + ($d2 - $pure) * $y}]
     return [expr {max(0.0, $t + $delay)}]
@@ -316,6 +376,7 @@ proc feint::idm::fit_table_arc {arc {subset {}}} {
     set id [dict get $arc id]
     set found [dict create]
     set failed 0
+    set fills {}
     foreach pair [curve_points $arc] {
         lassign $pair slew load
         set values [static_at $arc $slew $load]
@@ -323,6 +384,10 @@ proc feint::idm::fit_table_arc {arc {subset {}}} {
             set key [point_key $slew $load $polarity]
             set where "$id at [feint::pulse::describe [dict create slew $slew load $load polarity $polarity]]"
             lassign [edge_delays $arc $values $polarity] d1 d2
+            if {[filled_at $arc curve $slew $load]} {
+                lappend fills [list $key [filled_value $arc curve $slew $load] $polarity $d1 $d2]
+                continue
+            }
             if {[catch {
                 set results [samples_of $id 9 $key]
                 if {$subset ne ""} {
@@ -336,6 +401,16 @@ proc feint::idm::fit_table_arc {arc {subset {}}} {
             dict set found $key $channel
         }
     }
+
+    # Filled nodes from the sampled channels
+    foreach fill $fills {
+        lassign $fill key from polarity d1 d2
+        set channel [filled_channel $found $from $polarity $d1 $d2]
+        if {[dict get $channel status] eq "failed"} {
+            incr failed
+        }
+        dict set found $key $channel
+    }
     return [list $found $failed]
 }
 
@@ -345,11 +420,13 @@ proc feint::idm::fit_table_arc {arc {subset {}}} {
 
 # Format: a title line, then 'grid slews' and 'grid loads' lines of the
 # curve grid, a 'point SLEW LOAD POLARITY ok CANCEL D1 D2 K' line per grid
-# point and polarity followed by its 'pair S Y' lines, or 'point SLEW LOAD
-# POLARITY failed REASON'; then per polarity 'cancel POLARITY slews' and
-# 'cancel POLARITY loads' lines of its Wc grid and a 'node POLARITY SLEW LOAD
-# ok WC' or 'node POLARITY SLEW LOAD failed REASON' line per node. Times in
-# seconds, loads in farads.
+# point and polarity followed by its 'pair S Y' lines, a 'point SLEW LOAD
+# POLARITY filled CANCEL D1 D2 K' line followed by 'from SLEW LOAD WEIGHT'
+# lines of the sampled channels it sums, or 'point SLEW LOAD POLARITY failed
+# REASON'; then per polarity 'cancel POLARITY slews' and 'cancel POLARITY
+# loads' lines of its Wc grid and a 'node POLARITY SLEW LOAD ok WC', 'node
+# POLARITY SLEW LOAD filled WC' or 'node POLARITY SLEW LOAD failed REASON'
+# line per node. Times in seconds, loads in farads.
 proc feint::idm::write_channels {arc path} {
     variable channel_format
     set id [dict get $arc id]
@@ -359,6 +436,18 @@ proc feint::idm::write_channels {arc path} {
     lappend lines "grid loads [join [lmap value [dict get $model loads] {format %.9e $value}]]"
     dict for {key channel} [dict get $model channels] {
         lassign [split $key ,] slew load polarity
+        if {[dict get $channel status] eq "filled"} {
+            set k [dict get $channel k]
+            lappend lines [format "point %s %s %s filled %.9e %.9e %.9e %s" $slew $load $polarity \
+                [dict get $channel cancel] [dict get $channel d1] [dict get $channel d2] \
+                [expr {$k eq "" ? "-" : [format %.9e $k]}]]
+            foreach part [dict get $channel from] {
+                lassign $part from_key weight
+                lassign [split $from_key ,] from_slew from_load
+                lappend lines [format "from %s %s %.17g" $from_slew $from_load $weight]
+            }
+            continue
+        }
         if {[dict get $channel status] ne "ok"} {
             lappend lines "point $slew $load $polarity failed [string map {\n " "} [dict get $channel reason]]"
             continue
@@ -377,7 +466,8 @@ proc feint::idm::write_channels {arc path} {
         dict for {key node} [dict get $grid nodes] {
             lassign [split $key ,] slew load
             if {[dict get $node status] eq "ok"} {
-                lappend lines [format "node %s %s %s ok %.12e" $polarity $slew $load [dict get $node width]]
+                lappend lines [format "node %s %s %s %s %.12e" $polarity $slew $load \
+                    [expr {[dict exists $node filled] ? "filled" : "ok"}] [dict get $node width]]
             } else {
                 lappend lines "node $polarity $slew $load failed [string map {\n " "} [dict get $node reason]]"
             }
@@ -428,24 +518,35 @@ proc feint::idm::read_channels {path} {
                 if {$status eq "failed"} {
                     dict set channels $key [dict create status failed reason [join [lrange $words 5 end]]]
                     set key ""
-                } elseif {$status eq "ok" && [llength $words] == 9 && [all_numbers [lrange $words 5 7]]} {
+                } elseif {$status in {ok filled} && [llength $words] == 9 && [all_numbers [lrange $words 5 7]]} {
                     lassign [lrange $words 5 end] cancel d1 d2 k
                     if {$k eq "-"} {
                         set k ""
                     } elseif {![string is double -strict $k]} {
                         error $garbled
                     }
-                    dict set channels $key [dict create status ok cancel $cancel d1 $d1 d2 $d2 \
-                        scale [expr {max(abs($d1), abs($d2))}] k $k pairs {}]
+                    dict set channels $key [dict create status $status cancel $cancel d1 $d1 d2 $d2 \
+                        scale [expr {max(abs($d1), abs($d2))}] k $k]
+                    dict set channels $key [expr {$status eq "ok" ? "pairs" : "from"}] {}
                 } else {
                     error $garbled
                 }
             }
             pair {
-                if {$key eq "" || [llength $words] != 3 || ![all_numbers [lrange $words 1 2]]} {
+                if {$key eq "" || [dict get $channels $key status] ne "ok" || [llength $words] != 3
+                        || ![all_numbers [lrange $words 1 2]]} {
                     error $garbled
                 }
                 dict set channels $key pairs [linsert [dict get $channels $key pairs] end [lrange $words 1 2]]
+            }
+            from {
+                if {$key eq "" || [dict get $channels $key status] ne "filled" || [llength $words] != 4
+                        || ![all_numbers [lrange $words 1 3]]} {
+                    error $garbled
+                }
+                lassign $words - from_slew from_load weight
+                dict set channels $key from [linsert [dict get $channels $key from] end \
+                    [list [point_key $from_slew $from_load [lindex [split $key ,] 2]] $weight]]
             }
             cancel {
                 lassign $words - polarity axis
@@ -465,8 +566,11 @@ proc feint::idm::read_channels {path} {
                 if {[dict exists $cancels $polarity nodes $node_key]} {
                     error "degradation channel: $path line $number repeats node $node_key"
                 }
-                if {$status eq "ok" && [llength $words] == 6 && [string is double -strict $width]} {
+                if {$status in {ok filled} && [llength $words] == 6 && [string is double -strict $width]} {
                     dict set cancels $polarity nodes $node_key [dict create status ok width $width]
+                    if {$status eq "filled"} {
+                        dict set cancels $polarity nodes $node_key filled 1
+                    }
                 } elseif {$status eq "failed"} {
                     dict set cancels $polarity nodes $node_key [dict create status failed reason [join [lrange $words 5 end]]]
                 } else {
@@ -496,6 +600,9 @@ proc feint::idm::read_channels {path} {
                 set channel [dict get $channels $key]
                 if {[dict get $channel status] eq "ok" && [llength [dict get $channel pairs]] < 2} {
                     error "degradation channel: $path point $key has fewer than two pairs"
+                }
+                if {[dict get $channel status] eq "filled" && [llength [dict get $channel from]] == 0} {
+                    error "degradation channel: $path point $key is filled from no channel"
                 }
             }
         }

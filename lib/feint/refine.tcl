@@ -22,6 +22,17 @@ namespace eval feint::idm {
     variable guess_least      1e-12
     variable node_margin      1.2
     variable refine_limit     16
+
+    # Local refinement: filled nodes, checked cells, node counts, old errors
+    variable filled     [dict create]
+    variable checked    [dict create]
+    variable counts     [dict create]
+    variable old_errors [dict create]
+
+    # Curve probes: cells whose bilinear and cubic estimates agree within
+    # this share of the allowance are not probed, but for one in probe_every
+    variable estimate_share 0.25
+    variable probe_every    4
 }
 
 ###########################################################################
@@ -55,6 +66,171 @@ proc feint::idm::grid_points {grid} {
 
 proc feint::idm::curve_points {arc} {
     return [grid_points [arc_grid $arc curve]]
+}
+
+###########################################################################
+# Filled nodes
+###########################################################################
+
+# A node of a new breakpoint line that no missed cell reads is filled from
+# the grid before it: a curve node with the weights of the sampled nodes
+# that the old grid gives there, a Wc node with the old grid's Wc. Cells
+# about it then predict exactly as before.
+proc feint::idm::node_name {slew load} {
+    return [feint::table::point_key $slew $load]
+}
+
+proc feint::idm::filled_at {arc which slew load} {
+    variable filled
+    return [dict exists $filled [dict get $arc id] $which [node_name $slew $load]]
+}
+
+proc feint::idm::filled_value {arc which slew load} {
+    variable filled
+    return [dict get $filled [dict get $arc id] $which [node_name $slew $load]]
+}
+
+# Nodes of a grid that are sampled or bisected, not filled
+proc feint::idm::real_points {arc which} {
+    return [lmap point [grid_points [arc_grid $arc $which]] {
+        expr {[filled_at $arc $which {*}$point] ? [continue] : $point}
+    }]
+}
+
+# Weights of sampled curve nodes that a grid gives at a point, as {slew load weight}
+proc feint::idm::composition {arc grid slew load} {
+    set weights [dict create]
+    set places [dict create]
+    foreach corner [grid_corners [dict get $grid slews] [dict get $grid loads] $slew $load] {
+        lassign $corner s l weight
+        set parts [expr {[filled_at $arc curve $s $l] ? [filled_value $arc curve $s $l] : [list [list $s $l 1.0]]}]
+        foreach part $parts {
+            lassign $part part_slew part_load part_weight
+            set name [node_name $part_slew $part_load]
+            dict set places $name [list $part_slew $part_load]
+            dict set weights $name [expr {([dict exists $weights $name] ? [dict get $weights $name] : 0.0) \
+                + $weight * $part_weight}]
+        }
+    }
+    return [lmap name [dict keys $weights] {list {*}[dict get $places $name] [dict get $weights $name]}]
+}
+
+proc feint::idm::count_nodes {id which name number} {
+    variable counts
+    dict set counts $id $which $name [expr {([dict exists $counts $id $which $name] \
+        ? [dict get $counts $id $which $name] : 0) + $number}]
+}
+
+###########################################################################
+# Local growth of a grid
+###########################################################################
+
+proc feint::idm::cell_key {cell} {
+    lassign [dict get $cell slews] s0 s1
+    lassign [dict get $cell loads] l0 l1
+    return "[node_name $s0 $l0] [node_name $s1 $l1]"
+}
+
+# Nodes of a grown grid that the old one lacks: those on a new line of a
+# missed cell that asked for it, within that cell, and the rest. ASKED holds
+# {cell axes} of the missed cells whose breakpoints were added.
+proc feint::idm::split_new_nodes {old new asked} {
+    set known [dict create]
+    foreach point [grid_points $old] {
+        dict set known [node_name {*}$point] 1
+    }
+    set read {}
+    set rest {}
+    foreach point [grid_points $new] {
+        lassign $point slew load
+        if {[dict exists $known [node_name $slew $load]]} {
+            continue
+        }
+        set inside 0
+        foreach item $asked {
+            lassign $item cell axes
+            lassign [dict get $cell slews] s0 s1
+            lassign [dict get $cell loads] l0 l1
+            if {$slew < $s0 || $slew > $s1 || $load < $l0 || $load > $l1} {
+                continue
+            }
+            lassign [dict get $cell centre] slew_mid load_mid
+            if {("slews" in $axes && [feint::table::key $slew] eq [feint::table::key $slew_mid])
+                    || ("loads" in $axes && [feint::table::key $load] eq [feint::table::key $load_mid])} {
+                set inside 1
+            }
+        }
+        if {$inside} {
+            lappend read $point
+        } else {
+            lappend rest $point
+        }
+    }
+    return [list $read $rest]
+}
+
+# Missed cells whose breakpoints were added, as {cell axes}
+proc feint::idm::asked_cells {wanted added} {
+    set found [dict create]
+    foreach item $wanted {
+        lassign $item breakpoint cell
+        if {[lsearch -exact $added $breakpoint] >= 0} {
+            dict lappend found $cell [lindex $breakpoint 0]
+        }
+    }
+    return [lmap cell [dict keys $found] {list $cell [dict get $found $cell]}]
+}
+
+# Checks carried to a grown grid: a cell none of whose corners is a new
+# sampled or bisected node predicts as the old cell that holds it, so it
+# keeps that cell's check; the others are checked again
+proc feint::idm::carry_checks {id which old new fresh} {
+    variable checked
+    set names [dict create]
+    foreach point $fresh {
+        dict set names [node_name {*}$point] 1
+    }
+    set before [expr {[dict exists $checked $id $which] ? [dict get $checked $id $which] : [dict create]}]
+    set after [dict create]
+    foreach cell [cells $new] {
+        lassign [dict get $cell slews] s0 s1
+        lassign [dict get $cell loads] l0 l1
+        set touched 0
+        foreach slew [list $s0 $s1] {
+            foreach load [list $l0 $l1] {
+                if {[dict exists $names [node_name $slew $load]]} {
+                    set touched 1
+                }
+            }
+        }
+        if {$touched} {
+            continue
+        }
+        lassign [dict get $cell centre] slew_mid load_mid
+        set i [segment [dict get $old slews] $slew_mid]
+        set j [segment [dict get $old loads] $load_mid]
+        set parent [cell_key [dict create \
+            slews [lrange [dict get $old slews] $i [expr {$i + 1}]] \
+            loads [lrange [dict get $old loads] $j [expr {$j + 1}]]]]
+        if {[dict exists $before $parent]} {
+            dict set after [cell_key $cell] [dict get $before $parent]
+        }
+    }
+    dict set checked $id $which $after
+}
+
+proc feint::idm::check_of {id which cell} {
+    variable checked
+    set key [cell_key $cell]
+    if {[dict exists $checked $id $which $key]} {
+        return [dict get $checked $id $which $key]
+    }
+    return ""
+}
+
+proc feint::idm::set_check {id which cell check} {
+    variable checked
+    dict set checked $id $which [cell_key $cell] $check
 }
 
 # Adds a breakpoint to every grid of an arc, or to one
@@ -156,14 +332,6 @@ proc fe_refine_template {args} {
         dict set feint::idm::before [dict get $arc id] [feint::idm::model_of $arc]
     }
     feint::idm::refine_curves $kit $arcs $limit
-
-    # Every curve node is bisected to its own tolerance already, so the Wc
-    # grids start from the refined curve grid
-    foreach arc $arcs {
-        foreach polarity {high low} {
-            dict set feint::idm::grids [dict get $arc id] $polarity [feint::idm::arc_grid $arc curve]
-        }
-    }
     feint::idm::refine_cancels $kit $arcs $limit
     foreach arc $arcs {
         feint::idm::write_channels $arc [feint::idm::channel_path $kit $arc]
@@ -375,12 +543,11 @@ proc feint::idm::node_tolerance {model slew load polarity} {
     return [wc_tolerance $k [model_cancel $model $slew $load $polarity]]
 }
 
-# Refines the Wc grid of each arc and polarity by bisections alone. The
-# bisector and the half-step check are commands, so a test can stand a
-# synthetic surface in for ngspice.
+# Refines the Wc grid of each arc and polarity by bisections alone, from
+# the template. The bisector and the half-step check are commands, so a
+# test can stand a synthetic surface in for ngspice.
 proc feint::idm::refine_cancels {kit arcs limit {bisector feint::idm::bisect_nodes} {halver feint::idm::half_step_nodes}} {
     variable grids
-    variable limits
     set models [dict create]
     set active {}
     foreach arc $arcs {
@@ -393,21 +560,27 @@ proc feint::idm::refine_cancels {kit arcs limit {bisector feint::idm::bisect_nod
     while {[llength $active] > 0} {
         incr round
 
-        # Nodes and cell centres
+        # Nodes and the centres of cells not checked yet
         set requests {}
+        set unchecked [dict create]
         foreach entry $active {
             lassign $entry arc polarity
-            set model [dict get $models [dict get $arc id]]
-            set grid [arc_grid $arc $polarity]
+            set id [dict get $arc id]
+            set model [dict get $models $id]
             try {
                 set own {}
-                foreach point [concat [grid_points $grid] [lmap cell [cells $grid] {dict get $cell centre}]] {
-                    lassign $point slew load
-                    lappend own [node_request $arc $model $slew $load $polarity]
+                foreach point [real_points $arc $polarity] {
+                    lappend own [node_request $arc $model {*}$point $polarity]
+                }
+                foreach cell [cells [arc_grid $arc $polarity]] {
+                    if {[check_of $id $polarity $cell] eq ""} {
+                        lappend own [node_request $arc $model {*}[dict get $cell centre] $polarity]
+                        dict lappend unchecked $entry $cell
+                    }
                 }
                 lappend requests {*}$own
             } on error {message} {
-                stop_refining [dict get $arc id] $polarity $message
+                stop_refining $id $polarity $message
             }
         }
         set active [lmap entry $active {expr {[refining [dict get [lindex $entry 0] id] [lindex $entry 1]] ? $entry : [continue]}}]
@@ -421,18 +594,23 @@ proc feint::idm::refine_cancels {kit arcs limit {bisector feint::idm::bisect_nod
         set requests {}
         foreach entry $active {
             lassign $entry arc polarity
-            set model [dict get $models [dict get $arc id]]
+            set id [dict get $arc id]
+            set model [dict get $models $id]
             set grid [arc_grid $arc $polarity]
+            if {![dict exists $unchecked $entry]} {
+                continue
+            }
             try {
                 set table [cancel_table $arc $grid $polarity]
                 set own_missed {}
                 set own {}
-                foreach cell [cells $grid] {
+                foreach cell [dict get $unchecked $entry] {
                     lassign [dict get $cell centre] slew load
                     set tolerance [node_tolerance $model $slew $load $polarity]
                     set error [expr {[feint::table::interpolate $table $slew $load] - [cancel_width $arc $slew $load $polarity]}]
+                    set miss [expr {abs($error) / $tolerance}]
                     if {abs($error) > $tolerance} {
-                        lappend own_missed [list $entry $cell [expr {abs($error) / $tolerance}]]
+                        lappend own_missed [list $entry $cell $miss]
                         if {[full $grid $limit]} {
                             continue
                         }
@@ -444,8 +622,14 @@ proc feint::idm::refine_cancels {kit arcs limit {bisector feint::idm::bisect_nod
                 }
                 lappend missed {*}$own_missed
                 lappend requests {*}$own
+                foreach cell [dict get $unchecked $entry] {
+                    set_check $id $polarity $cell [dict create state passed]
+                }
+                foreach item $own_missed {
+                    set_check $id $polarity [lindex $item 1] [dict create state missed miss [lindex $item 2]]
+                }
             } on error {message} {
-                stop_refining [dict get $arc id] $polarity $message
+                stop_refining $id $polarity $message
             }
         }
         feint::runner::in_stage "Wc nodes" {
@@ -453,7 +637,6 @@ proc feint::idm::refine_cancels {kit arcs limit {bisector feint::idm::bisect_nod
         }
 
         # Breakpoints
-        set next {}
         set additions [dict create]
         foreach item $missed {
             lassign $item entry cell miss
@@ -481,33 +664,176 @@ proc feint::idm::refine_cancels {kit arcs limit {bisector feint::idm::bisect_nod
                 stop_refining [dict get $arc id] $polarity $message
             }
         }
+        set next {}
+        set lines {}
         dict for {entry wanted} $additions {
             lassign $entry arc polarity
-            if {![refining [dict get $arc id] $polarity]} {
+            set id [dict get $arc id]
+            if {![refining $id $polarity]} {
                 continue
             }
-            lassign [grow [arc_grid $arc $polarity] [ranked $wanted] $limit] grid added refused
-            dict set grids [dict get $arc id] $polarity $grid
-            note_limits [dict get $arc id] $polarity $wanted $refused
-            if {[llength $added] > 0} {
-                lappend next $entry
+            set old [arc_grid $arc $polarity]
+            lassign [grow $old [ranked $wanted] $limit] grid added refused
+            note_limits $id $polarity $wanted $refused
+            if {[llength $added] == 0} {
+                continue
             }
+            lassign [split_new_nodes $old $grid [asked_cells $wanted $added]] read rest
+            lappend lines [dict create entry $entry old $old grid $grid added $added read $read rest $rest]
+            lappend next $entry
         }
+        grow_cancels $kit $lines $models $bisector
         set active $next
     }
 
-    # Every node again at half its step
+    # Every bisected node again at half its step, with the curve nodes
     set requests {}
+    set seen [dict create]
     foreach arc $arcs {
         foreach polarity {high low} {
-            foreach point [grid_points [arc_grid $arc $polarity]] {
-                lassign $point slew load
-                lappend requests [list $arc $slew $load $polarity]
+            foreach which [list $polarity curve] {
+                foreach point [real_points $arc $which] {
+                    lassign $point slew load
+                    set key [list [dict get $arc id] [cancel_key $slew $load $polarity]]
+                    if {![dict exists $seen $key]} {
+                        dict set seen $key 1
+                        lappend requests [list $arc $slew $load $polarity]
+                    }
+                }
             }
         }
     }
     feint::runner::in_stage "half step" {
         {*}$halver $kit $requests $models
+    }
+}
+
+# New Wc lines: the nodes that missed cells read are bisected, then each
+# line is bisected outward from them until two successive nodes show an
+# error of the old grid within their tolerance; the rest is filled from the
+# old grid. LINES are dicts of entry, old and new grid, added breakpoints,
+# and the new nodes read and not read.
+proc feint::idm::grow_cancels {kit lines models bisector} {
+    variable grids
+    variable filled
+    variable old_errors
+    if {[llength $lines] == 0} {
+        return
+    }
+
+    # Old Wc and tolerance at every new node
+    set old_tables [dict create]
+    set requests {}
+    set walks {}
+    set bisected [dict create]
+    foreach line $lines {
+        set entry [dict get $line entry]
+        lassign $entry arc polarity
+        set id [dict get $arc id]
+        set model [dict get $models $id]
+        dict set old_tables $entry [cancel_table $arc [dict get $line old] $polarity]
+        foreach point [dict get $line read] {
+            lappend requests [node_request $arc $model {*}$point $polarity]
+            dict set bisected $entry [node_name {*}$point] $point
+        }
+
+        # Walks outward along each added line from the nodes read
+        foreach breakpoint [dict get $line added] {
+            lassign $breakpoint axis value
+            set along [expr {$axis eq "slews" ? "loads" : "slews"}]
+            set values [dict get $line grid $along]
+            set on {}
+            foreach other $values {
+                lappend on [expr {$axis eq "slews" ? [list $value $other] : [list $other $value]}]
+            }
+            set read_at {}
+            for {set at 0} {$at < [llength $on]} {incr at} {
+                if {[dict exists $bisected $entry [node_name {*}[lindex $on $at]]]} {
+                    lappend read_at $at
+                }
+            }
+            foreach at $read_at {
+                foreach direction {-1 1} {
+                    set next [expr {$at + $direction}]
+                    if {$next < 0 || $next >= [llength $on] || $next in $read_at} {
+                        continue
+                    }
+                    lappend walks [dict create entry $entry on $on at $next direction $direction within 0]
+                }
+            }
+        }
+    }
+    feint::runner::in_stage "Wc nodes" {
+        {*}$bisector $kit $requests
+    }
+
+    # Outward, one node a walk and batch
+    while {[llength $walks] > 0} {
+        set requests {}
+        set stepping {}
+        foreach walk $walks {
+            set entry [dict get $walk entry]
+            lassign $entry arc polarity
+            set point [lindex [dict get $walk on] [dict get $walk at]]
+            if {[dict exists $bisected $entry [node_name {*}$point]]} {
+                continue
+            }
+            dict set bisected $entry [node_name {*}$point] $point
+            lappend requests [node_request $arc [dict get $models [dict get $arc id]] {*}$point $polarity]
+            lappend stepping $walk
+        }
+        if {[llength $requests] == 0} {
+            break
+        }
+        feint::runner::in_stage "Wc nodes" {
+            {*}$bisector $kit $requests
+        }
+        set walks {}
+        foreach walk $stepping {
+            set entry [dict get $walk entry]
+            lassign $entry arc polarity
+            lassign [lindex [dict get $walk on] [dict get $walk at]] slew load
+            set model [dict get $models [dict get $arc id]]
+            set error [expr {[feint::table::interpolate [dict get $old_tables $entry] $slew $load] \
+                - [cancel_width $arc $slew $load $polarity]}]
+            set within [expr {abs($error) <= [node_tolerance $model $slew $load $polarity] ? [dict get $walk within] + 1 : 0}]
+            set next [expr {[dict get $walk at] + [dict get $walk direction]}]
+            if {$within < 2 && $next >= 0 && $next < [llength [dict get $walk on]]} {
+                dict set walk at $next
+                dict set walk within $within
+                lappend walks $walk
+            }
+        }
+    }
+
+    # Old errors of the bisected nodes, fills of the rest, checks carried
+    foreach line $lines {
+        set entry [dict get $line entry]
+        lassign $entry arc polarity
+        set id [dict get $arc id]
+        set model [dict get $models $id]
+        set fresh {}
+        foreach point [dict values [dict get $bisected $entry]] {
+            lassign $point slew load
+            set error [expr {[feint::table::interpolate [dict get $old_tables $entry] $slew $load] \
+                - [cancel_width $arc $slew $load $polarity]}]
+            set known [expr {[dict exists $old_errors $id $polarity] ? [dict get $old_errors $id $polarity] : {}}]
+            dict set old_errors $id $polarity [linsert $known end \
+                [list $slew $load $error [node_tolerance $model $slew $load $polarity]]]
+            lappend fresh $point
+        }
+        set fills 0
+        foreach point [concat [dict get $line read] [dict get $line rest]] {
+            if {![dict exists $bisected $entry [node_name {*}$point]]} {
+                dict set filled $id $polarity [node_name {*}$point] \
+                    [feint::table::interpolate [dict get $old_tables $entry] {*}$point]
+                incr fills
+            }
+        }
+        count_nodes $id $polarity bisected [llength $fresh]
+        count_nodes $id $polarity filled $fills
+        dict set grids $id $polarity [dict get $line grid]
+        carry_checks $id $polarity [dict get $line old] [dict get $line grid] $fresh
     }
 }
 
@@ -518,6 +844,10 @@ proc feint::idm::cancel_table {arc grid polarity} {
     foreach slew [dict get $grid slews] {
         set row {}
         foreach load [dict get $grid loads] {
+            if {[filled_at $arc $polarity $slew $load]} {
+                lappend row [filled_value $arc $polarity $slew $load]
+                continue
+            }
             set result [dict get $cancel [dict get $arc id] [cancel_key $slew $load $polarity]]
             if {[dict exists $result undecided]} {
                 error "[dict get $arc id] Wc node at [cancel_key $slew $load $polarity] is undecided: [dict get $result undecided]"
@@ -684,8 +1014,6 @@ proc feint::idm::tighten {kit arcs} {
 }
 
 proc feint::idm::refine_curves {kit arcs limit} {
-    variable grids
-    variable limits
     variable probes
     tighten $kit $arcs
     set active $arcs
@@ -693,59 +1021,87 @@ proc feint::idm::refine_curves {kit arcs limit} {
     while {[llength $active] > 0} {
         incr round
 
-        # Centres of every cell, then edges of missed ones
-        set missed [dict create]
-        set centre_miss [dict create]
-        foreach stage {centre edges} {
-            set wanted {}
-            foreach arc $active {
-                set id [dict get $arc id]
-                foreach cell [cells [arc_grid $arc curve]] {
-                    if {$stage eq "centre"} {
+        # Centres of cells not checked yet, unless the estimates agree
+        set wanted {}
+        set unchecked [dict create]
+        foreach arc $active {
+            set id [dict get $arc id]
+            try {
+                set model [model_of $arc]
+                set grid [arc_grid $arc curve]
+                foreach cell [cells $grid] {
+                    if {[check_of $id curve $cell] ne ""} {
+                        continue
+                    }
+                    set estimate [estimate_check $arc $model $grid $cell]
+                    if {[dict get $estimate probe]} {
                         lappend wanted [list $arc [dict get $cell centre]]
-                    } elseif {[dict exists $missed $id] && ![full [arc_grid $arc curve] $limit]
-                              && [lsearch -exact [dict get $missed $id] $cell] >= 0} {
-                        lappend wanted [list $arc [dict get $cell slew_edge]] [list $arc [dict get $cell load_edge]]
+                        dict lappend unchecked $id [list $cell $estimate]
+                    } else {
+                        set_check $id curve $cell [dict create state estimated]
+                        count_nodes $id curve estimated 1
                     }
                 }
-            }
-            feint::progress "refine curve: round $round, [llength $active] arcs, [llength $wanted] [expr {$stage eq "centre" ? "cell centres" : "cell edges"}]"
-            feint::runner::in_stage "curve probes" {
-                run_curve_probes $kit $wanted
-            }
-            set active [lmap arc $active {expr {[refining [dict get $arc id] curve] ? $arc : [continue]}}]
-            if {$stage eq "centre"} {
-                foreach arc $active {
-                    set id [dict get $arc id]
-                    try {
-                        set model [model_of $arc]
-                        set own {}
-                        set worst 0.0
-                        set all [cells [arc_grid $arc curve]]
-                        foreach cell $all {
-                            set miss [curve_miss $model [dict get $probes $id [dict get $cell centre]]]
-                            set worst [expr {max($worst, $miss)}]
-                            if {$miss > 1.0} {
-                                lappend own $cell
-                                dict set centre_miss $id $cell $miss
-                            }
-                        }
-                        if {[llength $own] > 0} {
-                            dict set missed $id $own
-                        }
-                        feint::progress [format "refine curve: %s round %d, %d of %d cells miss, worst %.2f times half the bound" \
-                            $id $round [llength $own] [llength $all] $worst]
-                    } on error {message} {
-                        stop_refining $id curve $message
-                    }
-                }
-                set active [lmap arc $active {expr {[refining [dict get $arc id] curve] ? $arc : [continue]}}]
+            } on error {message} {
+                stop_refining $id curve $message
             }
         }
+        feint::progress "refine curve: round $round, [llength $active] arcs, [llength $wanted] cell centres"
+        feint::runner::in_stage "curve probes" {
+            run_curve_probes $kit $wanted
+        }
+        set active [lmap arc $active {expr {[refining [dict get $arc id] curve] ? $arc : [continue]}}]
 
-        # Breakpoints with full samples
+        # Missed centres, then the edges that choose their axes
+        set missed [dict create]
+        set centre_miss [dict create]
+        set wanted {}
+        foreach arc $active {
+            set id [dict get $arc id]
+            if {![dict exists $unchecked $id]} {
+                continue
+            }
+            try {
+                set model [model_of $arc]
+                set own {}
+                set worst 0.0
+                foreach item [dict get $unchecked $id] {
+                    lassign $item cell estimate
+                    set miss [curve_miss $model [dict get $probes $id [dict get $cell centre]]]
+                    set worst [expr {max($worst, $miss)}]
+                    set state [expr {$miss > 1.0 ? "missed" : "passed"}]
+                    set_check $id curve $cell [dict create state $state miss $miss]
+                    if {[dict get $estimate agrees]} {
+                        count_nodes $id curve estimate_probed 1
+                        if {$miss > 1.0} {
+                            count_nodes $id curve estimate_missed 1
+                        }
+                    }
+                    if {$miss > 1.0} {
+                        lappend own $cell
+                        dict set centre_miss $id $cell $miss
+                        if {![full [arc_grid $arc curve] $limit]} {
+                            lappend wanted [list $arc [dict get $cell slew_edge]] [list $arc [dict get $cell load_edge]]
+                        }
+                    }
+                }
+                if {[llength $own] > 0} {
+                    dict set missed $id $own
+                }
+                feint::progress [format "refine curve: %s round %d, %d of %d cells probed miss, worst %.2f times half the bound" \
+                    $id $round [llength $own] [llength [dict get $unchecked $id]] $worst]
+            } on error {message} {
+                stop_refining $id curve $message
+            }
+        }
+        feint::runner::in_stage "curve probes" {
+            run_curve_probes $kit $wanted
+        }
+        set active [lmap arc $active {expr {[refining [dict get $arc id] curve] ? $arc : [continue]}}]
+
+        # Breakpoints, sampled only at the nodes that the missed cells read
         set next {}
-        set grown {}
+        set lines {}
         set models [dict create]
         foreach arc $active {
             set id [dict get $arc id]
@@ -773,30 +1129,116 @@ proc feint::idm::refine_curves {kit arcs limit} {
                 stop_refining $id curve $message
                 continue
             }
-            lassign [grow [arc_grid $arc curve] [ranked $wanted] $limit] grid added refused
-            dict set grids $id curve $grid
-            note_limits $id curve $wanted $refused
-            if {[llength $added] > 0} {
+            if {[llength [grow_curve $arc $wanted $limit]] > 0} {
                 lappend next $arc
-                lappend grown $arc
             }
         }
-        if {[llength $grown] > 0} {
+        if {[llength $next] > 0} {
             feint::runner::in_stage "curve nodes" {
-                new_nodes $kit $grown $models
-                bisect $kit $grown
+                new_nodes $kit $next $models
+                bisect $kit $next
             }
             feint::runner::in_stage "curve samples" {
-                sample $kit $grown 9
+                sample $kit $next 9
             }
-            foreach arc $grown {
+            foreach arc $next {
                 lassign [fit_table_arc $arc] found count
                 dict set feint::idm::channels [dict get $arc id] $found
             }
-            tighten $kit $grown
+            tighten $kit $next
         }
         set active $next
     }
+}
+
+# Grows a curve grid by the breakpoints of its missed cells, each item of
+# WANTED {breakpoint cell miss}. The new nodes that a missed cell reads are
+# returned to be sampled; the others are filled from the grid before.
+proc feint::idm::grow_curve {arc wanted limit} {
+    variable grids
+    variable filled
+    set id [dict get $arc id]
+    set old [arc_grid $arc curve]
+    lassign [grow $old [ranked $wanted] $limit] grid added refused
+    note_limits $id curve $wanted $refused
+    if {[llength $added] == 0} {
+        return {}
+    }
+    lassign [split_new_nodes $old $grid [asked_cells $wanted $added]] read rest
+    foreach point $rest {
+        dict set filled $id curve [node_name {*}$point] [composition $arc $old {*}$point]
+    }
+    dict set grids $id curve $grid
+    carry_checks $id curve $old $grid $read
+    count_nodes $id curve sampled [llength $read]
+    count_nodes $id curve filled [llength $rest]
+    return $read
+}
+
+# Whether a cell's centre needs a probe: where the bilinear prediction and
+# a monotone cubic through the neighbouring nodes agree within a share of
+# the allowance at both check widths and polarities, the cell is passed
+# over, except one in probe_every by its place, which checks the estimate.
+# Returns a dict of probe, agrees and the worst disagreement over the share.
+proc feint::idm::estimate_check {arc model grid cell} {
+    variable curve_checks
+    variable estimate_share
+    variable probe_every
+    lassign [dict get $cell centre] slew load
+    set values [static_at $arc $slew $load]
+    set worst 0.0
+    foreach polarity {high low} {
+        lassign [edge_delays $arc $values $polarity] d1 d2
+        set cancel [model_cancel $model $slew $load $polarity]
+        set scale [expr {max(abs($d1), abs($d2))}]
+        foreach s $curve_checks {
+            set width [expr {$cancel + $s * $s * $scale}]
+            set bilinear [table_width $model $slew $load $polarity $d1 $d2 $width $cancel]
+            set cubic [cubic_width $model $grid $slew $load $polarity $d1 $d2 $width $cancel]
+            set worst [expr {max($worst, abs($bilinear - $cubic) / ($estimate_share * [allowed $bilinear]))}]
+        }
+    }
+    set agrees [expr {$worst <= 1.0}]
+    set i [lsearch -exact [lmap value [dict get $grid slews] {feint::table::key $value}] \
+        [feint::table::key [lindex [dict get $cell slews] 0]]]
+    set j [lsearch -exact [lmap value [dict get $grid loads] {feint::table::key $value}] \
+        [feint::table::key [lindex [dict get $cell loads] 0]]]
+    set sampled [expr {($i + $j) % $probe_every == 0}]
+    return [dict create probe [expr {!$agrees || $sampled}] agrees $agrees disagreement $worst]
+}
+
+# Output width with y read by a monotone cubic along each axis through the
+# four nearest nodes of the curve grid, in place of the bilinear weights
+proc feint::idm::cubic_width {model grid slew load polarity d1 d2 width cancel} {
+    set scale [expr {max(abs($d1), abs($d2))}]
+    set pure [expr {$d1 - $cancel}]
+    set t [expr {$width - $d1}]
+    if {$t + $pure <= 0} {
+        return 0.0
+    }
+    set s [expr {sqrt(($t + $pure) / $scale)}]
+    set slews [near_nodes [dict get $grid slews] $slew]
+    set loads [near_nodes [dict get $grid loads] $load]
+    set along {}
+    foreach load_node $loads {
+        set pairs {}
+        foreach slew_node $slews {
+            set channel [corner_channel $model $slew_node $load_node $polarity]
+            lappend pairs [list $slew_node [channel_curve $model $channel $s]]
+        }
+        lappend along [list $load_node [curve $pairs [tangents $pairs] $slew]]
+    }
+    set y [curve $along [tangents $along] $load]
+    set delay [expr {$d2 + ($d2 - $pure) * $y}]
+    return [expr {max(0.0, $t + $delay)}]
+}
+
+# Up to four grid values about a value, two each side where there are
+proc feint::idm::near_nodes {values value} {
+    set at [segment $values $value]
+    set first [expr {max(0, $at - 1)}]
+    set last [expr {min([llength $values] - 1, $at + 2)}]
+    return [lrange $values $first $last]
 }
 
 # New curve nodes bisected to the tolerance that the model before growth
@@ -822,7 +1264,7 @@ proc feint::idm::new_nodes {kit arcs models {bisector feint::idm::bisect_nodes}}
 proc feint::idm::curve_nodes {arcs} {
     set found {}
     foreach arc $arcs {
-        foreach point [curve_points $arc] {
+        foreach point [real_points $arc curve] {
             lassign $point slew load
             foreach polarity {high low} {
                 lappend found [list $arc $slew $load $polarity]
@@ -930,17 +1372,28 @@ proc feint::idm::note_limits {id which wanted refused} {
 
 proc feint::idm::refine_report {kit arcs} {
     variable limits
+    variable counts
     set lines [list "FEINT refined grids at [dict get $kit corner]" "" \
         "Breakpoints of each arc's curve grid and of the Wc grid of each pulse polarity, the cells whose" \
         "breakpoint the limit of [set feint::idm::refine_limit] an axis refused, and the Wc nodes left undecided" \
-        "by their runs at half, a quarter and an eighth of the step; then every cell at the limit, with Wc at" \
-        "its corners." "" \
-        [format "%-22s %-6s %6s %6s %8s %9s" arc grid slews loads "at limit" undecided]]
+        "by their runs at half, a quarter and an eighth of the step. New nodes of a curve grid are sampled" \
+        "where a missed cell reads them and filled from the grid before elsewhere; new nodes of a Wc grid are" \
+        "bisected where a missed cell reads them and outward along their line, and filled elsewhere. Curve" \
+        "cells passed over are those whose bilinear and cubic estimates agree; of those that agree, one in" \
+        "[set feint::idm::probe_every] by place is probed all the same, and the misses among them are counted." \
+        "Then every cell at the limit, with Wc at its corners, and the old grid's error at every bisected" \
+        "Wc node." "" \
+        [format "%-22s %-6s %6s %6s %8s %9s %8s %7s %7s %9s" arc grid slews loads "at limit" undecided \
+            "new real" filled "passed" "agree/miss"]]
     set cells {}
     foreach arc $arcs {
         set id [dict get $arc id]
         foreach which {curve high low} {
             set grid [arc_grid $arc $which]
+            set number [dict create sampled 0 bisected 0 filled 0 estimated 0 estimate_probed 0 estimate_missed 0]
+            if {[dict exists $counts $id $which]} {
+                set number [dict merge $number [dict get $counts $id $which]]
+            }
             set count 0
             if {[dict exists $limits $id $which]} {
                 set count [dict size [dict get $limits $id $which]]
@@ -957,11 +1410,34 @@ proc feint::idm::refine_report {kit arcs} {
                     }
                 }
             }
-            lappend lines [format "%-22s %-6s %6d %6d %8d %9s" $id $which [llength [dict get $grid slews]] \
-                [llength [dict get $grid loads]] $count [expr {$which eq "curve" ? "-" : $undecided}]]
+            lappend lines [format "%-22s %-6s %6d %6d %8d %9s %8d %7d %7s %9s" $id $which [llength [dict get $grid slews]] \
+                [llength [dict get $grid loads]] $count [expr {$which eq "curve" ? "-" : $undecided}] \
+                [expr {[dict get $number sampled] + [dict get $number bisected]}] [dict get $number filled] \
+                [expr {$which eq "curve" ? [dict get $number estimated] : "-"}] \
+                [expr {$which eq "curve" ? "[dict get $number estimate_probed]/[dict get $number estimate_missed]" : "-"}]]
         }
     }
     lappend lines "" "Cells at the limit" {*}[expr {[llength $cells] ? $cells : [list none]}]
+    lappend lines "" "Old error at bisected Wc nodes: the old grid's Wc less the bisected one, over the node's tolerance"
+    set errors 0
+    foreach arc $arcs {
+        set id [dict get $arc id]
+        foreach polarity {high low} {
+            if {![dict exists $feint::idm::old_errors $id $polarity]} {
+                continue
+            }
+            foreach item [dict get $feint::idm::old_errors $id $polarity] {
+                lassign $item slew load error tolerance
+                lappend lines [format "%-22s %-6s slew %8.4g ps load %8.4g fF error %9.4f ps tolerance %7.4f ps ratio %6.2f" \
+                    $id $polarity [expr {$slew*1e12}] [expr {$load*1e15}] [expr {$error*1e12}] [expr {$tolerance*1e12}] \
+                    [expr {abs($error) / $tolerance}]]
+                incr errors
+            }
+        }
+    }
+    if {$errors == 0} {
+        lappend lines none
+    }
     lappend lines "" "Grids whose refinement stopped on a failed node or channel"
     set stopped 0
     foreach arc $arcs {
@@ -988,7 +1464,9 @@ proc feint::idm::limit_line {arc which cell axis} {
     foreach polarity $polarities {
         foreach slew $slews {
             foreach load $loads {
-                if {[catch {cancel_width $arc $slew $load $polarity} width]} {
+                if {[filled_at $arc $which $slew $load]} {
+                    lappend widths [expr {$which eq "curve" ? "filled" : [format %.2f [expr {[filled_value $arc $which $slew $load]*1e12}]]}]
+                } elseif {[catch {cancel_width $arc $slew $load $polarity} width]} {
                     lappend widths failed
                 } else {
                     lappend widths [format %.2f [expr {$width*1e12}]]

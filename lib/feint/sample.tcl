@@ -67,7 +67,7 @@ proc feint::idm::sample {kit arcs count} {
         set id [dict get $arc id]
         set points {}
         if {$count == 9} {
-            set nodes [curve_points $arc]
+            set nodes [real_points $arc curve]
         } else {
             set nodes [template_points [dict get $arc cell]]
         }

@@ -19,7 +19,9 @@ proc fe_define_template {args} {
         error "fe_define_template: no cells read; run fe_read_cells first"
     }
     set feint::idm::templates [dict create]
-    set feint::idm::grids [dict create]
+    foreach name {grids filled checked counts old_errors} {
+        set feint::idm::$name [dict create]
+    }
     dict for {cell record} $feint::cells {
         lassign [dict get $record slew_range] slew_min slew_max
         lassign [dict get $record load_range] load_min load_max
