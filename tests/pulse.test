@@ -328,6 +328,148 @@ test pulse-inv1-wide-pulse {a pulse far above cancellation keeps its width and b
         [dict get $wide glitch]
 } -result {1 1 1 0}
 
+###########################################################################
+# Deck cuts
+###########################################################################
+
+# Batch standing in for ngspice. It keeps each deck's label and text and
+# answers every needed measure; bracket ends count up over the batch, so
+# that bisection results read back in deck order.
+proc record_run {decks} {
+    lappend ::run_calls [llength $decks]
+    set outputs {}
+    foreach deck $decks {
+        lappend ::run_decks [dict get $deck label] [dict get $deck deck]
+        set values [dict create]
+        foreach need [dict get $deck needs] {
+            regexp {^([a-z]+)_([0-9]+)$} $need -> name index
+            switch $name {
+                pk      {dict set values $need 1.0}
+                bl      {dict set values $need [incr ::run_serial]}
+                bh      {dict set values $need $::run_serial}
+                ok - hx {dict set values $need 1}
+                lx      {dict set values $need 0}
+                n       {dict set values $need 4}
+            }
+        }
+        lappend outputs $values
+    }
+    return $outputs
+}
+
+proc hold_runner {} {
+    set ::run_calls {}
+    set ::run_decks {}
+    set ::run_serial 0
+    set ::saved_jobs [dict get $feint::runner::settings jobs]
+    feint::runner::configure -jobs 2
+    rename feint::runner::run ::saved_runner_run
+    rename record_run feint::runner::run
+}
+
+proc release_runner {} {
+    rename feint::runner::run record_run
+    rename ::saved_runner_run feint::runner::run
+    feint::runner::configure -jobs $::saved_jobs
+}
+
+# Decks of one arc id, as labels or texts
+proc arc_decks {id field} {
+    set found {}
+    foreach {label text} $::run_decks {
+        if {[string match "* $id *" $label]} {
+            lappend found [expr {$field eq "label" ? $label : $text}]
+        }
+    }
+    return $found
+}
+
+proc arc_deck_sizes {id} {
+    lmap label [arc_decks $id label] {lindex [regexp -inline {, ([0-9]+) points$} $label] 1}
+}
+
+# Widths stay under half the ramp, so a point needs no crossing. A step of
+# 1e-14 makes a point 100 times as costly as one of 1e-12.
+proc cut_measure_points {count {step 1e-12}} {
+    set points {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend points [dict create slew 1e-10 load 1e-14 width [expr {1e-12 + $index * 0.5e-12}] \
+            polarity high stop 2e-9 step $step]
+    }
+    return $points
+}
+
+proc cut_bisect_points {count {step 1e-12}} {
+    set points {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend points [dict create slew 1e-10 load [expr {1e-14 + $index * 1e-16}] polarity high \
+            low 0.5e-12 high 4e-10 stop_extra 1e-9 step $step]
+    }
+    return $points
+}
+
+set cell sky130_fd_sc_hd__inv_1
+set twin_arc [dict replace $arc id inv_1:A->Y:twin]
+
+test deck-cut-other-arc-unchanged {the decks of one arc keep their texts when another arc of the batch changes its point count} -setup hold_runner -body {
+    # Under one target for the batch the twin's 49 pulses were cut 27 + 22
+    # beside 30 others and 28 + 21 beside 60; its 13 bisections 5 + 5 + 3
+    # beside 6 others and 9 + 4 beside 20.
+    set answer {}
+    foreach {pulses bisections} {30 6 60 20} {
+        set ::run_decks {}
+        feint::pulse::measure_jobs $kit [list [list $cell $arc [cut_measure_points $pulses]] \
+            [list $cell $twin_arc [cut_measure_points 49]]]
+        feint::pulse::bisect_jobs $kit [list [list $cell $arc [cut_bisect_points $bisections]] \
+            [list $cell $twin_arc [cut_bisect_points 13]]]
+        lappend texts [arc_decks inv_1:A->Y:twin text]
+        lappend answer [arc_deck_sizes inv_1:A->Y:twin]
+    }
+    lappend answer [expr {[lindex $texts 0] eq [lindex $texts 1]}] [llength [lindex $texts 0]]
+} -cleanup release_runner -result {{25 24 5 5 3} {25 24 5 5 3} 1 5}
+
+test deck-cut-per-arc-counts {a large arc is cut into several decks and a small costly one into one, in one batch and with results in order} -setup hold_runner -body {
+    # Two workers allow four decks an arc. 97 pulses of cost c make
+    # min(4, 97 / 24) = 4 decks at 97c / 4 = 24.25c, cut 25 + 25 + 25 + 22.
+    # 8 pulses of 100c make max(1, 8 / 24) = 1 deck. One target for the
+    # batch, 897c / 4, had left the 97 in one deck and cut the 8 3 + 3 + 2.
+    set large [cut_measure_points 97]
+    set small [cut_measure_points 8 1e-14]
+    set measured [feint::pulse::measure_jobs $kit [list [list $cell $arc $large] [list $cell $twin_arc $small]]]
+    set pulse_sizes [list [arc_deck_sizes inv_1:A->Y] [arc_deck_sizes inv_1:A->Y:twin]]
+    set pulse_order [expr {[lmap result [concat {*}$measured] {dict get $result width_in}]
+        eq [lmap point [concat $large $small] {dict get $point width}]}]
+
+    # 17 bisections of cost c make min(4, 17 / 4) = 4 decks at 4.25c, cut
+    # 5 + 5 + 5 + 2, and 3 of 100c make max(1, 3 / 4) = 1 deck. One target,
+    # 317c / 4, had cut them 17 and 1 + 1 + 1.
+    set ::run_decks {}
+    set bisected [feint::pulse::bisect_jobs $kit [list [list $cell $arc [cut_bisect_points 17]] \
+        [list $cell $twin_arc [cut_bisect_points 3 1e-14]]]]
+    set bisect_sizes [list [arc_deck_sizes inv_1:A->Y] [arc_deck_sizes inv_1:A->Y:twin]]
+    set serials {}
+    for {set serial 1} {$serial <= 20} {incr serial} {
+        lappend serials $serial
+    }
+    set bisect_order [expr {[lmap result [concat {*}$bisected] {dict get $result low}] eq $serials}]
+    list $pulse_sizes $pulse_order $bisect_sizes $bisect_order [llength [lindex $bisected 0]] $::run_calls
+} -cleanup release_runner -result {{{25 25 25 22} 8} 1 {{5 5 5 2} 3} 1 17 {5 5}}
+
+test deck-cut-least-points-boundary {an arc is one deck up to twice its least points less one, and two decks at twice} -setup hold_runner -body {
+    set counts {}
+    foreach pulses {47 48} {
+        set ::run_decks {}
+        feint::pulse::measure_jobs $kit [list [list $cell $arc [cut_measure_points $pulses]]]
+        lappend counts [llength [arc_decks inv_1:A->Y label]]
+    }
+    foreach bisections {7 8} {
+        set ::run_decks {}
+        feint::pulse::bisect_jobs $kit [list [list $cell $arc [cut_bisect_points $bisections]]]
+        lappend counts [llength [arc_decks inv_1:A->Y label]]
+    }
+    set counts
+} -cleanup release_runner -result {1 2 1 2}
+
 set feint::build $saved_build
 feint::runner::configure -build $saved_build
 cleanupTests

@@ -8,8 +8,8 @@ namespace eval feint::pulse {
     variable points_a_deck      400
     variable crossing_tolerance 0.01e-12
 
-    # Loading the models costs as much as a few dozen transients, so a small
-    # batch is cut into fewer decks than two a worker
+    # Loading the models costs as much as a few dozen transients, so an arc
+    # of few points is cut into fewer decks than two a worker
     variable least_pulses      24
     variable least_bisections  4
 
@@ -166,39 +166,39 @@ proc feint::pulse::measure {kit cell arc points} {
     return [run_measure [bench $kit $cell $arc] $points]
 }
 
-# Decks a batch of COUNT points is cut into
+# Decks an arc of COUNT points is cut into
 proc feint::pulse::deck_count {count least} {
     set workers [dict get [feint::runner::configure] jobs]
     return [expr {max(1, min(2 * $workers, $count / $least))}]
 }
 
+# Cost a deck of the arc aims at, from the arc's own points alone. The deck
+# text is the cache key, so it must not move when another arc of the batch
+# gains or loses points.
+proc feint::pulse::arc_target {costs least} {
+    return [expr {double([tcl::mathop::+ {*}$costs]) / [deck_count [llength $costs] $least]}]
+}
+
 proc feint::pulse::run_measure {bench points} {
     variable least_pulses
     set costs [measure_costs $bench $points]
-    set plan [measure_plan $bench $points $costs \
-        [expr {[tcl::mathop::+ {*}$costs] / [deck_count [llength $points] $least_pulses]}]]
+    set plan [measure_plan $bench $points $costs [arc_target $costs $least_pulses]]
     return [collect_measure $bench $points $plan [feint::runner::run [lmap entry $plan {lindex $entry 0}]]]
 }
 
-# Jobs are {cell arc points}; one batch of decks serves every arc
+# Jobs are {cell arc points}. Each arc is cut on its own and one batch runs
+# the decks of every arc.
 proc feint::pulse::measure_jobs {kit jobs} {
+    variable least_pulses
     set benches {}
-    set costs {}
-    set total 0.0
+    set plans {}
+    set decks {}
     foreach job $jobs {
         lassign $job cell arc points
         set bench [bench $kit $cell $arc]
-        set job_costs [measure_costs $bench $points]
+        set costs [measure_costs $bench $points]
+        set plan [measure_plan $bench $points $costs [arc_target $costs $least_pulses]]
         lappend benches $bench
-        lappend costs $job_costs
-        set total [expr {$total + [tcl::mathop::+ {*}$job_costs]}]
-    }
-    set count [tcl::mathop::+ {*}[lmap job $jobs {llength [lindex $job 2]}]]
-    set target [expr {$total / [deck_count $count $feint::pulse::least_pulses]}]
-    set plans {}
-    set decks {}
-    foreach job $jobs bench $benches job_costs $costs {
-        set plan [measure_plan $bench [lindex $job 2] $job_costs $target]
         lappend plans $plan
         lappend decks {*}[lmap entry $plan {lindex $entry 0}]
     }
@@ -363,12 +363,13 @@ proc feint::pulse::run_bisect {bench points resolution steps} {
     return [collect_bisect $points [lindex [feint::runner::run [list $deck]] 0]]
 }
 
-# Jobs are {cell arc points}; each arc's points are cut into parts so that
-# the batch keeps about two decks a worker
+# Jobs are {cell arc points}. Each arc is cut on its own and one batch runs
+# the decks of every arc.
 proc feint::pulse::bisect_jobs {kit jobs args} {
     variable resolution
     variable step_limit
     variable points_a_deck
+    variable least_bisections
     set command feint::pulse::bisect_jobs
     feint::parse_key_args $command args keys {-resolution -steps} flags {}
     feint::check_argc_eq0 $command $args
@@ -377,28 +378,20 @@ proc feint::pulse::bisect_jobs {kit jobs args} {
     if {[llength $jobs] == 0} {
         error "$command: no jobs"
     }
-    # Cost of a point: its longest window in steps, times the netlist's size
-    set costs {}
-    set total 0.0
-    foreach job $jobs {
-        lassign $job cell arc points
-        set weight [feint::static::netlist_weight $cell]
-        set job_costs {}
-        foreach point $points {
-            set cost [expr {$weight * ([dict get $point high] + [dict get $point stop_extra]) / [dict get $point step]}]
-            lappend job_costs $cost
-            set total [expr {$total + $cost}]
-        }
-        lappend costs $job_costs
-    }
-    set count [tcl::mathop::+ {*}[lmap job $jobs {llength [lindex $job 2]}]]
-    set target [expr {$total / [deck_count $count $feint::pulse::least_bisections]}]
     set decks {}
     set owners {}
-    foreach job $jobs job_costs $costs {
+    foreach job $jobs {
         lassign $job cell arc points
         set bench [bench $kit $cell $arc]
-        foreach part [feint::runner::cut $job_costs $target $points_a_deck] {
+
+        # Point cost, longest window in steps times netlist size
+        set weight [feint::static::netlist_weight $cell]
+        set costs [lmap point $points {
+            expr {$weight * ([dict get $point high] + [dict get $point stop_extra]) / [dict get $point step]}
+        }]
+
+        set target [arc_target $costs $least_bisections]
+        foreach part [feint::runner::cut $costs $target $points_a_deck] {
             set chosen [lmap index $part {lindex $points $index}]
             lappend decks [bisect_deck $bench $chosen $chosen_resolution $chosen_steps]
             lappend owners [llength $chosen]
