@@ -229,6 +229,20 @@ test pulse-rc-bracket-low-fails {a low end that crosses reports a failed bracket
         [dict exists $result width]
 } -result {0 1 1 0}
 
+test pulse-rc-ends-only {a point whose resolution of 2.1 half-spans lies above its bracket runs its two ends alone, agreeing about tau ln 2 and not above it} -body {
+    # Ends 0.5 ps either side of a width, as the half-step check of a Wc node
+    # with a tolerance of 0.5 ps asks them
+    set found {}
+    foreach centre [list [expr {$tau * log(2)}] 71e-12] {
+        set point [dict merge $rc_point [dict create polarity high low [expr {$centre - 0.5e-12}] \
+            high [expr {$centre + 0.5e-12}] resolution 1.05e-12]]
+        set result [lindex [feint::pulse::run_bisect $rc_bench [list $point] 0.5e-12 14] 0]
+        lappend found [dict get $result steps] [dict get $result bracket_ok] [dict get $result low_crosses] \
+            [dict get $result high_crosses] [format %.2f [expr {([dict get $result high] - [dict get $result low]) * 1e12}]]
+    }
+    set found
+} -result {0 1 0 1 1.00 0 0 1 1 1.00}
+
 test pulse-rc-measure-hand {an RC pulse of one time constant peaks at 1 - 1/e of the swing} -body {
     # The output reaches half the swing tau ln 2 after the input's own crossing.
     set result [lindex [feint::pulse::run_measure $rc_bench \

@@ -529,18 +529,22 @@ proc feint::idm::cancel_table {arc grid polarity} {
     return [dict create index_1 [dict get $grid slews] index_2 [dict get $grid loads] values $rows]
 }
 
-# A node whose bisections at the step and at a half, a quarter and an
-# eighth of it never agree twice in a row within its tolerance is undecided. The bracket runner is a command, so a test can
-# stand its own results in for ngspice.
+# Checks each Wc node at half its step. Two pulses a tolerance either side
+# of its Wc decide it when the narrower does not cross and the wider does.
+# Where they disagree it is bisected again at half the step, then at a
+# quarter and an eighth, and a node whose bisections never agree twice in a
+# row within its tolerance is undecided. The bracket runner is a command,
+# so a test can stand its own results in for ngspice.
 proc feint::idm::half_step_nodes {kit requests models {runner feint::idm::bisect_brackets}} {
     variable cancel
-    set keys [dict create]
+    set ends [dict create]
     foreach request $requests {
         lassign $request arc slew load polarity
         set id [dict get $arc id]
         set key [cancel_key $slew $load $polarity]
         set result [dict get $cancel $id $key]
-        if {[dict exists $result half_width] || [dict exists $result undecided] || ![dict get $result bracket_ok]} {
+        if {[dict exists $result half_ends] || [dict exists $result half_width] || [dict exists $result undecided] \
+            || ![dict get $result bracket_ok]} {
             continue
         }
         # A node whose tolerance the model cannot give, because a channel
@@ -550,24 +554,56 @@ proc feint::idm::half_step_nodes {kit requests models {runner feint::idm::bisect
             dict set cancel $id $key $result
             continue
         }
-        dict set keys $id $key [finer_point $arc $result $tolerance]
+        dict set ends $id $key [ends_point $arc $result $tolerance]
+    }
+    if {[dict size $ends] == 0} {
+        return
+    }
+
+    # Pulses a tolerance either side of Wc
+    feint::progress "refine Wc: [tcl::mathop::+ {*}[lmap points [dict values $ends] {dict size $points}]] nodes at half the step, a pulse a tolerance either side of Wc"
+    set found [{*}$runner $kit $ends]
+    set keys [dict create]
+    dict for {id points} $ends {
+        dict for {key point} $points {
+            set node [dict get $cancel $id $key]
+            set result [expr {[dict exists $found $id $key] ? [dict get $found $id $key] : ""}]
+            if {[catch {ends_found $point $result} record]} {
+                dict set node undecided "the pulses at half the step failed: $record"
+            } else {
+                dict set node half_ends $record
+                if {![dict get $record agree]} {
+                    dict set keys $id $key [finer_point [lindex [feint::cells::find_arcs $id] 0] \
+                        $node [dict get $point tolerance]]
+                }
+            }
+            dict set cancel $id $key $node
+        }
     }
     if {[dict size $keys] == 0} {
         return
     }
 
-    # A node whose runs at the step and at half of it disagree runs again at
-    # a quarter, then at an eighth of the step, and is decided from the
-    # coarser of the first two successive runs that agree
+    # A node whose ends disagree is bisected again at half the step, then at
+    # a quarter and an eighth of it where two successive runs disagree, and
+    # is decided from the coarser of the first two successive runs that
+    # agree. Its half_width is the finer of those two.
     set attempts {half quarter eighth}
     foreach attempt $attempts {
         feint::progress "refine Wc: [tcl::mathop::+ {*}[lmap points [dict values $keys] {dict size $points}]] nodes again at [expr {$attempt eq "eighth" ? "an" : "a"}] $attempt of the step"
         set retry [dict create]
-        dict for {id found} [{*}$runner $kit $keys] {
-            dict for {key point} $found {
+        set found [{*}$runner $kit $keys]
+        dict for {id points} $keys {
+            dict for {key asked} $points {
                 set node [dict get $cancel $id $key]
-                set tolerance [dict get $point tolerance]
-                if {[catch {held_width $id $key $point} finer]} {
+                set tolerance [dict get $asked tolerance]
+                if {[dict exists $found $id $key]} {
+                    set point [dict get $found $id $key]
+                    set failed [catch {held_width $id $key $point} finer]
+                } else {
+                    lassign {1 "no result came back"} failed finer
+                }
+                if {$failed} {
                     dict set node undecided "the run at [expr {$attempt eq "eighth" ? "an" : "a"}] $attempt of the step failed: $finer"
                     dict unset node finer
                     dict unset node runs
@@ -625,6 +661,58 @@ proc feint::idm::finer_point {arc result tolerance} {
     dict set point full [bisection_point $values $slew $load $polarity]
     dict set point tolerance $tolerance
     return $point
+}
+
+# Pulses a tolerance either side of a node's Wc at half its step, as a
+# bisection point without a full bracket. Its resolution of 2.1 tolerances
+# lies above their distance, so the bisection deck stops after its two end
+# trials.
+proc feint::idm::ends_point {arc result tolerance} {
+    set point [dict remove [finer_point $arc $result $tolerance] full]
+    set width [dict get $result width]
+    dict set point low [expr {$width - $tolerance}]
+    dict set point high [expr {$width + $tolerance}]
+    dict set point resolution [expr {2.1 * $tolerance}]
+    return $point
+}
+
+# What the two pulses of an ends point found. A missing or garbled result,
+# or one whose deck went on to bisect, is an error.
+proc feint::idm::ends_found {point result} {
+    if {$result eq ""} {
+        error "no result came back"
+    }
+    if {[catch {dict size $result}]} {
+        error "the result '$result' is not a dictionary"
+    }
+    foreach name {bracket_ok low_crosses high_crosses steps low high} {
+        if {![dict exists $result $name]} {
+            error "the result has no $name"
+        }
+    }
+    foreach name {bracket_ok low_crosses high_crosses} {
+        if {[dict get $result $name] ni {0 1}} {
+            error "$name is '[dict get $result $name]', not 0 or 1"
+        }
+    }
+    if {[dict get $result steps] ne "0"} {
+        error "the deck ran '[dict get $result steps]' bisection steps past the two pulses"
+    }
+
+    # The deck writes each width to seven digits
+    foreach end {low high} {
+        set asked [dict get $point $end]
+        set ran [dict get $result $end]
+        if {![string is double -strict $ran] || abs($ran - $asked) > 1e-6 * $asked} {
+            error "the $end pulse ran at '$ran', not [format %.4f [expr {$asked*1e12}]] ps"
+        }
+    }
+    set agree [expr {![dict get $result low_crosses] && [dict get $result high_crosses]}]
+    if {$agree != [dict get $result bracket_ok]} {
+        error "bracket_ok [dict get $result bracket_ok] does not follow from its crossings"
+    }
+    return [dict create low [dict get $result low] high [dict get $result high] \
+        low_crosses [dict get $result low_crosses] high_crosses [dict get $result high_crosses] agree $agree]
 }
 
 ###########################################################################

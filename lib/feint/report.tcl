@@ -224,8 +224,10 @@ proc feint::report::pulse_report {corner reports wall_seconds {origin ""}} {
         Every figure comes from that run's ngspice decks on the Magic R and C netlists: cancellation widths bisected to\
         0.1 ps at the 5 by 5 template points and both pulse polarities, eight pulses a point for the degradation channel,\
         a long pulse and three short ones for the exp-channel, and 12 unseen points an arc, each near one run again at\
-        half the step. The refined grids' Wc nodes are bisected to a fifth of their own tolerance and again at half the\
-        step, then at a quarter and an eighth where two successive runs disagree." ""
+        half the step. The refined grids' Wc nodes are bisected to a fifth of their own tolerance. At half the step two\
+        pulses a tolerance either side of each node's Wc decide it where the narrower does not cross and the wider\
+        does, and the others are bisected again at half the step, then at a quarter and an eighth where two\
+        successive runs disagree." ""
     lappend lines "## 1. Cancellation Widths" "" \
         "The table below gives, per arc, the template points whose bisection failed, those that cancel below half the\
         input ramp (the input never reaches half the supply there, yet the output crosses), and how far the cancellation\
