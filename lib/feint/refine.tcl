@@ -1270,8 +1270,6 @@ proc feint::idm::grow_curve {arc wanted limit} {
 # Returns a dict of probe, agrees and the worst disagreement over the share.
 proc feint::idm::estimate_check {arc model grid cell} {
     variable curve_checks
-    variable estimate_share
-    variable probe_every
     lassign [dict get $cell centre] slew load
     set values [static_at $arc $slew $load]
     set worst 0.0
@@ -1283,16 +1281,29 @@ proc feint::idm::estimate_check {arc model grid cell} {
             set width [expr {$cancel + $s * $s * $scale}]
             set bilinear [table_width $model $slew $load $polarity $d1 $d2 $width $cancel]
             set cubic [cubic_width $model $grid $slew $load $polarity $d1 $d2 $width $cancel]
-            set worst [expr {max($worst, abs($bilinear - $cubic) / ($estimate_share * [allowed $bilinear]))}]
+            set worst [expr {max($worst, [estimate_ratio $bilinear $cubic])}]
         }
     }
-    set agrees [expr {$worst <= 1.0}]
     set i [lsearch -exact [lmap value [dict get $grid slews] {feint::table::key $value}] \
         [feint::table::key [lindex [dict get $cell slews] 0]]]
     set j [lsearch -exact [lmap value [dict get $grid loads] {feint::table::key $value}] \
         [feint::table::key [lindex [dict get $cell loads] 0]]]
+    return [probe_decision $worst $i $j]
+}
+
+# Disagreement of the two estimates over their share of the bilinear one's allowance
+proc feint::idm::estimate_ratio {bilinear cubic} {
+    variable estimate_share
+    return [expr {abs($bilinear - $cubic) / ($estimate_share * [allowed $bilinear])}]
+}
+
+# A cell of slew index I and load index J is probed when its estimates
+# disagree, or when it falls on one place in probe_every
+proc feint::idm::probe_decision {ratio i j} {
+    variable probe_every
+    set agrees [expr {$ratio <= 1.0}]
     set sampled [expr {($i + $j) % $probe_every == 0}]
-    return [dict create probe [expr {!$agrees || $sampled}] agrees $agrees disagreement $worst]
+    return [dict create probe [expr {!$agrees || $sampled}] agrees $agrees disagreement $ratio]
 }
 
 # Output width with y read by a monotone cubic along each axis through the
