@@ -19,8 +19,8 @@ proc fe_define_template {args} {
         error "fe_define_template: no cells read; run fe_read_cells first"
     }
     set feint::idm::templates [dict create]
-    foreach name {grids filled checked counts old_errors} {
-        set feint::idm::$name [dict create]
+    foreach state {grids filled checked counts old_errors} {
+        set feint::idm::$state [dict create]
     }
     dict for {cell record} $feint::cells {
         lassign [dict get $record slew_range] slew_min slew_max
