@@ -64,6 +64,14 @@ let g_hi = 0
 let g_w = 0
 let side = 0
 let span = 0
+let estimate = 0
+let last_estimate = 0
+let change = 0
+let settled = 0
+let toward = 0
+let moved = 0
+let overshoot = 0
+let margin = 0
 let resolution = 0
 let offset = 0
 
@@ -87,7 +95,7 @@ while point le @COUNT@
   alterparam rest=$rests[$&point]
   alterparam wbase=$lows[$&point]
 
-  * Trial 0 runs the low end, trial 1 the high end, then bisection steps
+  * Trial 0 runs the low end, trial 1 the high end, then Illinois steps
   while going
     if trial eq 0
       let width = lo
@@ -95,16 +103,55 @@ while point le @COUNT@
       if trial eq 1
         let width = hi
       else
-        * Illinois steps while the bracket is wide, halving then
+        * Illinois estimate
         let span = hi - lo
-        let width = (lo + hi) / 2
-        if span gt 8 * resolution
-          let width = lo - g_lo * span / (g_hi - g_lo)
-          if width lt lo + 0.1 * span
-            let width = lo + 0.1 * span
+        let estimate = lo - g_lo * span / (g_hi - g_lo)
+        let change = abs(estimate - last_estimate)
+        let last_estimate = estimate
+        let settled = (side ne 0) & (change le 0.1 * span)
+
+        * Regula falsi closes in from the end that moved last while the other
+        * stays put. A settled estimate, one that moved by a tenth of the span
+        * or less, is overshot towards the end that stayed by that move and at
+        * least half a resolution. One within a resolution of the moved end is
+        * tried 0.99 resolutions from it instead, which ends the search if it
+        * crosses over. A whole resolution can round to just above one.
+        if settled
+          let toward = -side
+          let moved = lo
+          if side gt 0
+            let moved = hi
           end
-          if width gt hi - 0.1 * span
-            let width = hi - 0.1 * span
+          if (toward * (estimate - moved)) le resolution
+            let width = moved + toward * 0.99 * resolution
+          else
+            let overshoot = change
+            if overshoot lt resolution / 2
+              let overshoot = resolution / 2
+            end
+            let width = estimate + toward * overshoot
+            let margin = resolution / 2
+            if margin gt span / 4
+              let margin = span / 4
+            end
+            if width lt lo + margin
+              let width = lo + margin
+            end
+            if width gt hi - margin
+              let width = hi - margin
+            end
+          end
+        else
+          * Unsettled, a tenth of the span inside while wide, halving when narrow
+          let width = (lo + hi) / 2
+          if span gt 8 * resolution
+            let width = estimate
+            if width lt lo + 0.1 * span
+              let width = lo + 0.1 * span
+            end
+            if width gt hi - 0.1 * span
+              let width = hi - 0.1 * span
+            end
           end
         end
       end

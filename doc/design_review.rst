@@ -250,6 +250,11 @@ pulse methods were built, and changed the design as the table states.
      - A flow of buf_8:A->X alone on commit c78b894 stopped in the involution figures. At a template point every interpolation read all four corners of its interval, even those of weight zero, so a failed neighbour ended the run.
      - A corner of zero weight is left out of every interpolation, which gives the same values.
      - degradation.test: table-breakpoint-beside-failed-corner, which fails on the old weights.
+   * - B18
+     - medium
+     - Regula falsi closes in on Wc from one end while the other stays put, so the search kept every trial a tenth of the span inside the bracket and halved its last 8 resolutions. In a measurement run outside the repository on commit caf1176, over 5 template points of nor2_1:A->Y and or2_2:A->X with both polarities, a bisection took 12.6 transients from the full bracket at 0.1 ps and 8.4 from a bracket of 2 % about Wc at 0.005 ps and a step of at most 0.6 ps.
+     - Illinois steps run to the end. An estimate that moved by a tenth of the span or less since the last step is overshot towards the end that stayed, by that move and at least half a resolution, or is tried 0.99 resolutions from the moved end when it lies within a resolution of it. Other estimates keep the clamp, and halving below 8 resolutions. The same points then took 10.9 and 6.45 transients, and their widths agree with the old ones within the resolution.
+     - pulse.test: pulse-bisect-finish-same-width, pulse-bisect-finish-fewer-trials, which fails on the old deck, pulse-bisect-finish-bracket-past-resolution and pulse-bisect-finish-flat-end.
 
 3. Measured and Not Taken
 -------------------------

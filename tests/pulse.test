@@ -229,6 +229,64 @@ test pulse-rc-bracket-low-fails {a low end that crosses reports a failed bracket
         [dict exists $result width]
 } -result {0 1 1 0}
 
+# Plain halving on the RC, each trial a pulse run of its own
+proc rc_halving {polarity low high resolution} {
+    while {$high - $low > $resolution} {
+        set width [expr {($low + $high) / 2.0}]
+        set result [lindex [feint::pulse::run_measure $::rc_bench [list [dict create slew 1e-13 load 1e-14 \
+            width $width polarity $polarity stop [expr {$width + 5e-10}] step 1e-13]]] 0]
+        if {[dict get $result crossings] > 0} {
+            set high $width
+        } else {
+            set low $width
+        }
+    }
+    return [list $low $high]
+}
+
+test pulse-bisect-finish-same-width {the Illinois finish ends within 0.5 ps and on the width that plain halving brackets, both polarities} -body {
+    set answer {}
+    foreach polarity {high low} {
+        set result [lindex [feint::pulse::run_bisect $rc_bench [list [dict merge $rc_point \
+            [list polarity $polarity]]] 0.5e-12 14] 0]
+        lassign [rc_halving $polarity 2e-11 2e-10 0.5e-12] low high
+        lappend answer [dict get $result bracket_ok] \
+            [expr {[dict get $result high] - [dict get $result low] <= 0.5e-12}] \
+            [expr {abs([dict get $result width] - ($low + $high) / 2.0) <= 0.5e-12}]
+    }
+    set answer
+} -result {1 1 1 1 1 1}
+
+test pulse-bisect-finish-fewer-trials {the RC takes 5 steps from 20 to 200 ps at 0.5 ps and 4 from 68 to 71 ps at 0.005 ps, where the halving finish took 7 and 5} -body {
+    set wide [lindex [feint::pulse::run_bisect $rc_bench [list [dict merge $rc_point {polarity high}]] 0.5e-12 24] 0]
+    set narrow [lindex [feint::pulse::run_bisect $rc_bench [list [dict merge $rc_point \
+        {polarity high low 68e-12 high 71e-12}]] 0.005e-12 24] 0]
+    list [dict get $wide bracket_ok] [expr {[dict get $wide steps] < 7}] \
+        [dict get $narrow bracket_ok] [expr {[dict get $narrow steps] < 5}] \
+        [expr {[dict get $narrow high] - [dict get $narrow low] <= 0.005e-12}]
+} -result {1 1 1 1 1}
+
+test pulse-bisect-finish-bracket-past-resolution {a bracket 0.49 ps wide takes no step at 0.5 ps, one 0.51 ps wide takes one} -body {
+    set found [feint::pulse::run_bisect $rc_bench [list \
+        [dict merge $rc_point {polarity high low 69.1e-12 high 69.59e-12}] \
+        [dict merge $rc_point {polarity high low 69.1e-12 high 69.61e-12}]] 0.5e-12 24]
+    lmap result $found {list [dict get $result bracket_ok] [dict get $result steps]}
+} -result {{1 0} {1 1}}
+
+# Above about 500 ps the RC output reaches the rail, so g is flat over all
+# but the lowest 3 % of a bracket up to 20 ns.
+test pulse-bisect-finish-flat-end {a bracket whose high end lies deep in the flat part still closes, and stops at its step limit with a held bracket} -body {
+    set points [list [dict merge $rc_point {polarity high high 2e-8}]]
+    set closed [lindex [feint::pulse::run_bisect $rc_bench $points 0.5e-12 24] 0]
+    set stopped [lindex [feint::pulse::run_bisect $rc_bench $points 0.5e-12 4] 0]
+    list [dict get $closed bracket_ok] [expr {[dict get $closed steps] < 24}] \
+        [expr {[dict get $closed high] - [dict get $closed low] <= 0.5e-12}] \
+        [expr {abs([dict get $closed width] - $tau * log(2)) <= 0.5e-12}] \
+        [dict get $stopped bracket_ok] [dict get $stopped steps] \
+        [expr {[dict get $stopped low] < $tau * log(2) && [dict get $stopped high] > $tau * log(2)}] \
+        [expr {[dict get $stopped high] < 2e-8 * 0.9 ** 4}]
+} -result {1 1 1 1 1 4 1 1}
+
 test pulse-rc-measure-hand {an RC pulse of one time constant peaks at 1 - 1/e of the swing} -body {
     # The output reaches half the swing tau ln 2 after the input's own crossing.
     set result [lindex [feint::pulse::run_measure $rc_bench \
