@@ -89,6 +89,16 @@ test report-pulse-cost-steps-missing {a comparison report without the core minut
     feint::report::pulse_report tt [pulse_reports "Core minutes by step"] 100 "a test"
 } -returnCodes error -match glob -result {report: * has no section 'Core minutes by step'}
 
+test report-pulse-curve-rounds {the pulse report carries the curve grid by round in its section 4} -body {
+    set text [feint::report::pulse_report tt [pulse_reports] 100 "a test"]
+    set section [lindex [regexp -inline {## 4\. Involution and Sample Count.*?## 5\.} $text] 0]
+    string match "*5x5: 1.20 0.60 0.10  6x5: 0.50 0.20 0.10*" $section
+} -result 1
+
+test report-pulse-curve-rounds-missing {a comparison report without the curve grid by round fails} -body {
+    feint::report::pulse_report tt [pulse_reports "Curve grid by round"] 100 "a test"
+} -returnCodes error -match glob -result {report: * has no section 'Curve grid by round'}
+
 test report-cancel-missing {a missing cancellation report fails} -body {
     feint::report::cancel_summary [file join $cases_dir no_cancel.txt]
 } -returnCodes error -match glob -result {report: cancellation report * is missing}

@@ -209,7 +209,22 @@ proc feint::idm::compare {kit arcs count} {
             dict set by_count $size [dict get [region_worst $sub_entries sub_ratio] regions]
         }
 
-        dict set compared $id [dict create entries $entries table $table exp $exp delays $delays \
+        # Curve grids of each round of refinement, with the same Wc grids and runs
+        set rounds {}
+        foreach grid [curve_rounds $arc] {
+            set round_model [model_of_curve $arc $grid]
+            set round_entries {}
+            foreach entry $entries {
+                if {[catch {table_prediction $round_model $entry} predicted]} {
+                    set predicted ""
+                }
+                lappend round_entries [dict merge $entry [dict create round_ratio [judge $entry $predicted]]]
+            }
+            lappend rounds [list [llength [dict get $grid slews]] [llength [dict get $grid loads]] \
+                [dict get [region_worst $round_entries round_ratio] regions]]
+        }
+
+        dict set compared $id [dict create entries $entries table $table exp $exp delays $delays rounds $rounds \
             pass $pass summary [miss_summary $table $delays $faults] faults $faults subsets $by_count \
             involution [involution_figures $arc $model] before $unrefined cost [feint::runner::cost $id]]
     }
@@ -316,6 +331,31 @@ proc feint::idm::region_worst {entries field} {
         }
     }
     return [dict create worst [worst $all] regions $regions]
+}
+
+# Curve grids of an arc from the template through each round of growth
+proc feint::idm::curve_rounds {arc} {
+    variable history
+    set id [dict get $arc id]
+    if {[dict exists $history $id]} {
+        return [dict get $history $id]
+    }
+    return [list [arc_grid $arc curve]]
+}
+
+# Model on an earlier curve grid: its nodes' channels from the same runs,
+# with the arc's own Wc grids
+proc feint::idm::model_of_curve {arc grid} {
+    variable channels
+    set own [dict get $channels [dict get $arc id]]
+    set found [dict create]
+    foreach point [grid_points $grid] {
+        foreach polarity {high low} {
+            set key [point_key {*}$point $polarity]
+            dict set found $key [dict get $own $key]
+        }
+    }
+    return [model [dict get $grid slews] [dict get $grid loads] $found [cancel_grids $arc]]
 }
 
 proc feint::idm::model_of_subset {arc subset} {
@@ -639,6 +679,16 @@ proc feint::idm::compare_report {kit arcs} {
         set row [format "%-22s" [dict get $arc id]]
         dict for {size regions} [dict get $compared [dict get $arc id] subsets] {
             append row [format "  %d: %s" $size [join [region_cells [dict create regions $regions]] " "]]
+        }
+        lappend lines $row
+    }
+
+    lappend lines "" "Curve grid by round: breakpoints kept and worst ratio near, middle and long with the same Wc grids (same runs)"
+    foreach arc $arcs {
+        set row [format "%-22s" [dict get $arc id]]
+        foreach round [dict get $compared [dict get $arc id] rounds] {
+            lassign $round slews loads regions
+            append row [format "  %dx%d: %s" $slews $loads [join [region_cells [dict create regions $regions]] " "]]
         }
         lappend lines $row
     }

@@ -28,6 +28,7 @@ namespace eval feint::idm {
     variable checked    [dict create]
     variable counts     [dict create]
     variable old_errors [dict create]
+    variable history    [dict create]
 
     # Curve probes: cells whose bilinear and cubic estimates agree within
     # this share of the allowance are not probed, but for one in probe_every
@@ -1265,6 +1266,7 @@ proc feint::idm::refine_curves {kit arcs limit} {
 proc feint::idm::grow_curve {arc wanted limit} {
     variable grids
     variable filled
+    variable history
     set id [dict get $arc id]
     set old [arc_grid $arc curve]
     lassign [grow $old [ranked $wanted] $limit] grid added refused
@@ -1272,6 +1274,10 @@ proc feint::idm::grow_curve {arc wanted limit} {
     if {[llength $added] == 0} {
         return {}
     }
+    if {![dict exists $history $id]} {
+        dict set history $id [list $old]
+    }
+    dict set history $id [linsert [dict get $history $id] end $grid]
     lassign [split_new_nodes $old $grid [asked_cells $wanted $added]] read rest
     foreach point $rest {
         dict set filled $id curve [node_name {*}$point] [composition $arc $old {*}$point]

@@ -205,12 +205,12 @@ proc feint::report::pulse_report {corner reports wall_seconds {origin ""}} {
     set sections [dict create]
     set name head
     foreach line $compare {
-        if {[regexp {^(Grids and cost|Core minutes by step|Slope product|Degradation channel by samples|Near points|Unseen points)} $line -> title]} {
+        if {[regexp {^(Grids and cost|Core minutes by step|Slope product|Degradation channel by samples|Curve grid by round|Near points|Unseen points)} $line -> title]} {
             set name $title
         }
         dict lappend sections $name $line
     }
-    foreach name {head {Grids and cost} {Core minutes by step} {Slope product} {Degradation channel by samples} {Near points}} {
+    foreach name {head {Grids and cost} {Core minutes by step} {Slope product} {Degradation channel by samples} {Curve grid by round} {Near points}} {
         if {![dict exists $sections $name]} {
             error "report: [file join $reports compare_$corner.txt] has no section '$name'"
         }
@@ -262,7 +262,10 @@ proc feint::report::pulse_report {corner reports wall_seconds {origin ""}} {
         "The slope product is (s1 - 1)(s2 - 1) of the two polarities' output-width slopes between the cancellation width\
         and 1.1 times it, 1 for an involution channel. The second table refits the degradation channel from 3, 5 or all 8\
         of each point's samples (the same runs) and gives its worst ratio near, middle and long." "" \
-        "\`\`\`" {*}[dict get $sections {Slope product}] {*}[dict get $sections {Degradation channel by samples}] "\`\`\`"
+        "\`\`\`" {*}[dict get $sections {Slope product}] {*}[dict get $sections {Degradation channel by samples}] "\`\`\`" "" \
+        "The third table predicts the same unseen points from the curve grid of each round of refinement, from the\
+        template to the last, with the same runs and Wc grids, and so gives what each round's breakpoints bought." "" \
+        "\`\`\`" {*}[dict get $sections {Curve grid by round}] "\`\`\`"
     lappend lines "" "## 5. Near Points" "" \
         "Each near point gives the onset steepness k of Wo = k sqrt(Wi - Wc), the error of the interpolated cancellation\
         width against the one bisected at the point, and the share of the point's error that this Wc error explains." "" \
