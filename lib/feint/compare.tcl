@@ -368,7 +368,7 @@ proc feint::idm::model_of_subset {arc subset} {
 proc feint::idm::model_faults {model} {
     set faults {}
     dict for {key channel} [dict get $model channels] {
-        if {[dict get $channel status] ne "ok"} {
+        if {[dict get $channel status] ni {ok filled}} {
             lappend faults "channel $key: [dict get $channel reason]"
         }
     }
