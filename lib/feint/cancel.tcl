@@ -94,18 +94,6 @@ proc feint::idm::cancel_width {arc slew load polarity} {
     return [held_width $id $key [dict get $cancel $id $key]]
 }
 
-# Transient step of a point's Wc bisection; every pulse read against that
-# Wc runs at it, because a coarser step moves the pulse's own cancellation
-proc feint::idm::wc_step {arc slew load polarity} {
-    variable cancel
-    set key [point_key $slew $load $polarity]
-    set id [dict get $arc id]
-    if {![dict exists $cancel $id $key step]} {
-        error "no cancellation width of $id at $key"
-    }
-    return [dict get $cancel $id $key step]
-}
-
 proc feint::idm::cancel_report {kit arcs} {
     variable resolution
     set path [file join $feint::build reports cancel_[dict get $kit corner].txt]

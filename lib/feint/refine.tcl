@@ -1060,10 +1060,8 @@ proc feint::idm::curve_probe_points {kit arc slew load} {
         set cancel [cancel_width $arc $slew $load $polarity]
         set scale [expr {max(abs($d1), abs($d2))}]
         foreach s $curve_checks {
-            set point [window $kit $values [dict create slew $slew load $load polarity $polarity \
+            lappend points [window $kit $values [dict create slew $slew load $load polarity $polarity \
                 width [expr {$cancel + $s * $s * $scale}] kind probe cancel $cancel d1 $d1 d2 $d2]]
-            dict set point step [wc_step $arc $slew $load $polarity]
-            lappend points $point
         }
     }
     return $points
@@ -1087,7 +1085,6 @@ proc feint::idm::curve_miss {model probe} {
 # already moves a steep arc's output by half the allowance
 proc feint::idm::tighten {kit arcs} {
     variable channels
-    variable samples
     set requests {}
     foreach node [curve_nodes $arcs] {
         lassign $node arc slew load polarity
@@ -1098,23 +1095,6 @@ proc feint::idm::tighten {kit arcs} {
     }
     feint::runner::in_stage "curve nodes" {
         bisect_nodes $kit $requests
-    }
-
-    # Samples of a node bisected again at another step run again at it
-    foreach node [curve_nodes $arcs] {
-        lassign $node arc slew load polarity
-        set id [dict get $arc id]
-        set key [point_key $slew $load $polarity]
-        if {![dict exists $samples $id 9 $key] || [catch {wc_step $arc $slew $load $polarity} step]} {
-            continue
-        }
-        set first [lindex [dict get $samples $id 9 $key] 0]
-        if {[dict exists $first step] && abs([dict get $first step] - $step) > 1e-6 * $step} {
-            dict unset samples $id 9 $key
-        }
-    }
-    feint::runner::in_stage "curve samples" {
-        sample $kit $arcs 9
     }
     foreach arc $arcs {
         lassign [fit_table_arc $arc] found count

@@ -92,12 +92,8 @@ proc feint::idm::sample {kit arcs count} {
                 }
                 foreach entry $widths {
                     lassign $entry width kind
-                    set point [window $kit $values [dict create slew $slew load $load width $width \
+                    lappend points [window $kit $values [dict create slew $slew load $load width $width \
                         polarity $polarity kind $kind]]
-                    if {$count == 9} {
-                        dict set point step [wc_step $arc $slew $load $polarity]
-                    }
-                    lappend points $point
                 }
             }
         }
