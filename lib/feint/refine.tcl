@@ -19,7 +19,8 @@ namespace eval feint::idm {
     variable finest_step      0.5e-12
     variable step_share       20.0
     variable guess_share      0.02
-    variable guess_least      1e-12
+    variable guess_least      0.2e-12
+    variable guess_tolerances 10.0
     variable node_margin      1.2
     variable refine_limit     16
 
@@ -332,8 +333,17 @@ proc fe_refine_template {args} {
     foreach arc $arcs {
         dict set feint::idm::before [dict get $arc id] [feint::idm::model_of $arc]
     }
-    feint::idm::refine_curves $kit $arcs $limit
+
+    # The Wc grids go first, so that every curve probe starts its
+    # bisection from a Wc that is close already
+    feint::idm::tighten $kit $arcs
     feint::idm::refine_cancels $kit $arcs $limit
+    feint::idm::refine_curves $kit $arcs $limit
+    set models [dict create]
+    foreach arc $arcs {
+        dict set models [dict get $arc id] [feint::idm::model_of $arc]
+    }
+    feint::idm::half_step_all $kit $arcs $models feint::idm::half_step_nodes
     foreach arc $arcs {
         feint::idm::write_channels $arc [feint::idm::channel_path $kit $arc]
     }
@@ -452,6 +462,7 @@ proc feint::idm::bisect_nodes {kit requests} {
     variable resolution
     variable guess_share
     variable guess_least
+    variable guess_tolerances
     variable bisect_low
     set keys [dict create]
     foreach request $requests {
@@ -484,6 +495,9 @@ proc feint::idm::bisect_nodes {kit requests} {
             }
         } elseif {$guess ne "" && $guess > 0} {
             set half [expr {max($guess_least, $guess_share * $guess)}]
+            if {$tolerance ne ""} {
+                set half [expr {max($guess_least, min($half, $guess_tolerances * $tolerance))}]
+            }
             dict set point low [expr {max($bisect_low, $guess - $half)}]
             dict set point high [expr {$guess + $half}]
             dict set point full [bisection_point $values $slew $load $polarity]
@@ -687,7 +701,12 @@ proc feint::idm::refine_cancels {kit arcs limit {bisector feint::idm::bisect_nod
         set active $next
     }
 
-    # Every bisected node again at half its step, with the curve nodes
+    half_step_all $kit $arcs $models $halver
+}
+
+# Every bisected node of the Wc and curve grids again at half its step;
+# nodes checked before are passed over by the check
+proc feint::idm::half_step_all {kit arcs models halver} {
     set requests {}
     set seen [dict create]
     foreach arc $arcs {
