@@ -1132,6 +1132,7 @@ proc feint::idm::refine_curves {kit arcs limit} {
         # Centres of cells not checked yet, unless the estimates agree
         set wanted {}
         set unchecked [dict create]
+        set skipped [dict create]
         foreach arc $active {
             set id [dict get $arc id]
             try {
@@ -1146,8 +1147,7 @@ proc feint::idm::refine_curves {kit arcs limit} {
                         lappend wanted [list $arc [dict get $cell centre]]
                         dict lappend unchecked $id [list $cell $estimate]
                     } else {
-                        set_check $id curve $cell [dict create state estimated]
-                        count_nodes $id curve estimated 1
+                        dict lappend skipped $id [list $cell $estimate]
                     }
                 }
             } on error {message} {
@@ -1159,6 +1159,51 @@ proc feint::idm::refine_curves {kit arcs limit} {
             run_curve_probes $kit $wanted
         }
         set active [lmap arc $active {expr {[refining [dict get $arc id] curve] ? $arc : [continue]}}]
+
+        # An estimate that one of its own sampled cells refutes is not
+        # trusted on that arc in this round, so its other cells are probed
+        set wanted {}
+        foreach arc $active {
+            set id [dict get $arc id]
+            if {![dict exists $skipped $id]} {
+                continue
+            }
+            set refuted 0
+            try {
+                set model [model_of $arc]
+                if {[dict exists $unchecked $id]} {
+                    foreach item [dict get $unchecked $id] {
+                        lassign $item cell estimate
+                        if {[dict get $estimate agrees] && [curve_miss $model [dict get $probes $id [dict get $cell centre]]] > 1.0} {
+                            set refuted 1
+                        }
+                    }
+                }
+            } on error {message} {
+                stop_refining $id curve $message
+                continue
+            }
+            if {$refuted} {
+                foreach item [dict get $skipped $id] {
+                    lassign $item cell estimate
+                    lappend wanted [list $arc [dict get $cell centre]]
+                    dict lappend unchecked $id [list $cell [dict merge $estimate {agrees 0 refuted 1}]]
+                    count_nodes $id curve estimate_refuted 1
+                }
+            } else {
+                foreach item [dict get $skipped $id] {
+                    set_check $id curve [lindex $item 0] [dict create state estimated]
+                    count_nodes $id curve estimated 1
+                }
+            }
+        }
+        if {[llength $wanted] > 0} {
+            feint::progress "refine curve: round $round, [llength $wanted] cell centres whose estimate a sampled cell refuted"
+            feint::runner::in_stage "curve probes" {
+                run_curve_probes $kit $wanted
+            }
+            set active [lmap arc $active {expr {[refining [dict get $arc id] curve] ? $arc : [continue]}}]
+        }
 
         # Missed centres, then the edges that choose their axes
         set missed [dict create]
@@ -1504,17 +1549,19 @@ proc feint::idm::refine_report {kit arcs} {
         "where a missed cell reads them and filled from the grid before elsewhere; new nodes of a Wc grid are" \
         "bisected where a missed cell reads them and outward along their line, and filled elsewhere. Curve" \
         "cells passed over are those whose bilinear and cubic estimates agree; of those that agree, one in" \
-        "[set feint::idm::probe_every] by place is probed all the same, and the misses among them are counted." \
+        "[set feint::idm::probe_every] by place is probed all the same, and a miss among them refutes the estimate" \
+        "of its arc in that round, whose other agreeing cells are then probed too and counted as refuted." \
         "Then every cell at the limit, with Wc at its corners, and the old grid's error at every bisected" \
         "Wc node." "" \
-        [format "%-22s %-6s %6s %6s %8s %9s %8s %7s %7s %9s" arc grid slews loads "at limit" undecided \
-            "new real" filled "passed" "agree/miss"]]
+        [format "%-22s %-6s %6s %6s %8s %9s %8s %7s %7s %12s" arc grid slews loads "at limit" undecided \
+            "new real" filled "passed" "sample/miss/refuted"]]
     set cells {}
     foreach arc $arcs {
         set id [dict get $arc id]
         foreach which {curve high low} {
             set grid [arc_grid $arc $which]
-            set number [dict create sampled 0 bisected 0 filled 0 estimated 0 estimate_probed 0 estimate_missed 0]
+            set number [dict create sampled 0 bisected 0 filled 0 estimated 0 estimate_probed 0 estimate_missed 0 \
+                estimate_refuted 0]
             if {[dict exists $counts $id $which]} {
                 set number [dict merge $number [dict get $counts $id $which]]
             }
@@ -1534,11 +1581,11 @@ proc feint::idm::refine_report {kit arcs} {
                     }
                 }
             }
-            lappend lines [format "%-22s %-6s %6d %6d %8d %9s %8d %7d %7s %9s" $id $which [llength [dict get $grid slews]] \
+            lappend lines [format "%-22s %-6s %6d %6d %8d %9s %8d %7d %7s %12s" $id $which [llength [dict get $grid slews]] \
                 [llength [dict get $grid loads]] $count [expr {$which eq "curve" ? "-" : $undecided}] \
                 [expr {[dict get $number sampled] + [dict get $number bisected]}] [dict get $number filled] \
                 [expr {$which eq "curve" ? [dict get $number estimated] : "-"}] \
-                [expr {$which eq "curve" ? "[dict get $number estimate_probed]/[dict get $number estimate_missed]" : "-"}]]
+                [expr {$which eq "curve" ? "[dict get $number estimate_probed]/[dict get $number estimate_missed]/[dict get $number estimate_refuted]" : "-"}]]
         }
     }
     lappend lines "" "Cells at the limit" {*}[expr {[llength $cells] ? $cells : [list none]}]
