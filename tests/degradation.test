@@ -601,4 +601,15 @@ test model-faults-listed {a failed channel and an undecided Wc node are each a f
     list [llength $faults] [lsort $faults] [llength [feint::idm::model_faults $wide_model]]
 } -result {2 {{Wc node 1.000000e-11,1.000000e-15,high: undecided, Wc moved 0.06 ps} {channel 5.000000e-11,5.000000e-15,low: samples are not monotone}} 0}
 
+# A planted fault whose context no longer matches would leave sign-off
+# unable to plant it, so each patch must apply to the tree as it is
+test fault-patches-apply {every planted fault in tests/faults applies to the tree without fuzz} -body {
+    set found {}
+    foreach patch [lsort [glob -directory [file join $::repo_root tests faults] *.patch]] {
+        set code [catch {exec git -C $::repo_root apply --check $patch 2>@1} message]
+        lappend found [file tail $patch] $code
+    }
+    set found
+} -result {no_pure_delay.patch 0 t_from_input.patch 0 waveforms_exchanged.patch 0}
+
 cleanupTests

@@ -227,7 +227,7 @@ proc feint::idm::cancel_grids {arc} {
     return $cancels
 }
 
-# Channel of a template point for a pulse polarity, sampled or filled
+# Channel of a template point for a pulse polarity
 proc feint::idm::corner_channel {model slew load polarity} {
     set key [point_key $slew $load $polarity]
     if {![dict exists $model channels $key]} {
