@@ -728,6 +728,12 @@ proc feint::idm::half_step_all {kit arcs models halver} {
     }
 }
 
+# Old grid's Wc less the bisected one at a node, with the node's tolerance
+proc feint::idm::old_error {arc old_table model slew load polarity} {
+    return [list [expr {[feint::table::interpolate $old_table $slew $load] - [cancel_width $arc $slew $load $polarity]}] \
+        [node_tolerance $model $slew $load $polarity]]
+}
+
 # New Wc lines: the nodes that missed cells read are bisected, then each
 # line is bisected outward from them until two successive nodes show an
 # error of the old grid within their tolerance; the rest is filled from the
@@ -741,7 +747,7 @@ proc feint::idm::grow_cancels {kit lines models bisector} {
         return
     }
 
-    # Old Wc and tolerance at every new node
+    # Old Wc tables and the nodes that missed cells read
     set old_tables [dict create]
     set requests {}
     set walks {}
@@ -814,9 +820,14 @@ proc feint::idm::grow_cancels {kit lines models bisector} {
             lassign $entry arc polarity
             lassign [lindex [dict get $walk on] [dict get $walk at]] slew load
             set model [dict get $models [dict get $arc id]]
-            set error [expr {[feint::table::interpolate [dict get $old_tables $entry] $slew $load] \
-                - [cancel_width $arc $slew $load $polarity]}]
-            set within [expr {abs($error) <= [node_tolerance $model $slew $load $polarity] ? [dict get $walk within] + 1 : 0}]
+
+            # A node whose bisection failed ends its walk; the grid that
+            # holds it stops refining when it is next read
+            if {[catch {old_error $arc [dict get $old_tables $entry] $model $slew $load $polarity} found]} {
+                continue
+            }
+            lassign $found error tolerance
+            set within [expr {abs($error) <= $tolerance ? [dict get $walk within] + 1 : 0}]
             set next [expr {[dict get $walk at] + [dict get $walk direction]}]
             if {$within < 2 && $next >= 0 && $next < [llength [dict get $walk on]]} {
                 dict set walk at $next
@@ -835,11 +846,11 @@ proc feint::idm::grow_cancels {kit lines models bisector} {
         set fresh {}
         foreach point [dict values [dict get $bisected $entry]] {
             lassign $point slew load
-            set error [expr {[feint::table::interpolate [dict get $old_tables $entry] $slew $load] \
-                - [cancel_width $arc $slew $load $polarity]}]
+            if {[catch {old_error $arc [dict get $old_tables $entry] $model $slew $load $polarity} found]} {
+                set found [list failed $found]
+            }
             set known [expr {[dict exists $old_errors $id $polarity] ? [dict get $old_errors $id $polarity] : {}}]
-            dict set old_errors $id $polarity [linsert $known end \
-                [list $slew $load $error [node_tolerance $model $slew $load $polarity]]]
+            dict set old_errors $id $polarity [linsert $known end [list $slew $load {*}$found]]
             lappend fresh $point
         }
         set fills 0
@@ -1599,6 +1610,12 @@ proc feint::idm::refine_report {kit arcs} {
             }
             foreach item [dict get $feint::idm::old_errors $id $polarity] {
                 lassign $item slew load error tolerance
+                if {$error eq "failed"} {
+                    lappend lines [format "%-22s %-6s slew %8.4g ps load %8.4g fF failed, %s" \
+                        $id $polarity [expr {$slew*1e12}] [expr {$load*1e15}] $tolerance]
+                    incr errors
+                    continue
+                }
                 lappend lines [format "%-22s %-6s slew %8.4g ps load %8.4g fF error %9.4f ps tolerance %7.4f ps ratio %6.2f" \
                     $id $polarity [expr {$slew*1e12}] [expr {$load*1e15}] [expr {$error*1e12}] [expr {$tolerance*1e12}] \
                     [expr {abs($error) / $tolerance}]]
