@@ -752,14 +752,25 @@ proc feint::idm::grow_cancels {kit lines models bisector} {
     set requests {}
     set walks {}
     set bisected [dict create]
+    set kept {}
     foreach line $lines {
         set entry [dict get $line entry]
         lassign $entry arc polarity
         set id [dict get $arc id]
         set model [dict get $models $id]
-        dict set old_tables $entry [cancel_table $arc [dict get $line old] $polarity]
+        try {
+            dict set old_tables $entry [cancel_table $arc [dict get $line old] $polarity]
+            set own {}
+            foreach point [dict get $line read] {
+                lappend own [node_request $arc $model {*}$point $polarity]
+            }
+        } on error {message} {
+            stop_refining $id $polarity $message
+            continue
+        }
+        lappend kept $line
+        lappend requests {*}$own
         foreach point [dict get $line read] {
-            lappend requests [node_request $arc $model {*}$point $polarity]
             dict set bisected $entry [node_name {*}$point] $point
         }
 
@@ -801,11 +812,12 @@ proc feint::idm::grow_cancels {kit lines models bisector} {
             set entry [dict get $walk entry]
             lassign $entry arc polarity
             set point [lindex [dict get $walk on] [dict get $walk at]]
-            if {[dict exists $bisected $entry [node_name {*}$point]]} {
+            if {[dict exists $bisected $entry [node_name {*}$point]]
+                    || [catch {node_request $arc [dict get $models [dict get $arc id]] {*}$point $polarity} request]} {
                 continue
             }
             dict set bisected $entry [node_name {*}$point] $point
-            lappend requests [node_request $arc [dict get $models [dict get $arc id]] {*}$point $polarity]
+            lappend requests $request
             lappend stepping $walk
         }
         if {[llength $requests] == 0} {
@@ -838,7 +850,7 @@ proc feint::idm::grow_cancels {kit lines models bisector} {
     }
 
     # Old errors of the bisected nodes, fills of the rest, checks carried
-    foreach line $lines {
+    foreach line $kept {
         set entry [dict get $line entry]
         lassign $entry arc polarity
         set id [dict get $arc id]
