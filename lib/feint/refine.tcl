@@ -339,9 +339,24 @@ proc fe_refine_template {args} {
     feint::idm::tighten $kit $arcs
     feint::idm::refine_cancels $kit $arcs $limit
     feint::idm::refine_curves $kit $arcs $limit
+
+    # Wc nodes whose tolerance the refined curve grid narrowed past their
+    # bisection go again, then every node at half its step
     set models [dict create]
+    set requests {}
     foreach arc $arcs {
-        dict set models [dict get $arc id] [feint::idm::model_of $arc]
+        set id [dict get $arc id]
+        dict set models $id [feint::idm::model_of $arc]
+        foreach polarity {high low} {
+            foreach point [feint::idm::real_points $arc $polarity] {
+                if {![catch {feint::idm::node_request $arc [dict get $models $id] {*}$point $polarity} request]} {
+                    lappend requests $request
+                }
+            }
+        }
+    }
+    feint::runner::in_stage "Wc nodes" {
+        feint::idm::bisect_nodes $kit $requests
     }
     feint::idm::half_step_all $kit $arcs $models feint::idm::half_step_nodes
     foreach arc $arcs {
