@@ -31,6 +31,9 @@ set rests     = ( @RESTS@ )
 set senses    = ( @SENSES@ )
 set lows      = ( @LOWS@ )
 set highs     = ( @HIGHS@ )
+* Remainders of the ends below their six printed digits
+set low_rests = ( @LOW_RESTS@ )
+set high_rests = ( @HIGH_RESTS@ )
 set settles   = ( @SETTLES@ )
 set max_steps = ( @MAX_STEPS@ )
 set resolutions = ( @RESOLUTIONS@ )
@@ -81,8 +84,8 @@ while point le @COUNT@
   let index = point - 1
   let sense = $senses[$&point]
   let ramp = $slews[$&point] * @RAMP_PER_SLEW@
-  let lo = $lows[$&point]
-  let hi = $highs[$&point]
+  let lo = $lows[$&point] + $low_rests[$&point]
+  let hi = $highs[$&point] + $high_rests[$&point]
   let resolution = $resolutions[$&point]
   let low_crosses = 0
   let high_crosses = 0

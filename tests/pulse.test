@@ -243,6 +243,14 @@ test pulse-rc-ends-only {a point whose resolution of 2.1 half-spans lies above i
     set found
 } -result {0 1 0 1 1.00 0 0 1 1 1.00}
 
+test pulse-rc-ends-exact {a bracket's ends run at their widths to far below the six digits that ngspice substitutes} -body {
+    # 1133.9034 ps prints as 1133.90 ps in six digits, 0.0034 ps short
+    set point [dict merge $rc_point {polarity high low 1133.9034e-12 high 1134.1034e-12 resolution 1e-12}]
+    set result [lindex [feint::pulse::run_bisect $rc_bench [list $point] 0.5e-12 14] 0]
+    list [dict get $result steps] [expr {abs([dict get $result low] - 1133.9034e-12) < 1e-19}] \
+        [expr {abs([dict get $result high] - 1134.1034e-12) < 1e-19}]
+} -result {0 1 1}
+
 # Plain halving on the RC, each trial a pulse run of its own
 proc rc_halving {polarity low high resolution} {
     while {$high - $low > $resolution} {

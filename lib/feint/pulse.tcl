@@ -427,7 +427,8 @@ proc feint::pulse::bisect_deck {bench points resolution steps} {
         error "pulse: $where has no points to bisect"
     }
 
-    set lists [dict create SLEWS {} LOADS {} RESTS {} SENSES {} LOWS {} HIGHS {} SETTLES {} MAX_STEPS {} \
+    set lists [dict create SLEWS {} LOADS {} RESTS {} SENSES {} LOWS {} HIGHS {} LOW_RESTS {} HIGH_RESTS {} \
+        SETTLES {} MAX_STEPS {} \
         RESOLUTIONS {} RELTOLS {}]
     set needs {}
     set index 0
@@ -442,8 +443,12 @@ proc feint::pulse::bisect_deck {bench points resolution steps} {
         dict lappend lists LOADS     [dict get $point load]
         dict lappend lists RESTS     [rest_level $bench $polarity]
         dict lappend lists SENSES    [output_sign $bench $polarity]
-        dict lappend lists LOWS      [dict get $point low]
-        dict lappend lists HIGHS     [dict get $point high]
+        lassign [width_parts [dict get $point low]] base rest
+        dict lappend lists LOWS       $base
+        dict lappend lists LOW_RESTS  $rest
+        lassign [width_parts [dict get $point high]] base rest
+        dict lappend lists HIGHS      $base
+        dict lappend lists HIGH_RESTS $rest
         dict lappend lists SETTLES   [dict get $point stop_extra]
         dict lappend lists MAX_STEPS [dict get $point step]
 

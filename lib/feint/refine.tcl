@@ -1087,7 +1087,7 @@ proc feint::idm::ends_found {point result} {
         error "the deck ran '[dict get $result steps]' bisection steps past the two pulses"
     }
 
-    # The deck writes each width to seven digits
+    # The deck takes each end exactly, as its six printed digits and the rest
     foreach end {low high} {
         set asked [dict get $point $end]
         set ran [dict get $result $end]
