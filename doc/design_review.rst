@@ -13,7 +13,8 @@ The table gives each case with its severity, the fix or the reason for none,
 and the test or run that covers it. R1 to R12 were worked on the plan and R13
 came from probes of the pulse model. S1 to S6 were found later by reading the
 plan alone. R14 to R21 come from the second reading of the plan, on the
-degradation channel and its refinement.
+degradation channel and its refinement, and R25, R26 and R30 from the third,
+on its cost.
 
 .. list-table::
    :header-rows: 1
@@ -145,6 +146,21 @@ degradation channel and its refinement.
      - A curve check at s = 0.2 only lies above the whole near region at 16 of the probe's 64 near points. OpenSTA keeps an unconditioned timing group enabled beside conditioned ones by default.
      - The curve grid's midpoint check runs at s = 0.1 and s = 0.7 for both polarities, with the midpoint's own bisected Wc, so that it judges the curve alone. Timed paths are not built yet.
      - refine.test: curve-miss-past-half-bound and curve-miss-worst-both-orders; the curve grids of the main job in reports/pulse_tt.md, section 3. Timed paths wait in pending row ``timed_paths``.
+   * - R25
+     - high
+     - CI on 2 cores took 6511 s on commit a95e6c3 and 7072 s on caf1176 against the 60-minute limit, before the macro, the timed paths and the circuits add their runs, and the main job cost about 1,560 core-minutes at one corner.
+     - The pulse method is cut by its own levers, each measured on the CI arcs by step: local growth of both grids (R26, R30), curve probes only where two estimates disagree (B22), a half-step check by two pulses (B19), the Illinois finish (B18), deck cuts per arc (B20), and the Wc grids refined before the curve grid (B21). The limit is not met yet.
+     - @@R25@@
+   * - R26
+     - high
+     - On or2_2:A->X the curve samples at new nodes and the curve node bisections came to 5,075 to 6,264 transients, because every new curve breakpoint got a full set of samples along its whole line.
+     - A new curve breakpoint is sampled only at its nodes inside the missed cells that asked for it. Its other nodes are filled with the weights of the sampled nodes that the grid before gave there, so every cell that touches no new sampled node predicts as before and keeps its check. The refinement report counts the nodes sampled and filled, and the comparison report predicts the unseen points from the curve grid of every round.
+     - refine.test: curve-fill-keeps-untouched-cells, curve-fill-not-counted, curve-fill-channel-file, curve-fill-from-failed-channel, curve-fill-no-fault and curve-rounds-earlier-grid. @@R26@@
+   * - R30
+     - medium
+     - A node filled next to the outermost bisected node of a new Wc line can be 3 tolerances off while each neighbouring centre shows only 0.3 of it, so a point a quarter cell away sees 2.2 ps of output error.
+     - The Wc grids start from the template. A new Wc line is bisected at the nodes that its missed cells read, then outward node by node until two successive nodes show an error of the old grid within their tolerance; the rest is filled from the old grid. The old error of every bisected node is reported, and every cell with a new bisected corner is checked again.
+     - refine.test: wc-outward-two-within, wc-outward-stops-at-two, wc-outward-past-tolerance, wc-outward-failed-node and wc-outward-no-tolerance; the old errors in refine_tt.txt of each run. @@R30@@
 
 2. Found While Building
 -----------------------
@@ -255,6 +271,36 @@ pulse methods were built, and changed the design as the table states.
      - Regula falsi closes in on Wc from one end while the other stays put, so the search kept every trial a tenth of the span inside the bracket and halved its last 8 resolutions. In a measurement run outside the repository on commit caf1176, over 5 template points of nor2_1:A->Y and or2_2:A->X with both polarities, a bisection took 12.6 transients from the full bracket at 0.1 ps and 8.4 from a bracket of 2 % about Wc at 0.005 ps and a step of at most 0.6 ps.
      - Illinois steps run to the end. An estimate that moved by a tenth of the span or less since the last step is overshot towards the end that stayed, by that move and at least half a resolution, or is tried 0.99 resolutions from the moved end when it lies within a resolution of it. Other estimates keep the clamp, and halving below 8 resolutions. The same points then took 10.9 and 6.45 transients, and their widths agree with the old ones within the resolution.
      - pulse.test: pulse-bisect-finish-same-width, pulse-bisect-finish-fewer-trials, which fails on the old deck, pulse-bisect-finish-bracket-past-resolution and pulse-bisect-finish-flat-end.
+   * - B19
+     - high
+     - The half-step check bisected every node again at half its step, from its bracket widened by two tolerances. On or2_2:A->X in the main job on commit aa8996f that was 16.2 of 91.9 core-minutes.
+     - At half the step only the two pulses a tolerance either side of the node's Wc are run. When the narrower does not cross and the wider does, the node is decided; otherwise it is bisected again at half the step, then at a quarter and an eighth, as before.
+     - refine.test: half-step-ends-agree, half-step-ends-disagree, half-step-ends-just-past, half-step-ends-missing and half-step-ends-garbled; pulse.test: pulse-rc-ends-only.
+   * - B20
+     - medium
+     - Deck cuts shared one cost target across the arcs of a batch, so a change in one arc's points changed the decks of the others and missed their cache entries. The last invocation of the main job on commit aa8996f ran 11 half-step decks again for this reason.
+     - Each arc of a pulse or bisection batch is cut into decks by its own cost and point count; one runner batch still runs every deck.
+     - pulse.test: deck-cut-other-arc-unchanged, deck-cut-per-arc-counts and deck-cut-least-points-boundary.
+   * - B21
+     - high
+     - With the Wc grids started from the template, flows/ci.tcl on commit 0c1e756 spent 16.9 and 29.8 core-minutes on the Wc grids of nor2_1:A->Y and or2_2:A->X, and its curve probes, each a Wc bisection from a bracket of 2 % about the guess, another 16.1 and 38.4.
+     - The Wc grids are refined before the curve grid, so a curve probe bisects from a Wc that the refined grid gives, in a bracket of ten tolerances each side, at most 2 % of the guess and at least 0.2 ps. The Wc nodes are held again to the tolerance of the refined curve grid before the half-step check.
+     - refine.test: guess-bracket-tolerances. @@B21@@
+   * - B22
+     - medium
+     - In the same run the probe selector's fixed share checked its estimate: of the agreeing cells probed by their place, 3 of 31 on nor2_1:A->Y and 3 of 27 on or2_2:A->X missed, so about one agreeing cell in ten that was passed over would have missed too.
+     - A sampled agreeing cell that misses refutes the estimate of its arc for that round, and every other agreeing cell of that round is probed. The refinement report counts the sampled, missed and refuted cells.
+     - refine.test: estimate-refuted-probes-rest, estimate-confirmed-skips-rest, estimate-ratio-share, probe-decision-rule, estimate-all-agree-fixed-share and estimate-linear-surface-agrees.
+   * - B23
+     - high
+     - Bisection decks read each bracket end through ngspice's six-digit substitution, so a pulse asked at 1133.9034 ps ran at 1133.90 ps. A run of flows/ci.tcl on commit fe24c59 left 212 Wc nodes undecided, because the half-step check's two pulses did not run where it asked them.
+     - Each end is passed as its six printed digits and the rest, as pulse decks pass their widths.
+     - pulse.test: pulse-rc-ends-exact, which fails on the old deck.
+   * - B24
+     - high
+     - A comment edited above ``corner_channel`` moved the context of the planted waveforms_exchanged fault, so the patch no longer applied and sign-off could not plant it.
+     - The comment was put back, and a test applies every planted fault to the tree with ``git apply --check``.
+     - degradation.test: fault-patches-apply, which fails on the edited comment.
 
 3. Measured and Not Taken
 -------------------------
@@ -264,6 +310,15 @@ in place of equal s, was tried once on the 128 midpoint pulses of the first
 curve round of the CI arcs, in a diagnostic run outside the repository. It
 left as many pulses past the bound (12 against 12 on nor2_1:A->Y, 12 against
 13 on or2_2:A->X), so the curve is read at equal s as planned.
+
+Running each curve probe at the step of its own Wc bisection, in place of the
+point's own step, was tried once on the 16 template cells of nor2_1:A->Y, in a
+diagnostic run outside the repository on commit 2fed058. The step of those
+bisections was 1.2 times finer than the point's own. Fifteen of the centres
+missed at both steps and one held at both, and 14 of the 16 misses moved by
+less than 0.1 times half the bound (the largest move was from 4.63 to 6.61),
+so the curve misses on this arc are not step error. The change was not kept as a cost cut; running every pulse read
+against a Wc at that Wc's step is left to the near-region work.
 
 4. Coverage
 -----------

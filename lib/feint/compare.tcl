@@ -198,30 +198,14 @@ proc feint::idm::compare {kit arcs count} {
         # Subsets of the same samples, no new runs
         set by_count [dict create]
         dict for {size subset} $subsets {
-            set sub_model [model_of_subset $arc $subset]
-            set sub_entries {}
-            foreach entry $entries {
-                if {[catch {table_prediction $sub_model $entry} predicted]} {
-                    set predicted ""
-                }
-                lappend sub_entries [dict merge $entry [dict create sub_ratio [judge $entry $predicted]]]
-            }
-            dict set by_count $size [dict get [region_worst $sub_entries sub_ratio] regions]
+            dict set by_count $size [model_regions [model_of_subset $arc $subset] $entries]
         }
 
         # Curve grids of each round of refinement, with the same Wc grids and runs
         set rounds {}
         foreach grid [curve_rounds $arc] {
-            set round_model [model_of_curve $arc $grid]
-            set round_entries {}
-            foreach entry $entries {
-                if {[catch {table_prediction $round_model $entry} predicted]} {
-                    set predicted ""
-                }
-                lappend round_entries [dict merge $entry [dict create round_ratio [judge $entry $predicted]]]
-            }
             lappend rounds [list [llength [dict get $grid slews]] [llength [dict get $grid loads]] \
-                [dict get [region_worst $round_entries round_ratio] regions]]
+                [model_regions [model_of_curve $arc $grid] $entries]]
         }
 
         dict set compared $id [dict create entries $entries table $table exp $exp delays $delays rounds $rounds \
@@ -331,6 +315,19 @@ proc feint::idm::region_worst {entries field} {
         }
     }
     return [dict create worst [worst $all] regions $regions]
+}
+
+# Worst ratio by region of another model at the same unseen points; a
+# point it cannot predict is infinitely wrong
+proc feint::idm::model_regions {model entries} {
+    set judged {}
+    foreach entry $entries {
+        if {[catch {table_prediction $model $entry} predicted]} {
+            set predicted ""
+        }
+        lappend judged [dict merge $entry [dict create other_ratio [judge $entry $predicted]]]
+    }
+    return [dict get [region_worst $judged other_ratio] regions]
 }
 
 # Curve grids of an arc from the template through each round of growth
