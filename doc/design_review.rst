@@ -284,7 +284,7 @@ pulse methods were built, and changed the design as the table states.
    * - B21
      - high
      - With the Wc grids started from the template, flows/ci.tcl on commit 0c1e756 spent 16.9 and 29.8 core-minutes on the Wc grids of nor2_1:A->Y and or2_2:A->X, and its curve probes, each a Wc bisection from a bracket of 2 % about the guess, another 16.1 and 38.4.
-     - The Wc grids are refined before the curve grid, so a curve probe bisects from a Wc that the refined grid gives, in a bracket of ten tolerances each side, at most 2 % of the guess and at least 0.2 ps. The Wc nodes are held again to the tolerance of the refined curve grid before the half-step check.
+     - The Wc grids are refined before the curve grid, so a curve probe or a new curve node bisects from a Wc that the refined grid gives, in a bracket of ten tolerances each side, at most 2 % of the guess and at least 0.2 ps. Bisections of the Wc refinement itself keep the bracket of 2 %, at least 1 ps: on commit 2ba9d81, which gave them the narrow bracket too, 224 of 414 in the first two rounds fell back to the full bracket, because a centre that misses lies many tolerances from its guess. The Wc nodes are held again to the tolerance of the refined curve grid before the half-step check.
      - refine.test: guess-bracket-tolerances. @@B21@@
    * - B22
      - medium

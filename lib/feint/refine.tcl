@@ -19,8 +19,9 @@ namespace eval feint::idm {
     variable finest_step      0.5e-12
     variable step_share       20.0
     variable guess_share      0.02
-    variable guess_least      0.2e-12
+    variable guess_least      1e-12
     variable guess_tolerances 10.0
+    variable close_least      0.2e-12
     variable node_margin      1.2
     variable refine_limit     16
 
@@ -306,10 +307,13 @@ proc feint::idm::node_holds {done own_step tolerance} {
     return [expr {$had <= $resolution * 1.000001 && $had_step <= $step * 1.000001}]
 }
 
-# Request of a node: its tolerance and the Wc that the model expects there
-proc feint::idm::node_request {arc model slew load polarity} {
+# Request of a node: its tolerance and the Wc that the model expects there.
+# CLOSE marks a guess from refined Wc grids, which a bracket of a few
+# tolerances holds; a guess from a grid still being refined is often many
+# tolerances off, and a narrow bracket that fails costs a full bisection.
+proc feint::idm::node_request {arc model slew load polarity {close 0}} {
     return [list $arc $slew $load $polarity [node_tolerance $model $slew $load $polarity] \
-        [model_cancel $model $slew $load $polarity]]
+        [model_cancel $model $slew $load $polarity] $close]
 }
 
 ###########################################################################
@@ -478,10 +482,11 @@ proc feint::idm::bisect_nodes {kit requests} {
     variable guess_share
     variable guess_least
     variable guess_tolerances
+    variable close_least
     variable bisect_low
     set keys [dict create]
     foreach request $requests {
-        lassign $request arc slew load polarity tolerance guess
+        lassign $request arc slew load polarity tolerance guess close
         set id [dict get $arc id]
         set key [cancel_key $slew $load $polarity]
         set values [static_at $arc $slew $load]
@@ -510,8 +515,8 @@ proc feint::idm::bisect_nodes {kit requests} {
             }
         } elseif {$guess ne "" && $guess > 0} {
             set half [expr {max($guess_least, $guess_share * $guess)}]
-            if {$tolerance ne ""} {
-                set half [expr {max($guess_least, min($half, $guess_tolerances * $tolerance))}]
+            if {$tolerance ne "" && $close eq "1"} {
+                set half [expr {max($close_least, min($half, $guess_tolerances * $tolerance))}]
             }
             dict set point low [expr {max($bisect_low, $guess - $half)}]
             dict set point high [expr {$guess + $half}]
@@ -1460,7 +1465,7 @@ proc feint::idm::new_nodes {kit arcs models {bisector feint::idm::bisect_nodes}}
         if {[dict exists $cancel $id [cancel_key $slew $load $polarity]]} {
             continue
         }
-        if {![catch {node_request $arc [dict get $models $id] $slew $load $polarity} request]} {
+        if {![catch {node_request $arc [dict get $models $id] $slew $load $polarity 1} request]} {
             lappend requests $request
         }
     }
@@ -1502,7 +1507,7 @@ proc feint::idm::run_curve_probes {kit wanted} {
             }
             set own {}
             foreach polarity {high low} {
-                lappend own [node_request $arc [dict get $models $id] $slew $load $polarity]
+                lappend own [node_request $arc [dict get $models $id] $slew $load $polarity 1]
             }
             lappend requests {*}$own
         } on error {message} {
