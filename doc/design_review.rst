@@ -150,17 +150,17 @@ on its cost.
      - high
      - CI on 2 cores took 6511 s on commit a95e6c3 and 7072 s on caf1176 against the 60-minute limit, before the macro, the timed paths and the circuits add their runs, and the main job cost about 1,560 core-minutes at one corner.
      - The pulse method is cut by its own levers, each measured on the CI arcs by step: local growth of both grids (R26, R30), curve probes only where two estimates disagree (B22), a half-step check by two pulses (B19), the Illinois finish (B18), deck cuts per arc (B20), and the Wc grids refined before the curve grid (B21). The limit is not met yet.
-     - @@R25@@
+     - The cost by step of runs A, B and C on the CI arcs, and the two-core run of ``.ci/run``, in Pulse Channels at tt, section 9. The limit is still missed, and pending row ``ci_two_core_budget`` holds it.
    * - R26
      - high
      - On or2_2:A->X the curve samples at new nodes and the curve node bisections came to 5,075 to 6,264 transients, because every new curve breakpoint got a full set of samples along its whole line.
      - A new curve breakpoint is sampled only at its nodes inside the missed cells that asked for it. Its other nodes are filled with the weights of the sampled nodes that the grid before gave there, so every cell that touches no new sampled node predicts as before and keeps its check. The refinement report counts the nodes sampled and filled, and the comparison report predicts the unseen points from the curve grid of every round.
-     - refine.test: curve-fill-keeps-untouched-cells, curve-fill-not-counted, curve-fill-channel-file, curve-fill-from-failed-channel, curve-fill-no-fault and curve-rounds-earlier-grid. @@R26@@
+     - refine.test: curve-fill-keeps-untouched-cells, curve-fill-not-counted, curve-fill-channel-file, curve-fill-from-failed-channel, curve-fill-no-fault and curve-rounds-earlier-grid. In run C of Pulse Channels at tt, section 9, the curve grid's nodes, probes and samples took 20.0 and 32.3 core-minutes on nor2_1:A->Y and or2_2:A->X, against 35.4 and 68.9 in the main job on commit aa8996f.
    * - R30
      - medium
      - A node filled next to the outermost bisected node of a new Wc line can be 3 tolerances off while each neighbouring centre shows only 0.3 of it, so a point a quarter cell away sees 2.2 ps of output error.
      - The Wc grids start from the template. A new Wc line is bisected at the nodes that its missed cells read, then outward node by node until two successive nodes show an error of the old grid within their tolerance; the rest is filled from the old grid. The old error of every bisected node is reported, and every cell with a new bisected corner is checked again.
-     - refine.test: wc-outward-two-within, wc-outward-stops-at-two, wc-outward-past-tolerance, wc-outward-failed-node and wc-outward-no-tolerance; the old errors in refine_tt.txt of each run. @@R30@@
+     - refine.test: wc-outward-two-within, wc-outward-stops-at-two, wc-outward-past-tolerance, wc-outward-failed-node and wc-outward-no-tolerance; the old errors in refine_tt.txt of each run. In run C the Wc grids of nor2_1:A->Y bisected 186 and 173 new nodes for high and low pulses and filled 45 and 58, those of or2_2:A->X 226 and 230 and filled 5 and 1, because a line whose old grid misses along its length is bisected whole.
 
 2. Found While Building
 -----------------------
@@ -285,7 +285,7 @@ pulse methods were built, and changed the design as the table states.
      - high
      - With the Wc grids started from the template, flows/ci.tcl on commit 0c1e756 spent 16.9 and 29.8 core-minutes on the Wc grids of nor2_1:A->Y and or2_2:A->X, and its curve probes, each a Wc bisection from a bracket of 2 % about the guess, another 16.1 and 38.4.
      - The Wc grids are refined before the curve grid, so a curve probe or a new curve node bisects from a Wc that the refined grid gives, in a bracket of ten tolerances each side, at most 2 % of the guess and at least 0.2 ps. Bisections of the Wc refinement itself keep the bracket of 2 %, at least 1 ps: on commit 2ba9d81, which gave them the narrow bracket too, 224 of 414 in the first two rounds fell back to the full bracket, because a centre that misses lies many tolerances from its guess. The Wc nodes are held again to the tolerance of the refined curve grid before the half-step check.
-     - refine.test: guess-bracket-tolerances. @@B21@@
+     - refine.test: guess-bracket-tolerances. Runs B and C in Pulse Channels at tt, section 9.
    * - B22
      - medium
      - In the same run the probe selector's fixed share checked its estimate: of the agreeing cells probed by their place, 3 of 31 on nor2_1:A->Y and 3 of 27 on or2_2:A->X missed, so about one agreeing cell in ten that was passed over would have missed too.

@@ -334,3 +334,52 @@ The five misses stand on the pending list by name with their measured error:
 - buf_8:A->X has no cancellation width at its six template points at 5 ns slew. No pulse of the bisection bracket crosses there, because the bracket's reach takes no account of the input ramp. Its worst point is infinite.
 
 The exp-channel, the analytic reference, misses on every arc, from 7.48 to 47.02 times the bound at the worst near point.
+
+## 9. Cost of the Pulse Method on the CI Arcs
+
+Sections 1 to 8 report the main job on commit aa8996f, which was not run again. The pulse method of the two CI arcs was then cut step by step, and each step was measured by running flows/ci.tcl, or `.ci/run` on a clean clone, with the core time of every deck summed by step of the method. The four runs below are named by commit.
+
+| Run | Commit | What the method had |
+|---|---|---|
+| main job | aa8996f | curve grid grown with full lines, Wc grids started from the refined curve grid, every node bisected again at half its step |
+| A | 0c1e756 | local growth of both grids (filled nodes, outward Wc lines), curve probes where two estimates disagree, deck cuts per arc; `flows/ci.tcl`, FEINT_JOBS=6 on 6 cores |
+| B | fe24c59 | A with the Illinois finish and the half-step check by two pulses; `flows/ci.tcl`, FEINT_JOBS=6 on 6 cores |
+| C | 7e852fd | B with exact bracket ends, the Wc grids refined before the curve grid, narrow brackets for curve probes and a refuted estimate probed in full; `.ci/run` on a clean clone, FEINT_JOBS=6 on cores 2 to 7, 2369 s of wall time, 427 passed, SIGNOFF PASS |
+
+Run A's flow was run a second time from its own deck cache after a fix to the model's fault list (filled channels had been counted as faults), so its figures are those of its decks. Run B left 212 Wc nodes of the two arcs undecided, because its bisection decks ran the half-step check's pulses at six-digit widths (design review, B23); its cost is given, its verdicts are not.
+
+The table below gives the core minutes by step and the transients of each arc.
+
+| Arc | Run | Template | Curve nodes | Curve probes | Curve samples | Wc nodes | Half step | Exp samples | Unseen | Core min | Transients |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| nor2_1:A->Y | main job | 2.5 | 5.7 | 20.3 | 9.4 | 0.0 | 10.5 | 0.5 | 0.5 | 49.4 | 17,738 |
+| nor2_1:A->Y | A | 4.4 | 3.9 | 16.1 | 5.8 | 16.9 | 8.6 | 1.3 | 0.3 | 57.4 | 14,375 |
+| nor2_1:A->Y | B | 4.7 | 4.1 | 15.5 | 6.6 | 14.9 | 4.6 | 1.4 | 0.3 | 52.1 | 10,283 |
+| nor2_1:A->Y | C | 3.3 | 2.0 | 11.7 | 6.3 | 17.8 | 6.7 | 1.3 | 0.3 | 49.3 | 11,056 |
+| or2_2:A->X | main job | 4.7 | 10.8 | 42.6 | 15.5 | 0.4 | 16.2 | 1.0 | 0.6 | 91.9 | 21,276 |
+| or2_2:A->X | A | 5.8 | 5.7 | 38.4 | 8.6 | 29.8 | 15.4 | 1.6 | 0.4 | 105.7 | 21,340 |
+| or2_2:A->X | B | 6.3 | 6.5 | 40.2 | 9.9 | 25.9 | 5.9 | 1.7 | 0.5 | 96.9 | 17,022 |
+| or2_2:A->X | C | 4.4 | 2.8 | 20.3 | 9.2 | 38.0 | 9.1 | 1.7 | 0.4 | 86.0 | 16,954 |
+
+The curve grid's own steps (nodes, probes and samples) fell from 35.4 to 20.0 core-minutes on nor2_1:A->Y and from 68.9 to 32.3 on or2_2:A->X, and the half-step runs by 36 and 44 %. The Wc grids, which now start from the template and grow by their own bisections, took 17.8 and 38.0 core-minutes, where the main job's Wc grids rode on the curve grid's bisections. Both grids still reach 16 breakpoints on an axis, so the method as a whole fell only from 141.3 to 135.3 core-minutes for the two arcs, 4 %, against a budget of 30. The main job of 16 arcs, which cost about 1,560 core-minutes, would come to about 1,500 if every arc fell by as much, against a budget of 400.
+
+The worst ratio of each arc's 12 unseen points, near, middle and long, is given below. The review draw of 24 further points an arc is not built yet, so no figure is given for it.
+
+| Arc | Main job | A | C |
+|---|---|---|---|
+| nor2_1:A->Y | 0.37 (0.13, 0.37, 0.03) | 0.29 (0.21, 0.29, 0.03) | 0.29 (0.20, 0.29, 0.03) |
+| or2_2:A->X | 1.61 (1.61, 0.72, 0.00) | 0.87 (0.87, 0.72, 0.03) | 0.72 (0.63, 0.72, 0.03) |
+
+or2_2:A->X now meets the bound at its 12 points, because its Wc grids grow where Wc bends instead of stopping at the curve grid's limit. Its pending row is removed, and CI judges it in the unseen row beside nor2_1:A->Y. The main job was not run again, so the other arcs' figures in sections 2 and 8 stand as measured there.
+
+Run C's comparison report predicts the same unseen points from the curve grid of every round, with the same runs and Wc grids. The last rounds buy nothing at these points: nor2_1:A->Y holds 0.20, 0.29 and 0.03 from 15 by 12 on, and or2_2:A->X 0.63, 0.72 and 0.03 from 13 by 13 on, against 0.75, 0.80 and 0.04 and 3.36, 2.22 and 0.02 on the template.
+
+```
+Curve grid by round: breakpoints kept and worst ratio near, middle and long with the same Wc grids (same runs)
+nor2_1:A->Y             5x5: 0.75 0.80 0.04  9x8: 0.23 0.42 0.03  15x12: 0.20 0.29 0.03  16x14: 0.20 0.29 0.03
+or2_2:A->X              5x5: 3.36 2.22 0.02  8x8: 1.14 0.49 0.03  13x13: 0.63 0.72 0.03  16x16: 0.63 0.72 0.03
+```
+
+The probe selector passed over few cells. In run C one agreeing cell in four was probed by its place, and 3 of 35 on nor2_1:A->Y and 2 of 29 on or2_2:A->X missed, so the estimate was refuted in those rounds and 90 and 37 further agreeing cells were probed; 17 and 47 cells were passed over on an estimate that its sample did not refute.
+
+@@TWO_CORE@@
