@@ -48,5 +48,12 @@ test cells-find-arcs {arcs are found by name prefix and an unknown name fails} -
         [catch {feint::cells::find_arcs nor2_1:A->Y} message] $message
 } -result {{xor2_1:B->X[!A] xor2_1:B->X[A]} 1 {no arc matches 'nor2_1:A->Y'}}
 
+test cells-find-arcs-side-state {a name with its side state in brackets finds that arc alone, not the other side state} -body {
+    fe_read_cells {xor2_1}
+    list [join [lmap arc [feint::cells::find_arcs {xor2_1:A->X[!B]}] {dict get $arc id}]] \
+        [join [lmap arc [feint::cells::find_arcs {xor2_1:A->X[B]}] {dict get $arc id}]] \
+        [join [lmap arc [feint::cells::find_arcs {xor2_1:A->X[}] {dict get $arc id}]]
+} -result {{xor2_1:A->X[!B]} {xor2_1:A->X[B]} {xor2_1:A->X[!B] xor2_1:A->X[B]}}
+
 set feint::build $saved_build
 cleanupTests

@@ -155,7 +155,8 @@ proc feint::cells::find_arcs {pattern} {
     dict for {name record} $feint::cells {
         foreach arc [dict get $record arcs] {
             set id [dict get $arc id]
-            if {$pattern eq "" || $id eq $pattern || [string match $pattern* $id]} {
+            # Side states are written in brackets, which string match would take for a class
+            if {$pattern eq "" || $id eq $pattern || [string equal -length [string length $pattern] $pattern $id]} {
                 lappend found $arc
             }
         }
