@@ -1175,7 +1175,7 @@ proc feint::idm::refine_curves {kit arcs limit} {
         # Centres of cells not checked yet, unless the estimates agree
         set wanted {}
         set unchecked [dict create]
-        set skipped [dict create]
+        set passed_over [dict create]
         foreach arc $active {
             set id [dict get $arc id]
             try {
@@ -1190,7 +1190,7 @@ proc feint::idm::refine_curves {kit arcs limit} {
                         lappend wanted [list $arc [dict get $cell centre]]
                         dict lappend unchecked $id [list $cell $estimate]
                     } else {
-                        dict lappend skipped $id [list $cell $estimate]
+                        dict lappend passed_over $id [list $cell $estimate]
                     }
                 }
             } on error {message} {
@@ -1208,7 +1208,7 @@ proc feint::idm::refine_curves {kit arcs limit} {
         set wanted {}
         foreach arc $active {
             set id [dict get $arc id]
-            if {![dict exists $skipped $id]} {
+            if {![dict exists $passed_over $id]} {
                 continue
             }
             set refuted 0
@@ -1227,14 +1227,14 @@ proc feint::idm::refine_curves {kit arcs limit} {
                 continue
             }
             if {$refuted} {
-                foreach item [dict get $skipped $id] {
+                foreach item [dict get $passed_over $id] {
                     lassign $item cell estimate
                     lappend wanted [list $arc [dict get $cell centre]]
                     dict lappend unchecked $id [list $cell [dict merge $estimate {agrees 0 refuted 1}]]
                     count_nodes $id curve estimate_refuted 1
                 }
             } else {
-                foreach item [dict get $skipped $id] {
+                foreach item [dict get $passed_over $id] {
                     set_check $id curve [lindex $item 0] [dict create state estimated]
                     count_nodes $id curve estimated 1
                 }
