@@ -382,4 +382,12 @@ or2_2:A->X              5x5: 3.36 2.22 0.02  8x8: 1.14 0.49 0.03  13x13: 0.63 0.
 
 The probe selector passed over few cells. In run C one agreeing cell in four was probed by its place, and 3 of 35 on nor2_1:A->Y and 2 of 29 on or2_2:A->X missed, so the estimate was refuted in those rounds and 90 and 37 further agreeing cells were probed; 17 and 47 cells were passed over on an estimate that its sample did not refute.
 
-@@TWO_CORE@@
+`.ci/run` was then run once on a clean clone of commit 7e852fd with `taskset -c 0,1`, `FEINT_JOBS=2` and an empty HOME, with nothing else on those two cores. It passed (427 passed, SIGNOFF PASS, every miss listed) in 4500 s of wall time, against 6511 s for the run on commit a95e6c3 in section 7, and its pulse method took 101.4 core-minutes against 156.7 there. Both grids reached the same breakpoints as in run C and gave the same ratios. With two processes a deck runs faster than with six beside each other, so the core minutes of the two-core runs are the ones to compare with each other. By step:
+
+```
+arc                    template curve nd curve pr curve sm Wc nodes  half st   exp sm   unseen    other
+nor2_1:A->Y                 2.1      1.3      7.9      3.8     13.7      4.2      0.9      0.4      0.0
+or2_2:A->X                  3.3      1.9     13.8      5.6     34.4      6.3      1.4      0.5      0.0
+```
+
+The whole run is still 30 minutes over the 45 that the budget allows, and about 15 over the specification's 60, so `ci_two_core_budget` stays on the pending list with this figure. The Wc grids are now the largest step, 48.1 of the 101.4 core-minutes.
