@@ -13,8 +13,9 @@ The table gives each case with its severity, the fix or the reason for none,
 and the test or run that covers it. R1 to R12 were worked on the plan and R13
 came from probes of the pulse model. S1 to S6 were found later by reading the
 plan alone. R14 to R21 come from the second reading of the plan, on the
-degradation channel and its refinement, and R25, R26 and R30 from the third,
-on its cost.
+degradation channel and its refinement, R25, R26 and R30 from the third,
+on its cost, and R23, R24 and R27 to R29 from the fourth, on the near region
+at a fresh draw of 24 points an arc.
 
 .. list-table::
    :header-rows: 1
@@ -146,6 +147,11 @@ on its cost.
      - A curve check at s = 0.2 only lies above the whole near region at 16 of the probe's 64 near points. OpenSTA keeps an unconditioned timing group enabled beside conditioned ones by default.
      - The curve grid's midpoint check runs at s = 0.1 and s = 0.7 for both polarities, with the midpoint's own bisected Wc, so that it judges the curve alone. Timed paths are not built yet.
      - refine.test: curve-miss-past-half-bound and curve-miss-worst-both-orders; the curve grids of the main job in reports/pulse_tt.md, section 3. Timed paths wait in pending row ``timed_paths``.
+   * - R24
+     - high
+     - On refined 16 by 16 Wc grids of the two CI arcs, with nodes held out against their own tolerance, bilinear interpolation put 29 to 34 % of held-out nodes within tolerance on 9 by 9 subsets, and the failing or2_2:A->X point at 36.8 tolerances. Where Wc bends, a bilinear grid needs a breakpoint at nearly every node.
+     - Wc is read by a monotone cubic along each axis (Fritsch-Carlson, tensor product, linear axes) in every reader: prediction, unseen comparison, midpoint checks, old errors and filled nodes. It reads the cell and one node either side, and a failed side node narrows its window. The unseen draw still places its widths from the template's bilinear Wc, so that its points stay as drawn. At a sharp kink the cells beside the kink miss too, because the tangent there mixes both sides, so the grid reaches its limit with the kink in a wider cell than bilinear Wc gave.
+     - degradation.test: wc-cubic-monotone-both-axes, wc-cubic-step-no-overshoot, wc-cubic-on-node, wc-cubic-two-nodes-bilinear, wc-cubic-outside-linear, wc-cubic-failed-side-node, wc-cubic-garbled-node, and table-last-interval-both-axes against a hand calculation; refine.test: refine-kink-slew-only.
    * - R25
      - high
      - CI on 2 cores took 6511 s on commit a95e6c3 and 7072 s on caf1176 against the 60-minute limit, before the macro, the timed paths and the circuits add their runs, and the main job cost about 1,560 core-minutes at one corner.

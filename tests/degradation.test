@@ -155,6 +155,84 @@ test cubic-hermite-by-hand {the cubic between two pairs is the Hermite form of t
         [feint::idm::curve $pairs $slopes 3.0]
 } -result {1.0 1.5 2.0 -0.5625 0.9375 2.0}
 
+###########################################################################
+# Wc between nodes
+###########################################################################
+
+# 4 slews by 5 loads, rising in both axes, no two nodes equal
+set rise_slews {10 40 100 250}
+set rise_loads {1 3 8 20 50}
+set rise_rows {{30 31 35 44 60} {33 35 40 52 70} {41 44 52 66 90} {60 65 76 95 130}}
+
+proc rise_table {{rows {}}} {
+    if {$rows eq ""} {
+        set rows $::rise_rows
+    }
+    return [dict create index_1 $::rise_slews index_2 $::rise_loads values $rows]
+}
+
+# Rising, to rounding in the last digits
+proc rises {values} {
+    foreach before [lrange $values 0 end-1] after [lrange $values 1 end] {
+        if {$after < $before - 1e-9} {
+            return 0
+        }
+    }
+    return 1
+}
+
+test wc-cubic-monotone-both-axes {monotone nodes give monotone Wc along each axis off the grid, into the last intervals} -body {
+    set table [rise_table]
+    set along_slew [lmap step [lrange [lsearch -all [lrepeat 49 x] x] 0 end] {
+        feint::idm::cancel_between $table [expr {10 + $step * 5.0}] 13.7}]
+    set along_load [lmap step [lrange [lsearch -all [lrepeat 50 x] x] 0 end] {
+        feint::idm::cancel_between $table 173.0 [expr {1 + $step * 1.0}]}]
+    list [rises $along_slew] [rises $along_load]
+} -result {1 1}
+
+test wc-cubic-step-no-overshoot {a step in the nodes gives Wc within the step's two values, rising} -body {
+    set rows [lrepeat 4 {20 20 20 80 80}]
+    set table [rise_table $rows]
+    set values [lmap step [lsearch -all [lrepeat 50 x] x] {
+        feint::idm::cancel_between $table 57.0 [expr {1 + $step * 0.98}]}]
+    list [rises $values] [expr {[tcl::mathfunc::min {*}$values] >= 20 - 1e-9}] \
+        [expr {[tcl::mathfunc::max {*}$values] <= 80 + 1e-9}]
+} -result {1 1 1}
+
+test wc-cubic-on-node {a point on a node takes the node's own Wc} -body {
+    set table [rise_table]
+    list [feint::idm::cancel_between $table 100 8] [feint::idm::cancel_between $table 250 50] \
+        [feint::idm::cancel_between $table 40 3]
+} -result {52 130 35}
+
+test wc-cubic-two-nodes-bilinear {on two nodes an axis the cubic is the bilinear interpolation} -body {
+    set table [dict create index_1 {10 100} index_2 {1 10} values {{30 42} {50 71}}]
+    expr {abs([feint::idm::cancel_between $table 37 6.1] - [feint::table::interpolate $table 37 6.1]) < 1e-12}
+} -result 1
+
+test wc-cubic-outside-linear {outside the nodes the end interval extends as a line} -body {
+    # load 60 fF, 10 fF past 50 on the slew row 250 ps: 130 + 10 * (130 - 95) / 30 = 141.666667
+    format %.6f [feint::idm::cancel_between [rise_table] 250 60]
+} -result 141.666667
+
+test wc-cubic-failed-side-node {a failed node beside the cell narrows the window, a failed corner of the cell fails} -body {
+    set rows $rise_rows
+    lset rows 1 4 ""
+    set table [rise_table $rows]
+    # Row 40 ps at 13.7 fF reads 3, 8 and 20 fF only; the cubic of that window alone
+    set narrowed [feint::idm::monotone_at {3 8 20} {35 40 52} 13.7]
+    set row [feint::idm::monotone_at $rise_loads [lindex $rows 1] 13.7]
+    lset rows 1 2 ""
+    list [expr {$row == $narrowed}] [expr {$row != [feint::idm::monotone_at $rise_loads {33 35 40 52 70} 13.7]}] \
+        [catch {feint::idm::cancel_between [rise_table $rows] 73 5} message] $message
+} -result {1 1 1 {slew row 2: monotone cubic: node 3 holds no value}}
+
+test wc-cubic-garbled-node {a node that is a word fails the cell that reads it as a corner} -body {
+    set rows $rise_rows
+    lset rows 2 2 fast
+    feint::idm::cancel_between [rise_table $rows] 120 10
+} -returnCodes error -result {slew row 3: monotone cubic: node 3 holds no value}
+
 test cubic-anchor-at-cancel {s = 0 gives y = -1} -body {
     set channel [feint::idm::build_channel here 80e-12 100e-12 120e-12 {{width_in 150e-12 width_out 110e-12}} 0.1e-12]
     feint::idm::curve [dict get $channel pairs] [feint::idm::tangents [dict get $channel pairs]] 0.0
@@ -203,31 +281,39 @@ proc wide_channels {} {
 }
 set wide_model [test_model $wide_slews $wide_loads [wide_channels]]
 
-test table-last-interval-both-axes {Wc and Wo inside the last slew and load intervals are bilinear in the corners} -body {
-    # slew 87.5 ps (u = 0.25 of 50..200), load 16.25 fF (v = 0.75 of 5..20); weights 0.1875 0.5625 0.0625 0.1875
-    # Wc = 47*0.1875 + 60*0.5625 + 78*0.0625 + 96*0.1875 = 65.4375 ps
+test table-last-interval-both-axes {Wc inside the last slew and load intervals is the monotone cubic of the nodes, y is bilinear in the corners} -body {
+    # Along the loads at 16.25 fF (5..20 fF, t = 0.75, h = 15): Hermite weights 0.15625 0.046875 0.84375 -0.140625
+    #   10 ps: 30 34 45, secants 1 and 0.733333, tangents 0.866667 at 5 fF and 0.733333 at 20 fF
+    #          Wc = 0.15625*34 + 0.046875*15*0.866667 + 0.84375*45 - 0.140625*15*0.733333 = 42.34375
+    #   50 ps: 40 47 60, secants 1.75 and 0.866667, tangents 1.308333 and 0.866667: 57.060547
+    #  200 ps: 70 78 96, secants 2 and 1.2, tangents 1.6 and 1.2: 91.78125
+    # Along the slews at 87.5 ps (50..200 ps, t = 0.25, h = 150): weights 0.84375 0.140625 0.15625 -0.046875,
+    # secants 0.367920 and 0.231471, tangents 0.299696 at 50 ps and 0.231471 at 200 ps, none limited:
+    #   Wc = 0.84375*57.060547 + 0.140625*150*0.299696 + 0.15625*91.78125 - 0.046875*150*0.231471 = 67.1798 ps
     # y(0.5) = -0.40*0.1875 - 0.30*0.5625 - 0.20*0.0625 - 0.10*0.1875 = -0.275
-    # d1 70, d2 100: pure = 4.5625, Wi = 65.4375 + 25 = 90.4375 gives s = 0.5, T = 20.4375,
-    # Wo = 20.4375 + 100 + 95.4375 * -0.275 = 94.1921875 ps
-    list [ps [feint::idm::model_cancel $wide_model 87.5e-12 16.25e-15 high]] \
-        [ps [feint::idm::table_width $wide_model 87.5e-12 16.25e-15 high 70e-12 100e-12 90.4375e-12]]
-} -result {65.4375 94.1921875}
+    # d1 70, d2 100: Wi = Wc + 25 gives s = 0.5, pure = 2.8201714, T = 22.1798286,
+    # Wo = 22.1798286 + 100 + 97.1798286 * -0.275 = 95.4553758 ps
+    set cancel [feint::idm::model_cancel $wide_model 87.5e-12 16.25e-15 high]
+    list [format %.6g [expr {$cancel * 1e12}]] \
+        [format %.6g [expr {[feint::idm::table_width $wide_model 87.5e-12 16.25e-15 high 70e-12 100e-12 [expr {$cancel + 25e-12}]] * 1e12}]]
+} -result {67.1798 95.4554}
 
-test table-first-interval-both-axes {Wc and Wo inside the first slew and load intervals are bilinear in the corners} -body {
-    # slew 20 ps (u = 0.25 of 10..50), load 4 fF (v = 0.75 of 1..5)
-    # Wc = 30*0.1875 + 34*0.5625 + 40*0.0625 + 47*0.1875 = 36.0625 ps
+test table-first-interval-both-axes {Wc inside the first slew and load intervals is the monotone cubic of the nodes, y is bilinear in the corners} -body {
+    # Wc 36.2800 ps from an independent Fritsch-Carlson computation of the same nodes
     # y(0.5) = -0.60*0.1875 - 0.55*0.5625 - 0.45*0.0625 - 0.40*0.1875 = -0.525
-    # pure = 33.9375, Wi = 61.0625, T = -8.9375, Wo = -8.9375 + 100 + 66.0625 * -0.525 = 56.3796875 ps
-    list [ps [feint::idm::model_cancel $wide_model 20e-12 4e-15 high]] \
-        [ps [feint::idm::table_width $wide_model 20e-12 4e-15 high 70e-12 100e-12 61.0625e-12]]
-} -result {36.0625 56.3796875}
+    # Wi = Wc + 25: pure = 33.72, T = -8.72, Wo = -8.72 + 100 + 66.28 * -0.525 = 56.483 ps
+    set cancel [feint::idm::model_cancel $wide_model 20e-12 4e-15 high]
+    list [format %.6g [expr {$cancel * 1e12}]] \
+        [format %.5g [expr {[feint::idm::table_width $wide_model 20e-12 4e-15 high 70e-12 100e-12 [expr {$cancel + 25e-12}]] * 1e12}]]
+} -result {36.28 56.483}
 
-test table-low-polarity-own-corners {a low pulse uses the low channels of the same corners} -body {
-    # Wc 5 ps more than for high pulses: 70.4375 ps; y 0.05 less: -0.325
-    # Wi = 95.4375 gives s = 0.5, pure = -0.4375, T = 25.4375, Wo = 125.4375 + 100.4375 * -0.325 = 92.7953125 ps
-    list [ps [feint::idm::model_cancel $wide_model 87.5e-12 16.25e-15 low]] \
-        [ps [feint::idm::table_width $wide_model 87.5e-12 16.25e-15 low 70e-12 100e-12 95.4375e-12]]
-} -result {70.4375 92.7953125}
+test table-low-polarity-own-corners {a low pulse uses the low Wc nodes and channels of the same corners} -body {
+    # Every low Wc node is 5 ps above the high one, so the cubic is too: 72.1798 ps; y 0.05 less: -0.325
+    # Wi = Wc + 25: pure = -2.1798286, T = 27.1798286, Wo = 127.1798286 + 102.1798286 * -0.325 = 93.9713843 ps
+    set cancel [feint::idm::model_cancel $wide_model 87.5e-12 16.25e-15 low]
+    list [format %.6g [expr {$cancel * 1e12}]] \
+        [format %.6g [expr {[feint::idm::table_width $wide_model 87.5e-12 16.25e-15 low 70e-12 100e-12 [expr {$cancel + 25e-12}]] * 1e12}]]
+} -result {72.1798 93.9714}
 
 test table-on-template-point {a point of use on a template point takes that point's own channel} -body {
     # 50 ps, 5 fF: Wc 47, y(0.5) -0.40; Wi 72: pure 23, T 2, Wo = 102 + 77 * -0.4 = 71.2 ps
@@ -479,13 +565,15 @@ test channel-file-garbled-node {a node line with a word for its width fails} -bo
 } -returnCodes error -match glob -result {degradation channel: */garbled_node.txt line * is garbled: 'node high 1.000000e-11 1.000000e-15 ok wide'}
 
 test channel-file-wc-grid-read {the Wc grid read back interpolates its own nodes, not the curve anchors} -setup hold_wide_model -body {
-    # Node 50 ps, 5 fF of high pulses moved from 47 to 49 ps: at the centre of
-    # the cell 10..50 ps by 1..5 fF its weight is 0.25, so Wc rises by 0.5 ps
+    # Node 50 ps, 5 fF of high pulses moved from 47 to 49 ps: the cubic at the
+    # centre of the cell 10..50 ps by 1..5 fF rises from 38.1141 to 38.7850 ps,
+    # as an independent Fritsch-Carlson computation of both grids gives
     dict set feint::idm::cancel inv_1:A->Y [feint::idm::point_key 50e-12 5e-15 high] width 49e-12
     set path [feint::idm::write_channels $wide_arc [file join [scratch_dir channel-wc-grid] inv_1__A_Y.txt]]
     set read [feint::idm::read_channels $path]
-    list [ps [feint::idm::model_cancel $read 30e-12 3e-15 high]] [ps [feint::idm::model_cancel $wide_model 30e-12 3e-15 high]]
-} -cleanup release_wide_model -result {38.25 37.75}
+    list [format %.6g [expr {[feint::idm::model_cancel $read 30e-12 3e-15 high] * 1e12}]] \
+        [format %.6g [expr {[feint::idm::model_cancel $wide_model 30e-12 3e-15 high] * 1e12}]]
+} -cleanup release_wide_model -result {38.785 38.1141}
 
 ###########################################################################
 # Pulse row

@@ -120,7 +120,9 @@ proc feint::idm::cancel_report {kit arcs} {
     return $path
 }
 
-# Cancellation width between template points, bilinear on linear axes
+# Cancellation width between template points, bilinear on linear axes.
+# Only the unseen draw places its widths by it, so that a change of the
+# model's interpolant leaves the drawn points as they were.
 proc feint::idm::interpolated_cancel {arc slew load polarity} {
     variable templates
     set template [dict get $templates [dict get $arc cell]]

@@ -147,6 +147,117 @@ proc feint::idm::curve {pairs slopes s} {
 }
 
 ###########################################################################
+# Monotone cubic on a grid
+###########################################################################
+
+# Value at X of a monotone cubic through nodes XS and YS. Only the interval
+# about X and one node either side of it are read, and a side node that is
+# not a number narrows the window, so a failed node outside the interval
+# never stops a value. On a node its own value is taken. Outside the nodes
+# the end interval extends as a line, as a bilinear table would.
+proc feint::idm::monotone_at {xs ys x} {
+    if {[llength $xs] == 1} {
+        return [node_number $ys 0]
+    }
+    set at [segment $xs $x]
+    set x0 [lindex $xs $at]
+    set x1 [lindex $xs [expr {$at + 1}]]
+    if {$x == $x0} {
+        return [node_number $ys $at]
+    }
+    if {$x == $x1} {
+        return [node_number $ys [expr {$at + 1}]]
+    }
+    set y0 [node_number $ys $at]
+    set y1 [node_number $ys [expr {$at + 1}]]
+    if {$x < $x0 || $x > $x1} {
+        return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / double($x1 - $x0)}]
+    }
+
+    # Window of the interval and its neighbours
+    set first $at
+    set last [expr {$at + 1}]
+    if {$first > 0 && [string is double -strict [lindex $ys [expr {$first - 1}]]]} {
+        incr first -1
+    }
+    if {$last < [llength $xs] - 1 && [string is double -strict [lindex $ys [expr {$last + 1}]]]} {
+        incr last
+    }
+    set pairs {}
+    for {set node $first} {$node <= $last} {incr node} {
+        lappend pairs [list [expr {double([lindex $xs $node])}] [expr {double([lindex $ys $node])}]]
+    }
+    return [curve $pairs [tangents $pairs] $x]
+}
+
+proc feint::idm::node_number {ys at} {
+    set value [lindex $ys $at]
+    if {![string is double -strict $value]} {
+        error "monotone cubic: node [expr {$at + 1}] holds no value"
+    }
+    return $value
+}
+
+# Tensor-product monotone cubic on linear axes: along the loads of each
+# slew row that the slew interval reads, then along the slews. VALUE_OF is
+# a command prefix that gives the node at a slew and load index, or an empty
+# string where the node failed.
+proc feint::idm::grid_cubic {slews loads value_of slew load} {
+    set rows [grid_window $slews $slew]
+    set columns [grid_window $loads $load]
+    set own_rows [grid_window $slews $slew 0]
+    set along {}
+    for {set i 0} {$i < [llength $slews]} {incr i} {
+        set value ""
+        if {$i in $rows} {
+            set ys [lrepeat [llength $loads] ""]
+            foreach j $columns {
+                lset ys $j [{*}$value_of $i $j]
+            }
+            if {[catch {monotone_at $loads $ys $load} value]} {
+                if {$i in $own_rows} {
+                    error "slew row [expr {$i + 1}]: $value"
+                }
+                set value ""
+            }
+        }
+        lappend along $value
+    }
+    return [monotone_at $slews $along $slew]
+}
+
+# Node indices that a value on an axis may read: its interval and one node
+# either side, or the interval alone with WIDE 0. On a node, or outside the
+# nodes, fewer are read.
+proc feint::idm::grid_window {values value {wide 1}} {
+    set last [expr {[llength $values] - 1}]
+    if {$last == 0} {
+        return 0
+    }
+    set at [segment $values $value]
+    set x0 [lindex $values $at]
+    set x1 [lindex $values [expr {$at + 1}]]
+    if {$value == $x0} {
+        return $at
+    }
+    if {$value == $x1} {
+        return [expr {$at + 1}]
+    }
+    if {!$wide || $value < $x0 || $value > $x1} {
+        return [list $at [expr {$at + 1}]]
+    }
+    return [lmap node [list [expr {$at - 1}] $at [expr {$at + 1}] [expr {$at + 2}]] {
+        expr {$node < 0 || $node > $last ? [continue] : $node}
+    }]
+}
+
+# Wc between the nodes of a table of index_1 slews, index_2 loads and values
+proc feint::idm::cancel_between {table slew load} {
+    return [grid_cubic [dict get $table index_1] [dict get $table index_2] \
+        [list apply {{rows i j} {lindex $rows $i $j}} [dict get $table values]] $slew $load]
+}
+
+###########################################################################
 # Model of an arc
 ###########################################################################
 
@@ -307,11 +418,13 @@ proc feint::idm::corners {model slew load} {
     return [grid_corners [dict get $model slews] [dict get $model loads] $slew $load]
 }
 
-# Cancellation width and onset steepness between template points
+# Cancellation width between Wc nodes, by the monotone cubic. A failed
+# corner of the cell is named with its reason.
 proc feint::idm::model_cancel {model slew load polarity} {
     set grid [dict get $model cancels $polarity]
-    set cancel 0.0
-    foreach corner [grid_corners [dict get $grid slews] [dict get $grid loads] $slew $load] {
+    set slews [dict get $grid slews]
+    set loads [dict get $grid loads]
+    foreach corner [grid_corners $slews $loads $slew $load] {
         lassign $corner s l weight
         set key [point_key $s $l $polarity]
         if {![dict exists $grid nodes $key]} {
@@ -321,9 +434,17 @@ proc feint::idm::model_cancel {model slew load polarity} {
         if {[dict get $node status] ne "ok"} {
             error "no Wc at node $key: [dict get $node reason]"
         }
-        set cancel [expr {$cancel + $weight * [dict get $node width]}]
     }
-    return $cancel
+    return [grid_cubic $slews $loads [list feint::idm::node_width $grid $polarity] $slew $load]
+}
+
+# Wc of a node by its indices, or an empty string where it failed
+proc feint::idm::node_width {grid polarity i j} {
+    set key [point_key [lindex [dict get $grid slews] $i] [lindex [dict get $grid loads] $j] $polarity]
+    if {![dict exists $grid nodes $key] || [dict get $grid nodes $key status] ne "ok"} {
+        return ""
+    }
+    return [dict get $grid nodes $key width]
 }
 
 proc feint::idm::model_steepness {model slew load polarity} {

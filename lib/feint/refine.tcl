@@ -77,8 +77,9 @@ proc feint::idm::curve_points {arc} {
 
 # A node of a new breakpoint line that no missed cell reads is filled from
 # the grid before it: a curve node with the weights of the sampled nodes
-# that the old grid gives there, a Wc node with the old grid's Wc. Cells
-# about it then predict exactly as before.
+# that the old grid gives there, a Wc node with the old grid's Wc. Curve
+# cells about it then predict exactly as before. The Wc cubic reads a node
+# either side of a cell, so cells next to a new line move a little.
 proc feint::idm::node_name {slew load} {
     return [feint::table::point_key $slew $load]
 }
@@ -642,7 +643,7 @@ proc feint::idm::refine_cancels {kit arcs limit {bisector feint::idm::bisect_nod
                 foreach cell [dict get $unchecked $entry] {
                     lassign [dict get $cell centre] slew load
                     set tolerance [node_tolerance $model $slew $load $polarity]
-                    set error [expr {[feint::table::interpolate $table $slew $load] - [cancel_width $arc $slew $load $polarity]}]
+                    set error [expr {[cancel_between $table $slew $load] - [cancel_width $arc $slew $load $polarity]}]
                     set miss [expr {abs($error) / $tolerance}]
                     if {abs($error) > $tolerance} {
                         lappend own_missed [list $entry $cell $miss]
@@ -687,7 +688,7 @@ proc feint::idm::refine_cancels {kit arcs limit {bisector feint::idm::bisect_nod
                     set misses {}
                     foreach edge {slew_edge load_edge} {
                         lassign [dict get $cell $edge] edge_slew edge_load
-                        set error [expr {[feint::table::interpolate $table $edge_slew $edge_load] \
+                        set error [expr {[cancel_between $table $edge_slew $edge_load] \
                             - [cancel_width $arc $edge_slew $edge_load $polarity]}]
                         lappend misses [expr {abs($error) > [node_tolerance $model $edge_slew $edge_load $polarity]}]
                     }
@@ -750,7 +751,7 @@ proc feint::idm::half_step_all {kit arcs models halver} {
 
 # Old grid's Wc less the bisected one at a node, with the node's tolerance
 proc feint::idm::old_error {arc old_table model slew load polarity} {
-    return [list [expr {[feint::table::interpolate $old_table $slew $load] - [cancel_width $arc $slew $load $polarity]}] \
+    return [list [expr {[cancel_between $old_table $slew $load] - [cancel_width $arc $slew $load $polarity]}] \
         [node_tolerance $model $slew $load $polarity]]
 }
 
@@ -889,7 +890,7 @@ proc feint::idm::grow_cancels {kit lines models bisector} {
         foreach point [concat [dict get $line read] [dict get $line rest]] {
             if {![dict exists $bisected $entry [node_name {*}$point]]} {
                 dict set filled $id $polarity [node_name {*}$point] \
-                    [feint::table::interpolate [dict get $old_tables $entry] {*}$point]
+                    [cancel_between [dict get $old_tables $entry] {*}$point]
                 incr fills
             }
         }
