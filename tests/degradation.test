@@ -515,15 +515,15 @@ proc row_channels {folder ids} {
 }
 
 # Unseen line of Wi 65 ps at 30 ps and 4 fF, d1 70 ps, d2 100 ps
-proc row_line {polarity width_out} {
-    return "unseen 3.000000000e-11 4.000000000e-15 $polarity middle 6.500000000e-11 7.000000000e-11 1.000000000e-10 $width_out 1"
+proc row_line {polarity width_out {set unseen}} {
+    return "unseen 3.000000000e-11 4.000000000e-15 $polarity middle 6.500000000e-11 7.000000000e-11 1.000000000e-10 $width_out 1 $set"
 }
 
 # Scratch folder with channels of both arcs, the unseen file and the pending list
 proc row_case {name unseen pending} {
     set folder [scratch_dir row-$name]
     row_channels [file join $folder channels] {inv_1:A->Y nand2_1:A->Y}
-    write_text [file join $folder unseen_tt.txt] "# feint unseen points, format 1: tt, written by fe_compare\n$unseen"
+    write_text [file join $folder unseen_tt.txt] "# feint unseen points, format 2: tt, written by fe_compare\n$unseen"
     write_text [file join $folder pending] "# pending\n$pending"
     return $folder
 }
@@ -591,6 +591,42 @@ test row-arc-with-faults {an unlisted arc with an undecided Wc node fails the ro
 test row-garbled-fault-count {an arc line whose fault count is not a count fails} -body {
     row_of [row_case fault_count "arc inv_1:A->Y 0.2 one\n[row_line high 6.700000000e-11]" "pulse_method not finished in full"]
 } -returnCodes error -match glob -result {unseen points: */unseen_tt.txt line 2 is garbled: 'arc inv_1:A->Y 0.2 one'}
+
+test row-garbled-set {an unseen line whose set is neither unseen nor review fails} -body {
+    row_of [row_case garbled_set "$row_missing\n[row_line low 7.000000000e-11 spare]" "pulse_method not finished in full"]
+} -returnCodes error -match glob -result {unseen points: */unseen_tt.txt line 4 is garbled: 'unseen * 1 spare'}
+
+test row-missing-set {an unseen line without its set, as format 1 wrote it, fails, and so does a file of format 1} -body {
+    set folder [row_case no_set "$row_missing\n[lrange [row_line low 7.000000000e-11] 0 end-1]" "pulse_method not finished in full"]
+    set old [row_case format_1 "$row_missing\n$row_near" "pulse_method not finished in full"]
+    set path [file join $old unseen_tt.txt]
+    write_text $path [string map {"format 2" "format 1"} [feint::read_file $path case]]
+    list [catch {row_of $folder} short] $short [catch {row_of $old} format] $format
+} -match glob -result {1 {unseen points: */unseen_tt.txt line 4 is garbled: 'unseen * 7.000000000e-11 1'} 1 {unseen points: */unseen_tt.txt does not start with '# feint unseen points, format 2'}}
+
+# bin/pulse_row in a folder laid out as the flow leaves it
+proc pulse_row_in {name unseen} {
+    set folder [scratch_dir pulse-row-$name]
+    row_channels [file join $folder build channels tt] {inv_1:A->Y nand2_1:A->Y}
+    write_text [file join $folder build reports unseen_tt.txt] "# feint unseen points, format 2: tt, written by fe_compare\n$unseen"
+    write_text [file join $folder signoff pending] "# pending\npulse_method not finished in full"
+    set saved [pwd]
+    cd $folder
+    try {
+        set output [exec [info nameofexecutable] [file join $::repo_root bin pulse_row] tt]
+    } finally {
+        cd $saved
+    }
+    return [list [lsearch -inline -glob [split $output \n] "unseen_ratio = *"] \
+        [lsearch -inline -glob [split $output \n] "pulse_row: * review points judged together"]]
+}
+
+test pulse-row-review-figure {pulse_row's unseen ratio is a review point's where that is the worst, the unseen point's where it is not} -body {
+    # inv_1 review point 13 ps off 80 ps (3.25), nand2_1 unseen point 3 ps off 70 ps (0.857)
+    set review_worse [pulse_row_in review_worse "arc inv_1:A->Y 0.2 0\n[row_line high 8.000000000e-11 review]\n$row_near"]
+    set unseen_worse [pulse_row_in unseen_worse "arc inv_1:A->Y 0.2 0\n[row_line high 6.800000000e-11 review]\n$row_near"]
+    list {*}$review_worse {*}$unseen_worse
+} -result {{unseen_ratio = 3.2500} {pulse_row: 1 unseen points and 1 review points judged together} {unseen_ratio = 0.8571} {pulse_row: 1 unseen points and 1 review points judged together}}
 
 test model-faults-listed {a failed channel and an undecided Wc node are each a fault of the model} -body {
     set channels [wide_channels]

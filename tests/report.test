@@ -99,6 +99,16 @@ test report-pulse-curve-rounds-missing {a comparison report without the curve gr
     feint::report::pulse_report tt [pulse_reports "Curve grid by round"] 100 "a test"
 } -returnCodes error -match glob -result {report: * has no section 'Curve grid by round'}
 
+test report-pulse-sets {the pulse report carries each set's worst ratios in its section 2} -body {
+    set text [feint::report::pulse_report tt [pulse_reports] 100 "a test"]
+    set section [lindex [regexp -inline {## 2\. Both Channels Against ngspice.*?## 3\.} $text] 0]
+    string match "*inv_1:A->Y                 12    0.40    0.40    0.20    0.10       24    0.50    0.50    0.10    0.05*" $section
+} -result 1
+
+test report-pulse-sets-missing {a comparison report without the points by set fails} -body {
+    feint::report::pulse_report tt [pulse_reports "Points by set"] 100 "a test"
+} -returnCodes error -match glob -result {report: * has no section 'Points by set'}
+
 test report-cancel-missing {a missing cancellation report fails} -body {
     feint::report::cancel_summary [file join $cases_dir no_cancel.txt]
 } -returnCodes error -match glob -result {report: cancellation report * is missing}

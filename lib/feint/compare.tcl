@@ -3,13 +3,14 @@
 ###########################################################################
 
 namespace eval feint::idm {
-    variable unseen_format "# feint unseen points, format 1"
+    variable unseen_format "# feint unseen points, format 2"
+    variable review_format "# feint review points, format 1"
 }
 
-feint::define_cmd_args "fe_compare" {[-arc name] -spice [-unseen count] [-histogram]}
+feint::define_cmd_args "fe_compare" {[-arc name] -spice [-unseen count] [-review path] [-histogram]}
 
 proc fe_compare {args} {
-    feint::parse_key_args fe_compare args keys {-arc -unseen} flags {-spice -histogram}
+    feint::parse_key_args fe_compare args keys {-arc -unseen -review} flags {-spice -histogram}
     feint::check_argc_eq0 fe_compare $args
     set kit [feint::kit::require fe_compare]
     if {![dict exists $flags -spice]} {
@@ -21,7 +22,11 @@ proc fe_compare {args} {
         error "fe_compare: -unseen must be a positive integer, not '$count'"
     }
     set arcs [feint::idm::arcs_of $keys]
-    feint::idm::compare $kit $arcs $count
+    set review [dict create]
+    if {[dict exists $keys -review]} {
+        set review [feint::idm::review_of [dict get $keys -review] $arcs]
+    }
+    feint::idm::compare $kit $arcs $count $review
     set path [feint::idm::compare_report $kit $arcs]
     feint::idm::write_unseen $kit $arcs
     if {[dict exists $flags -histogram]} {
@@ -33,6 +38,36 @@ proc fe_compare {args} {
             puts "miss: [dict get $arc id] [dict get $result summary]"
         }
     }
+    return $path
+}
+
+feint::define_cmd_args "fe_draw_review" {-seed number -count number -out path -generator text [-arc name]}
+
+proc fe_draw_review {args} {
+    feint::parse_key_args fe_draw_review args keys {-arc -seed -count -out -generator} flags {}
+    feint::check_argc_eq0 fe_draw_review $args
+    set kit [feint::kit::require fe_draw_review]
+    foreach key {-seed -count -out -generator} {
+        if {![dict exists $keys $key]} {
+            error "fe_draw_review: $key is required; usage: [feint::usage fe_draw_review]"
+        }
+    }
+    set seed [dict get $keys -seed]
+    set count [dict get $keys -count]
+    set generator [string trim [dict get $keys -generator]]
+    if {![string is integer -strict $seed] || $seed < 0} {
+        error "fe_draw_review: -seed must be a non-negative integer, not '$seed'"
+    }
+    if {![string is integer -strict $count] || $count < 1} {
+        error "fe_draw_review: -count must be a positive integer, not '$count'"
+    }
+    if {$generator eq "" || [string first \n $generator] >= 0} {
+        error "fe_draw_review: -generator must name the flow and command on one line"
+    }
+    set arcs [feint::idm::arcs_of $keys]
+    set drawn [feint::idm::draw_review $kit $arcs $seed $count]
+    set path [feint::write_file [dict get $keys -out] [feint::idm::review_lines $drawn $generator]]
+    feint::progress "review points: $count an arc of [llength $arcs] arcs, seed $seed, in $path"
     return $path
 }
 
@@ -121,11 +156,192 @@ proc feint::idm::unseen_points {kit arc count} {
             middle { set width [expr {$near_high + [draw state] * ($long_low - $near_high)}] }
             long   { set width [expr {$long_low * (1.0 + 1.5 * [draw state])}] }
         }
-        lappend points [window $kit $values [dict create slew $slew load $load width $width \
-            polarity $polarity kind unseen region $region cancel $cancel \
-            bisected [expr {$region eq "near"}] first_delay $first]]
+        lappend points [place_point $kit $arc [dict create slew $slew load $load width $width \
+            polarity $polarity kind unseen region $region cancel $cancel]]
     }
     return $points
+}
+
+# Window of a point whose width is set, for the arc's own points and the
+# review points alike
+proc feint::idm::place_point {kit arc point} {
+    set values [static_at $arc [dict get $point slew] [dict get $point load]]
+    dict set point bisected [expr {[dict get $point region] eq "near"}]
+    dict set point first_delay [lindex [edge_delays $arc $values [dict get $point polarity]] 0]
+    return [window $kit $values $point]
+}
+
+###########################################################################
+# Review points
+###########################################################################
+
+# The arcs' own draw at another seed; the seed of the unseen points is put
+# back even when a bisection fails
+proc feint::idm::draw_review {kit arcs seed count} {
+    variable unseen_seed
+    set saved $unseen_seed
+    set drawn [dict create]
+    try {
+        set unseen_seed $seed
+        foreach arc $arcs {
+            dict set drawn [dict get $arc id] [feint::runner::in_stage "unseen points" {unseen_points $kit $arc $count}]
+        }
+    } finally {
+        set unseen_seed $saved
+    }
+    return $drawn
+}
+
+# Format: the title line, the generator line, then one line a point in
+# draw order, 'point ARC INDEX POLARITY REGION SLEW LOAD WIDTH CANCEL' or
+# 'unplaced ARC INDEX POLARITY REGION SLEW LOAD REASON', in seconds and farads
+proc feint::idm::review_lines {drawn generator} {
+    variable review_format
+    set lines [list $review_format "# generated by: $generator"]
+    dict for {id points} $drawn {
+        set index 0
+        foreach point $points {
+            set head [format "%s %d %s %s %.10g %.10g" $id $index [dict get $point polarity] [dict get $point region] \
+                [dict get $point slew] [dict get $point load]]
+            if {[dict exists $point failed]} {
+                lappend lines "unplaced $head [regsub -all {\s+} [string trim [dict get $point failed]] { }]"
+            } else {
+                lappend lines [format "point %s %.10g %.10g" $head [dict get $point width] [dict get $point cancel]]
+            }
+            incr index
+        }
+    }
+    return $lines
+}
+
+proc feint::idm::positive_numbers {values} {
+    foreach value $values {
+        if {![string is double -strict $value] || !($value > 0.0 && $value < Inf)} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# What is wrong with the words of a review line, empty when nothing is
+proc feint::idm::review_fault {words} {
+    lassign $words kind id index polarity region slew load width cancel
+    switch -- $kind {
+        point {
+            if {[llength $words] != 9} {
+                return "[llength $words] fields where a point has 9"
+            }
+            set numbers [list $slew $load $width $cancel]
+        }
+        unplaced {
+            if {[llength $words] < 8} {
+                return "[llength $words] fields where an unplaced point has 7 and its reason"
+            }
+            set numbers [list $slew $load]
+        }
+        default {
+            return "neither a point nor an unplaced point"
+        }
+    }
+    if {![string is integer -strict $index] || $index < 0} {
+        return "index '$index' is not a count"
+    }
+    if {$polarity ni {high low}} {
+        return "polarity '$polarity' is not high or low"
+    }
+    if {$region ni {near middle long}} {
+        return "region '$region' is not near, middle or long"
+    }
+    if {![positive_numbers $numbers]} {
+        return "a slew, load or width is not a positive number"
+    }
+    return ""
+}
+
+# Points of each arc of a review case, in the order of the file
+proc feint::idm::read_review {path} {
+    variable review_format
+    set text [feint::read_file $path "review points"]
+    set lines [split [string trimright $text \n] \n]
+    if {[lindex $lines 0] ne $review_format} {
+        error "review points: $path does not start with '$review_format'"
+    }
+    if {![regexp {^# generated by: *\S} [lindex $lines 1]]} {
+        error "review points: $path line 2 does not name the command that generated it in '# generated by: ...'"
+    }
+    set arcs [dict create]
+    set indices [dict create]
+    set number 2
+    foreach line [lrange $lines 2 end] {
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        set fault [review_fault $words]
+        if {$fault ne ""} {
+            error "review points: $path line $number is garbled, $fault: '$line'"
+        }
+        lassign $words kind id index polarity region slew load width cancel
+        set index [scan $index %d]
+        if {[dict exists $indices $id $index]} {
+            error "review points: $path line $number repeats index $index of arc $id"
+        }
+        dict set indices $id $index 1
+        set point [dict create slew $slew load $load polarity $polarity region $region index $index kind review]
+        if {$kind eq "point"} {
+            dict set point width $width
+            dict set point cancel $cancel
+        } else {
+            dict set point failed [join [lrange $words 7 end]]
+        }
+        dict lappend arcs $id $point
+    }
+    if {[dict size $arcs] == 0} {
+        error "review points: $path holds no point"
+    }
+    return $arcs
+}
+
+# Review points of the arcs compared; an arc that the case lacks cannot be judged
+proc feint::idm::review_of {path arcs} {
+    set case [read_review $path]
+    set found [dict create]
+    foreach arc $arcs {
+        set id [dict get $arc id]
+        if {![dict exists $case $id]} {
+            error "fe_compare: the review case $path holds no point of arc $id"
+        }
+        dict set found $id [dict get $case $id]
+    }
+    feint::progress "compare: review points of [llength $arcs] arcs from $path"
+    return $found
+}
+
+# The arc's own points, then its review points, so that both sets are
+# placed, run and judged alike
+proc feint::idm::with_review {kit arc points review} {
+    set found [lmap point $points {dict set point set unseen}]
+    set id [dict get $arc id]
+    if {![dict exists $review $id]} {
+        return $found
+    }
+    foreach point [dict get $review $id] {
+        dict set point set review
+        if {![dict exists $point failed]} {
+            set point [place_point $kit $arc $point]
+        }
+        lappend found $point
+    }
+    return $found
+}
+
+# Worst ratio over all and by region of the entries of one set, empty
+# regions where the set has no entry
+proc feint::idm::set_worst {entries name field} {
+    set chosen [lmap entry $entries {expr {[dict get $entry set] eq $name ? $entry : [continue]}}]
+    if {[llength $chosen] == 0} {
+        return [dict create count 0 worst "" regions {}]
+    }
+    set found [region_worst $chosen $field]
+    return [dict create count [llength $chosen] worst [dict get $found worst ratio] regions [dict get $found regions]]
 }
 
 ###########################################################################
@@ -156,13 +372,14 @@ proc feint::idm::table_prediction {model entry} {
 # Comparison
 ###########################################################################
 
-proc feint::idm::compare {kit arcs count} {
+proc feint::idm::compare {kit arcs count {review {}}} {
     variable compared
     variable subsets
     set jobs {}
     set drawn [dict create]
     foreach arc $arcs {
         set points [feint::runner::in_stage "unseen points" {unseen_points $kit $arc $count}]
+        set points [with_review $kit $arc $points $review]
         # Points placed, then the near ones again at half the step
         set runs [placed_points $points]
         foreach point $runs {
@@ -379,17 +596,25 @@ proc feint::idm::model_faults {model} {
     return $faults
 }
 
+# Region of a point, and its index where it is a review point
+proc feint::idm::point_place {entry} {
+    if {[dict exists $entry set] && [dict get $entry set] eq "review"} {
+        return "[dict get $entry region], review point [dict get $entry index]"
+    }
+    return [dict get $entry region]
+}
+
 proc feint::idm::miss_summary {table delays {faults {}}} {
     set worst [dict get $table worst]
     set predicted [dict get $worst table_predicted]
     if {[dict exists $worst failed]} {
         set summary [format "worst inf at slew %.4g ps, load %.4g fF, %s pulse (%s): not placed, %s" \
             [expr {[dict get $worst slew]*1e12}] [expr {[dict get $worst load]*1e15}] \
-            [dict get $worst polarity] [dict get $worst region] [dict get $worst failed]]
+            [dict get $worst polarity] [point_place $worst] [dict get $worst failed]]
     } else {
         set summary [format "worst %.2f times the bound at slew %.4g ps, load %.4g fF, %s pulse of %.4g ps (%s): predicted %s, ngspice %.4g ps" \
             [dict get $worst ratio] [expr {[dict get $worst slew]*1e12}] [expr {[dict get $worst load]*1e15}] \
-            [dict get $worst polarity] [expr {[dict get $worst width_in]*1e12}] [dict get $worst region] \
+            [dict get $worst polarity] [expr {[dict get $worst width_in]*1e12}] [point_place $worst] \
             [expr {$predicted eq "" ? "nothing ([dict get $worst table_reason])" : [format "%.4g ps" [expr {$predicted*1e12}]]}] \
             [expr {[dict get $worst width_out]*1e12}]]
     }
@@ -554,9 +779,10 @@ proc feint::idm::involution_figures {arc model} {
 ###########################################################################
 
 # Format: a title line, then per arc 'arc ID EDGE_RATIO FAULTS', FAULTS the
-# count of its failed channels, failed or undecided Wc nodes and unseen
-# points that could not be placed, and the 'unseen SLEW LOAD POLARITY REGION
-# WIDTH D1 D2 WIDTH_OUT DECIDED' lines of its placed points, in seconds
+# count of its failed channels, failed or undecided Wc nodes and unseen or
+# review points that could not be placed, and the 'unseen SLEW LOAD POLARITY
+# REGION WIDTH D1 D2 WIDTH_OUT DECIDED SET' lines of its placed points, in
+# seconds, SET unseen for the arc's own points and review for the case's
 proc feint::idm::write_unseen {kit arcs} {
     variable unseen_format
     variable compared
@@ -569,10 +795,10 @@ proc feint::idm::write_unseen {kit arcs} {
         set unplaced [expr {[llength $entries] - [llength $placed]}]
         lappend lines [format "arc %s %s %d" $id [dict get $result delays ratio] [expr {[llength [dict get $result faults]] + $unplaced}]]
         foreach entry $placed {
-            lappend lines [format "unseen %.9e %.9e %s %s %.9e %.9e %.9e %.9e %d" \
+            lappend lines [format "unseen %.9e %.9e %s %s %.9e %.9e %.9e %.9e %d %s" \
                 [dict get $entry slew] [dict get $entry load] [dict get $entry polarity] [dict get $entry region] \
                 [dict get $entry width_in] [dict get $entry d1] [dict get $entry d2] [dict get $entry width_out] \
-                [dict get $entry decided]]
+                [dict get $entry decided] [dict get $entry set]]
         }
     }
     set path [file join $feint::build reports unseen_[dict get $kit corner].txt]
@@ -602,6 +828,16 @@ proc feint::idm::region_cells {worst} {
     return $cells
 }
 
+# Count and worst ratios of the degradation channel at each set of points
+proc feint::idm::set_row {id entries} {
+    set cells {}
+    foreach name {unseen review} {
+        set found [set_worst $entries $name table_ratio]
+        lappend cells [dict get $found count] [ratio_text [dict get $found worst]] {*}[region_cells $found]
+    }
+    return [format "%-22s %6d %7s %7s %7s %7s   %6d %7s %7s %7s %7s" $id {*}$cells]
+}
+
 proc feint::idm::compare_report {kit arcs} {
     variable compared
     variable subsets
@@ -609,7 +845,8 @@ proc feint::idm::compare_report {kit arcs} {
     set lines [list "FEINT pulse channels against ngspice at $corner, output pulse width at unseen points" "" \
         "Ratios are error over the bound of 5 % or 2 ps. Near is below 1.1 times the cancellation width," \
         "middle up to twice the first-edge delay, long beyond. An arc passes when its degradation channel" \
-        "holds at every unseen point and the edge delays of its widest samples hold against its static tables." \
+        "holds at every unseen point and every review point of the case file, and the edge delays of its widest" \
+        "samples hold against its static tables." \
         "The residual is the greatest |-δ↑(-δ↓(T)) - T| at the template points, none where -δ↓(T) never" \
         "reaches the domain of δ↑." "" \
         [format "%-22s %-4s %7s %7s %7s %7s   %7s %7s %7s %7s %7s %9s %9s" arc pass table near middle long \
@@ -628,6 +865,13 @@ proc feint::idm::compare_report {kit arcs} {
         if {![dict get $result pass]} {
             lappend misses [list $id [dict get $result summary]]
         }
+    }
+
+    lappend lines "" "Points by set: count and worst ratio of the degradation channel over all and near, middle and long," \
+        "at the arc's own unseen points and at the review points of the case file, none without a case" \
+        [format "%-22s %6s %7s %7s %7s %7s   %6s %7s %7s %7s %7s" arc unseen worst near middle long review worst near middle long]
+    foreach arc $arcs {
+        lappend lines [set_row [dict get $arc id] [dict get $compared [dict get $arc id] entries]]
     }
 
     lappend lines "" "Grids and cost: breakpoints of the curve grid and of the Wc grids of high and low pulses, the near" \
@@ -697,8 +941,8 @@ proc feint::idm::compare_report {kit arcs} {
                 continue
             }
             set k [dict get $entry k]
-            lappend lines [format "%-22s %-4s slew %8.4g ps load %8.4g fF Wc %9.4g ps  k %6s  Wc error %8.3f ps  share %6.2f  ratio %s" \
-                [dict get $arc id] [dict get $entry polarity] [expr {[dict get $entry slew]*1e12}] [expr {[dict get $entry load]*1e15}] \
+            lappend lines [format "%-22s %-6s %-4s slew %8.4g ps load %8.4g fF Wc %9.4g ps  k %6s  Wc error %8.3f ps  share %6.2f  ratio %s" \
+                [dict get $arc id] [dict get $entry set] [dict get $entry polarity] [expr {[dict get $entry slew]*1e12}] [expr {[dict get $entry load]*1e15}] \
                 [expr {[dict get $entry cancel]*1e12}] [expr {$k eq "" ? "-" : [format %.3g [expr {$k*1e6}]]}] \
                 [expr {[dict get $entry cancel_error]*1e12}] [dict get $entry share] [ratio_text [dict get $entry table_ratio]]]
         }
@@ -708,15 +952,15 @@ proc feint::idm::compare_report {kit arcs} {
     foreach arc $arcs {
         foreach entry [dict get $compared [dict get $arc id] entries] {
             if {[dict exists $entry failed]} {
-                lappend lines [format "%-22s %-4s %-6s slew %8.4g ps load %8.4g fF not placed, %s" \
-                    [dict get $arc id] [dict get $entry polarity] [dict get $entry region] \
+                lappend lines [format "%-22s %-6s %-4s %-6s slew %8.4g ps load %8.4g fF not placed, %s" \
+                    [dict get $arc id] [dict get $entry set] [dict get $entry polarity] [dict get $entry region] \
                     [expr {[dict get $entry slew]*1e12}] [expr {[dict get $entry load]*1e15}] [dict get $entry failed]]
                 continue
             }
             set table [dict get $entry table_predicted]
             set exp [dict get $entry exp_predicted]
-            lappend lines [format "%-22s %-4s %-6s slew %8.4g ps load %8.4g fF width %9.4g ps  ngspice %9.4g%s  table %9s %6s  exp %9s %6s" \
-                [dict get $arc id] [dict get $entry polarity] [dict get $entry region] \
+            lappend lines [format "%-22s %-6s %-4s %-6s slew %8.4g ps load %8.4g fF width %9.4g ps  ngspice %9.4g%s  table %9s %6s  exp %9s %6s" \
+                [dict get $arc id] [dict get $entry set] [dict get $entry polarity] [dict get $entry region] \
                 [expr {[dict get $entry slew]*1e12}] [expr {[dict get $entry load]*1e15}] \
                 [expr {[dict get $entry width_in]*1e12}] [expr {[dict get $entry width_out]*1e12}] \
                 [expr {[dict get $entry decided] ? "" : " undecided"}] \
@@ -810,17 +1054,17 @@ proc feint::idm::read_unseen {path} {
                 dict set arcs $id [dict create edge_ratio [lindex $words 2] faults [lindex $words 3] entries {}]
             }
             unseen {
-                if {$id eq "" || [llength $words] != 10} {
+                if {$id eq "" || [llength $words] != 11} {
                     error $garbled
                 }
-                lassign [lrange $words 1 end] slew load polarity region width_in d1 d2 width_out decided
-                if {$polarity ni {high low} || $region ni {near middle long} || $decided ni {0 1}
+                lassign [lrange $words 1 end] slew load polarity region width_in d1 d2 width_out decided set
+                if {$polarity ni {high low} || $region ni {near middle long} || $decided ni {0 1} || $set ni {unseen review}
                         || ![all_numbers [list $slew $load $width_in $d1 $d2 $width_out]]} {
                     error $garbled
                 }
                 dict with arcs $id {
                     lappend entries [dict create slew $slew load $load polarity $polarity region $region \
-                        width_in $width_in d1 $d1 d2 $d2 width_out $width_out decided $decided]
+                        width_in $width_in d1 $d1 d2 $d2 width_out $width_out decided $decided set $set]
                 }
             }
             default {
@@ -834,8 +1078,9 @@ proc feint::idm::read_unseen {path} {
     return $arcs
 }
 
-# Worst unseen ratio and worst edge ratio over the arcs of the run that do
-# not stand on the pending list, predicted afresh from their channel files
+# Worst ratio over the unseen and review points and worst edge ratio over
+# the arcs of the run that do not stand on the pending list, predicted
+# afresh from their channel files
 proc feint::idm::row {unseen_path channel_folder pending_path} {
     set listed {}
     foreach row [feint::pending::read $pending_path] {
@@ -846,6 +1091,7 @@ proc feint::idm::row {unseen_path channel_folder pending_path} {
     set judged {}
     set unseen {}
     set edges {}
+    set counts [dict create unseen 0 review 0]
     dict for {id arc} [read_unseen $unseen_path] {
         if {$id in $listed} {
             continue
@@ -856,6 +1102,7 @@ proc feint::idm::row {unseen_path channel_folder pending_path} {
                 error "$id: no prediction at [feint::pulse::describe $entry]: $predicted"
             }
             lappend unseen [dict merge $entry [dict create id $id ratio [judge $entry $predicted] predicted $predicted]]
+            dict incr counts [dict get $entry set]
         }
         if {[dict get $arc faults] > 0} {
             error "$id: [dict get $arc faults] channels or Wc nodes failed or are undecided, so the arc cannot pass"
@@ -866,5 +1113,5 @@ proc feint::idm::row {unseen_path channel_folder pending_path} {
     if {[llength $judged] == 0} {
         error "every arc of the run stands on the pending list, so no arc is left to judge"
     }
-    return [dict create arcs $judged unseen [worst $unseen] edges [worst $edges]]
+    return [dict create arcs $judged unseen [worst $unseen] edges [worst $edges] counts $counts]
 }

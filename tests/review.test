@@ -1,0 +1,374 @@
+###########################################################################
+# review.test: review points drawn, read and judged with the unseen points
+###########################################################################
+
+source [file join [file dirname [file normalize [info script]]] setup.tcl]
+
+###########################################################################
+# Synthetic arc
+###########################################################################
+
+set arc {id inv_1:A->Y cell sky130_fd_sc_hd__inv_1 sense negative_unate}
+set other_arc {id nand2_1:A->Y cell sky130_fd_sc_hd__nand2_1 sense negative_unate}
+set template_slews {10e-12 50e-12 200e-12}
+set template_loads {1e-15 5e-15 20e-15}
+set kit [dict create pdk sky130A corner tt header [dict create slew_lower_threshold_pct_rise 20.0 \
+    slew_upper_threshold_pct_rise 80.0 slew_derate_from_library 1.0]]
+set case_path [file join $cases_dir review_points.txt]
+
+# Wc in ps with slew in ps and load in fF, bilinear, low pulses 5 ps wider
+proc surface_wc {slew load polarity} {
+    set s [expr {$slew * 1e12}]
+    set l [expr {$load * 1e15}]
+    set width [expr {60.0 + 0.3 * $s + 2.0 * $l + 0.01 * $s * $l}]
+    if {$polarity eq "low"} {
+        set width [expr {$width + 5.0}]
+    }
+    return [expr {$width * 1e-12}]
+}
+
+set held_names {
+    feint::kit feint::cells feint::build feint::idm::templates feint::idm::channels feint::idm::cancel
+    feint::idm::grids feint::idm::filled feint::idm::history feint::idm::before feint::idm::compared
+    feint::idm::subsets feint::idm::unseen_seed
+}
+
+# Flat static tables, template nodes on the surface, one channel everywhere
+proc hold_arc {} {
+    foreach name $::held_names {
+        set ::held($name) [set $name]
+    }
+    set feint::kit $::kit
+    set feint::cells [dict create sky130_fd_sc_hd__inv_1 [dict create arcs [list $::arc]] \
+        sky130_fd_sc_hd__nand2_1 [dict create arcs [list $::other_arc]]]
+    set feint::build [scratch_dir review]
+    set feint::idm::templates [dict create sky130_fd_sc_hd__inv_1 \
+        [dict create name test slews $::template_slews loads $::template_loads]]
+    foreach name {channels cancel grids filled history before compared subsets} {
+        set feint::idm::$name [dict create]
+    }
+    set tables [dict create]
+    foreach {quantity value} {delay_rise 100e-12 delay_fall 70e-12 transition_rise 20e-12 transition_fall 20e-12} {
+        dict set tables $quantity [dict create index_1 $::template_slews index_2 $::template_loads \
+            values [lrepeat 3 [lrepeat 3 $value]]]
+    }
+    set feint::idm::static_cache(inv_1:A->Y) $tables
+    foreach slew $::template_slews {
+        foreach load $::template_loads {
+            foreach polarity {high low} {
+                set key [feint::idm::point_key $slew $load $polarity]
+                set width [surface_wc $slew $load $polarity]
+                dict set feint::idm::cancel inv_1:A->Y $key [dict create bracket_ok 1 low_crosses 0 high_crosses 1 \
+                    low [expr {$width - 0.04e-12}] high [expr {$width + 0.04e-12}] width $width]
+                dict set feint::idm::channels inv_1:A->Y $key [dict create status ok cancel $width \
+                    d1 70e-12 d2 100e-12 scale 100e-12 k 20e-6 pairs {{0.0 -1.0} {0.5 -0.4} {1.0 -0.1} {2.0 0.0}}]
+            }
+        }
+    }
+}
+
+proc release_arc {} {
+    foreach name $::held_names {
+        set $name $::held($name)
+    }
+    unset -nocomplain feint::idm::static_cache(inv_1:A->Y)
+}
+
+# Stand-ins for ngspice, each held for one case
+proc stand_in {name body} {
+    rename $name ::held_[namespace tail $name]
+    proc $name {args} $body
+}
+
+proc put_back {name} {
+    rename $name {}
+    rename ::held_[namespace tail $name] $name
+}
+
+# Bisections at the surface's Wc; for high pulses the bracket never
+# crosses when asked to fail
+proc surface_bisections {fail_high jobs} {
+    set found {}
+    foreach job $jobs {
+        set results {}
+        foreach point [lindex $job 2] {
+            if {$fail_high && [dict get $point polarity] eq "high"} {
+                lappend results [dict create bracket_ok 0 low_crosses 0 high_crosses 0 \
+                    low 10e-12 high 2627e-12 width 0 steps 0]
+                continue
+            }
+            set width [surface_wc [dict get $point slew] [dict get $point load] [dict get $point polarity]]
+            lappend results [dict create bracket_ok 1 low_crosses 0 high_crosses 1 low $width high $width width $width steps 4]
+        }
+        lappend found $results
+    }
+    return $found
+}
+
+# Pulse runs whose output lies RATIO bounds below the model's prediction,
+# by the set of the point; the kind and set of every run are kept
+proc set_runs {ratios jobs} {
+    set found {}
+    set ::runs {}
+    foreach job $jobs {
+        lassign $job cell arc points
+        set model [feint::idm::model_of $arc]
+        set results {}
+        foreach point $points {
+            lappend ::runs [list [dict get $point set] [dict get $point kind]]
+            lassign [feint::idm::edge_delays $arc [feint::idm::static_at $arc [dict get $point slew] [dict get $point load]] \
+                [dict get $point polarity]] d1 d2
+            set predicted [feint::idm::table_width $model [dict get $point slew] [dict get $point load] \
+                [dict get $point polarity] $d1 $d2 [dict get $point width]]
+            set factor [expr {1.0 + 0.05 * [dict get $ratios [dict get $point set]]}]
+            lappend results [dict create width_in [dict get $point width] width_out [expr {$predicted / $factor}]]
+        }
+        lappend found $results
+    }
+    return $found
+}
+
+proc hold_compare {} {
+    hold_arc
+    stand_in feint::pulse::bisect_jobs {surface_bisections 0 [lindex $args 1]}
+    stand_in feint::pulse::measure_jobs {set_runs $::ratios [lindex $args 1]}
+    stand_in feint::idm::edge_check {dict create ratio 0.1 liberty_worst 0.1}
+}
+
+proc release_compare {} {
+    put_back feint::idm::edge_check
+    put_back feint::pulse::measure_jobs
+    put_back feint::pulse::bisect_jobs
+    release_arc
+}
+
+# Pass, worst ratio and its set, and each set's worst, from fe_compare on
+# six unseen points and the case's four review points
+proc compare_with {unseen review} {
+    set ::ratios [dict create unseen $unseen review $review]
+    fe_compare -arc inv_1:A->Y -spice -unseen 6 -review $::case_path
+    set result [dict get $feint::idm::compared inv_1:A->Y]
+    set entries [dict get $result entries]
+    list [dict get $result pass] [format %.2f [dict get $result table worst ratio]] [dict get $result table worst set] \
+        [format %.2f [dict get [feint::idm::set_worst $entries unseen table_ratio] worst]] \
+        [format %.2f [dict get [feint::idm::set_worst $entries review table_ratio] worst]]
+}
+
+###########################################################################
+# Draw and case file
+###########################################################################
+
+test review-draw-round-trip {the case file written by fe_draw_review reads back as the project's draw at its seed, in draw order, and the seed of the unseen points is put back} -setup {
+    hold_arc
+    stand_in feint::pulse::bisect_jobs {surface_bisections 0 [lindex $args 1]}
+} -body {
+    set path [fe_draw_review -arc inv_1:A->Y -seed 20261221 -count 6 -out [file join $feint::build case.txt] \
+        -generator "review.test, fe_draw_review -seed 20261221 -count 6"]
+    set lines [split [string trim [feint::read_file $path case]] \n]
+    set read [dict get [feint::idm::read_review $path] inv_1:A->Y]
+    set seed_after $feint::idm::unseen_seed
+    set feint::idm::unseen_seed 20261221
+    set drawn [feint::idm::unseen_points $::kit $::arc 6]
+    set feint::idm::unseen_seed $seed_after
+    set wrong {}
+    foreach point $read expected $drawn index {0 1 2 3 4 5} {
+        foreach name {slew load width cancel} {
+            if {abs([dict get $point $name] / [dict get $expected $name] - 1.0) > 1e-9} {
+                lappend wrong "$index $name"
+            }
+        }
+        foreach name {polarity region} {
+            if {[dict get $point $name] ne [dict get $expected $name]} {
+                lappend wrong "$index $name"
+            }
+        }
+        if {[dict get $point index] != $index || [dict get $point kind] ne "review"} {
+            lappend wrong "$index index"
+        }
+    }
+    list [lrange $lines 0 1] [llength $lines] $wrong [expr {$seed_after == $::held(feint::idm::unseen_seed)}] \
+        [string match "point inv_1:A->Y 0 high near *" [lindex $lines 2]]
+} -cleanup {
+    put_back feint::pulse::bisect_jobs
+    release_arc
+} -result {{{# feint review points, format 1} {# generated by: review.test, fe_draw_review -seed 20261221 -count 6}} 8 {} 1 1}
+
+test review-draw-seed-changes-points {another seed draws other slews than the unseen points' own} -setup {
+    hold_arc
+    stand_in feint::pulse::bisect_jobs {surface_bisections 0 [lindex $args 1]}
+} -body {
+    set review [dict get [feint::idm::draw_review $::kit [list $::arc] 20261221 3] inv_1:A->Y]
+    set own [feint::idm::unseen_points $::kit $::arc 3]
+    expr {[lmap point $review {dict get $point slew}] ne [lmap point $own {dict get $point slew}]}
+} -cleanup {
+    put_back feint::pulse::bisect_jobs
+    release_arc
+} -result 1
+
+test review-draw-unplaced-kept {near points of high pulses, whose bisections fail, are written as unplaced with their reason and read back as failed} -setup {
+    hold_arc
+    stand_in feint::pulse::bisect_jobs {surface_bisections 1 [lindex $args 1]}
+} -body {
+    set path [fe_draw_review -arc inv_1:A->Y -seed 7 -count 12 -out [file join $feint::build case.txt] -generator "review.test"]
+    set lines [lrange [split [string trim [feint::read_file $path case]] \n] 2 end]
+    set unplaced [lmap line [lsearch -all -inline -glob $lines "unplaced *"] {lrange $line 0 4}]
+    set read [dict get [feint::idm::read_review $path] inv_1:A->Y]
+    set failed [lmap point $read {expr {[dict exists $point failed] ? [dict get $point failed] : [continue]}}]
+    list [llength $lines] $unplaced [llength $failed] \
+        [string match "inv_1:A->Y unseen point 6 at *: a pulse of 2627 ps never crosses, so the bracket failed" [lindex $failed 1]]
+} -cleanup {
+    put_back feint::pulse::bisect_jobs
+    release_arc
+} -result {12 {{unplaced inv_1:A->Y 0 high near} {unplaced inv_1:A->Y 6 high near}} 2 1}
+
+test review-draw-seed-restored-on-error {a draw that fails puts the seed of the unseen points back} -setup {
+    hold_arc
+    stand_in feint::pulse::bisect_jobs {error "ngspice failed"}
+} -body {
+    set code [catch {fe_draw_review -arc inv_1:A->Y -seed 7 -count 3 -out [file join $feint::build case.txt] -generator "review.test"} message]
+    list $code $message [expr {$feint::idm::unseen_seed == $::held(feint::idm::unseen_seed)}] \
+        [file exists [file join $feint::build case.txt]]
+} -cleanup {
+    put_back feint::pulse::bisect_jobs
+    release_arc
+} -result {1 {ngspice failed} 1 0}
+
+test review-draw-generator-required {fe_draw_review without a generator fails before drawing} -setup hold_arc -body {
+    fe_draw_review -seed 7 -count 3 -out [file join $feint::build case.txt]
+} -cleanup release_arc -returnCodes error -match glob -result {fe_draw_review: -generator is required; usage: *}
+
+###########################################################################
+# Reader
+###########################################################################
+
+# The case with one line replaced, or the header lines, in a scratch file
+proc case_variant {name at line} {
+    set lines [split [string trim [feint::read_file $::case_path case]] \n]
+    set lines [expr {$line eq "" ? [lreplace $lines $at $at] : [lreplace $lines $at $at $line]}]
+    return [feint::write_file [file join [scratch_dir review-$name] review_points.txt] $lines]
+}
+
+test review-read-case {the committed case reads as four review points of inv_1:A->Y in its order} -body {
+    set read [feint::idm::read_review $case_path]
+    list [dict keys $read] [lmap point [dict get $read inv_1:A->Y] {dict get $point index}] \
+        [dict get [lindex [dict get $read inv_1:A->Y] 3] region] [dict get [lindex [dict get $read inv_1:A->Y] 3] width]
+} -result {inv_1:A->Y {0 1 2 3} near 1.70625e-10}
+
+test review-read-missing-file {a missing case file fails and names it} -body {
+    feint::idm::read_review [file join $cases_dir no_review_points.txt]
+} -returnCodes error -match glob -result {review points */no_review_points.txt is missing}
+
+test review-read-wrong-format {a case of another format fails} -body {
+    feint::idm::read_review [case_variant format 0 "# feint review points, format 2"]
+} -returnCodes error -match glob -result {review points: */review_points.txt does not start with '# feint review points, format 1'}
+
+test review-read-missing-format {a case without its format line fails} -body {
+    feint::idm::read_review [case_variant no_format 0 ""]
+} -returnCodes error -match glob -result {review points: */review_points.txt does not start with '# feint review points, format 1'}
+
+test review-read-missing-generator {a case without its generator line fails} -body {
+    feint::idm::read_review [case_variant no_generator 1 ""]
+} -returnCodes error -match glob -result {review points: */review_points.txt line 2 does not name the command that generated it *}
+
+test review-read-empty-generator {a generator line that names nothing fails} -body {
+    feint::idm::read_review [case_variant empty_generator 1 "# generated by: "]
+} -returnCodes error -match glob -result {review points: */review_points.txt line 2 does not name the command that generated it *}
+
+test review-read-field-count {a point line with a field too few or too many fails} -body {
+    list [catch {feint::idm::read_review [case_variant short 3 "point inv_1:A->Y 0 high near 3e-11 3e-15 7.9695e-11"]} short] $short \
+        [catch {feint::idm::read_review [case_variant long 3 "point inv_1:A->Y 0 high near 3e-11 3e-15 7.9695e-11 7.59e-11 1"]} long] $long
+} -match glob -result {1 {review points: */review_points.txt line 4 is garbled, 8 fields where a point has 9: *} 1 {review points: */review_points.txt line 4 is garbled, 10 fields where a point has 9: *}}
+
+test review-read-not-a-number {a word, a zero or an infinite width in place of a number fails} -body {
+    set found {}
+    foreach {name width} {word wide zero 0 infinite Inf} {
+        catch {feint::idm::read_review [case_variant $name 5 "point inv_1:A->Y 2 high long 8e-11 8e-15 $width 1.064e-10"]} message
+        lappend found [string match "review points: * line 6 is garbled, a slew, load or width is not a positive number: *" $message]
+    }
+    set found
+} -result {1 1 1}
+
+test review-read-unknown-polarity {a polarity other than high or low fails} -body {
+    feint::idm::read_review [case_variant polarity 2 "point inv_1:A->Y 0 rise near 3e-11 3e-15 7.9695e-11 7.59e-11"]
+} -returnCodes error -match glob -result {review points: */review_points.txt line 3 is garbled, polarity 'rise' is not high or low: *}
+
+test review-read-unknown-region {a region other than near, middle or long fails} -body {
+    feint::idm::read_review [case_variant region 2 "point inv_1:A->Y 0 high short 3e-11 3e-15 7.9695e-11 7.59e-11"]
+} -returnCodes error -match glob -result {review points: */review_points.txt line 3 is garbled, region 'short' is not near, middle or long: *}
+
+test review-read-bad-index {an index that is not a count fails} -body {
+    feint::idm::read_review [case_variant index 2 "point inv_1:A->Y -1 high near 3e-11 3e-15 7.9695e-11 7.59e-11"]
+} -returnCodes error -match glob -result {review points: */review_points.txt line 3 is garbled, index '-1' is not a count: *}
+
+test review-read-unknown-line {a line that is neither a point nor an unplaced point fails} -body {
+    feint::idm::read_review [case_variant comment 3 "# a comment"]
+} -returnCodes error -match glob -result {review points: */review_points.txt line 4 is garbled, neither a point nor an unplaced point: *}
+
+test review-read-unplaced-without-reason {an unplaced point without its reason fails} -body {
+    feint::idm::read_review [case_variant unplaced 3 "unplaced inv_1:A->Y 1 low middle 1.2e-10 1.2e-14"]
+} -returnCodes error -match glob -result {review points: */review_points.txt line 4 is garbled, 7 fields where an unplaced point has 7 and its reason: *}
+
+test review-read-repeated-index {an index given twice within an arc fails, the same index on another arc does not} -body {
+    set path [case_variant repeated 3 "point inv_1:A->Y 0 low middle 1.2e-10 1.2e-14 1.8e-10 1.394e-10"]
+    set other [case_variant other_arc 3 "point nand2_1:A->Y 0 low middle 1.2e-10 1.2e-14 1.8e-10 1.394e-10"]
+    list [catch {feint::idm::read_review $path} message] $message [dict keys [feint::idm::read_review $other]]
+} -match glob -result {1 {review points: */review_points.txt line 4 repeats index 0 of arc inv_1:A->Y} {inv_1:A->Y nand2_1:A->Y}}
+
+test review-read-no-points {a case of its two header lines alone fails} -body {
+    set lines [lrange [split [feint::read_file $case_path case] \n] 0 1]
+    feint::idm::read_review [feint::write_file [file join [scratch_dir review-empty] review_points.txt] $lines]
+} -returnCodes error -match glob -result {review points: */review_points.txt holds no point}
+
+###########################################################################
+# Judged with the unseen points
+###########################################################################
+
+test compare-review-arc-missing {an arc that the review case does not hold fails fe_compare by name before any run} -setup hold_compare -body {
+    set ::runs {}
+    list [catch {fe_compare -arc {inv_1:A->Y nand2_1:A->Y} -spice -review $case_path} message] $message $::runs
+} -cleanup release_compare -match glob -result {1 {fe_compare: the review case */review_points.txt holds no point of arc nand2_1:A->Y} {}}
+
+test compare-review-missing-file {fe_compare with a missing review case fails} -setup hold_compare -body {
+    fe_compare -arc inv_1:A->Y -spice -review [file join $cases_dir no_review_points.txt]
+} -cleanup release_compare -returnCodes error -match glob -result {review points */no_review_points.txt is missing}
+
+test compare-review-near-half-step {review points run beside the unseen points, and near points of both sets again at half the step} -setup hold_compare -body {
+    compare_with 0.5 0.5
+    set counts [dict create]
+    foreach run $::runs {
+        dict incr counts [join $run :]
+    }
+    lsort -stride 2 [dict get $counts]
+} -cleanup release_compare -result {review:half_step 2 review:review 4 unseen:half_step 2 unseen:unseen 6}
+
+test compare-review-miss-unseen-pass {a review point that misses fails an arc whose unseen points pass} -setup hold_compare -body {
+    compare_with 0.5 2.0
+} -cleanup release_compare -result {0 2.00 review 0.50 2.00}
+
+test compare-unseen-miss-review-pass {an unseen point that misses fails an arc whose review points pass} -setup hold_compare -body {
+    compare_with 2.0 0.5
+} -cleanup release_compare -result {0 2.00 unseen 2.00 0.50}
+
+test compare-review-just-past-bound {review points just past the bound fail the arc, both sets just inside pass it} -setup hold_compare -body {
+    concat [compare_with 0.99 1.01] [compare_with 0.98 0.99]
+} -cleanup release_compare -result {0 1.01 review 0.99 1.01 1 0.99 review 0.98 0.99}
+
+test compare-review-report-sets {the comparison report gives each set's count and worst ratio apart} -setup hold_compare -body {
+    compare_with 0.5 2.0
+    set lines [split [feint::read_file [file join $feint::build reports compare_tt.txt] report] \n]
+    set at [lsearch -glob $lines "Points by set:*"]
+    regexp -all -inline {\S+} [lsearch -inline -glob [lrange $lines $at end] "inv_1:A->Y *"]
+} -cleanup release_compare -result {inv_1:A->Y 6 0.50 0.50 0.50 0.50 4 2.00 2.00 2.00 2.00}
+
+test compare-review-unseen-file-sets {the unseen file of fe_compare keeps each point's set when read back} -setup hold_compare -body {
+    compare_with 0.5 0.5
+    set read [feint::idm::read_unseen [file join $feint::build reports unseen_tt.txt]]
+    lmap entry [dict get $read inv_1:A->Y entries] {dict get $entry set}
+} -cleanup release_compare -result {unseen unseen unseen unseen unseen unseen review review review review}
+
+test compare-review-miss-names-point {the summary of a review miss names the review point} -setup hold_compare -body {
+    compare_with 0.5 2.0
+    string match "worst 2.00 times the bound at * (*, review point *)*" [dict get $feint::idm::compared inv_1:A->Y summary]
+} -cleanup release_compare -result 1
+
+cleanupTests

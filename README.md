@@ -13,7 +13,7 @@ The two commands below do all set-up on a fresh machine.
 
 The committed `reports/pulse_tt.md` is the report of the main job finished on commit aa8996f: the degradation tables of 11 of the 16 arcs were written, and the other 5 were listed on `signoff/pending` with their measured error. Its section 9 adds the cost of the pulse method on the two CI arcs after the cuts of commits 0c1e756 to 7e852fd; or2_2:A->X now meets the bound there and has left the list, while the main job itself was not run again.
 
-`make check` ends in a line `N passed, N failed` for the tcltest suite, then runs the flow and sign-off. CI's sample writes the Liberty of all six cells, because the kit median is a figure of the corner, and runs the pulse method on nor2_1:A->Y and or2_2:A->X, the arcs that the specification's example commands name. It fails on a failed test, a failed flow, a sign-off verdict of SIGNOFF FAIL or SIGNOFF ERROR, or a pending list that holds an accuracy check or lacks a miss of the run. CI (`.ci/run`) installs the Debian packages it uses, checks the tools, calls `make check` and prints its wall time. On a clean clone of commit 7e852fd it took 2369 s with FEINT_JOBS=6 on 6 cores and 4500 s with `taskset -c 0,1` and FEINT_JOBS=2, against 6511 s on commit a95e6c3, still over the specification's 60 minutes; the pulse report's section 9 gives the cost by step, and `signoff/pending` holds the row `ci_two_core_budget` until the 2-core run meets 45 minutes. Sign-off's `[[bench]]` pulse runs `bin/pulse_row`, which predicts the unseen points of the run afresh from the channel files and prints the worst ratio of the arcs that do not stand on `signoff/pending`, for the `[[spec]]` rows unseen_points and edge_delays; the planted faults of `tests/faults/` are `[[fault]]` entries on that row.
+`make check` ends in a line `N passed, N failed` for the tcltest suite, then runs the flow and sign-off. CI's sample writes the Liberty of all six cells, because the kit median is a figure of the corner, and runs the pulse method on nor2_1:A->Y and or2_2:A->X, the arcs that the specification's example commands name. It fails on a failed test, a failed flow, a sign-off verdict of SIGNOFF FAIL or SIGNOFF ERROR, or a pending list that holds an accuracy check or lacks a miss of the run. CI (`.ci/run`) installs the Debian packages it uses, checks the tools, calls `make check` and prints its wall time. On a clean clone of commit 7e852fd it took 2369 s with FEINT_JOBS=6 on 6 cores and 4500 s with `taskset -c 0,1` and FEINT_JOBS=2, against 6511 s on commit a95e6c3, still over the specification's 60 minutes; the pulse report's section 9 gives the cost by step, and `signoff/pending` holds the row `ci_two_core_budget` until the 2-core run meets 45 minutes. Sign-off's `[[bench]]` pulse runs `bin/pulse_row`, which predicts the unseen and review points of the run afresh from the channel files and prints the worst ratio of the arcs that do not stand on `signoff/pending`, for the `[[spec]]` rows unseen_points and edge_delays; the planted faults of `tests/faults/` are `[[fault]]` entries on that row.
 
 ## 2. Tools
 
@@ -58,13 +58,14 @@ A Tcl script of `fe_*` commands is run with `bin/feint SCRIPT`. The commands bui
 | `fe_fit -channel table` | `channels/tt/ARC.txt`, the degradation channel of every template point and polarity |
 | `fe_refine_template` | `reports/refine_tt.txt`, the refined grids of each arc, and `channels/tt/ARC.txt` again |
 | `fe_compare` | `reports/compare_tt.txt`, `reports/unseen_tt.txt`, `reports/misses_pulse_tt.txt`, `reports/histograms/*.png` |
+| `fe_draw_review` | the case file of `-out`, the review points of each arc drawn as its unseen points are, at `-seed` and `-count` points an arc, headed by the `-generator` text |
 | `fe_predict` | `tables/ARC.txt` for every arc that met the bound, and `tables/exp/ARC.txt` where its exp-channel met it too |
 
 The written pulse model is the degradation channel. At each template point and pulse polarity it holds the cancellation width Wc, bisected in ngspice, and the measured output width of eight pulses as pairs of s = sqrt((Wi - Wc)/D) and y = (Wo - (Wi + d2 - d1))/(Wc + d2 - d1), where d1 and d2 are the long-pulse delays of the first and second output edge and D the larger of their magnitudes. Between template points Wc and y are interpolated bilinearly on linear axes, y along s by a monotone cubic, and d1 and d2 come from the static tables. The exp-channel of the specification is fitted to a long pulse and three short ones at the same points and reported beside it as the analytic reference.
 
 `fe_refine_template` refines two grids of each arc from the 5 by 5 template, up to 16 breakpoints an axis, and each grid grows only where a cell misses. The Wc grids go first, so that the curve grid's probes bisect from a Wc that is close already. A cell of the curve grid is probed at its centre, with Wc bisected there and pulses at s = 0.1 and 0.7, unless its bilinear prediction and a monotone cubic through the neighbouring nodes agree within a quarter of the allowance. One agreeing cell in four, by its place in the grid, is probed all the same, and a miss among those refutes the estimate of its arc for that round, so that every other agreeing cell of the round is probed too. A probe that misses its prediction by more than half the bound adds a breakpoint, whose new nodes are sampled only where the missed cell reads them. The other nodes of the new line are filled with the weights of the sampled nodes that the grid before gave there, so every cell that does not touch a missed cell predicts exactly as before and keeps its check. The Wc grid of each polarity starts from the template and grows by bisections alone, where the interpolated Wc in the middle of a cell misses the bisected one by more than its tolerance: the Wc error that moves the output by half the allowance at 0.5 % above Wc, from the onset steepness k there. A new Wc line is bisected at the nodes that the missed cell reads and outward from them until two successive nodes show an error of the grid before within their tolerance, and the rest of the line is filled from that grid. Each Wc node is bisected to a fifth of its tolerance, a margin finer on a new bisection. At half the step, two pulses a tolerance either side of its Wc decide it when the narrower does not cross and the wider does. Otherwise it is bisected again at half the step, then at a quarter and an eighth of it while two successive runs differ by more than the tolerance, and a node whose runs never agree is undecided and keeps its arc out of the tables. Where the limit refuses breakpoints, those of the worst-missed cells go in first, and a grid at the limit on both axes judges its cell centres but probes no cell edge. The refinement report counts each grid's new nodes that were sampled or bisected and those filled, and gives the old error at every bisected Wc node. The comparison report splits each arc's core time by step of the method. `fe_define_template -points_of_use FILE` adds the (slew, load) pairs of the file, one `ARC SLEW_PS LOAD_FF` a line, to every grid of the arc.
 
-An input pulse is two straight ramps of the table's slew. Its width is the time between their starts, which is its 50 % width whenever it reaches half the supply. A pulse narrower than its ramp turns back before the rail and is measured like any other. An arc whose degradation channel misses the bound of 5 % or 2 ps at an unseen point, or whose widest samples' edge delays miss its static tables, is printed with its error, is left out of the tables and stands on `signoff/pending`.
+An input pulse is two straight ramps of the table's slew. Its width is the time between their starts, which is its 50 % width whenever it reaches half the supply. A pulse narrower than its ramp turns back before the rail and is measured like any other. An arc whose degradation channel misses the bound of 5 % or 2 ps at an unseen point, or whose widest samples' edge delays miss its static tables, is printed with its error, is left out of the tables and stands on `signoff/pending`. `fe_compare -review FILE` runs the review points that `fe_draw_review` wrote to FILE beside each arc's own unseen points, near ones again at half the step alike, and an arc passes only if both sets hold. An arc that FILE lacks fails. The comparison report gives each set's worst ratio by region apart, and `unseen_tt.txt` names each point's set.
 
 `FEINT_JOBS` sets the number of ngspice processes that run at once (default: the number of cores). Results of every deck are cached under `build/cache`, keyed by the deck text with its included project files, the model path and the ngspice version. Decks are cut by cost for the worker count, so a cache serves a later run with the same `FEINT_JOBS`. The pulse and bisection decks of each arc are cut from that arc's own points, so a change in one arc leaves the decks of the others as they were.
 
@@ -76,7 +77,7 @@ The repository is laid out as follows.
 |---|---|
 | `lib/feint/` | the Tcl package |
 | `decks/` | SPICE deck templates |
-| `flows/` | Tcl sessions |
+| `flows/` | Tcl sessions: `first_release.tcl` for `make run`, `ci.tcl` for `make check`, `resolution.tcl`, and `review_draw.tcl`, which writes the review points of every arc to `build/reports/review_points.txt` |
 | `signoff/` | sign-off configuration, locked limits, `pending` |
 | `tests/` | tcltest files, `cases/` (own inputs), `fixtures/` (taken from elsewhere), `faults/` (planted bugs) |
 | `src/` | `expfit.c`, the exp-channel and its Levenberg-Marquardt fit as a Tcl extension |
