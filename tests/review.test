@@ -310,9 +310,14 @@ test review-read-unplaced-without-reason {an unplaced point without its reason f
 
 test review-read-repeated-index {an index given twice within an arc fails, the same index on another arc does not} -body {
     set path [case_variant repeated 3 "point inv_1:A->Y 0 low middle 1.2e-10 1.2e-14 1.8e-10 1.394e-10"]
-    set other [case_variant other_arc 3 "point nand2_1:A->Y 0 low middle 1.2e-10 1.2e-14 1.8e-10 1.394e-10"]
+    set other [feint::write_file [file join [scratch_dir review-other_arc] review_points.txt] \
+        [list {*}[split [string trim [feint::read_file $case_path case]] \n] "point nand2_1:A->Y 0 low middle 1.2e-10 1.2e-14 1.8e-10 1.394e-10"]]
     list [catch {feint::idm::read_review $path} message] $message [dict keys [feint::idm::read_review $other]]
 } -match glob -result {1 {review points: */review_points.txt line 4 repeats index 0 of arc inv_1:A->Y} {inv_1:A->Y nand2_1:A->Y}}
+
+test review-read-lost-line {a case that lacks a point between others of its arc fails and names the index} -body {
+    feint::idm::read_review [case_variant lost 3 ""]
+} -returnCodes error -match glob -result {review points: */review_points.txt holds 3 points of arc inv_1:A->Y but not its index 1}
 
 test review-read-no-points {a case of its two header lines alone fails} -body {
     set lines [lrange [split [feint::read_file $case_path case] \n] 0 1]

@@ -297,6 +297,15 @@ proc feint::idm::read_review {path} {
     if {[dict size $arcs] == 0} {
         error "review points: $path holds no point"
     }
+
+    # A lost line leaves a gap in the draw order
+    dict for {id points} $arcs {
+        for {set index 0} {$index < [llength $points]} {incr index} {
+            if {![dict exists $indices $id $index]} {
+                error "review points: $path holds [llength $points] points of arc $id but not its index $index"
+            }
+        }
+    }
     return $arcs
 }
 
