@@ -6,9 +6,6 @@ fe_load_kit -pdk sky130A -corner tt -netlist extracted
 fe_read_cells {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nor2_1 sky130_fd_sc_hd__or2_2 sky130_fd_sc_hd__xor2_1 sky130_fd_sc_hd__maj3_1 sky130_fd_sc_hd__buf_8}
 fe_write_liberty
 
-# Committed sample, held to this library by sign-off
-fe_write_liberty -cells {inv_1 nor2_1} -out build/lib/tt/sample/feint_tt_sample.lib
-
 # Pulse method on every arc up to the refined grids
 fe_define_template pulse5x5 -slew_from_liberty -load_from_liberty
 fe_bisect_cancel
