@@ -537,21 +537,21 @@ proc feint::idm::bisect_nodes {kit requests} {
 }
 
 # Points by arc id and key, each with an optional 'full' bracket to bisect
-# from where its own does not hold. Returns the points merged with their
-# results, by arc id and key.
+# from where its own does not hold. A full bracket may hold a full bracket
+# of its own in turn, and one that names its resolution keeps it. Returns
+# the points merged with their results, by arc id and key.
 proc feint::idm::bisect_brackets {kit keys} {
     set done [dict create]
-    foreach pass {narrow full} {
-        if {[dict size $keys] == 0} {
-            break
-        }
+    set pass 0
+    while {[dict size $keys] > 0} {
+        incr pass
         set list {}
         dict for {arc_id points} $keys {
             set arc [lindex [feint::cells::find_arcs $arc_id] 0]
             lappend list [list [dict get $arc cell] $arc [dict values $points]]
         }
         set total [tcl::mathop::+ {*}[lmap job $list {llength [lindex $job 2]}]]
-        feint::progress "refine: $total bisections from [expr {$pass eq "narrow" ? "their own brackets" : "the full bracket"}]"
+        feint::progress "refine: $total bisections from [expr {$pass == 1 ? "their own brackets" : "wider brackets"}]"
         set keys [dict create]
         foreach job $list results [feint::pulse::bisect_jobs $kit $list -steps $feint::idm::bisect_steps] {
             lassign $job cell arc points
@@ -559,8 +559,12 @@ proc feint::idm::bisect_brackets {kit keys} {
             foreach point $points result $results {
                 set key [cancel_key [dict get $point slew] [dict get $point load] [dict get $point polarity]]
                 if {![dict get $result bracket_ok] && [dict exists $point full]} {
-                    dict set keys $id $key [dict merge [dict get $point full] \
-                        [dict remove $point full slew load polarity low high stop_extra]]
+                    set wider [dict get $point full]
+                    set own {full slew load polarity low high stop_extra}
+                    if {[dict exists $wider resolution]} {
+                        lappend own resolution
+                    }
+                    dict set keys $id $key [dict merge $wider [dict remove $point {*}$own]]
                     continue
                 }
                 dict set done $id $key [dict merge [dict remove $point full] $result]
