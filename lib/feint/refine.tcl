@@ -522,6 +522,13 @@ proc feint::idm::bisect_nodes {kit requests} {
             dict set point low [expr {max($bisect_low, $guess - $half)}]
             dict set point high [expr {$guess + $half}]
             dict set point full [bisection_point $values $slew $load $polarity]
+
+            # A centre's two pulses a tolerance either side of its guess stop
+            # the deck where they straddle Wc; otherwise it bisects as above
+            if {$tolerance ne "" && $close eq "centre" && $guess - $tolerance > $bisect_low} {
+                set point [dict merge $point [dict create low [expr {$guess - $tolerance}] \
+                    high [expr {$guess + $tolerance}] resolution [expr {2.1 * $tolerance}] full $point]]
+            }
         }
         if {[dict exists $keys $id $key] && [dict get $keys $id $key resolution] <= [dict get $point resolution]} {
             continue
@@ -600,7 +607,7 @@ proc feint::idm::refine_cancels {kit arcs limit {bisector feint::idm::bisect_nod
     while {[llength $active] > 0} {
         incr round
 
-        # Nodes and the centres of cells not checked yet
+        # Nodes, then the centres of cells not checked yet
         set requests {}
         set unchecked [dict create]
         foreach entry $active {
@@ -612,21 +619,33 @@ proc feint::idm::refine_cancels {kit arcs limit {bisector feint::idm::bisect_nod
                 foreach point [real_points $arc $polarity] {
                     lappend own [node_request $arc $model {*}$point $polarity]
                 }
+                lappend requests {*}$own
                 foreach cell [cells [arc_grid $arc $polarity]] {
                     if {[check_of $id $polarity $cell] eq ""} {
-                        lappend own [node_request $arc $model {*}[dict get $cell centre] $polarity]
                         dict lappend unchecked $entry $cell
                     }
                 }
-                lappend requests {*}$own
             } on error {message} {
                 stop_refining $id $polarity $message
             }
         }
         set active [lmap entry $active {expr {[refining [dict get [lindex $entry 0] id] [lindex $entry 1]] ? $entry : [continue]}}]
-        feint::progress "refine Wc: round $round, [llength $active] grids, [llength $requests] nodes and centres"
+        feint::progress "refine Wc: round $round, [llength $active] grids, [llength $requests] nodes"
         feint::runner::in_stage "Wc nodes" {
             {*}$bisector $kit $requests
+        }
+        set requests [centre_requests $active $unchecked $models]
+        feint::progress "refine Wc: round $round, [llength $requests] cell centres, each first by two pulses a tolerance either side of its interpolated Wc"
+        feint::runner::in_stage "Wc nodes" {
+            {*}$bisector $kit $requests
+        }
+        foreach request $requests {
+            lassign $request arc slew load polarity
+            set key [cancel_key $slew $load $polarity]
+            if {[dict exists $feint::idm::cancel [dict get $arc id] $key steps]
+                    && [dict get $feint::idm::cancel [dict get $arc id] $key steps] eq "0"} {
+                count_nodes [dict get $arc id] $polarity centre_pulses 1
+            }
         }
 
         # Missed centres, then their edges
@@ -727,6 +746,34 @@ proc feint::idm::refine_cancels {kit arcs limit {bisector feint::idm::bisect_nod
     }
 
     half_step_all $kit $arcs $models $halver
+}
+
+# Requests of the unchecked cell centres, each about the Wc that the grid's
+# cubic gives there. Two pulses a tolerance either side of it decide a
+# centre that holds, and only one that misses is bisected.
+proc feint::idm::centre_requests {active unchecked models} {
+    set requests {}
+    foreach entry $active {
+        lassign $entry arc polarity
+        set id [dict get $arc id]
+        if {![dict exists $unchecked $entry] || ![refining $id $polarity]} {
+            continue
+        }
+        set model [dict get $models $id]
+        try {
+            set table [cancel_table $arc [arc_grid $arc $polarity] $polarity]
+            set own {}
+            foreach cell [dict get $unchecked $entry] {
+                lassign [dict get $cell centre] slew load
+                lappend own [list $arc $slew $load $polarity [node_tolerance $model $slew $load $polarity] \
+                    [cancel_between $table $slew $load] centre]
+            }
+            lappend requests {*}$own
+        } on error {message} {
+            stop_refining $id $polarity $message
+        }
+    }
+    return $requests
 }
 
 # Every bisected node of the Wc and curve grids again at half its step;
@@ -1599,8 +1646,9 @@ proc feint::idm::refine_report {kit arcs} {
         "cells passed over are those whose bilinear and cubic estimates agree; of those that agree, one in" \
         "[set feint::idm::probe_every] by place is probed all the same, and a miss among them refutes the estimate" \
         "of its arc in that round, whose other agreeing cells are then probed too and counted as refuted." \
-        "Then every cell at the limit, with Wc at its corners, and the old grid's error at every bisected" \
-        "Wc node." "" \
+        "A Wc grid's passed column counts the cell centres that two pulses a tolerance either side of the" \
+        "interpolated Wc decided without a bisection. Then every cell at the limit, with Wc at its corners," \
+        "and the old grid's error at every bisected Wc node." "" \
         [format "%-22s %-6s %6s %6s %8s %9s %8s %7s %7s %12s" arc grid slews loads "at limit" undecided \
             "new real" filled "passed" "sample/miss/refuted"]]
     set cells {}
@@ -1609,7 +1657,7 @@ proc feint::idm::refine_report {kit arcs} {
         foreach which {curve high low} {
             set grid [arc_grid $arc $which]
             set number [dict create sampled 0 bisected 0 filled 0 estimated 0 estimate_probed 0 estimate_missed 0 \
-                estimate_refuted 0]
+                estimate_refuted 0 centre_pulses 0]
             if {[dict exists $counts $id $which]} {
                 set number [dict merge $number [dict get $counts $id $which]]
             }
@@ -1632,7 +1680,7 @@ proc feint::idm::refine_report {kit arcs} {
             lappend lines [format "%-22s %-6s %6d %6d %8d %9s %8d %7d %7s %12s" $id $which [llength [dict get $grid slews]] \
                 [llength [dict get $grid loads]] $count [expr {$which eq "curve" ? "-" : $undecided}] \
                 [expr {[dict get $number sampled] + [dict get $number bisected]}] [dict get $number filled] \
-                [expr {$which eq "curve" ? [dict get $number estimated] : "-"}] \
+                [dict get $number [expr {$which eq "curve" ? "estimated" : "centre_pulses"}]] \
                 [expr {$which eq "curve" ? "[dict get $number estimate_probed]/[dict get $number estimate_missed]/[dict get $number estimate_refuted]" : "-"}]]
         }
     }
