@@ -308,6 +308,12 @@ pulse methods were built, and changed the design as the table states.
      - The comment was put back, and a test applies every planted fault to the tree with ``git apply --check``.
      - degradation.test: fault-patches-apply, which fails on the edited comment.
 
+   * - B25
+     - medium
+     - In the two-core run of ``.ci/run`` on commit 7e852fd the Wc grids took 48.1 of the pulse method's 101.4 core-minutes. Every cell centre was bisected in the same batch as the round's nodes, so its check read nodes still bisected at the template's resolution, and a centre that holds cost a whole bisection to learn only that it holds.
+     - The round's nodes are bisected first. Each unchecked centre then runs two pulses a tolerance either side of the Wc that the grid's cubic gives there, in one deck that stops when they straddle Wc; only a centre whose pulses do not straddle it is bisected, from 2 % about the guess and then from the full bracket. The refinement report counts the centres that two pulses decided.
+     - refine.test: centre-two-pulses, just inside and just past a tolerance on both sides, and bisect-brackets-wider-in-turn.
+
 3. Measured and Not Taken
 -------------------------
 
