@@ -184,6 +184,35 @@ test pulse-reduce-no-input-crossing {no input crossing passes just below half th
     list [dict get $below input_crossings] [dict get $below crossings] [dict get $below width_out] $code $message
 } -result {0 0 0.0 1 {pulse: pulse_rc in->out at slew 100 ps, load 10 fF, width 83.35 ps, high pulse: input crossed half the supply 0 times, a pulse of this width crosses twice}}
 
+# Measures of a point that cannot be read: an output that crossed once, or one without its peak
+proc unread_values {kind index} {
+    if {$kind eq "once"} {
+        return [pulse_values $index oa 1.5e-10]
+    }
+    return [dict remove [pulse_values $index oa 1.5e-10 ob 3.2e-10] pk_$index]
+}
+
+test pulse-collect-each-keeps-others {a point that cannot be read comes back failed with its reason, first or second in its deck, and the other point keeps its result} -body {
+    set plan [list [list {} {0 1}]]
+    set points [list $measure_point $measure_point]
+    set found {}
+    foreach kind {once peak} {
+        foreach at {0 1} {
+            set values [dict merge [pulse_values [expr {1 - $at}] oa 135.3333e-12 ob 305.3333e-12] [unread_values $kind $at]]
+            set results [feint::pulse::collect_each $rc_bench $points $plan [list $values]]
+            lappend found [lmap result $results {
+                if {[dict exists $result failed]} {
+                    expr {[string match "pulse: pulse_rc in->out at *: output crossed half the supply once*" \
+                        [dict get $result failed]] ? "once" : "failed"}
+                } else {
+                    format %.3e [dict get $result width_out]
+                }
+            }]
+        }
+    }
+    set found
+} -result {{once 1.700e-10} {1.700e-10 once} {failed 1.700e-10} {1.700e-10 failed}}
+
 ###########################################################################
 # RC in ngspice
 ###########################################################################

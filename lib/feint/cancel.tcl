@@ -91,6 +91,9 @@ proc feint::idm::cancel_width {arc slew load polarity} {
     if {![dict exists $cancel $id $key]} {
         error "no cancellation width of $id at $key"
     }
+    if {[dict exists $cancel $id $key no_own_k]} {
+        error "$id at $key has no own k, [dict get $cancel $id $key no_own_k]"
+    }
     return [held_width $id $key [dict get $cancel $id $key]]
 }
 

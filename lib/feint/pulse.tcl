@@ -188,7 +188,7 @@ proc feint::pulse::run_measure {bench points} {
 
 # Jobs are {cell arc points}. Each arc is cut on its own and one batch runs
 # the decks of every arc.
-proc feint::pulse::measure_jobs {kit jobs} {
+proc feint::pulse::measure_jobs {kit jobs {collector feint::pulse::collect_measure}} {
     variable least_pulses
     set benches {}
     set plans {}
@@ -207,10 +207,16 @@ proc feint::pulse::measure_jobs {kit jobs} {
     set first 0
     foreach job $jobs bench $benches plan $plans {
         set last [expr {$first + [llength $plan] - 1}]
-        lappend results [collect_measure $bench [lindex $job 2] $plan [lrange $outputs $first $last]]
+        lappend results [{*}$collector $bench [lindex $job 2] $plan [lrange $outputs $first $last]]
         set first [expr {$last + 1}]
     }
     return $results
+}
+
+# As measure_jobs, but a point whose output cannot be read comes back as a
+# dict of failed and the reason, and the other points keep their results
+proc feint::pulse::measure_each {kit jobs} {
+    return [measure_jobs $kit $jobs feint::pulse::collect_each]
 }
 
 proc feint::pulse::measure_costs {bench points} {
@@ -270,6 +276,21 @@ proc feint::pulse::collect_measure {bench points plan outputs} {
         set local 0
         foreach index [lindex $entry 1] {
             lappend results [reduce $bench [lindex $points $index] $values $local]
+            incr local
+        }
+    }
+    return $results
+}
+
+proc feint::pulse::collect_each {bench points plan outputs} {
+    set results {}
+    foreach entry $plan values $outputs {
+        set local 0
+        foreach index [lindex $entry 1] {
+            if {[catch {reduce $bench [lindex $points $index] $values $local} result]} {
+                set result [dict create failed $result]
+            }
+            lappend results $result
             incr local
         }
     }

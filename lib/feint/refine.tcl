@@ -12,9 +12,7 @@ namespace eval feint::idm {
 
     variable axis_limit       16
     variable curve_checks     {0.1 0.7}
-    variable curve_share      0.5
     variable onset_fraction   0.005
-    variable tolerance_share  0.5
     variable node_divisor     5.0
     variable finest_step      0.5e-12
     variable step_share       20.0
@@ -24,6 +22,12 @@ namespace eval feint::idm {
     variable close_least      0.2e-12
     variable node_margin      1.2
     variable refine_limit     16
+
+    # Shares of a near point's allowance, so that what the Wc check, the
+    # curve check and the half-step rerun each accept cannot add up past it
+    variable wc_share    [expr {1.0 / 3.0}]
+    variable curve_share [expr {1.0 / 3.0}]
+    variable run_share   0.1
 
     # Local refinement: filled nodes, checked cells, node counts, old errors
     variable filled     [dict create]
@@ -252,11 +256,11 @@ proc feint::idm::add_breakpoint {arc axis value {which {curve high low}}} {
 ###########################################################################
 
 # Just above Wc the output grows as k sqrt(u). The tolerance is the least Wc
-# error that moves the output by half the allowance at u = 0.005 Wc, in
-# either direction.
+# error that moves the output by the Wc share of the allowance at
+# u = 0.005 Wc, in either direction.
 proc feint::idm::wc_tolerance {k cancel} {
     variable onset_fraction
-    variable tolerance_share
+    variable wc_share
     if {![string is double -strict $k] || $k <= 0} {
         error "Wc tolerance: onset steepness '$k' is not positive"
     }
@@ -265,7 +269,7 @@ proc feint::idm::wc_tolerance {k cancel} {
     }
     set excess [expr {$onset_fraction * $cancel}]
     set output [expr {$k * sqrt($excess)}]
-    set move [expr {$tolerance_share * [allowed $output] / $k}]
+    set move [expr {$wc_share * [allowed $output] / $k}]
     set root [expr {sqrt($excess)}]
     if {$move >= $root} {
         return $excess
@@ -307,13 +311,15 @@ proc feint::idm::node_holds {done own_step tolerance} {
     return [expr {$had <= $resolution * 1.000001 && $had_step <= $step * 1.000001}]
 }
 
-# Request of a node: its tolerance and the Wc that the model expects there.
-# CLOSE marks a guess from refined Wc grids, which a bracket of a few
-# tolerances holds; a guess from a grid still being refined is often many
-# tolerances off, and a narrow bracket that fails costs a full bisection.
+# Request of a node: the tolerance and k that the model gives there and the
+# Wc that it expects. The model's k only guesses the tolerance of a first
+# bisection, which the node's own k then replaces. CLOSE marks a guess from
+# refined Wc grids, which a bracket of a few tolerances holds; a guess from
+# a grid still being refined is often many tolerances off, and a narrow
+# bracket that fails costs a full bisection.
 proc feint::idm::node_request {arc model slew load polarity {close 0}} {
     return [list $arc $slew $load $polarity [node_tolerance $model $slew $load $polarity] \
-        [model_cancel $model $slew $load $polarity] $close]
+        [model_cancel $model $slew $load $polarity] $close [model_steepness $model $slew $load $polarity]]
 }
 
 ###########################################################################
@@ -344,8 +350,8 @@ proc fe_refine_template {args} {
     feint::idm::refine_cancels $kit $arcs $limit
     feint::idm::refine_curves $kit $arcs $limit
 
-    # Wc nodes whose tolerance the refined curve grid narrowed past their
-    # bisection go again, then every node at half its step
+    # Wc nodes that do not meet their own tolerance, or have none yet, go
+    # again, then every node at half its step
     set models [dict create]
     set requests {}
     foreach arc $arcs {
@@ -472,11 +478,15 @@ proc feint::idm::cancel_key {slew load polarity} {
 }
 
 # Bisections not done yet, or done coarser than a request's tolerance
-# needs. A request is {arc slew load polarity tolerance ?guess?}, with an
-# empty tolerance for the method's own resolution. A node done before is
-# bisected again from its old bracket, and a new one from the guess; a
-# narrow bracket that does not hold is bisected again from the full one.
-proc feint::idm::bisect_nodes {kit requests} {
+# needs. A request is {arc slew load polarity tolerance ?guess? ?close?
+# ?k?}, with an empty tolerance for the method's own resolution. A node done
+# before is bisected again from its old bracket, and a new one from the
+# guess; a narrow bracket that does not hold is bisected again from the
+# full one. Every node bisected to a tolerance then reads its own k, and a
+# node with its own k is held to its own tolerance, not the request's. The
+# bracket and pulse runners are commands, so a test can stand in for ngspice.
+proc feint::idm::bisect_nodes {kit requests {bracketer feint::idm::bisect_brackets} \
+        {measurer feint::pulse::measure_each} {round 1}} {
     variable cancel
     variable resolution
     variable guess_share
@@ -485,11 +495,21 @@ proc feint::idm::bisect_nodes {kit requests} {
     variable close_least
     variable bisect_low
     set keys [dict create]
+    set owned [dict create]
     foreach request $requests {
-        lassign $request arc slew load polarity tolerance guess close
+        lassign $request arc slew load polarity tolerance guess close k
         set id [dict get $arc id]
         set key [cancel_key $slew $load $polarity]
         set values [static_at $arc $slew $load]
+
+        # Guessed k and tolerance, kept from the node's first bisection
+        set guessed [dict create guess_k $k guess_tolerance $tolerance]
+        if {[dict exists $cancel $id $key guess_tolerance]} {
+            set guessed [dict filter [dict get $cancel $id $key] key guess_k guess_tolerance]
+        }
+        if {$tolerance ne "" && [dict exists $cancel $id $key own_tolerance]} {
+            set tolerance [dict get $cancel $id $key own_tolerance]
+        }
         if {$tolerance eq ""} {
             set point [bisection_point $values $slew $load $polarity]
             dict set point resolution $resolution
@@ -504,6 +524,10 @@ proc feint::idm::bisect_nodes {kit requests} {
                     continue
                 }
             } elseif {[node_holds $done [step $values] $tolerance]} {
+                if {![dict exists $done own_k] && ![dict exists $done no_own_k]} {
+                    dict set cancel $id $key [dict merge $done $guessed]
+                    dict set owned $id $key 1
+                }
                 continue
             }
             if {[dict get $done bracket_ok]} {
@@ -525,14 +549,169 @@ proc feint::idm::bisect_nodes {kit requests} {
         if {[dict exists $keys $id $key] && [dict get $keys $id $key resolution] <= [dict get $point resolution]} {
             continue
         }
+        if {$tolerance ne ""} {
+            set point [dict merge $point $guessed]
+        }
         dict set keys $id $key $point
     }
 
-    dict for {id found} [bisect_brackets $kit $keys] {
+    dict for {id found} [{*}$bracketer $kit $keys] {
         dict for {key point} $found {
             dict set cancel $id $key $point
+            if {[dict exists $point guess_tolerance]} {
+                dict set owned $id $key 1
+            }
         }
     }
+
+    # Own k, and one more bisection of the nodes whose own tolerance is
+    # tighter than the one they met
+    set again [own_steepness $kit $owned $round $measurer]
+    if {$round == 1 && [llength $again] > 0} {
+        bisect_nodes $kit $again $bracketer $measurer 2
+    }
+}
+
+# Own k of bisected nodes, from one pulse at u = 0.005 Wc above each one's
+# Wc at its bisection's own step, and the tolerance that it gives. NODES
+# holds the keys by arc id. A node whose run fails or never crosses has no
+# own k and is undecided. Returns requests of the nodes whose own tolerance
+# is tighter than the one their bisection met.
+proc feint::idm::own_steepness {kit nodes round measurer} {
+    variable cancel
+    set asked {}
+    set jobs {}
+    dict for {id keys} $nodes {
+        set arc [lindex [feint::cells::find_arcs $id] 0]
+        set points {}
+        foreach key [dict keys $keys] {
+            set node [dict get $cancel $id $key]
+
+            # A failed bisection fails the node on its own
+            if {[catch {held_width $id $key $node} width]} {
+                continue
+            }
+            if {[catch {own_point $kit $arc $node $width} point]} {
+                dict set cancel $id $key [no_own_k $node $round "its run could not be placed: $point"]
+                continue
+            }
+            lappend points $point
+            lappend asked [list $arc $key $width $point]
+        }
+        if {[llength $points] > 0} {
+            lappend jobs [list [dict get $arc cell] $arc $points]
+        }
+    }
+    if {[llength $jobs] == 0} {
+        return {}
+    }
+
+    # One batch. A deck that fails leaves every node of the batch without its
+    # k, and an arc whose results do not match its runs one by one every
+    # node of that arc.
+    feint::progress "refine: [llength $asked] runs at u = 0.005 Wc for each bisection's own k"
+    try {
+        set outputs [{*}$measurer $kit $jobs]
+    } trap {FEINT RUN} {message} {
+        set outputs [lmap job $jobs {lrepeat [llength [lindex $job 2]] [dict create failed $message]}]
+    }
+    set results {}
+    foreach job $jobs found $outputs {
+        set count [llength [lindex $job 2]]
+        if {[llength $found] != $count} {
+            set found [lrepeat $count [dict create failed "[llength $found] of $count results came back"]]
+        }
+        lappend results {*}$found
+    }
+
+    set again {}
+    foreach item $asked result $results {
+        lassign $item arc key width point
+        set id [dict get $arc id]
+        set node [dict get $cancel $id $key]
+        if {[catch {
+            set k [own_k_of $width $point $result]
+            set tolerance [wc_tolerance $k $width]
+        } message]} {
+            dict set cancel $id $key [no_own_k $node $round $message]
+            continue
+        }
+        set values [static_at $arc [dict get $node slew] [dict get $node load]]
+        set met [node_holds $node [step $values] $tolerance]
+        dict set cancel $id $key [dict merge $node [dict create own_k $k own_tolerance $tolerance \
+            own_width_out [dict get $result width_out] own_rounds $round own_met $met]]
+        if {!$met} {
+            lappend again [list $arc [dict get $node slew] [dict get $node load] [dict get $node polarity] \
+                $tolerance "" 0 $k]
+        }
+    }
+    return $again
+}
+
+# Pulse at u = 0.005 Wc above a node's Wc, at its bisection's step
+proc feint::idm::own_point {kit arc node width} {
+    variable onset_fraction
+    set slew [dict get $node slew]
+    set load [dict get $node load]
+    set point [window $kit [static_at $arc $slew $load] [dict create slew $slew load $load \
+        polarity [dict get $node polarity] width [expr {(1.0 + $onset_fraction) * $width}] kind own_k]]
+    dict set point step [dict get $node step]
+    return $point
+}
+
+# k = Wo / sqrt(u) from a node's run at u = 0.005 Wc. A missing, failed or
+# garbled result, or an output that never crosses, is an error.
+proc feint::idm::own_k_of {cancel point result} {
+    if {$result eq ""} {
+        error "no result came back"
+    }
+    if {[catch {dict size $result}]} {
+        error "the result '$result' is not a dictionary"
+    }
+    if {[dict exists $result failed]} {
+        error [dict get $result failed]
+    }
+    foreach name {crossings width_out} {
+        if {![dict exists $result $name]} {
+            error "the result has no $name"
+        }
+    }
+    set crossings [dict get $result crossings]
+    set width_out [dict get $result width_out]
+    set excess [expr {[dict get $point width] - $cancel}]
+    if {![string is integer -strict $crossings] || $crossings < 0} {
+        error "crossings is '$crossings', not a count"
+    }
+    if {$crossings == 0} {
+        error [format "the output of a pulse %.4g ps above Wc never crossed" [expr {$excess*1e12}]]
+    }
+    if {![string is double -strict $width_out] || $width_out <= 0} {
+        error "the output width is '$width_out', not a positive time"
+    }
+    return [expr {$width_out / sqrt($excess)}]
+}
+
+proc feint::idm::no_own_k {node round reason} {
+    return [dict merge $node [dict create no_own_k $reason own_rounds $round undecided "no own k, $reason"]]
+}
+
+# Tolerance of a bisected node from its own k
+proc feint::idm::node_own_tolerance {arc slew load polarity} {
+    variable cancel
+    set id [dict get $arc id]
+    set key [cancel_key $slew $load $polarity]
+    if {![dict exists $cancel $id $key]} {
+        error "no cancellation width of $id at $key"
+    }
+    set node [dict get $cancel $id $key]
+    held_width $id $key $node
+    if {[dict exists $node no_own_k]} {
+        error "$id at $key has no own k, [dict get $node no_own_k]"
+    }
+    if {![dict exists $node own_tolerance]} {
+        error "$id at $key has no own k, it had no run at u = 0.005 Wc"
+    }
+    return [dict get $node own_tolerance]
 }
 
 # Points by arc id and key, each with an optional 'full' bracket to bisect
@@ -641,7 +820,7 @@ proc feint::idm::refine_cancels {kit arcs limit {bisector feint::idm::bisect_nod
                 set own {}
                 foreach cell [dict get $unchecked $entry] {
                     lassign [dict get $cell centre] slew load
-                    set tolerance [node_tolerance $model $slew $load $polarity]
+                    set tolerance [node_own_tolerance $arc $slew $load $polarity]
                     set error [expr {[feint::table::interpolate $table $slew $load] - [cancel_width $arc $slew $load $polarity]}]
                     set miss [expr {abs($error) / $tolerance}]
                     if {abs($error) > $tolerance} {
@@ -679,7 +858,6 @@ proc feint::idm::refine_cancels {kit arcs limit {bisector feint::idm::bisect_nod
             if {![refining [dict get $arc id] $polarity]} {
                 continue
             }
-            set model [dict get $models [dict get $arc id]]
             try {
                 set table [cancel_table $arc [arc_grid $arc $polarity] $polarity]
                 set misses {1 1}
@@ -689,7 +867,7 @@ proc feint::idm::refine_cancels {kit arcs limit {bisector feint::idm::bisect_nod
                         lassign [dict get $cell $edge] edge_slew edge_load
                         set error [expr {[feint::table::interpolate $table $edge_slew $edge_load] \
                             - [cancel_width $arc $edge_slew $edge_load $polarity]}]
-                        lappend misses [expr {abs($error) > [node_tolerance $model $edge_slew $edge_load $polarity]}]
+                        lappend misses [expr {abs($error) > [node_own_tolerance $arc $edge_slew $edge_load $polarity]}]
                     }
                 }
                 foreach breakpoint [cell_breakpoints $cell {*}$misses] {
@@ -748,10 +926,10 @@ proc feint::idm::half_step_all {kit arcs models halver} {
     }
 }
 
-# Old grid's Wc less the bisected one at a node, with the node's tolerance
-proc feint::idm::old_error {arc old_table model slew load polarity} {
+# Old grid's Wc less the bisected one at a node, with the node's own tolerance
+proc feint::idm::old_error {arc old_table slew load polarity} {
     return [list [expr {[feint::table::interpolate $old_table $slew $load] - [cancel_width $arc $slew $load $polarity]}] \
-        [node_tolerance $model $slew $load $polarity]]
+        [node_own_tolerance $arc $slew $load $polarity]]
 }
 
 # New Wc lines: the nodes that missed cells read are bisected, then each
@@ -851,11 +1029,10 @@ proc feint::idm::grow_cancels {kit lines models bisector} {
             set entry [dict get $walk entry]
             lassign $entry arc polarity
             lassign [lindex [dict get $walk on] [dict get $walk at]] slew load
-            set model [dict get $models [dict get $arc id]]
 
             # A node whose bisection failed ends its walk; the grid that
             # holds it stops refining when it is next read
-            if {[catch {old_error $arc [dict get $old_tables $entry] $model $slew $load $polarity} found]} {
+            if {[catch {old_error $arc [dict get $old_tables $entry] $slew $load $polarity} found]} {
                 continue
             }
             lassign $found error tolerance
@@ -874,11 +1051,10 @@ proc feint::idm::grow_cancels {kit lines models bisector} {
         set entry [dict get $line entry]
         lassign $entry arc polarity
         set id [dict get $arc id]
-        set model [dict get $models $id]
         set fresh {}
         foreach point [dict values [dict get $bisected $entry]] {
             lassign $point slew load
-            if {[catch {old_error $arc [dict get $old_tables $entry] $model $slew $load $polarity} found]} {
+            if {[catch {old_error $arc [dict get $old_tables $entry] $slew $load $polarity} found]} {
                 set found [list failed $found]
             }
             set known [expr {[dict exists $old_errors $id $polarity] ? [dict get $old_errors $id $polarity] : {}}]
@@ -940,9 +1116,9 @@ proc feint::idm::half_step_nodes {kit requests models {runner feint::idm::bisect
             || ![dict get $result bracket_ok]} {
             continue
         }
-        # A node whose tolerance the model cannot give, because a channel
-        # about it failed, cannot be checked and stays undecided
-        if {[catch {node_tolerance [dict get $models $id] $slew $load $polarity} tolerance]} {
+        # A node without its own k has no tolerance, cannot be checked and
+        # stays undecided
+        if {[catch {node_own_tolerance $arc $slew $load $polarity} tolerance]} {
             dict set result undecided "no tolerance for the run at half the step: $tolerance"
             dict set cancel $id $key $result
             continue
@@ -1129,8 +1305,8 @@ proc feint::idm::curve_probe_points {kit arc slew load} {
     return $points
 }
 
-# Worst ratio of a probe's pulses to half the bound, predicted with the
-# probe's own Wc so that only the curve is judged
+# Worst ratio of a probe's pulses to the curve share of the allowance,
+# predicted with the probe's own Wc so that only the curve is judged
 proc feint::idm::curve_miss {model probe} {
     variable curve_share
     set worst 0.0
@@ -1144,7 +1320,7 @@ proc feint::idm::curve_miss {model probe} {
 
 # Curve nodes bisected again to a fifth of their own tolerance, then the
 # channels refitted: at s = 0.1 a Wc error of a twentieth of a picosecond
-# already moves a steep arc's output by half the allowance
+# already moves a steep arc's output by a third of the allowance
 proc feint::idm::tighten {kit arcs} {
     variable channels
     set requests {}
@@ -1152,7 +1328,8 @@ proc feint::idm::tighten {kit arcs} {
         lassign $node arc slew load polarity
         set channel [dict get $channels [dict get $arc id] [point_key $slew $load $polarity]]
         if {[dict get $channel status] eq "ok" && [dict get $channel k] ne ""} {
-            lappend requests [list $arc $slew $load $polarity [wc_tolerance [dict get $channel k] [dict get $channel cancel]]]
+            lappend requests [list $arc $slew $load $polarity [wc_tolerance [dict get $channel k] [dict get $channel cancel]] \
+                "" 0 [dict get $channel k]]
         }
     }
     feint::runner::in_stage "curve nodes" {
@@ -1284,7 +1461,7 @@ proc feint::idm::refine_curves {kit arcs limit} {
                 if {[llength $own] > 0} {
                     dict set missed $id $own
                 }
-                feint::progress [format "refine curve: %s round %d, %d of %d cells probed miss, worst %.2f times half the bound" \
+                feint::progress [format "refine curve: %s round %d, %d of %d cells probed miss, worst %.2f times the curve share" \
                     $id $round [llength $own] [llength [dict get $unchecked $id]] $worst]
             } on error {message} {
                 stop_refining $id curve $message
@@ -1588,14 +1765,14 @@ proc feint::idm::refine_report {kit arcs} {
     set lines [list "FEINT refined grids at [dict get $kit corner]" "" \
         "Breakpoints of each arc's curve grid and of the Wc grid of each pulse polarity, the cells whose" \
         "breakpoint the limit of [set feint::idm::refine_limit] an axis refused, and the Wc nodes left undecided" \
-        "by their runs at half, a quarter and an eighth of the step. New nodes of a curve grid are sampled" \
-        "where a missed cell reads them and filled from the grid before elsewhere; new nodes of a Wc grid are" \
-        "bisected where a missed cell reads them and outward along their line, and filled elsewhere. Curve" \
-        "cells passed over are those whose bilinear and cubic estimates agree; of those that agree, one in" \
-        "[set feint::idm::probe_every] by place is probed all the same, and a miss among them refutes the estimate" \
-        "of its arc in that round, whose other agreeing cells are then probed too and counted as refuted." \
-        "Then every cell at the limit, with Wc at its corners, and the old grid's error at every bisected" \
-        "Wc node." "" \
+        "by their runs at half, a quarter and an eighth of the step or without their own k. New nodes of a" \
+        "curve grid are sampled where a missed cell reads them and filled from the grid before elsewhere; new" \
+        "nodes of a Wc grid are bisected where a missed cell reads them and outward along their line, and" \
+        "filled elsewhere. Curve cells passed over are those whose bilinear and cubic estimates agree; of those" \
+        "that agree, one in [set feint::idm::probe_every] by place is probed all the same, and a miss among them refutes" \
+        "the estimate of its arc in that round, whose other agreeing cells are then probed too and counted as" \
+        "refuted. Then every cell at the limit, with Wc at its corners, the old grid's error at every bisected" \
+        "Wc node, and the own k of every bisection read against a tolerance." "" \
         [format "%-22s %-6s %6s %6s %8s %9s %8s %7s %7s %12s" arc grid slews loads "at limit" undecided \
             "new real" filled "passed" "sample/miss/refuted"]]
     set cells {}
@@ -1632,7 +1809,7 @@ proc feint::idm::refine_report {kit arcs} {
         }
     }
     lappend lines "" "Cells at the limit" {*}[expr {[llength $cells] ? $cells : [list none]}]
-    lappend lines "" "Old error at bisected Wc nodes: the old grid's Wc less the bisected one, over the node's tolerance"
+    lappend lines "" "Old error at bisected Wc nodes: the old grid's Wc less the bisected one, over the node's own tolerance"
     set errors 0
     foreach arc $arcs {
         set id [dict get $arc id]
@@ -1658,6 +1835,7 @@ proc feint::idm::refine_report {kit arcs} {
     if {$errors == 0} {
         lappend lines none
     }
+    lappend lines {*}[own_lines $arcs]
     lappend lines "" "Grids whose refinement stopped on a failed node or channel"
     set stopped 0
     foreach arc $arcs {
@@ -1675,6 +1853,74 @@ proc feint::idm::refine_report {kit arcs} {
     set path [file join $feint::build reports refine_[dict get $kit corner].txt]
     feint::write_file $path $lines
     return $path
+}
+
+# Own k of every bisection of the arcs, beside the guess it replaced
+proc feint::idm::own_lines {arcs} {
+    variable cancel
+    set lines [list "" \
+        "Own k of each Wc bisection, at nodes, cell midpoints and probes: k from one run 0.5 % above its Wc at its" \
+        "step, in ps per square-root ps, and the tolerance that k gives, beside the k and tolerance guessed for its" \
+        "first bisection. 'again' marks a node bisected once more to its own tolerance, 'short' one whose last" \
+        "bisection is still coarser than its own tolerance asks, and a node without own k is undecided."]
+    set listed 0
+    foreach arc $arcs {
+        set id [dict get $arc id]
+        if {![dict exists $cancel $id]} {
+            continue
+        }
+        set found [dict create high {} low {}]
+        dict for {key node} [dict get $cancel $id] {
+            if {[dict exists $node own_rounds]} {
+                dict lappend found [dict get $node polarity] [list [dict get $node slew] [dict get $node load] $node]
+            }
+        }
+        dict for {polarity nodes} $found {
+            if {[llength $nodes] == 0} {
+                continue
+            }
+            set counts [dict create own 0 again 0 short 0 none 0]
+            set rows {}
+            foreach item [lsort -real -index 0 [lsort -real -index 1 $nodes]] {
+                lassign $item slew load node
+                lappend rows [own_line $id $node]
+                if {[dict exists $node no_own_k]} {
+                    dict incr counts none
+                    continue
+                }
+                dict incr counts own
+                if {[dict get $node own_rounds] > 1} {
+                    dict incr counts again
+                }
+                if {![dict get $node own_met]} {
+                    dict incr counts short
+                }
+            }
+            lappend lines [format "%-22s %-6s %d with own k, %d bisected again, %d short, %d without own k" \
+                $id $polarity {*}[dict values $counts]] {*}$rows
+            incr listed
+        }
+    }
+    if {$listed == 0} {
+        lappend lines none
+    }
+    return $lines
+}
+
+proc feint::idm::own_line {id node} {
+    set place [format "%-22s %-6s slew %8.4g ps load %8.4g fF" $id [dict get $node polarity] \
+        [expr {[dict get $node slew]*1e12}] [expr {[dict get $node load]*1e15}]]
+    if {[dict exists $node no_own_k]} {
+        return "$place no own k, [dict get $node no_own_k]"
+    }
+    set guess_k [expr {[dict exists $node guess_k] && [string is double -strict [dict get $node guess_k]] \
+        ? [format %.2f [expr {[dict get $node guess_k]*1e6}]] : "-"}]
+    set guess_tolerance [expr {[dict exists $node guess_tolerance] && [string is double -strict [dict get $node guess_tolerance]] \
+        ? [format %.4f [expr {[dict get $node guess_tolerance]*1e12}]] : "-"}]
+    set marks [concat [expr {[dict get $node own_rounds] > 1 ? "again" : ""}] [expr {[dict get $node own_met] ? "" : "short"}]]
+    return [string trimright [format "%s Wc %9.3f ps k %7.2f guess %7s tolerance %7.4f ps guess %7s ps %s" $place \
+        [expr {[dict get $node width]*1e12}] [expr {[dict get $node own_k]*1e6}] $guess_k \
+        [expr {[dict get $node own_tolerance]*1e12}] $guess_tolerance [join $marks " "]]]
 }
 
 proc feint::idm::limit_line {arc which cell axis} {
