@@ -1913,10 +1913,14 @@ proc feint::idm::own_line {id node} {
     if {[dict exists $node no_own_k]} {
         return "$place no own k, [dict get $node no_own_k]"
     }
-    set guess_k [expr {[dict exists $node guess_k] && [string is double -strict [dict get $node guess_k]] \
-        ? [format %.2f [expr {[dict get $node guess_k]*1e6}]] : "-"}]
-    set guess_tolerance [expr {[dict exists $node guess_tolerance] && [string is double -strict [dict get $node guess_tolerance]] \
-        ? [format %.4f [expr {[dict get $node guess_tolerance]*1e12}]] : "-"}]
+    set guess_k -
+    if {[dict exists $node guess_k] && [string is double -strict [dict get $node guess_k]]} {
+        set guess_k [format %.2f [expr {[dict get $node guess_k]*1e6}]]
+    }
+    set guess_tolerance -
+    if {[dict exists $node guess_tolerance] && [string is double -strict [dict get $node guess_tolerance]]} {
+        set guess_tolerance [format %.4f [expr {[dict get $node guess_tolerance]*1e12}]]
+    }
     set marks [concat [expr {[dict get $node own_rounds] > 1 ? "again" : ""}] [expr {[dict get $node own_met] ? "" : "short"}]]
     return [string trimright [format "%s Wc %9.3f ps k %7.2f guess %7s tolerance %7.4f ps guess %7s ps %s" $place \
         [expr {[dict get $node width]*1e12}] [expr {[dict get $node own_k]*1e6}] $guess_k \
