@@ -125,12 +125,12 @@ at a fresh draw of 24 points an arc.
    * - R14
      - high
      - Probe 7 fitted five models at the 5 by 5 template points of 16 arcs and judged them at 192 fresh points. The exp-channel missed 111 of them, up to 104 times the bound. A table of the measured output width in s = sqrt((Wi - Wc)/D) missed no long point and 4 of 64 middle ones, but 42 of 64 near points, where Wc interpolated on the template was off by a median of 1.7 ps while the output grew by 1.4 to 17 ps a picosecond of input.
-     - The degradation channel is written: eight pulses a point and polarity, y read by a monotone cubic in s, Wc and y bilinear between points, d1 and d2 from the static tables. The exp-channel is fitted to the same runs and reported beside it, and both template grids are refined (R17, R18, R21).
+     - The degradation channel is written: eight pulses a point and polarity, y read by a monotone cubic in s and bilinear between points, Wc by a monotone cubic between points (R24), d1 and d2 from the static tables. The exp-channel is fitted to the same runs and reported beside it, and both template grids are refined (R17, R18, R21).
      - degradation.test: channel-pair-by-hand, cubic-monotone-steep-step, table-last-interval-both-axes, row-unlisted-miss; method.test; ``[[spec]]`` row unseen_points; reports/pulse_tt.md.
    * - R17
      - high
      - or2_2 A->X cancels a high pulse at 21 ps and 2.0 fF at Wc = 59.4 ps, and just above it Wo is about 50.5 sqrt(Wi - Wc) ps. A Wc error of 0.25 ps moves the output by 8 to 10 ps at 0.5 ps above Wc, where the allowance is 2 ps.
-     - Each Wc node gets a tolerance from its onset steepness k, the Wc error that moves the output by half the allowance at 0.5 % above Wc. It is bisected to a fifth of that, with a step of at most twenty tolerances, and again at half the step, then at a quarter and an eighth while two successive runs differ by more than the tolerance; a node whose runs never agree is undecided and its arc misses (B11). Near unseen points run twice, at the step and at half of it, and a point whose two outputs differ by more than a quarter of the allowance is undecided. The spread of Wc over step and reltol on the CI arcs is measured by flows/resolution.tcl.
+     - Each Wc node gets a tolerance from its onset steepness k, the Wc error that moves the output by a third of the allowance at 0.5 % above Wc (R28), with k from its own run (R29). It is bisected to a fifth of that, with a step of at most twenty tolerances, and again at half the step, then at a quarter and an eighth while two successive runs differ by more than the tolerance; a node whose runs never agree is undecided and its arc misses (B11). Near unseen points run twice, at the step and at half of it, and a point whose two outputs differ by more than a quarter of the allowance is undecided. The spread of Wc over step and reltol on the CI arcs is measured by flows/resolution.tcl.
      - refine.test: tolerance-by-hand, tolerance-steeper-tighter, refine-undecided-node-fails, half-step-eighth-decides, half-step-eighth-disagrees; degradation.test: judge-undecided-or-empty and decided-quarter-allowance; the resolution study and the near points of the main job on all 16 arcs in reports/pulse_tt.md, sections 5 and 6.
    * - R18
      - high
@@ -152,6 +152,16 @@ at a fresh draw of 24 points an arc.
      - On refined 16 by 16 Wc grids of the two CI arcs, with nodes held out against their own tolerance, bilinear interpolation put 29 to 34 % of held-out nodes within tolerance on 9 by 9 subsets, and the failing or2_2:A->X point at 36.8 tolerances. Where Wc bends, a bilinear grid needs a breakpoint at nearly every node.
      - Wc is read by a monotone cubic along each axis (Fritsch-Carlson, tensor product, linear axes) in every reader: prediction, unseen comparison, midpoint checks, old errors and filled nodes. It reads the cell and one node either side, and a failed side node narrows its window. The unseen draw still places its widths from the template's bilinear Wc, so that its points stay as drawn. At a sharp kink the cells beside the kink miss too, because the tangent there mixes both sides, so the grid reaches its limit with the kink in a wider cell than bilinear Wc gave.
      - degradation.test: wc-cubic-monotone-both-axes, wc-cubic-step-no-overshoot, wc-cubic-on-node, wc-cubic-two-nodes-bilinear, wc-cubic-outside-linear, wc-cubic-failed-side-node, wc-cubic-garbled-node, and table-last-interval-both-axes against a hand calculation; refine.test: refine-kink-slew-only.
+   * - R28
+     - high
+     - nor2_1:A->Y at 60 ps and 13.9 fF, nearest unseen width u = 0.53 ps, Wo = 31.3 ps, allowance 2 ps: a Wc error just inside its tolerance moved Wo by 1.0 ps, a curve error just inside its check by another 1.0 ps, and the rerun was accepted within 0.5 ps, so a point could be 2.5 ps off while every check held.
+     - The allowance is shared before any grid is refined: a third to the Wc error (the Wc tolerance), a third to the curve against its own bisected Wc (the curve probe's threshold), and a tenth to the agreement of a run with its rerun at half the step. The three shares are named settings of the refinement.
+     - refine.test: shares-inside-sum-inside, with each part at 0.99 and 1.01 of its share, tolerance-by-hand and curve-miss-past-share.
+   * - R29
+     - medium
+     - Wc nodes and midpoints were bisections without onset samples, so their tolerance rested on an interpolated k. On or2_2:A->X at 21 ps and 2.0 fF (Wc = 59.5 ps, k = 50) its own k gives 0.022 ps; a k of 7 gives 0.177 ps, and an error that size moves Wo by 7.1 ps.
+     - Every Wc bisection, at a node, a cell centre or a curve probe, adds one run at u = 0.005 Wc at its own step and takes its tolerance from the k of that run. A node first bisected to the interpolated k's tolerance is bisected once more where its own is tighter, and a centre decided by two pulses is checked by two pulses again at the tighter distance. A node whose own run fails or never crosses has no k and is undecided. The refinement report lists each bisection's own and guessed k and tolerance.
+     - refine.test: own-k-tolerance-inverse (unequal k in both orders), own-k-bisected-again (0.99 and 1.01 of the limit met), own-k-once-more-only, own-k-held-node-reads-k, own-k-failed-run, own-k-failed-deck, own-k-report, half-step-own-tolerance, half-step-no-own-k and centre-two-pulses; pulse.test: pulse-collect-each-keeps-others. On inv_1:A->Y with ``-limit 6`` the own-k runs were 211 of 1916 refinement transients (11 %), in a scratch run of commit 1691d41 pinned to two cores.
    * - R25
      - high
      - CI on 2 cores took 6511 s on commit a95e6c3 and 7072 s on caf1176 against the 60-minute limit, before the macro, the timed paths and the circuits add their runs, and the main job cost about 1,560 core-minutes at one corner.
