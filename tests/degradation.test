@@ -317,11 +317,92 @@ test judge-past-ps {an error just past 2 ps where 5 % is smaller is over the bou
     list [expr {[feint::idm::judge $entry 22.01e-12] > 1}] [expr {[feint::idm::judge $entry 21.99e-12] > 1}]
 } -result {1 0}
 
-test decided-quarter-allowance {a half-step run off by more than a quarter of the allowance is undecided} -body {
-    # 100 ps: allowance 5 ps, quarter 1.25 ps; 20 ps: allowance 2 ps, quarter 0.5 ps
-    list [feint::idm::decided 101.26e-12 100e-12] [feint::idm::decided 101.24e-12 100e-12] \
-        [feint::idm::decided 20.51e-12 20e-12] [feint::idm::decided 19.51e-12 20e-12]
+test decided-tenth-allowance {a finer run off by more than a tenth of its allowance disagrees, above or below} -body {
+    # 100 ps: allowance 5 ps, tenth 0.5 ps; 20 ps: allowance 2 ps, tenth 0.2 ps
+    list [feint::idm::decided 100.51e-12 100e-12] [feint::idm::decided 100.49e-12 100e-12] \
+        [feint::idm::decided 19.79e-12 20e-12] [feint::idm::decided 19.81e-12 20e-12]
 } -result {0 1 0 1}
+
+test decided-garbled-width {a word for a width fails} -body {
+    feint::idm::decided 100e-12 none
+} -returnCodes error -match glob -result {*non-numeric*}
+
+###########################################################################
+# Near point ladder
+###########################################################################
+
+test ladder-tenth-each-step {the last two runs just inside a tenth of the allowance decide the point at the half, quarter and eighth step; just past it the point goes on, and after the eighth is undecided} -body {
+    # The finest run is 100 ps, allowance 5 ps, tenth 0.5 ps
+    set found {}
+    foreach earlier {{} {103} {106 103}} {
+        foreach last {100.49 100.51 99.51 99.49} {
+            lappend found [feint::idm::ladder_state [lmap width [concat $earlier $last 100] {expr {$width * 1e-12}}]]
+        }
+    }
+    set found
+} -result {decided more decided more decided more decided more decided undecided decided undecided}
+
+test ladder-one-run {a single run goes on to half the step} -body {
+    feint::idm::ladder_state {100e-12}
+} -result more
+
+# Measuring command standing in for ngspice: each point carries its widths
+# in ps by step, coarsest first, and its own step as base; the fraction of
+# each run asked and each batch are kept
+proc ladder_measure {kit jobs} {
+    incr ::ladder_batches
+    set found {}
+    foreach job $jobs {
+        set results {}
+        foreach point [lindex $job 2] {
+            set at [expr {int(round(log([dict get $point base] / [dict get $point step]) / log(2)))}]
+            dict lappend ::ladder_asked [dict get $point name] $at
+            set width [lindex [dict get $point widths] $at]
+            lappend results [dict create width_in 150e-12 width_out [expr {$width eq "" ? "" : $width * 1e-12}]]
+        }
+        lappend found $results
+    }
+    return $found
+}
+
+proc ladder_point {name region widths} {
+    return [dict create name $name region $region step 2e-12 base 2e-12 widths $widths \
+        slew 50e-12 load 5e-15 polarity high]
+}
+
+proc ladder_run {points} {
+    set ::ladder_batches 0
+    set ::ladder_asked [dict create]
+    set results [lindex [feint::idm::unseen_runs {} [list [list cell arc $points]] ladder_measure] 0]
+    set found [list $::ladder_batches $::ladder_asked]
+    foreach result $results {
+        set runs {}
+        if {[dict exists $result runs]} {
+            set runs [lmap run [dict get $result runs] {format "%.3g:%.5g" [expr {[lindex $run 0]*1e12}] [expr {[lindex $run 1]*1e12}]}]
+        }
+        lappend found [list [format %.5g [expr {[dict get $result width_out]*1e12}]] \
+            [expr {[dict exists $result decided] ? [dict get $result decided] : "-"}] $runs]
+    }
+    return $found
+}
+
+test ladder-stops-when-runs-agree {a near point stops at the first two successive runs that agree and is judged at the finer; one that never agrees runs to an eighth and is undecided; other points run once} -body {
+    ladder_run [list [ladder_point quarter near {100 98 97.6 97.55}] [ladder_point middle middle {150}] \
+        [ladder_point half near {100 99.6}] [ladder_point never near {100 98 96 94}]]
+} -result {3 {quarter {0 1 2} middle 0 half {0 1} never {0 1 2 3}} {97.6 1 {2:100 1:98 0.5:97.6}} {150 - {}} {99.6 1 {2:100 1:99.6}} {94 0 {2:100 1:98 0.5:96 0.25:94}}}
+
+test ladder-missing-result {a batch that gives back fewer results than it asked fails} -body {
+    proc short_measure {kit jobs} {
+        return [list [lrange [lindex [ladder_measure $kit $jobs] 0] 1 end]]
+    }
+    set ::ladder_asked [dict create]
+    feint::idm::unseen_runs {} [list [list cell arc [list [ladder_point one near {100 99}]]]] short_measure
+} -returnCodes error -result {unseen points: 2 runs asked, 1 results came back}
+
+test ladder-garbled-width {a run without a width fails} -body {
+    set ::ladder_asked [dict create]
+    feint::idm::unseen_runs {} [list [list cell arc [list [ladder_point one near {100}]]]] ladder_measure
+} -returnCodes error -result {unseen points: the run at slew 50 ps, load 5 fF, high pulse gave no output width}
 
 test region-worst-both-orders {the worst of each region and over all is found in either order} -body {
     set entries {

@@ -4,6 +4,9 @@
 
 namespace eval feint::idm {
     variable unseen_format "# feint unseen points, format 1"
+
+    # Steps of a near point's runs, as fractions of its Wc bisection's step
+    variable ladder_steps {1.0 0.5 0.25 0.125}
 }
 
 feint::define_cmd_args "fe_compare" {[-arc name] -spice [-unseen count] [-histogram]}
@@ -43,7 +46,7 @@ proc fe_compare {args} {
 # Twelve points an arc: slews and loads strictly between template breakpoints,
 # three in the last interval of each axis, and widths in three regions. Near
 # widths are placed from a cancellation width bisected at the point itself,
-# which the model never reads.
+# which the model never reads, and run at that bisection's step.
 proc feint::idm::unseen_points {kit arc count} {
     variable templates
     variable polarities
@@ -67,7 +70,7 @@ proc feint::idm::unseen_points {kit arc count} {
         set polarity [lindex $polarities [expr {$index % 2}]]
         lappend draws [list $slew $load $polarity]
         if {[lindex $regions [expr {$index % 3}]] eq "near"} {
-            lappend bisections $index [bisection_point [static_at $arc $slew $load] $slew $load $polarity]
+            lappend bisections $index [near_bisection $arc $slew $load $polarity]
         }
     }
 
@@ -92,6 +95,7 @@ proc feint::idm::unseen_points {kit arc count} {
         set found [lindex [feint::pulse::bisect_jobs $kit [list [list [dict get $arc cell] $arc [dict values $bisections]]] \
             -resolution $resolution -steps $bisect_steps] 0]
         foreach index [dict keys $bisections] result $found {
+            set result [dict merge [dict get $bisections $index] $result]
             if {[catch {held_width "[dict get $arc id] unseen point $index" bisected $result} cancel]} {
                 dict set failures $index $cancel
             } else {
@@ -121,11 +125,27 @@ proc feint::idm::unseen_points {kit arc count} {
             middle { set width [expr {$near_high + [draw state] * ($long_low - $near_high)}] }
             long   { set width [expr {$long_low * (1.0 + 1.5 * [draw state])}] }
         }
-        lappend points [window $kit $values [dict create slew $slew load $load width $width \
+        set point [window $kit $values [dict create slew $slew load $load width $width \
             polarity $polarity kind unseen region $region cancel $cancel \
             bisected [expr {$region eq "near"}] first_delay $first]]
+        if {$region eq "near"} {
+            dict set point step [dict get $bisections $index step]
+        }
+        lappend points $point
     }
     return $points
+}
+
+# Bisection of a near point's own Wc as a node of the model's tolerance
+# there is bisected. Where the model gives no tolerance, because a channel
+# about the point failed, the point is bisected at its own step; the model
+# cannot predict it anyway.
+proc feint::idm::near_bisection {arc slew load polarity} {
+    set values [static_at $arc $slew $load]
+    if {[catch {node_tolerance [model_of $arc] $slew $load $polarity} tolerance]} {
+        return [bisection_point $values $slew $load $polarity]
+    }
+    return [node_point $values $slew $load $polarity $tolerance]
 }
 
 ###########################################################################
@@ -141,10 +161,25 @@ proc feint::idm::judge {entry predicted} {
     return [ratio $predicted [dict get $entry width_out]]
 }
 
-# A point whose run at half the step moves the output by more than a
-# quarter of the allowance is undecided
-proc feint::idm::decided {full half} {
-    return [expr {abs($full - $half) <= 0.25 * [allowed $half]}]
+# Two successive runs agree when the finer moves the output by at most a
+# tenth of its allowance
+proc feint::idm::decided {coarse fine} {
+    variable run_share
+    return [expr {abs($coarse - $fine) <= $run_share * [allowed $fine]}]
+}
+
+# State of a near point's ladder from its output widths so far, coarsest
+# first: decided when the last two agree, undecided when the eighth of the
+# step has run without that, and more otherwise
+proc feint::idm::ladder_state {widths} {
+    variable ladder_steps
+    if {[llength $widths] >= 2 && [decided [lindex $widths end-1] [lindex $widths end]]} {
+        return decided
+    }
+    if {[llength $widths] >= [llength $ladder_steps]} {
+        return undecided
+    }
+    return more
 }
 
 proc feint::idm::table_prediction {model entry} {
@@ -163,27 +198,16 @@ proc feint::idm::compare {kit arcs count} {
     set drawn [dict create]
     foreach arc $arcs {
         set points [feint::runner::in_stage "unseen points" {unseen_points $kit $arc $count}]
-        # Points placed, then the near ones again at half the step
-        set runs [placed_points $points]
-        foreach point $runs {
-            if {[dict get $point region] eq "near"} {
-                dict set point step [expr {[dict get $point step] / 2.0}]
-                dict set point kind half_step
-                lappend runs $point
-            }
-        }
-        lappend jobs [list [dict get $arc cell] $arc $runs]
+        lappend jobs [list [dict get $arc cell] $arc [placed_points $points]]
         dict set drawn [dict get $arc id] $points
     }
-    feint::progress "compare: [llength $jobs] arcs, $count unseen points each, near points twice"
-    set outputs [feint::runner::in_stage "unseen points" {feint::pulse::measure_jobs $kit $jobs}]
+    feint::progress "compare: [llength $jobs] arcs, $count unseen points each, near points at their Wc step and finer"
+    set outputs [feint::runner::in_stage "unseen points" {unseen_runs $kit $jobs}]
     foreach job $jobs results $outputs {
         lassign $job cell arc runs
         set id [dict get $arc id]
         set model [model_of $arc]
-        set placed [llength [placed_points [dict get $drawn $id]]]
-        set entries [unseen_entries $arc $model [dict get $drawn $id] [lrange $results 0 [expr {$placed - 1}]] \
-            [lrange $results $placed end]]
+        set entries [unseen_entries $arc $model [dict get $drawn $id] $results]
 
         set table [region_worst $entries table_ratio]
         set exp [region_worst $entries exp_ratio]
@@ -219,10 +243,92 @@ proc feint::idm::placed_points {points} {
     return [lmap point $points {expr {[dict exists $point failed] ? [continue] : $point}}]
 }
 
-# Entries of the unseen points with both channels' predictions
-proc feint::idm::unseen_entries {arc model points results halves} {
+# Runs of points as {cell arc points}. A near point runs at its own step and
+# at half of it, then at a quarter and an eighth while two successive runs
+# disagree. Its result is the finest run's, with runs as {step width} from
+# the coarsest and whether it was decided. Other points run once. The
+# measuring command is an argument, so that a test can stand in for ngspice.
+proc feint::idm::unseen_runs {kit jobs {measure feint::pulse::measure_jobs}} {
+    variable ladder_steps
+    set runs [dict create]
+
+    # Every point, and the near ones at half the step too, in one batch
+    set asked {}
+    for {set job_at 0} {$job_at < [llength $jobs]} {incr job_at} {
+        set points [lindex $jobs $job_at 2]
+        for {set at 0} {$at < [llength $points]} {incr at} {
+            set near [expr {[dict get [lindex $points $at] region] eq "near"}]
+            foreach fraction [lrange $ladder_steps 0 $near] {
+                lappend asked [list $job_at $at $fraction]
+            }
+        }
+    }
+
+    # Then the near points whose last two runs disagree, a step finer a batch
+    set round 2
+    while {[llength $asked] > 0} {
+        set batch {}
+        set owners {}
+        for {set job_at 0} {$job_at < [llength $jobs]} {incr job_at} {
+            set job [lindex $jobs $job_at]
+            set chosen {}
+            foreach item $asked {
+                lassign $item owner at fraction
+                if {$owner == $job_at} {
+                    set point [lindex $job 2 $at]
+                    lappend chosen [dict replace $point step [expr {$fraction * [dict get $point step]}]]
+                    lappend owners [list $job_at $at]
+                }
+            }
+            if {[llength $chosen] > 0} {
+                lappend batch [lreplace $job 2 2 $chosen]
+            }
+        }
+        set results [concat {*}[{*}$measure $kit $batch]]
+        set points [concat {*}[lmap job $batch {lindex $job 2}]]
+        if {[llength $results] != [llength $points]} {
+            error "unseen points: [llength $points] runs asked, [llength $results] results came back"
+        }
+        foreach owner $owners point $points result $results {
+            if {![dict exists $result width_out] || ![string is double -strict [dict get $result width_out]]} {
+                error "unseen points: the run at [feint::pulse::describe $point] gave no output width"
+            }
+            dict lappend runs $owner [list [dict get $point step] $result]
+        }
+
+        set asked {}
+        if {$round < [llength $ladder_steps]} {
+            dict for {owner done} $runs {
+                if {[llength $done] > 1 && [ladder_state [lmap run $done {dict get [lindex $run 1] width_out}]] eq "more"} {
+                    lappend asked [list {*}$owner [lindex $ladder_steps $round]]
+                }
+            }
+        }
+        incr round
+    }
+
+    set found {}
+    for {set job_at 0} {$job_at < [llength $jobs]} {incr job_at} {
+        set own {}
+        for {set at 0} {$at < [llength [lindex $jobs $job_at 2]]} {incr at} {
+            set done [dict get $runs [list $job_at $at]]
+            set result [lindex $done end 1]
+            if {[llength $done] > 1} {
+                set widths [lmap run $done {dict get [lindex $run 1] width_out}]
+                dict set result runs [lmap run $done width $widths {list [lindex $run 0] $width}]
+                dict set result decided [expr {[ladder_state $widths] eq "decided"}]
+            }
+            lappend own $result
+        }
+        lappend found $own
+    }
+    return $found
+}
+
+# Entries of the unseen points with both channels' predictions. A near
+# point's result holds its runs and whether they decided it.
+proc feint::idm::unseen_entries {arc model points results} {
     set entries {}
-    set half_at 0
     set result_at 0
     foreach point $points {
         # A point that could not be placed is a miss of both channels
@@ -239,14 +345,7 @@ proc feint::idm::unseen_entries {arc model points results halves} {
         incr result_at
         set values [static_at $arc [dict get $point slew] [dict get $point load]]
         lassign [edge_delays $arc $values [dict get $point polarity]] d1 d2
-        set entry [dict merge $point $result [dict create d1 $d1 d2 $d2 decided 1]]
-        if {[dict get $point region] eq "near"} {
-            set half [lindex $halves $half_at]
-            incr half_at
-            dict set entry width_full [dict get $result width_out]
-            dict set entry width_out [dict get $half width_out]
-            dict set entry decided [decided [dict get $result width_out] [dict get $half width_out]]
-        }
+        set entry [dict merge $point [dict create decided 1] $result [dict create d1 $d1 d2 $d2]]
 
         # Degradation channel
         if {[catch {table_prediction $model $entry} predicted]} {
@@ -704,6 +803,8 @@ proc feint::idm::compare_report {kit arcs} {
         }
     }
 
+    lappend lines {*}[near_run_lines $arcs]
+
     lappend lines "" "Unseen points (widths in ps; k in ps per square-root ps)"
     foreach arc $arcs {
         foreach entry [dict get $compared [dict get $arc id] entries] {
@@ -735,6 +836,32 @@ proc feint::idm::compare_report {kit arcs} {
     }
     feint::write_file [file join $feint::build reports misses_pulse_$corner.txt] $rows
     return $path
+}
+
+# Runs of each near point from the step of its Wc bisection down, the
+# finest judged
+proc feint::idm::near_run_lines {arcs} {
+    variable compared
+    set lines [list "" "Near points by step: output width at the step of the point's Wc bisection and at each finer step," \
+        "coarsest first; the finest is judged, and a point whose runs never agree twice in a row within a" \
+        "tenth of the allowance is undecided (widths and steps in ps)"]
+    set count 0
+    foreach arc $arcs {
+        foreach entry [dict get $compared [dict get $arc id] entries] {
+            if {[dict get $entry region] ne "near" || ![dict exists $entry runs]} {
+                continue
+            }
+            lappend lines [format "%-22s %-4s slew %8.4g ps load %8.4g fF  %s%s" [dict get $arc id] [dict get $entry polarity] \
+                [expr {[dict get $entry slew]*1e12}] [expr {[dict get $entry load]*1e15}] \
+                [join [lmap run [dict get $entry runs] {format "%.3f at %.4f" [expr {[lindex $run 1]*1e12}] \
+                    [expr {[lindex $run 0]*1e12}]}] ", "] [expr {[dict get $entry decided] ? "" : "  undecided"}]]
+            incr count
+        }
+    }
+    if {$count == 0} {
+        lappend lines none
+    }
+    return $lines
 }
 
 # One histogram of error ratios a channel and arc

@@ -13,6 +13,7 @@ namespace eval feint::idm {
     variable axis_limit       16
     variable curve_checks     {0.1 0.7}
     variable curve_share      0.5
+    variable run_share        0.1
     variable onset_fraction   0.005
     variable tolerance_share  0.5
     variable node_divisor     5.0
@@ -36,6 +37,9 @@ namespace eval feint::idm {
     # this share of the allowance are not probed, but for one in probe_every
     variable estimate_share 0.25
     variable probe_every    4
+
+    # Curve probes whose run and rerun at half the step disagree, by arc
+    variable undecided_probes [dict create]
 }
 
 ###########################################################################
@@ -1112,7 +1116,8 @@ proc feint::idm::ends_found {point result} {
 # Curve grid
 ###########################################################################
 
-# Midpoint pulses of a cell: Wc bisected there and pulses at s = 0.1 and 0.7
+# Midpoint pulses of a cell: Wc bisected there and pulses at s = 0.1 and
+# 0.7, at the step of that bisection
 proc feint::idm::curve_probe_points {kit arc slew load} {
     variable curve_checks
     set values [static_at $arc $slew $load]
@@ -1120,13 +1125,56 @@ proc feint::idm::curve_probe_points {kit arc slew load} {
     foreach polarity {high low} {
         lassign [edge_delays $arc $values $polarity] d1 d2
         set cancel [cancel_width $arc $slew $load $polarity]
+        set step [bisection_step $arc $slew $load $polarity]
         set scale [expr {max(abs($d1), abs($d2))}]
         foreach s $curve_checks {
-            lappend points [window $kit $values [dict create slew $slew load $load polarity $polarity \
-                width [expr {$cancel + $s * $s * $scale}] kind probe cancel $cancel d1 $d1 d2 $d2]]
+            set point [window $kit $values [dict create slew $slew load $load polarity $polarity \
+                width [expr {$cancel + $s * $s * $scale}] kind probe check $s cancel $cancel d1 $d1 d2 $d2]]
+            dict set point step $step
+            lappend points $point
         }
     }
     return $points
+}
+
+# Entries of a probe's pulses from their runs at the bisection's step and
+# at half of it, given in pairs. The finer run is judged, and a pulse whose
+# two runs disagree is undecided.
+proc feint::idm::probe_entries {points results} {
+    set entries {}
+    foreach {point half} $points {coarse fine} $results {
+        set runs [list [list [dict get $point step] [dict get $coarse width_out]] \
+            [list [dict get $half step] [dict get $fine width_out]]]
+        lappend entries [dict merge $point $fine [dict create runs $runs \
+            decided [decided [dict get $coarse width_out] [dict get $fine width_out]]]]
+    }
+    return $entries
+}
+
+# Undecided where a pulse's two runs disagree, otherwise missed or passed
+# by its worst ratio to half the bound
+proc feint::idm::probe_state {model probe} {
+    foreach entry $probe {
+        if {![dict get $entry decided]} {
+            return [dict create state undecided miss ""]
+        }
+    }
+    set miss [curve_miss $model $probe]
+    return [dict create state [expr {$miss > 1.0 ? "missed" : "passed"}] miss $miss]
+}
+
+# An undecided probe of a cell, counted and kept for the report with the
+# runs of its pulses that disagree
+proc feint::idm::note_undecided {id cell place probe} {
+    variable undecided_probes
+    set runs {}
+    foreach entry $probe {
+        if {![dict get $entry decided]} {
+            lappend runs [list [dict get $entry polarity] [dict get $entry check] [dict get $entry runs]]
+        }
+    }
+    dict lappend undecided_probes $id [list [dict get $cell slews] [dict get $cell loads] $place $runs]
+    count_nodes $id curve undecided 1
 }
 
 # Worst ratio of a probe's pulses to half the bound, predicted with the
@@ -1157,6 +1205,9 @@ proc feint::idm::tighten {kit arcs} {
     }
     feint::runner::in_stage "curve nodes" {
         bisect_nodes $kit $requests
+    }
+    feint::runner::in_stage "curve samples" {
+        onset_reruns $kit $arcs
     }
     foreach arc $arcs {
         lassign [fit_table_arc $arc] found count
@@ -1203,8 +1254,9 @@ proc feint::idm::refine_curves {kit arcs limit} {
         }
         set active [lmap arc $active {expr {[refining [dict get $arc id] curve] ? $arc : [continue]}}]
 
-        # An estimate that one of its own sampled cells refutes is not
-        # trusted on that arc in this round, so its other cells are probed
+        # An estimate that one of its own sampled cells refutes, or leaves
+        # unconfirmed with an undecided probe, is not trusted on that arc in
+        # this round, so its other cells are probed
         set wanted {}
         foreach arc $active {
             set id [dict get $arc id]
@@ -1217,7 +1269,8 @@ proc feint::idm::refine_curves {kit arcs limit} {
                 if {[dict exists $unchecked $id]} {
                     foreach item [dict get $unchecked $id] {
                         lassign $item cell estimate
-                        if {[dict get $estimate agrees] && [curve_miss $model [dict get $probes $id [dict get $cell centre]]] > 1.0} {
+                        if {[dict get $estimate agrees]
+                                && [dict get [probe_state $model [dict get $probes $id [dict get $cell centre]]] state] ne "passed"} {
                             set refuted 1
                         }
                     }
@@ -1263,15 +1316,24 @@ proc feint::idm::refine_curves {kit arcs limit} {
                 set worst 0.0
                 foreach item [dict get $unchecked $id] {
                     lassign $item cell estimate
-                    set miss [curve_miss $model [dict get $probes $id [dict get $cell centre]]]
+                    set probe [dict get $probes $id [dict get $cell centre]]
+                    set judged [probe_state $model $probe]
+                    if {[dict get $estimate agrees]} {
+                        count_nodes $id curve estimate_probed 1
+                    }
+
+                    # An undecided centre neither passes nor adds a breakpoint
+                    if {[dict get $judged state] eq "undecided"} {
+                        set_check $id curve $cell [dict create state undecided]
+                        note_undecided $id $cell centre $probe
+                        continue
+                    }
+                    set miss [dict get $judged miss]
                     set worst [expr {max($worst, $miss)}]
                     set state [expr {$miss > 1.0 ? "missed" : "passed"}]
                     set_check $id curve $cell [dict create state $state miss $miss]
-                    if {[dict get $estimate agrees]} {
-                        count_nodes $id curve estimate_probed 1
-                        if {$miss > 1.0} {
-                            count_nodes $id curve estimate_missed 1
-                        }
+                    if {[dict get $estimate agrees] && $miss > 1.0} {
+                        count_nodes $id curve estimate_missed 1
                     }
                     if {$miss > 1.0} {
                         lappend own $cell
@@ -1313,8 +1375,14 @@ proc feint::idm::refine_curves {kit arcs limit} {
                     set misses {1 1}
                     if {!$at_limit} {
                         set misses {}
+                        # An undecided edge adds no axis of its own
                         foreach edge {slew_edge load_edge} {
-                            lappend misses [expr {[curve_miss $model [dict get $probes $id [dict get $cell $edge]]] > 1.0}]
+                            set probe [dict get $probes $id [dict get $cell $edge]]
+                            set state [dict get [probe_state $model $probe] state]
+                            if {$state eq "undecided"} {
+                                note_undecided $id $cell $edge $probe
+                            }
+                            lappend misses [expr {$state eq "missed"}]
                         }
                     }
                     foreach breakpoint [cell_breakpoints $cell {*}$misses] {
@@ -1537,12 +1605,15 @@ proc feint::idm::run_curve_probes {kit wanted} {
             dict unset jobs $id
         }
     }
+    # Each pulse at its bisection's step and again at half of it
     set list {}
     dict for {id by_point} $jobs {
         set arc [lindex [feint::cells::find_arcs $id] 0]
         set points {}
         dict for {point probe_points} $by_point {
-            lappend points {*}$probe_points
+            foreach probe_point $probe_points {
+                lappend points $probe_point [dict replace $probe_point step [expr {[dict get $probe_point step] / 2.0}]]
+            }
         }
         lappend list [list [dict get $arc cell] $arc $points]
     }
@@ -1550,8 +1621,8 @@ proc feint::idm::run_curve_probes {kit wanted} {
         lassign $job cell arc points
         set id [dict get $arc id]
         set found [dict create]
-        foreach point $points result $results {
-            dict lappend found [list [dict get $point slew] [dict get $point load]] [dict merge $point $result]
+        foreach entry [probe_entries $points $results] {
+            dict lappend found [list [dict get $entry slew] [dict get $entry load]] $entry
         }
         dict for {point entries} $found {
             dict set probes $id $point $entries
@@ -1592,8 +1663,9 @@ proc feint::idm::refine_report {kit arcs} {
         "where a missed cell reads them and filled from the grid before elsewhere; new nodes of a Wc grid are" \
         "bisected where a missed cell reads them and outward along their line, and filled elsewhere. Curve" \
         "cells passed over are those whose bilinear and cubic estimates agree; of those that agree, one in" \
-        "[set feint::idm::probe_every] by place is probed all the same, and a miss among them refutes the estimate" \
-        "of its arc in that round, whose other agreeing cells are then probed too and counted as refuted." \
+        "[set feint::idm::probe_every] by place is probed all the same, and a miss or an undecided probe among them" \
+        "refutes the estimate of its arc in that round, whose other agreeing cells are then probed too and" \
+        "counted as refuted." \
         "Then every cell at the limit, with Wc at its corners, and the old grid's error at every bisected" \
         "Wc node." "" \
         [format "%-22s %-6s %6s %6s %8s %9s %8s %7s %7s %12s" arc grid slews loads "at limit" undecided \
@@ -1658,6 +1730,7 @@ proc feint::idm::refine_report {kit arcs} {
     if {$errors == 0} {
         lappend lines none
     }
+    lappend lines {*}[undecided_probe_lines $arcs]
     lappend lines "" "Grids whose refinement stopped on a failed node or channel"
     set stopped 0
     foreach arc $arcs {
@@ -1697,4 +1770,39 @@ proc feint::idm::limit_line {arc which cell axis} {
     return [format "%-22s %-6s %-11s slew %s ps, load %s fF: Wc %s ps" [dict get $arc id] $which [join $axis ,] \
         [join [lmap value $slews {format %.4g [expr {$value*1e12}]}] ..] \
         [join [lmap value $loads {format %.4g [expr {$value*1e15}]}] ..] [join $widths " "]]
+}
+
+# Undecided curve probes by arc and cell, with the runs of each pulse that
+# disagree, and their count by arc
+proc feint::idm::undecided_probe_lines {arcs} {
+    variable undecided_probes
+    set lines [list "" "Curve probes undecided, whose pulse run at the step of the probe's Wc bisection and again at half" \
+        "of it moved by more than a tenth of the allowance; they neither pass nor add a breakpoint" \
+        [format "%-22s %-9s %-28s %s" arc place cell "pulse, s: output width at each step, ps"]]
+    set total 0
+    foreach arc $arcs {
+        set id [dict get $arc id]
+        if {![dict exists $undecided_probes $id]} {
+            continue
+        }
+        set items [dict get $undecided_probes $id]
+        foreach item $items {
+            lassign $item slews loads place runs
+            set cell [format "%s..%s ps, %s..%s fF" {*}[lmap value $slews {format %.4g [expr {$value*1e12}]}] \
+                {*}[lmap value $loads {format %.4g [expr {$value*1e15}]}]]
+            set texts {}
+            foreach run $runs {
+                lassign $run polarity check pairs
+                lappend texts [format "%s %.1f: %s" $polarity $check [join [lmap pair $pairs {
+                    format "%.3f at %.4f" [expr {[lindex $pair 1]*1e12}] [expr {[lindex $pair 0]*1e12}]}] ", "]]
+            }
+            lappend lines [format "%-22s %-9s %-28s %s" $id [string map {_ " "} $place] $cell [join $texts "; "]]
+        }
+        lappend lines [format "%-22s %d undecided" $id [llength $items]]
+        incr total [llength $items]
+    }
+    if {$total == 0} {
+        lappend lines none
+    }
+    return $lines
 }

@@ -92,8 +92,12 @@ proc feint::idm::sample {kit arcs count} {
                 }
                 foreach entry $widths {
                     lassign $entry width kind
-                    lappend points [window $kit $values [dict create slew $slew load $load width $width \
+                    set point [window $kit $values [dict create slew $slew load $load width $width \
                         polarity $polarity kind $kind]]
+                    if {$kind eq "onset"} {
+                        dict set point step [bisection_step $arc $slew $load $polarity]
+                    }
+                    lappend points $point
                 }
             }
         }
@@ -143,6 +147,81 @@ proc feint::idm::window {kit values point} {
     dict set point stop [expr {$feint::pulse::start + 2.0 * $ramp + [dict get $point width] + [settle $values]}]
     dict set point step [step $values]
     return $point
+}
+
+# Step of the Wc bisection at a point, which the pulses read against that
+# Wc run at: a coarser step moves a pulse's own cancellation by tenths of a
+# ps, and so its output by several ps just above Wc
+proc feint::idm::bisection_step {arc slew load polarity} {
+    variable cancel
+    set id [dict get $arc id]
+    set key [point_key $slew $load $polarity]
+    if {![dict exists $cancel $id $key step]} {
+        error "$id has no step of a Wc bisection at $key"
+    }
+    return [dict get $cancel $id $key step]
+}
+
+# Onset samples of curve nodes whose Wc was bisected again at another step
+# since they ran, placed on the new Wc and run at its step; the spread
+# samples stay
+proc feint::idm::onset_reruns {kit arcs} {
+    variable samples
+    set jobs {}
+    foreach arc $arcs {
+        set id [dict get $arc id]
+        set points {}
+        foreach node [curve_nodes [list $arc]] {
+            lassign [lrange $node 1 end] slew load polarity
+            set key [point_key $slew $load $polarity]
+            if {![dict exists $samples $id 9 $key] || [catch {cancel_width $arc $slew $load $polarity} cancel]} {
+                continue
+            }
+            set step [bisection_step $arc $slew $load $polarity]
+            set stale 0
+            foreach entry [dict get $samples $id 9 $key] {
+                if {[dict exists $entry kind] && [dict get $entry kind] eq "onset"
+                        && abs([dict get $entry step] - $step) > 1e-9 * $step} {
+                    set stale 1
+                }
+            }
+            if {!$stale} {
+                continue
+            }
+            set values [static_at $arc $slew $load]
+            lassign [edge_delays $arc $values $polarity] first second
+            foreach entry [table_widths $cancel [expr {max(abs($first), abs($second))}]] {
+                lassign $entry width kind
+                if {$kind eq "onset"} {
+                    set point [window $kit $values [dict create slew $slew load $load width $width \
+                        polarity $polarity kind $kind]]
+                    lappend points [dict replace $point step $step]
+                }
+            }
+        }
+        if {[llength $points] > 0} {
+            lappend jobs [list [dict get $arc cell] $arc $points]
+        }
+    }
+    if {[llength $jobs] == 0} {
+        return
+    }
+    feint::progress "sample: [tcl::mathop::+ {*}[lmap job $jobs {llength [lindex $job 2]}]] onset pulses again at the step of their node's new Wc bisection"
+    foreach job $jobs results [feint::pulse::measure_jobs $kit $jobs] {
+        lassign $job cell arc points
+        set id [dict get $arc id]
+        set fresh [dict create]
+        foreach point $points result $results {
+            dict lappend fresh [point_key [dict get $point slew] [dict get $point load] [dict get $point polarity]] \
+                [dict merge $point $result]
+        }
+        dict for {key onsets} $fresh {
+            set kept [lmap entry [dict get $samples $id 9 $key] {
+                expr {[dict exists $entry kind] && [dict get $entry kind] eq "onset" ? [continue] : $entry}
+            }]
+            dict set samples $id 9 $key [concat $onsets $kept]
+        }
+    }
 }
 
 proc feint::idm::samples_of {id count key} {
