@@ -1151,20 +1151,26 @@ proc feint::idm::probe_entries {points results} {
     return $entries
 }
 
-# Undecided where a pulse's two runs disagree, otherwise missed or passed
-# by its worst ratio to half the bound
+# State of a probe's pulses by their worst ratio to half the bound: missed
+# when a decided pulse misses, undecided when none does and a pulse's two
+# runs disagree, and passed otherwise. An undecided pulse neither passes
+# nor adds a breakpoint, so the other polarity's miss still counts.
 proc feint::idm::probe_state {model probe} {
-    foreach entry $probe {
-        if {![dict get $entry decided]} {
-            return [dict create state undecided miss ""]
-        }
+    set decided [lmap entry $probe {expr {[dict get $entry decided] ? $entry : [continue]}}]
+    set open [expr {[llength $probe] - [llength $decided]}]
+    set miss [expr {[llength $decided] > 0 ? [curve_miss $model $decided] : 0.0}]
+    if {$miss > 1.0} {
+        set state missed
+    } elseif {$open > 0} {
+        set state undecided
+    } else {
+        set state passed
     }
-    set miss [curve_miss $model $probe]
-    return [dict create state [expr {$miss > 1.0 ? "missed" : "passed"}] miss $miss]
+    return [dict create state $state miss $miss undecided $open]
 }
 
-# An undecided probe of a cell, counted and kept for the report with the
-# runs of its pulses that disagree
+# Undecided pulses of a probe, counted and kept for the report by cell with
+# their runs
 proc feint::idm::note_undecided {id cell place probe} {
     variable undecided_probes
     set runs {}
@@ -1173,8 +1179,11 @@ proc feint::idm::note_undecided {id cell place probe} {
             lappend runs [list [dict get $entry polarity] [dict get $entry check] [dict get $entry runs]]
         }
     }
+    if {[llength $runs] == 0} {
+        return
+    }
     dict lappend undecided_probes $id [list [dict get $cell slews] [dict get $cell loads] $place $runs]
-    count_nodes $id curve undecided 1
+    count_nodes $id curve undecided [llength $runs]
 }
 
 # Worst ratio of a probe's pulses to half the bound, predicted with the
@@ -1322,10 +1331,10 @@ proc feint::idm::refine_curves {kit arcs limit} {
                         count_nodes $id curve estimate_probed 1
                     }
 
-                    # An undecided centre neither passes nor adds a breakpoint
+                    # A centre whose only misses are undecided neither passes nor adds a breakpoint
+                    note_undecided $id $cell centre $probe
                     if {[dict get $judged state] eq "undecided"} {
                         set_check $id curve $cell [dict create state undecided]
-                        note_undecided $id $cell centre $probe
                         continue
                     }
                     set miss [dict get $judged miss]
@@ -1378,11 +1387,8 @@ proc feint::idm::refine_curves {kit arcs limit} {
                         # An undecided edge adds no axis of its own
                         foreach edge {slew_edge load_edge} {
                             set probe [dict get $probes $id [dict get $cell $edge]]
-                            set state [dict get [probe_state $model $probe] state]
-                            if {$state eq "undecided"} {
-                                note_undecided $id $cell $edge $probe
-                            }
-                            lappend misses [expr {$state eq "missed"}]
+                            note_undecided $id $cell $edge $probe
+                            lappend misses [expr {[dict get [probe_state $model $probe] state] eq "missed"}]
                         }
                     }
                     foreach breakpoint [cell_breakpoints $cell {*}$misses] {
@@ -1776,8 +1782,9 @@ proc feint::idm::limit_line {arc which cell axis} {
 # disagree, and their count by arc
 proc feint::idm::undecided_probe_lines {arcs} {
     variable undecided_probes
-    set lines [list "" "Curve probes undecided, whose pulse run at the step of the probe's Wc bisection and again at half" \
-        "of it moved by more than a tenth of the allowance; they neither pass nor add a breakpoint" \
+    set lines [list "" "Curve probe pulses undecided, whose run at the step of the probe's Wc bisection and again at half" \
+        "of it differ by more than a tenth of the allowance; they neither pass nor add a breakpoint, and a cell" \
+        "whose other pulses hold is left undecided" \
         [format "%-22s %-9s %-28s %s" arc place cell "pulse, s: output width at each step, ps"]]
     set total 0
     foreach arc $arcs {
@@ -1798,8 +1805,9 @@ proc feint::idm::undecided_probe_lines {arcs} {
             }
             lappend lines [format "%-22s %-9s %-28s %s" $id [string map {_ " "} $place] $cell [join $texts "; "]]
         }
-        lappend lines [format "%-22s %d undecided" $id [llength $items]]
-        incr total [llength $items]
+        set count [tcl::mathop::+ {*}[lmap item $items {llength [lindex $item 3]}]]
+        lappend lines [format "%-22s %d undecided pulses" $id $count]
+        incr total $count
     }
     if {$total == 0} {
         lappend lines none
