@@ -1785,7 +1785,7 @@ proc feint::idm::undecided_probe_lines {arcs} {
     set lines [list "" "Curve probe pulses undecided, whose run at the step of the probe's Wc bisection and again at half" \
         "of it differ by more than a tenth of the allowance; they neither pass nor add a breakpoint, and a cell" \
         "whose other pulses hold is left undecided" \
-        [format "%-22s %-9s %-28s %s" arc place cell "pulse, s: output width at each step, ps"]]
+        [format "%-22s %-9s %-32s %s" arc place cell "pulse, s: output width at each step, ps"]]
     set total 0
     foreach arc $arcs {
         set id [dict get $arc id]
@@ -1803,7 +1803,7 @@ proc feint::idm::undecided_probe_lines {arcs} {
                 lappend texts [format "%s %.1f: %s" $polarity $check [join [lmap pair $pairs {
                     format "%.3f at %.4f" [expr {[lindex $pair 1]*1e12}] [expr {[lindex $pair 0]*1e12}]}] ", "]]
             }
-            lappend lines [format "%-22s %-9s %-28s %s" $id [string map {_ " "} $place] $cell [join $texts "; "]]
+            lappend lines [format "%-22s %-9s %-32s %s" $id [string map {_ " "} $place] $cell [join $texts "; "]]
         }
         set count [tcl::mathop::+ {*}[lmap item $items {llength [lindex $item 3]}]]
         lappend lines [format "%-22s %d undecided pulses" $id $count]
