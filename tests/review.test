@@ -337,14 +337,14 @@ test compare-review-missing-file {fe_compare with a missing review case fails} -
     fe_compare -arc inv_1:A->Y -spice -review [file join $cases_dir no_review_points.txt]
 } -cleanup release_compare -returnCodes error -match glob -result {review points */no_review_points.txt is missing}
 
-test compare-review-near-half-step {review points run beside the unseen points, and near points of both sets again at half the step} -setup hold_compare -body {
+test compare-review-near-half-step {review points run beside the unseen points, and near points of both sets again at half the step, where their two runs agree} -setup hold_compare -body {
     compare_with 0.5 0.5
     set counts [dict create]
     foreach run $::runs {
         dict incr counts [join $run :]
     }
     lsort -stride 2 [dict get $counts]
-} -cleanup release_compare -result {review:half_step 2 review:review 4 unseen:half_step 2 unseen:unseen 6}
+} -cleanup release_compare -result {review:review 6 unseen:unseen 8}
 
 test compare-review-miss-unseen-pass {a review point that misses fails an arc whose unseen points pass} -setup hold_compare -body {
     compare_with 0.5 2.0

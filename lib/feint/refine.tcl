@@ -40,6 +40,9 @@ namespace eval feint::idm {
     # this share of the allowance are not probed, but for one in probe_every
     variable estimate_share 0.25
     variable probe_every    4
+
+    # Curve probes whose run and rerun at half the step disagree, by arc
+    variable undecided_probes [dict create]
 }
 
 ###########################################################################
@@ -1378,7 +1381,8 @@ proc feint::idm::ends_found {point result} {
 # Curve grid
 ###########################################################################
 
-# Midpoint pulses of a cell: Wc bisected there and pulses at s = 0.1 and 0.7
+# Midpoint pulses of a cell: Wc bisected there and pulses at s = 0.1 and
+# 0.7, at the step of that bisection
 proc feint::idm::curve_probe_points {kit arc slew load} {
     variable curve_checks
     set values [static_at $arc $slew $load]
@@ -1386,13 +1390,65 @@ proc feint::idm::curve_probe_points {kit arc slew load} {
     foreach polarity {high low} {
         lassign [edge_delays $arc $values $polarity] d1 d2
         set cancel [cancel_width $arc $slew $load $polarity]
+        set step [bisection_step $arc $slew $load $polarity]
         set scale [expr {max(abs($d1), abs($d2))}]
         foreach s $curve_checks {
-            lappend points [window $kit $values [dict create slew $slew load $load polarity $polarity \
-                width [expr {$cancel + $s * $s * $scale}] kind probe cancel $cancel d1 $d1 d2 $d2]]
+            set point [window $kit $values [dict create slew $slew load $load polarity $polarity \
+                width [expr {$cancel + $s * $s * $scale}] kind probe check $s cancel $cancel d1 $d1 d2 $d2]]
+            dict set point step $step
+            lappend points $point
         }
     }
     return $points
+}
+
+# Entries of a probe's pulses from their runs at the bisection's step and
+# at half of it, given in pairs. The finer run is judged, and a pulse whose
+# two runs disagree is undecided.
+proc feint::idm::probe_entries {points results} {
+    set entries {}
+    foreach {point half} $points {coarse fine} $results {
+        set runs [list [list [dict get $point step] [dict get $coarse width_out]] \
+            [list [dict get $half step] [dict get $fine width_out]]]
+        lappend entries [dict merge $point $fine [dict create runs $runs \
+            decided [decided [dict get $coarse width_out] [dict get $fine width_out]]]]
+    }
+    return $entries
+}
+
+# State of a probe's pulses by their worst ratio to the curve share: missed
+# when a decided pulse misses, undecided when none does and a pulse's two
+# runs disagree, and passed otherwise. An undecided pulse neither passes
+# nor adds a breakpoint, so the other polarity's miss still counts.
+proc feint::idm::probe_state {model probe} {
+    set decided [lmap entry $probe {expr {[dict get $entry decided] ? $entry : [continue]}}]
+    set open [expr {[llength $probe] - [llength $decided]}]
+    set miss [expr {[llength $decided] > 0 ? [curve_miss $model $decided] : 0.0}]
+    if {$miss > 1.0} {
+        set state missed
+    } elseif {$open > 0} {
+        set state undecided
+    } else {
+        set state passed
+    }
+    return [dict create state $state miss $miss undecided $open]
+}
+
+# Undecided pulses of a probe, counted and kept for the report by cell with
+# their runs
+proc feint::idm::note_undecided {id cell place probe} {
+    variable undecided_probes
+    set runs {}
+    foreach entry $probe {
+        if {![dict get $entry decided]} {
+            lappend runs [list [dict get $entry polarity] [dict get $entry check] [dict get $entry runs]]
+        }
+    }
+    if {[llength $runs] == 0} {
+        return
+    }
+    dict lappend undecided_probes $id [list [dict get $cell slews] [dict get $cell loads] $place $runs]
+    count_nodes $id curve undecided [llength $runs]
 }
 
 # Worst ratio of a probe's pulses to the curve share of the allowance,
@@ -1424,6 +1480,9 @@ proc feint::idm::tighten {kit arcs} {
     }
     feint::runner::in_stage "curve nodes" {
         bisect_nodes $kit $requests
+    }
+    feint::runner::in_stage "curve samples" {
+        onset_reruns $kit $arcs
     }
     foreach arc $arcs {
         lassign [fit_table_arc $arc] found count
@@ -1470,8 +1529,9 @@ proc feint::idm::refine_curves {kit arcs limit} {
         }
         set active [lmap arc $active {expr {[refining [dict get $arc id] curve] ? $arc : [continue]}}]
 
-        # An estimate that one of its own sampled cells refutes is not
-        # trusted on that arc in this round, so its other cells are probed
+        # An estimate that one of its own sampled cells refutes, or leaves
+        # unconfirmed with an undecided probe, is not trusted on that arc in
+        # this round, so its other cells are probed
         set wanted {}
         foreach arc $active {
             set id [dict get $arc id]
@@ -1484,7 +1544,8 @@ proc feint::idm::refine_curves {kit arcs limit} {
                 if {[dict exists $unchecked $id]} {
                     foreach item [dict get $unchecked $id] {
                         lassign $item cell estimate
-                        if {[dict get $estimate agrees] && [curve_miss $model [dict get $probes $id [dict get $cell centre]]] > 1.0} {
+                        if {[dict get $estimate agrees]
+                                && [dict get [probe_state $model [dict get $probes $id [dict get $cell centre]]] state] ne "passed"} {
                             set refuted 1
                         }
                     }
@@ -1530,15 +1591,24 @@ proc feint::idm::refine_curves {kit arcs limit} {
                 set worst 0.0
                 foreach item [dict get $unchecked $id] {
                     lassign $item cell estimate
-                    set miss [curve_miss $model [dict get $probes $id [dict get $cell centre]]]
+                    set probe [dict get $probes $id [dict get $cell centre]]
+                    set judged [probe_state $model $probe]
+                    if {[dict get $estimate agrees]} {
+                        count_nodes $id curve estimate_probed 1
+                    }
+
+                    # A centre whose only misses are undecided neither passes nor adds a breakpoint
+                    note_undecided $id $cell centre $probe
+                    if {[dict get $judged state] eq "undecided"} {
+                        set_check $id curve $cell [dict create state undecided]
+                        continue
+                    }
+                    set miss [dict get $judged miss]
                     set worst [expr {max($worst, $miss)}]
                     set state [expr {$miss > 1.0 ? "missed" : "passed"}]
                     set_check $id curve $cell [dict create state $state miss $miss]
-                    if {[dict get $estimate agrees]} {
-                        count_nodes $id curve estimate_probed 1
-                        if {$miss > 1.0} {
-                            count_nodes $id curve estimate_missed 1
-                        }
+                    if {[dict get $estimate agrees] && $miss > 1.0} {
+                        count_nodes $id curve estimate_missed 1
                     }
                     if {$miss > 1.0} {
                         lappend own $cell
@@ -1580,8 +1650,11 @@ proc feint::idm::refine_curves {kit arcs limit} {
                     set misses {1 1}
                     if {!$at_limit} {
                         set misses {}
+                        # An undecided edge adds no axis of its own
                         foreach edge {slew_edge load_edge} {
-                            lappend misses [expr {[curve_miss $model [dict get $probes $id [dict get $cell $edge]]] > 1.0}]
+                            set probe [dict get $probes $id [dict get $cell $edge]]
+                            note_undecided $id $cell $edge $probe
+                            lappend misses [expr {[dict get [probe_state $model $probe] state] eq "missed"}]
                         }
                     }
                     foreach breakpoint [cell_breakpoints $cell {*}$misses] {
@@ -1804,12 +1877,15 @@ proc feint::idm::run_curve_probes {kit wanted} {
             dict unset jobs $id
         }
     }
+    # Each pulse at its bisection's step and again at half of it
     set list {}
     dict for {id by_point} $jobs {
         set arc [lindex [feint::cells::find_arcs $id] 0]
         set points {}
         dict for {point probe_points} $by_point {
-            lappend points {*}$probe_points
+            foreach probe_point $probe_points {
+                lappend points $probe_point [dict replace $probe_point step [expr {[dict get $probe_point step] / 2.0}]]
+            }
         }
         lappend list [list [dict get $arc cell] $arc $points]
     }
@@ -1817,8 +1893,8 @@ proc feint::idm::run_curve_probes {kit wanted} {
         lassign $job cell arc points
         set id [dict get $arc id]
         set found [dict create]
-        foreach point $points result $results {
-            dict lappend found [list [dict get $point slew] [dict get $point load]] [dict merge $point $result]
+        foreach entry [probe_entries $points $results] {
+            dict lappend found [list [dict get $entry slew] [dict get $entry load]] $entry
         }
         dict for {point entries} $found {
             dict set probes $id $point $entries
@@ -1859,12 +1935,12 @@ proc feint::idm::refine_report {kit arcs} {
         "curve grid are sampled where a missed cell reads them and filled from the grid before elsewhere; new" \
         "nodes of a Wc grid are bisected where a missed cell reads them and outward along their line, and" \
         "filled elsewhere. Curve cells passed over are those whose bilinear and cubic estimates agree; of those" \
-        "that agree, one in [set feint::idm::probe_every] by place is probed all the same, and a miss among them refutes" \
-        "the estimate of its arc in that round, whose other agreeing cells are then probed too and counted as" \
-        "refuted. A Wc grid's passed column counts the cell centres that two pulses a tolerance either side" \
-        "of the interpolated Wc decided without a bisection. Then every cell at the limit, with Wc at its" \
-        "corners, the old grid's error at every bisected Wc node, and the own k of every bisection read" \
-        "against a tolerance." "" \
+        "that agree, one in [set feint::idm::probe_every] by place is probed all the same, and a miss or an undecided" \
+        "probe among them refutes the estimate of its arc in that round, whose other agreeing cells are then" \
+        "probed too and counted as refuted. A Wc grid's passed column counts the cell centres that two pulses" \
+        "a tolerance either side of the interpolated Wc decided without a bisection. Then every cell at the" \
+        "limit, with Wc at its corners, the old grid's error at every bisected Wc node, the own k of every" \
+        "bisection read against a tolerance, and the undecided probe pulses." "" \
         [format "%-22s %-6s %6s %6s %8s %9s %8s %7s %7s %12s" arc grid slews loads "at limit" undecided \
             "new real" filled "passed" "sample/miss/refuted"]]
     set cells {}
@@ -1928,6 +2004,7 @@ proc feint::idm::refine_report {kit arcs} {
         lappend lines none
     }
     lappend lines {*}[own_lines $arcs]
+    lappend lines {*}[undecided_probe_lines $arcs]
     lappend lines "" "Grids whose refinement stopped on a failed node or channel"
     set stopped 0
     foreach arc $arcs {
@@ -2039,4 +2116,41 @@ proc feint::idm::limit_line {arc which cell axis} {
     return [format "%-22s %-6s %-11s slew %s ps, load %s fF: Wc %s ps" [dict get $arc id] $which [join $axis ,] \
         [join [lmap value $slews {format %.4g [expr {$value*1e12}]}] ..] \
         [join [lmap value $loads {format %.4g [expr {$value*1e15}]}] ..] [join $widths " "]]
+}
+
+# Undecided curve probes by arc and cell, with the runs of each pulse that
+# disagree, and their count by arc
+proc feint::idm::undecided_probe_lines {arcs} {
+    variable undecided_probes
+    set lines [list "" "Curve probe pulses undecided, whose run at the step of the probe's Wc bisection and again at half" \
+        "of it differ by more than a tenth of the allowance; they neither pass nor add a breakpoint, and a cell" \
+        "whose other pulses hold is left undecided" \
+        [format "%-22s %-9s %-32s %s" arc place cell "pulse, s: output width at each step, ps"]]
+    set total 0
+    foreach arc $arcs {
+        set id [dict get $arc id]
+        if {![dict exists $undecided_probes $id]} {
+            continue
+        }
+        set items [dict get $undecided_probes $id]
+        foreach item $items {
+            lassign $item slews loads place runs
+            set cell [format "%s..%s ps, %s..%s fF" {*}[lmap value $slews {format %.4g [expr {$value*1e12}]}] \
+                {*}[lmap value $loads {format %.4g [expr {$value*1e15}]}]]
+            set texts {}
+            foreach run $runs {
+                lassign $run polarity check pairs
+                lappend texts [format "%s %.1f: %s" $polarity $check [join [lmap pair $pairs {
+                    format "%.3f at %.4f" [expr {[lindex $pair 1]*1e12}] [expr {[lindex $pair 0]*1e12}]}] ", "]]
+            }
+            lappend lines [format "%-22s %-9s %-32s %s" $id [string map {_ " "} $place] $cell [join $texts "; "]]
+        }
+        set count [tcl::mathop::+ {*}[lmap item $items {llength [lindex $item 3]}]]
+        lappend lines [format "%-22s %d undecided pulses" $id $count]
+        incr total $count
+    }
+    if {$total == 0} {
+        lappend lines none
+    }
+    return $lines
 }
