@@ -346,6 +346,22 @@ test compare-review-near-half-step {review points run beside the unseen points, 
     lsort -stride 2 [dict get $counts]
 } -cleanup release_compare -result {review:review 6 unseen:unseen 8}
 
+test compare-review-near-bisected-again {a near review point's Wc is bisected at the point again and it runs at that bisection's step; other points keep the case's Wc} -setup hold_compare -body {
+    # Every Wc of the case 1 ps above the surface, which the bisections stand in for
+    set case [feint::idm::read_review $::case_path]
+    dict set case inv_1:A->Y [lmap point [dict get $case inv_1:A->Y] {
+        dict set point cancel [expr {[dict get $point cancel] + 1e-12}]
+    }]
+    set found {}
+    foreach point [feint::idm::with_review $::kit $::arc {} $case] {
+        set surface [surface_wc [dict get $point slew] [dict get $point load] [dict get $point polarity]]
+        set own [feint::idm::near_bisection $::arc [dict get $point slew] [dict get $point load] [dict get $point polarity]]
+        lappend found [list [dict get $point region] [format %.3f [expr {([dict get $point cancel] - $surface) * 1e12}]] \
+            [expr {[dict get $point step] == [dict get $own step]}]]
+    }
+    set found
+} -cleanup release_compare -result {{near 0.000 1} {middle 1.000 1} {long 1.000 1} {near 0.000 1}}
+
 test compare-review-miss-unseen-pass {a review point that misses fails an arc whose unseen points pass} -setup hold_compare -body {
     compare_with 0.5 2.0
 } -cleanup release_compare -result {0 2.00 review 0.50 2.00}
