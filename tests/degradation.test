@@ -298,6 +298,15 @@ test table-last-interval-both-axes {Wc inside the last slew and load intervals i
         [format %.6g [expr {[feint::idm::table_width $wide_model 87.5e-12 16.25e-15 high 70e-12 100e-12 [expr {$cancel + 25e-12}]] * 1e12}]]
 } -result {67.1798 95.4554}
 
+test wc-bilinear-beside-cubic {the bilinear Wc reported beside the cubic's reads the same nodes, and a failed corner fails it} -body {
+    # Weights 0.1875 0.5625 0.0625 0.1875: 47*0.1875 + 60*0.5625 + 78*0.0625 + 96*0.1875 = 65.4375 ps
+    set cancels [dict get $wide_model cancels]
+    dict set cancels high nodes [feint::idm::point_key 200e-12 20e-15 high] [dict create status failed reason "not bisected"]
+    set spoiled [dict replace $wide_model cancels $cancels]
+    list [ps [feint::idm::model_cancel_bilinear $wide_model 87.5e-12 16.25e-15 high]] \
+        [catch {feint::idm::model_cancel_bilinear $spoiled 87.5e-12 16.25e-15 high} message] $message
+} -result {65.4375 1 {no Wc at node 2.000000e-10,2.000000e-14,high}}
+
 test table-first-interval-both-axes {Wc inside the first slew and load intervals is the monotone cubic of the nodes, y is bilinear in the corners} -body {
     # Wc 36.2800 ps from an independent Fritsch-Carlson computation of the same nodes
     # y(0.5) = -0.60*0.1875 - 0.55*0.5625 - 0.45*0.0625 - 0.40*0.1875 = -0.525

@@ -640,6 +640,7 @@ proc feint::idm::unseen_entries {arc model points results} {
             set own [table_width $model $slew $load $polarity $d1 $d2 [dict get $entry width_in] [dict get $point cancel]]
             dict set entry k [model_steepness $model $slew $load $polarity]
             dict set entry cancel_error [expr {$interpolated - [dict get $point cancel]}]
+            dict set entry bilinear_error [expr {[model_cancel_bilinear $model $slew $load $polarity] - [dict get $point cancel]}]
             dict set entry share [wc_share [dict get $entry table_predicted] $own [dict get $entry width_out]]
         }
         lappend entries $entry
@@ -1075,17 +1076,18 @@ proc feint::idm::compare_report {kit arcs} {
         lappend lines $row
     }
 
-    lappend lines "" "Near points: onset steepness k, Wc interpolated less Wc bisected at the point, share of the error that it explains"
+    lappend lines "" "Near points: onset steepness k, Wc interpolated less Wc bisected at the point by the cubic and, at the same nodes, bilinearly, share of the error that the cubic's explains"
     foreach arc $arcs {
         foreach entry [dict get $compared [dict get $arc id] entries] {
             if {[dict get $entry region] ne "near" || ![dict exists $entry k]} {
                 continue
             }
             set k [dict get $entry k]
-            lappend lines [format "%-22s %-6s %-4s slew %8.4g ps load %8.4g fF Wc %9.4g ps  k %6s  Wc error %8.3f ps  share %6.2f  ratio %s" \
+            lappend lines [format "%-22s %-6s %-4s slew %8.4g ps load %8.4g fF Wc %9.4g ps  k %6s  Wc error %8.3f ps  bilinear %8.3f ps  share %6.2f  ratio %s" \
                 [dict get $arc id] [dict get $entry set] [dict get $entry polarity] [expr {[dict get $entry slew]*1e12}] [expr {[dict get $entry load]*1e15}] \
                 [expr {[dict get $entry cancel]*1e12}] [expr {$k eq "" ? "-" : [format %.3g [expr {$k*1e6}]]}] \
-                [expr {[dict get $entry cancel_error]*1e12}] [dict get $entry share] [ratio_text [dict get $entry table_ratio]]]
+                [expr {[dict get $entry cancel_error]*1e12}] [expr {[dict get $entry bilinear_error]*1e12}] \
+                [dict get $entry share] [ratio_text [dict get $entry table_ratio]]]
         }
     }
 

@@ -438,6 +438,22 @@ proc feint::idm::model_cancel {model slew load polarity} {
     return [grid_cubic $slews $loads [list feint::idm::node_width $grid $polarity] $slew $load]
 }
 
+# Bilinear Wc between the same nodes, reported beside the cubic's error
+proc feint::idm::model_cancel_bilinear {model slew load polarity} {
+    set grid [dict get $model cancels $polarity]
+    set cancel 0.0
+    foreach corner [grid_corners [dict get $grid slews] [dict get $grid loads] $slew $load] {
+        lassign $corner s l weight
+        set width [node_width $grid $polarity [lsearch -exact -real [dict get $grid slews] $s] \
+            [lsearch -exact -real [dict get $grid loads] $l]]
+        if {$width eq ""} {
+            error "no Wc at node [point_key $s $l $polarity]"
+        }
+        set cancel [expr {$cancel + $weight * $width}]
+    }
+    return $cancel
+}
+
 # Wc of a node by its indices, or an empty string where it failed
 proc feint::idm::node_width {grid polarity i j} {
     set key [point_key [lindex [dict get $grid slews] $i] [lindex [dict get $grid loads] $j] $polarity]

@@ -373,7 +373,15 @@ proc fe_refine_template {args} {
         feint::idm::bisect_nodes $kit $requests
     }
     feint::idm::half_step_all $kit $arcs $models feint::idm::half_step_nodes
+
+    # A curve node bisected again above has its onset samples run at its
+    # new step, and every channel is fitted to its node's last Wc
+    feint::runner::in_stage "curve samples" {
+        feint::idm::onset_reruns $kit $arcs
+    }
     foreach arc $arcs {
+        lassign [feint::idm::fit_table_arc $arc] found count
+        dict set feint::idm::channels [dict get $arc id] $found
         feint::idm::write_channels $arc [feint::idm::channel_path $kit $arc]
     }
     set path [feint::idm::refine_report $kit $arcs]

@@ -274,7 +274,8 @@ proc feint::report::pulse_report {corner reports wall_seconds {origin ""}} {
         "\`\`\`" {*}[dict get $sections {Curve grid by round}] "\`\`\`"
     lappend lines "" "## 5. Near Points" "" \
         "Each near point gives the onset steepness k of Wo = k sqrt(Wi - Wc), the error of the interpolated cancellation\
-        width against the one bisected at the point, and the share of the point's error that this Wc error explains." "" \
+        width against the one bisected at the point, by the monotone cubic that the model reads and bilinearly at the\
+        same nodes, and the share of the point's error that the cubic's Wc error explains." "" \
         "\`\`\`" {*}[dict get $sections {Near points}] "\`\`\`"
     return [join $lines \n]
 }
