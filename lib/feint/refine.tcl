@@ -1104,6 +1104,7 @@ proc feint::idm::grow_cancels {kit lines models bisector} {
     }
 
     # Outward, one node a walk and batch
+    set unjudged [dict create]
     while {[llength $walks] > 0} {
         set requests {}
         set stepping {}
@@ -1111,8 +1112,15 @@ proc feint::idm::grow_cancels {kit lines models bisector} {
             set entry [dict get $walk entry]
             lassign $entry arc polarity
             set point [lindex [dict get $walk on] [dict get $walk at]]
-            if {[dict exists $bisected $entry [node_name {*}$point]]
-                    || [catch {node_request $arc [dict get $models [dict get $arc id]] {*}$point $polarity} request]} {
+            if {[dict exists $bisected $entry [node_name {*}$point]] || [dict exists $unjudged $entry [node_name {*}$point]]} {
+                continue
+            }
+
+            # A node whose tolerance the model cannot give is neither bisected
+            # nor filled, so that the cells about it fail, and its grid stops
+            if {[catch {node_request $arc [dict get $models [dict get $arc id]] {*}$point $polarity} request]} {
+                dict set unjudged $entry [node_name {*}$point] 1
+                stop_refining [dict get $arc id] $polarity "the outward walk of a new line has no tolerance at a node: $request"
                 continue
             }
             dict set bisected $entry [node_name {*}$point] $point
@@ -1164,7 +1172,7 @@ proc feint::idm::grow_cancels {kit lines models bisector} {
         }
         set fills 0
         foreach point [concat [dict get $line read] [dict get $line rest]] {
-            if {![dict exists $bisected $entry [node_name {*}$point]]} {
+            if {![dict exists $bisected $entry [node_name {*}$point]] && ![dict exists $unjudged $entry [node_name {*}$point]]} {
                 dict set filled $id $polarity [node_name {*}$point] \
                     [cancel_between [dict get $old_tables $entry] {*}$point]
                 incr fills
@@ -1212,6 +1220,11 @@ proc feint::idm::half_step_nodes {kit requests models {runner feint::idm::bisect
         lassign $request arc slew load polarity
         set id [dict get $arc id]
         set key [cancel_key $slew $load $polarity]
+
+        # A node never bisected fails in the model as it is
+        if {![dict exists $cancel $id $key]} {
+            continue
+        }
         set result [dict get $cancel $id $key]
         if {[dict exists $result half_ends] || [dict exists $result half_width] || [dict exists $result undecided] \
             || ![dict get $result bracket_ok]} {
