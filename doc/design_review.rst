@@ -147,11 +147,21 @@ at a fresh draw of 24 points an arc.
      - A curve check at s = 0.2 only lies above the whole near region at 16 of the probe's 64 near points. OpenSTA keeps an unconditioned timing group enabled beside conditioned ones by default.
      - The curve grid's midpoint check runs at s = 0.1 and s = 0.7 for both polarities, with the midpoint's own bisected Wc, so that it judges the curve alone. Timed paths are not built yet.
      - refine.test: curve-miss-past-half-bound and curve-miss-worst-both-orders; the curve grids of the main job in reports/pulse_tt.md, section 3. Timed paths wait in pending row ``timed_paths``.
+   * - R23
+     - high
+     - A fresh draw of 24 points an arc (seed 20261221) left 4 of 48 near points of the CI arcs undecided. On nor2_1:A->Y, written as passing, the point at 27.84 ps and 74.4 fF (Wi = 1.044 Wc) gave 101.2 ps at half the step against a prediction of 107.3 ps, 1.21 times the allowance, and its Wc error explained none of it. Wc nodes were bisected at a fine step, while near samples and near unseen points ran at the point's own.
+     - A node's onset samples, each curve probe and each near point run at the step of the Wc bisection they are read against. A near point runs again at half that step, then at a quarter and an eighth while two successive runs differ by more than a tenth of the allowance, and one whose runs never agree is undecided and fails its arc. The draw's points are a fixed case in tests/cases/, judged with each arc's 12 points through the same sign-off row, and an arc judged without them fails that row. A diagnostic run outside the repository on the CI build of commit 4b1c39c found that at the nearest node's step the point at 27.84 ps settles at 99.7 ps, while the prediction (106.9 ps) follows the run at the point's own step, so the channel's onset samples carried the same step error.
+     - degradation.test: decided-tenth-allowance, ladder-tenth-each-step, ladder-stops-when-runs-agree, ladder-missing-result and ladder-garbled-width; refine.test: onset-samples-at-bisection-step, onset-rerun-after-new-bisection, unseen-near-at-bisection-step and unseen-undecided-near-fails-arc; review.test: the reader's failures, compare-review-near-bisected-again and compare-review-miss-unseen-pass; degradation.test: row-arc-without-review.
    * - R24
      - high
      - On refined 16 by 16 Wc grids of the two CI arcs, with nodes held out against their own tolerance, bilinear interpolation put 29 to 34 % of held-out nodes within tolerance on 9 by 9 subsets, and the failing or2_2:A->X point at 36.8 tolerances. Where Wc bends, a bilinear grid needs a breakpoint at nearly every node.
      - Wc is read by a monotone cubic along each axis (Fritsch-Carlson, tensor product, linear axes) in every reader: prediction, unseen comparison, midpoint checks, old errors and filled nodes. It reads the cell and one node either side, and a failed side node narrows its window. The unseen draw still places its widths from the template's bilinear Wc, so that its points stay as drawn. At a sharp kink the cells beside the kink miss too, because the tangent there mixes both sides, so the grid reaches its limit with the kink in a wider cell than bilinear Wc gave.
      - degradation.test: wc-cubic-monotone-both-axes, wc-cubic-step-no-overshoot, wc-cubic-on-node, wc-cubic-two-nodes-bilinear, wc-cubic-outside-linear, wc-cubic-failed-side-node, wc-cubic-garbled-node, and table-last-interval-both-axes against a hand calculation; refine.test: refine-kink-slew-only.
+   * - R27
+     - high
+     - The curve check at s = 0.1 ran at the point's default step. On nor2_1:A->Y at 60 ps and 13.9 fF (k = 43) the probe lies 0.85 to 1.5 ps above Wc, where a 0.2 ps shift of the pulse's own cancellation moves Wo by 3.4 to 4.4 ps, more than the check's threshold, so step error added breakpoints or hid a miss.
+     - Each probe's pulses run at the step of the Wc bisection at its own point and again at half of it. A pulse whose two runs differ by more than a tenth of the allowance is undecided; a probe whose only misses are undecided neither passes nor adds a breakpoint, and the refinement report lists its pulses by arc and cell. A decided miss beside an undecided pulse still adds its breakpoint.
+     - refine.test: probe-entries-tenth, probe-undecided-no-breakpoint, probe-state-decided-miss-counts and estimate-undecided-confirms-nothing.
    * - R28
      - high
      - nor2_1:A->Y at 60 ps and 13.9 fF, nearest unseen width u = 0.53 ps, Wo = 31.3 ps, allowance 2 ps: a Wc error just inside its tolerance moved Wo by 1.0 ps, a curve error just inside its check by another 1.0 ps, and the rerun was accepted within 0.5 ps, so a point could be 2.5 ps off while every check held.
