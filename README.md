@@ -77,7 +77,7 @@ The repository is laid out as follows.
 |---|---|
 | `lib/feint/` | the Tcl package |
 | `decks/` | SPICE deck templates |
-| `flows/` | Tcl sessions: `first_release.tcl` for `make run`, `ci.tcl` for `make check`, `resolution.tcl`, and `review_draw.tcl`, which writes the review points of every arc to `build/reports/review_points.txt` |
+| `flows/` | Tcl sessions: `first_release.tcl` for `make run`, `ci.tcl` for `make check`, `resolution.tcl`, and `review_draw.tcl`, which drew the review points of every arc from the template channels into `tests/cases/review_20261221.txt` |
 | `signoff/` | sign-off configuration, locked limits, `pending` |
 | `tests/` | tcltest files, `cases/` (own inputs), `fixtures/` (taken from elsewhere), `faults/` (planted bugs) |
 | `src/` | `expfit.c`, the exp-channel and its Levenberg-Marquardt fit as a Tcl extension |
