@@ -711,8 +711,8 @@ proc row_of {folder} {
 }
 
 # Arcs of the unseen file: inv_1 misses by 13 ps of 80 (ratio 3.25), nand2_1 by 3 ps of 70 (ratio 0.857)
-set row_missing "arc inv_1:A->Y 0.2 0\n[row_line high 8.000000000e-11]"
-set row_near "arc nand2_1:A->Y 0.6 0\n[row_line low 7.000000000e-11]"
+set row_missing "arc inv_1:A->Y 0.2 0\n[row_line high 8.000000000e-11]\n[row_line high 8.000000000e-11 review]"
+set row_near "arc nand2_1:A->Y 0.6 0\n[row_line low 7.000000000e-11]\n[row_line low 7.000000000e-11 review]"
 
 test row-listed-left-out {an arc listed as pulse:ID is left out of the row} -body {
     set folder [row_case listed "$row_missing\n$row_near" "pulse:inv_1:A->Y near points wait for a finer step"]
@@ -743,10 +743,14 @@ test row-missing-channel-file {an unlisted arc without its channel file fails} -
     row_of $folder
 } -returnCodes error -match glob -result {degradation channel */nand2_1__A_Y.txt is missing}
 
+test row-arc-without-review {an arc judged without a review point fails the row, so a run that did not read the review case cannot pass} -body {
+    row_of [row_case no_review "arc inv_1:A->Y 0.2 0\n[row_line high 6.700000000e-11]\n$row_near" "pulse_method not finished in full"]
+} -returnCodes error -result {inv_1:A->Y: no review point was judged, so the run did not read the review case}
+
 test row-garbled-unseen {an unseen line with a word for a number fails} -body {
     row_of [row_case garbled "$row_missing\n[string map {6.500000000e-11 wide} [row_line low 7.000000000e-11]]" \
         "pulse_method not finished in full"]
-} -returnCodes error -match glob -result {unseen points: */unseen_tt.txt line 4 is garbled: 'unseen * low middle wide *'}
+} -returnCodes error -match glob -result {unseen points: */unseen_tt.txt line 5 is garbled: 'unseen * low middle wide *'}
 
 test row-unseen-before-arc {an unseen line before any arc line fails} -body {
     row_of [row_case orphan "[row_line low 7.000000000e-11]\n$row_near" "pulse_method not finished in full"]
@@ -754,7 +758,7 @@ test row-unseen-before-arc {an unseen line before any arc line fails} -body {
 
 test row-repeated-arc {an arc line given twice fails} -body {
     row_of [row_case repeated "$row_missing\n$row_near\narc inv_1:A->Y 0.2 0" "pulse_method not finished in full"]
-} -returnCodes error -match glob -result {unseen points: */unseen_tt.txt line 6 repeats arc inv_1:A->Y}
+} -returnCodes error -match glob -result {unseen points: */unseen_tt.txt line 8 repeats arc inv_1:A->Y}
 
 test row-missing-unseen {a missing unseen file fails} -body {
     set folder [row_case missing "$row_missing" "pulse_method not finished in full"]
@@ -763,7 +767,7 @@ test row-missing-unseen {a missing unseen file fails} -body {
 } -returnCodes error -match glob -result {unseen points */unseen_tt.txt is missing}
 
 test row-arc-with-faults {an unlisted arc with an undecided Wc node fails the row} -body {
-    row_of [row_case faults "arc inv_1:A->Y 0.2 1\n[row_line high 6.700000000e-11]\n$row_near" "pulse_method not finished in full"]
+    row_of [row_case faults "arc inv_1:A->Y 0.2 1\n[row_line high 6.700000000e-11]\n[row_line high 6.700000000e-11 review]\n$row_near" "pulse_method not finished in full"]
 } -returnCodes error -result {inv_1:A->Y: 1 channels or Wc nodes failed or are undecided, so the arc cannot pass}
 
 test row-garbled-fault-count {an arc line whose fault count is not a count fails} -body {
@@ -772,7 +776,7 @@ test row-garbled-fault-count {an arc line whose fault count is not a count fails
 
 test row-garbled-set {an unseen line whose set is neither unseen nor review fails} -body {
     row_of [row_case garbled_set "$row_missing\n[row_line low 7.000000000e-11 spare]" "pulse_method not finished in full"]
-} -returnCodes error -match glob -result {unseen points: */unseen_tt.txt line 4 is garbled: 'unseen * 1 spare'}
+} -returnCodes error -match glob -result {unseen points: */unseen_tt.txt line 5 is garbled: 'unseen * 1 spare'}
 
 test row-missing-set {an unseen line without its set, as format 1 wrote it, fails, and so does a file of format 1} -body {
     set folder [row_case no_set "$row_missing\n[lrange [row_line low 7.000000000e-11] 0 end-1]" "pulse_method not finished in full"]
@@ -780,7 +784,7 @@ test row-missing-set {an unseen line without its set, as format 1 wrote it, fail
     set path [file join $old unseen_tt.txt]
     write_text $path [string map {"format 2" "format 1"} [feint::read_file $path case]]
     list [catch {row_of $folder} short] $short [catch {row_of $old} format] $format
-} -match glob -result {1 {unseen points: */unseen_tt.txt line 4 is garbled: 'unseen * 7.000000000e-11 1'} 1 {unseen points: */unseen_tt.txt does not start with '# feint unseen points, format 2'}}
+} -match glob -result {1 {unseen points: */unseen_tt.txt line 5 is garbled: 'unseen * 7.000000000e-11 1'} 1 {unseen points: */unseen_tt.txt does not start with '# feint unseen points, format 2'}}
 
 # bin/pulse_row in a folder laid out as the flow leaves it
 proc pulse_row_in {name unseen} {
@@ -804,7 +808,7 @@ test pulse-row-review-figure {pulse_row's unseen ratio is a review point's where
     set review_worse [pulse_row_in review_worse "arc inv_1:A->Y 0.2 0\n[row_line high 8.000000000e-11 review]\n$row_near"]
     set unseen_worse [pulse_row_in unseen_worse "arc inv_1:A->Y 0.2 0\n[row_line high 6.800000000e-11 review]\n$row_near"]
     list {*}$review_worse {*}$unseen_worse
-} -result {{unseen_ratio = 3.2500} {pulse_row: 1 unseen points and 1 review points judged together} {unseen_ratio = 0.8571} {pulse_row: 1 unseen points and 1 review points judged together}}
+} -result {{unseen_ratio = 3.2500} {pulse_row: 1 unseen points and 2 review points judged together} {unseen_ratio = 0.8571} {pulse_row: 1 unseen points and 2 review points judged together}}
 
 test model-faults-listed {a failed channel and an undecided Wc node are each a fault of the model} -body {
     set channels [wide_channels]
