@@ -154,9 +154,9 @@ at a fresh draw of 24 points an arc.
      - degradation.test: decided-tenth-allowance, ladder-tenth-each-step, ladder-stops-when-runs-agree, ladder-missing-result and ladder-garbled-width; refine.test: onset-samples-at-bisection-step, onset-rerun-after-new-bisection, unseen-near-at-bisection-step and unseen-undecided-near-fails-arc; review.test: the reader's failures, compare-review-near-bisected-again and compare-review-miss-unseen-pass; degradation.test: row-arc-without-review.
    * - R24
      - high
-     - On refined 16 by 16 Wc grids of the two CI arcs, with nodes held out against their own tolerance, bilinear interpolation put 29 to 34 % of held-out nodes within tolerance on 9 by 9 subsets, and the failing or2_2:A->X point at 36.8 tolerances. Where Wc bends, a bilinear grid needs a breakpoint at nearly every node.
+     - In the review's study of the refined 16 by 16 Wc grids of the two CI arcs, which left nodes out of 9 by 9 subsets and judged each against its own tolerance, bilinear interpolation put 29 to 34 % of the left-out nodes within tolerance, and the failing or2_2:A->X point at 36.8 tolerances. Where Wc bends, a bilinear grid needs a breakpoint at nearly every node.
      - Wc is read by a monotone cubic along each axis (Fritsch-Carlson, tensor product, linear axes) in every reader: prediction, unseen comparison, midpoint checks, old errors and filled nodes. It reads the cell and one node either side, and a failed side node narrows its window. The unseen draw still places its widths from the template's bilinear Wc, so that its points stay as drawn. At a sharp kink the cells beside the kink miss too, because the tangent there mixes both sides, so the grid reaches its limit with the kink in a wider cell than bilinear Wc gave.
-     - degradation.test: wc-cubic-monotone-both-axes, wc-cubic-step-no-overshoot, wc-cubic-on-node, wc-cubic-two-nodes-bilinear, wc-cubic-outside-linear, wc-cubic-failed-side-node, wc-cubic-garbled-node, and table-last-interval-both-axes against a hand calculation; refine.test: refine-kink-slew-only.
+     - degradation.test: wc-cubic-monotone-both-axes, wc-cubic-step-no-overshoot, wc-cubic-on-node, wc-cubic-two-nodes-bilinear, wc-cubic-outside-linear, wc-cubic-failed-side-node, wc-cubic-garbled-node, wc-bilinear-beside-cubic, and table-last-interval-both-axes against a hand calculation; refine.test: refine-kink-slew-only. In run E of Pulse Channels at tt, section 10, the cubic's Wc error is smaller than the bilinear one at the same nodes at 18 of the CI arcs' 24 near points; or2_2:A->X's point at 88.52 ps and 51.19 fF is 0.405 ps off against 1.060 ps.
    * - R27
      - high
      - The curve check at s = 0.1 ran at the point's default step. On nor2_1:A->Y at 60 ps and 13.9 fF (k = 43) the probe lies 0.85 to 1.5 ps above Wc, where a 0.2 ps shift of the pulse's own cancellation moves Wo by 3.4 to 4.4 ps, more than the check's threshold, so step error added breakpoints or hid a miss.
@@ -176,7 +176,7 @@ at a fresh draw of 24 points an arc.
      - high
      - CI on 2 cores took 6511 s on commit a95e6c3 and 7072 s on caf1176 against the 60-minute limit, before the macro, the timed paths and the circuits add their runs, and the main job cost about 1,560 core-minutes at one corner.
      - The pulse method is cut by its own levers, each measured on the CI arcs by step: local growth of both grids (R26, R30), curve probes only where two estimates disagree (B22), a half-step check by two pulses (B19), the Illinois finish (B18), deck cuts per arc (B20), and the Wc grids refined before the curve grid (B21). The limit is not met yet.
-     - The cost by step of runs A, B and C on the CI arcs, and the two-core run of ``.ci/run``, in Pulse Channels at tt, section 9. The limit is still missed, and pending row ``ci_two_core_budget`` holds it.
+     - The cost by step of runs A, B and C on the CI arcs, and the two-core run of ``.ci/run``, in Pulse Channels at tt, section 9, and of runs D and E in section 10, where the near region's changes (R23, R24, R27 to R29) and the centres decided by two pulses (B25) took the two-core run from 4500 to 6839 s. The limit is still missed, and pending row ``ci_two_core_budget`` holds it.
    * - R26
      - high
      - On or2_2:A->X the curve samples at new nodes and the curve node bisections came to 5,075 to 6,264 transients, because every new curve breakpoint got a full set of samples along its whole line.

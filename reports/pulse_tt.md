@@ -391,3 +391,72 @@ or2_2:A->X                  3.3      1.9     13.8      5.6     34.4      6.3    
 ```
 
 The whole run is still 30 minutes over the 45 that the budget allows, and about 15 over the specification's 60, so `ci_two_core_budget` stays on the pending list with this figure. The Wc grids are now the largest step, 48.1 of the 101.4 core-minutes.
+
+## 10. Near Region and Review Points on the CI Arcs
+
+The method then changed in its near region and was run twice on the CI arcs with `.ci/run` on a clean clone and an empty HOME:
+
+- Wc is read between nodes by a monotone cubic along each axis (design review, R24).
+- A near point's allowance is shared: a third to the Wc error, a third to the curve against its own Wc, and a tenth to the agreement of a run with its rerun (R28).
+- Every Wc bisection reads its own k from one run at u = 0.005 Wc (R29).
+- A node's onset samples, each curve probe and each near point run at the step of the Wc bisection they are read against, and near points go down a ladder of a half, a quarter and an eighth of it (R23, R27).
+- A Wc cell centre is judged first by two pulses a tolerance either side of the grid's cubic (B25).
+- From commit 25f53e9 on, the 24 review points an arc of the fixed case `tests/cases/review_20261221.txt` are judged with each arc's 12 points. The case was drawn by `bin/feint flows/review_draw.tcl` on commit c8d4b06 with FEINT_JOBS=6, the project's own draw at seed 20261221 after `fe_fit -channel table` on the template; buf_8:A->X keeps three of its points unplaced there, because its bracket fails (section 8).
+
+| Run | Commit | Conditions and outcome |
+|---|---|---|
+| D | 2408249 | `taskset -c 0,1`, FEINT_JOBS=2: 6839 s of wall time, 502 passed, SIGNOFF PASS; no review points yet |
+| E | 25f53e9 | `taskset -c 2-7`, FEINT_JOBS=6: 3180 s of wall time, 505 passed, SIGNOFF PASS (faults 3 of 3), check_pending passed |
+
+Core minutes by step and transients of each arc, from each run's comparison report. The two-core rows are the ones to compare with each other, because six decks beside each other run slower than two.
+
+| Arc | Run | Template | Curve nodes | Curve probes | Curve samples | Wc nodes | Half step | Exp samples | Unseen | Core min | Transients |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| nor2_1:A->Y | two cores, 7e852fd (section 9) | 2.1 | 1.3 | 7.9 | 3.8 | 13.7 | 4.2 | 0.9 | 0.4 | 34.3 | |
+| nor2_1:A->Y | D, two cores | 2.3 | 2.5 | 25.2 | 7.3 | 25.0 | 5.8 | 0.7 | 0.3 | 69.0 | 17,121 |
+| nor2_1:A->Y | E, six cores | 4.1 | 2.8 | 31.9 | 8.8 | 29.1 | 5.7 | 1.1 | 0.6 | 84.5 | 17,251 |
+| or2_2:A->X | two cores, 7e852fd (section 9) | 3.3 | 1.9 | 13.8 | 5.6 | 34.4 | 6.3 | 1.4 | 0.5 | 67.1 | |
+| or2_2:A->X | D, two cores | 4.0 | 2.7 | 37.3 | 10.2 | 35.8 | 7.9 | 1.0 | 0.5 | 99.2 | 19,887 |
+| or2_2:A->X | E, six cores | 5.1 | 2.8 | 43.1 | 11.7 | 33.4 | 7.2 | 1.5 | 0.8 | 106.0 | 20,021 |
+
+The near region's changes cost more than they saved. On two cores the pulse method rose from 101.4 to 168.2 core-minutes and the whole run from 4500 to 6839 s. The curve probes rose most, from 21.7 to 62.5 core-minutes, because each probe pulse now runs again at half its step, the curve's share fell from a half to a third of the allowance, and an undecided probe refutes its round's estimate, so that the round's agreeing cells are probed too (175 and 96 cells counted as refuted in run E). The Wc grids rose from 48.1 to 60.8 core-minutes, though two pulses decided 703 of their cell centres without a bisection, because the Wc third tightens every tolerance and every bisection adds its own-k run (1,306 and 1,394 runs on the two arcs, 165 nodes bisected again to their own tolerance). All six grids of both arcs still reach 16 by 16. `ci_two_core_budget` stays on the pending list with the new figure.
+
+Worst ratio per region, near, middle and long, at each arc's 12 unseen points and at its 24 review points (run E; run D gave the same figures at the 12 points):
+
+| Arc | 12 points | Review points |
+|---|---|---|
+| nor2_1:A->Y | 0.32 (0.20, 0.32, 0.03) | 0.39 (0.27, 0.39, 0.01) |
+| or2_2:A->X | 0.98 (0.98, 0.72, 0.03) | 0.41 (0.34, 0.41, 0.08) |
+
+Both arcs hold every point, so both stay written, and nor2_1:A->Y keeps CI's pulse sample and the planted faults. At the review's draw on commit caf1176, four near points of these arcs were undecided and nor2_1:A->Y missed at 1.21 times the bound at 27.84 ps and 74.4 fF; at the same slews and loads it now gives 0.17 and 0.27, every near point was decided, and the worst near run ladder stopped at a quarter of the step. or2_2:A->X's worst point, the near high pulse at 88.52 ps and 51.19 fF, rose from 0.72 in run C to 0.98: its cubic Wc is 0.405 ps below the bisected one, where the bilinear Wc at the same nodes would be 1.060 ps above it.
+
+Each near point's Wc error under the cubic and, at the same nodes, bilinearly (run E's comparison report). The cubic is closer at 18 of the 24 points and as close at one; at or2_2:A->X's review point at 723.4 ps and 136.4 fF it is 1.21 ps off where bilinear Wc is 5.56 ps off.
+
+```
+nor2_1:A->Y            unseen high slew     1333 ps load    75.04 fF Wc      1285 ps  k    130  Wc error   -0.108 ps  bilinear   -0.396 ps  share   0.30  ratio 0.07
+nor2_1:A->Y            unseen low  slew    21.72 ps load   0.8489 fF Wc     75.37 ps  k   5.62  Wc error   -0.003 ps  bilinear    0.025 ps  share  -0.01  ratio 0.11
+nor2_1:A->Y            unseen high slew     22.4 ps load   0.8053 fF Wc     33.72 ps  k   26.2  Wc error    0.001 ps  bilinear   -0.001 ps  share  -0.01  ratio 0.20
+nor2_1:A->Y            unseen low  slew    56.28 ps load     55.8 fF Wc     940.9 ps  k   11.8  Wc error   -0.190 ps  bilinear   -0.139 ps  share  -1.11  ratio 0.04
+nor2_1:A->Y            review high slew    825.7 ps load    44.18 fF Wc     793.3 ps  k    103  Wc error   -0.092 ps  bilinear   -0.642 ps  share  -1.84  ratio 0.01
+nor2_1:A->Y            review low  slew    86.85 ps load    1.442 fF Wc     134.3 ps  k   13.8  Wc error   -0.002 ps  bilinear    0.150 ps  share   0.02  ratio 0.06
+nor2_1:A->Y            review high slew    23.94 ps load    53.11 fF Wc     204.9 ps  k   37.8  Wc error   -0.002 ps  bilinear    0.005 ps  share   0.01  ratio 0.17
+nor2_1:A->Y            review low  slew    66.08 ps load    67.84 fF Wc      1132 ps  k   13.1  Wc error   -0.104 ps  bilinear   -0.114 ps  share  -0.39  ratio 0.26
+nor2_1:A->Y            review high slew    679.5 ps load    18.67 fF Wc     588.9 ps  k   90.5  Wc error    0.003 ps  bilinear   -0.090 ps  share   0.23  ratio 0.01
+nor2_1:A->Y            review low  slew    807.9 ps load   0.9069 fF Wc     779.1 ps  k   70.5  Wc error    0.053 ps  bilinear    0.265 ps  share  -0.96  ratio 0.01
+nor2_1:A->Y            review high slew    27.84 ps load     74.4 fF Wc       277 ps  k   42.9  Wc error   -0.010 ps  bilinear    0.001 ps  share   0.04  ratio 0.27
+nor2_1:A->Y            review low  slew    28.01 ps load    58.48 fF Wc     960.9 ps  k   9.02  Wc error   -0.960 ps  bilinear   -0.685 ps  share   3.42  ratio 0.09
+or2_2:A->X             unseen high slew    964.8 ps load    10.76 fF Wc     753.8 ps  k    126  Wc error   -0.003 ps  bilinear   -0.019 ps  share  -0.00  ratio 0.19
+or2_2:A->X             unseen low  slew     1277 ps load    1.122 fF Wc      1311 ps  k   73.4  Wc error   -0.011 ps  bilinear    0.128 ps  share   0.22  ratio 0.04
+or2_2:A->X             unseen high slew    88.52 ps load    51.19 fF Wc     167.2 ps  k   36.4  Wc error   -0.405 ps  bilinear    1.060 ps  share   0.51  ratio 0.98
+or2_2:A->X             unseen low  slew    95.55 ps load    221.6 fF Wc     730.4 ps  k     28  Wc error   -0.001 ps  bilinear   -0.018 ps  share  -0.02  ratio 0.02
+or2_2:A->X             review high slew    996.8 ps load    0.807 fF Wc     769.7 ps  k    122  Wc error    0.001 ps  bilinear   -0.036 ps  share  -0.00  ratio 0.17
+or2_2:A->X             review low  slew    69.08 ps load    48.87 fF Wc     425.2 ps  k   21.9  Wc error   -0.010 ps  bilinear    0.150 ps  share  -0.91  ratio 0.04
+or2_2:A->X             review high slew    723.4 ps load    136.4 fF Wc     632.5 ps  k   78.7  Wc error   -1.212 ps  bilinear    5.561 ps  share   1.42  ratio 0.21
+or2_2:A->X             review low  slew      666 ps load    255.4 fF Wc      1007 ps  k   47.4  Wc error   -0.171 ps  bilinear    3.165 ps  share   0.10  ratio 0.32
+or2_2:A->X             review high slew     1155 ps load    9.142 fF Wc     888.3 ps  k    137  Wc error    0.027 ps  bilinear   -0.021 ps  share  -0.08  ratio 0.21
+or2_2:A->X             review low  slew     1300 ps load    28.91 fF Wc      1359 ps  k   88.9  Wc error    0.061 ps  bilinear    0.095 ps  share  -0.01  ratio 0.34
+or2_2:A->X             review high slew    21.42 ps load    10.58 fF Wc     68.83 ps  k     55  Wc error   -0.014 ps  bilinear    0.022 ps  share  -2.84  ratio 0.01
+or2_2:A->X             review low  slew    97.99 ps load    258.1 fF Wc       791 ps  k     29  Wc error   -0.030 ps  bilinear   -0.029 ps  share   0.03  ratio 0.22
+```
+
+The main job (`make run` on all 16 arcs) was started on commit 7df25b2 with FEINT_JOBS=6 on cores 2 to 7 and stopped after 2 h 20 min, in the fourth round of its Wc grids, to free the cores for the review draw and run E. It gave no figure, so sections 1 to 8 still report the main job on commit aa8996f, and no arc other than the two CI arcs has been judged at its review points.
