@@ -1268,16 +1268,16 @@ proc feint::idm::row {unseen_path channel_folder pending_path} {
             continue
         }
         set model [read_channels [file join $channel_folder [file_name $id].txt]]
-        set reviewed 0
+        set review_count 0
         foreach entry [dict get $arc entries] {
             if {[catch {table_prediction $model $entry} predicted]} {
                 error "$id: no prediction at [feint::pulse::describe $entry]: $predicted"
             }
             lappend unseen [dict merge $entry [dict create id $id ratio [judge $entry $predicted] predicted $predicted]]
             dict incr counts [dict get $entry set]
-            incr reviewed [expr {[dict get $entry set] eq "review"}]
+            incr review_count [expr {[dict get $entry set] eq "review"}]
         }
-        if {$reviewed == 0} {
+        if {$review_count == 0} {
             error "$id: no review point was judged, so the run did not read the review case"
         }
         if {[dict get $arc faults] > 0} {
