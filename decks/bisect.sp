@@ -38,6 +38,8 @@ set settles   = ( @SETTLES@ )
 set max_steps = ( @MAX_STEPS@ )
 set resolutions = ( @RESOLUTIONS@ )
 set reltols   = ( @RELTOLS@ )
+* Fraction above the held width of a point's own-k pulse, 0 for none
+set owns      = ( @OWNS@ )
 
 * Limits
 let step_limit = @STEP_LIMIT@
@@ -77,6 +79,8 @@ let overshoot = 0
 let margin = 0
 let resolution = 0
 let offset = 0
+let own = 0
+let own_run = 0
 
 * Lists index from 1 and $ substitution writes six significant digits.
 * Inside let, > is an output redirection, so comparisons use gt and lt.
@@ -214,7 +218,28 @@ while point le @COUNT@
     let going = (trial lt 2) | (held & ((hi - lo) gt resolution) & (count lt step_limit))
   end
 
+  * Own k: one pulse the point's fraction above the held width, at the
+  * same step, in the window of a pulse deck, both edges and the settling
+  let own = $owns[$&point]
+  let own_run = (own gt 0) & held & ((hi - lo) le resolution)
+  if own_run
+    let width = (1 + own) * (lo + hi) / 2
+    let stop = @START@ + 2 * ramp + width + $settles[$&point]
+    let stop = (floor(stop / $max_steps[$&point]) + 2) * $max_steps[$&point]
+    let offset = width - $lows[$&point]
+    alterparam wdelta=$&offset
+    reset
+    option klu method=gear reltol=$reltols[$&point]
+    tran $max_steps[$&point] $&stop 0 $max_steps[$&point]
+    let transients = transients + 1
+    meas tran wa_$&index when v(@OUTPUT@)=@HALF@ cross=1
+    meas tran wb_$&index when v(@OUTPUT@)=@HALF@ cross=2
+    meas tran wc_$&index when v(@OUTPUT@)=@HALF@ cross=3
+    destroy all
+  end
+
   * Results
+  let or_$&index = own_run
   let bl_$&index = lo
   let bh_$&index = hi
   let ok_$&index = held
@@ -227,6 +252,7 @@ while point le @COUNT@
   print lx_$&index
   print hx_$&index
   print n_$&index
+  print or_$&index
   let point = point + 1
 end
 print transients

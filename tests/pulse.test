@@ -280,6 +280,55 @@ test pulse-rc-ends-exact {a bracket's ends run at their widths to far below the 
         [expr {abs([dict get $result high] - 1134.1034e-12) < 1e-19}]
 } -result {0 1 1}
 
+test pulse-rc-own-run {a point that asks for its own-k pulse gets one 0.5 % above its held width, whose output width agrees with a pulse deck's run of the same width and with the RC's hand value} -body {
+    # Above tau ln 2 the output crosses half the swing tau ln 2 after the
+    # input's rise and tau ln(2 (1 - exp(-W/tau))) after its fall, so it is
+    # W + tau ln(1 - exp(-W/tau)) wide: 0.69 ps at 1.005 tau ln 2, and 0.78 ps
+    # at 1.005 times the held width, which the ramps put about 0.04 ps higher
+    set point [dict merge $rc_point {polarity high resolution 0.05e-12 own 0.005}]
+    set result [lindex [feint::pulse::run_bisect $rc_bench [list $point [dict remove $point own]] 0.05e-12 14] 0]
+    set other [lindex [feint::pulse::run_bisect $rc_bench [list [dict remove $point own]] 0.05e-12 14] 0]
+    set own [dict get $result own_run]
+    set width [dict get $own width_in]
+    set hand [expr {$width + $tau * log(1.0 - exp(-$width / $tau))}]
+    set second [lindex [feint::pulse::run_measure $rc_bench [list [dict create slew 1e-13 load 1e-14 \
+        width $width polarity high stop [expr {$width + 5e-10}] step 1e-13]]] 0]
+    list [format %.4f [expr {$width / [dict get $result width]}]] [dict get $own crossings] \
+        [expr {abs([dict get $own width_out] - $hand) < 0.1e-12}] \
+        [expr {abs([dict get $own width_out] - [dict get $second width_out]) < 0.002e-12}] \
+        [format %.2f [expr {$hand * 1e12}]] [dict exists $other own_run]
+} -result {1.0050 2 1 1 0.78 0}
+
+test pulse-own-flag-garbled {a bisection result without its own-k flag, or with a flag other than 0 or 1, fails} -body {
+    set values {bl_0 1e-10 bh_0 1.1e-10 ok_0 1 lx_0 0 hx_0 1 n_0 4}
+    set point {own 0.005}
+    lmap flag {{} 2 0.5} {
+        set given [expr {$flag eq "" ? $values : [dict merge $values [list or_0 $flag]]}]
+        catch {feint::pulse::collect_bisect [list $point] $given} message
+        set message
+    }
+} -result {{pulse: bisection result 0 has no own-k flag} {pulse: bisection result 0 has own-k flag '2', not 0 or 1} {pulse: bisection result 0 has own-k flag '0.5', not 0 or 1}}
+
+test pulse-own-run-crossings {an own-k pulse with two crossings gives their distance, three flag a glitch, none a zero width, one or a gap fails the run alone} -body {
+    set values {bl_0 1e-10 bh_0 1.1e-10 ok_0 1 lx_0 0 hx_0 1 n_0 4 or_0 1}
+    set point {own 0.005}
+    lmap extra {{wa_0 2e-10 wb_0 2.3e-10} {wa_0 2e-10 wb_0 2.3e-10 wc_0 2.5e-10} {} {wa_0 2e-10} {wb_0 2.3e-10}} {
+        set own [dict get [lindex [feint::pulse::collect_bisect [list $point] [dict merge $values $extra]] 0] own_run]
+        if {[dict exists $own failed]} {
+            dict get $own failed
+        } else {
+            list [format %.4g [dict get $own width_in]] [dict get $own crossings] [format %.3g [dict get $own width_out]] [dict get $own glitch]
+        }
+    }
+} -result {{1.055e-10 2 3e-11 0} {1.055e-10 3 3e-11 1} {1.055e-10 0 0 0} {own-k pulse's output crossed half the supply once, its window ends too early} {own-k pulse has output crossing wb_0 after a missing one}}
+
+test pulse-own-fraction-garbled {an own-k fraction below zero, of one or more, or not a number fails the deck} -body {
+    lmap own {-0.001 1.0 x} {
+        catch {feint::pulse::bisect_deck $rc_bench [list [dict merge $rc_point [list polarity high own $own]]] 0.5e-12 14} message
+        set message
+    }
+} -result {{pulse: pulse_rc in->out at slew 0.1 ps, load 10 fF, high pulse has own-k fraction '-0.001', not from 0 to below 1} {pulse: pulse_rc in->out at slew 0.1 ps, load 10 fF, high pulse has own-k fraction '1.0', not from 0 to below 1} {pulse: pulse_rc in->out at slew 0.1 ps, load 10 fF, high pulse has own-k fraction 'x', not from 0 to below 1}}
+
 # Plain halving on the RC, each trial a pulse run of its own
 proc rc_halving {polarity low high resolution} {
     while {$high - $low > $resolution} {
@@ -457,7 +506,7 @@ proc record_run {decks} {
                 bl      {dict set values $need [incr ::run_serial]}
                 bh      {dict set values $need $::run_serial}
                 ok - hx {dict set values $need 1}
-                lx      {dict set values $need 0}
+                lx - or {dict set values $need 0}
                 n       {dict set values $need 4}
             }
         }
@@ -502,7 +551,7 @@ proc arc_deck_sizes {id} {
 proc cut_measure_points {count {step 1e-12}} {
     set points {}
     for {set index 0} {$index < $count} {incr index} {
-        lappend points [dict create slew 1e-10 load 1e-14 width [expr {1e-12 + $index * 0.5e-12}] \
+        lappend points [dict create slew 1e-10 load 1e-14 width [expr {1e-12 + $index * 0.25e-12}] \
             polarity high stop 2e-9 step $step]
     }
     return $points
@@ -521,57 +570,55 @@ set cell sky130_fd_sc_hd__inv_1
 set twin_arc [dict replace $arc id inv_1:A->Y:twin]
 
 test deck-cut-other-arc-unchanged {the decks of one arc keep their texts when another arc of the batch changes its point count} -setup hold_runner -body {
-    # Under one target for the batch the twin's 49 pulses were cut 27 + 22
-    # beside 30 others and 28 + 21 beside 60; its 13 bisections 5 + 5 + 3
-    # beside 6 others and 9 + 4 beside 20.
+    # Each arc is cut on its own: the twin's 199 pulses make min(2, 199 / 96)
+    # = 2 decks, cut 100 + 99, and its 49 bisections min(2, 49 / 24) = 2,
+    # cut 25 + 24, beside 30 pulses and 6 bisections or 300 and 60.
     set answer {}
-    foreach {pulses bisections} {30 6 60 20} {
+    foreach {pulses bisections} {30 6 300 60} {
         set ::run_decks {}
         feint::pulse::measure_jobs $kit [list [list $cell $arc [cut_measure_points $pulses]] \
-            [list $cell $twin_arc [cut_measure_points 49]]]
+            [list $cell $twin_arc [cut_measure_points 199]]]
         feint::pulse::bisect_jobs $kit [list [list $cell $arc [cut_bisect_points $bisections]] \
-            [list $cell $twin_arc [cut_bisect_points 13]]]
+            [list $cell $twin_arc [cut_bisect_points 49]]]
         lappend texts [arc_decks inv_1:A->Y:twin text]
         lappend answer [arc_deck_sizes inv_1:A->Y:twin]
     }
     lappend answer [expr {[lindex $texts 0] eq [lindex $texts 1]}] [llength [lindex $texts 0]]
-} -cleanup release_runner -result {{25 24 5 5 3} {25 24 5 5 3} 1 5}
+} -cleanup release_runner -result {{100 99 25 24} {100 99 25 24} 1 4}
 
-test deck-cut-per-arc-counts {a large arc is cut into several decks and a small costly one into one, in one batch and with results in order} -setup hold_runner -body {
-    # Two workers allow four decks an arc. 97 pulses of cost c make
-    # min(4, 97 / 24) = 4 decks at 97c / 4 = 24.25c, cut 25 + 25 + 25 + 22.
-    # 8 pulses of 100c make max(1, 8 / 24) = 1 deck. One target for the
-    # batch, 897c / 4, had left the 97 in one deck and cut the 8 3 + 3 + 2.
-    set large [cut_measure_points 97]
+test deck-cut-per-arc-counts {a large arc is cut into as many decks as there are workers and a small costly one into one, in one batch and with results in order} -setup hold_runner -body {
+    # Two workers allow two decks an arc. 289 pulses of cost c make
+    # min(2, 289 / 96) = 2 decks at 144.5c, cut 145 + 144; two decks a
+    # worker had cut them in four. 8 pulses of 100c make max(1, 8 / 96) = 1.
+    set large [cut_measure_points 289]
     set small [cut_measure_points 8 1e-14]
     set measured [feint::pulse::measure_jobs $kit [list [list $cell $arc $large] [list $cell $twin_arc $small]]]
     set pulse_sizes [list [arc_deck_sizes inv_1:A->Y] [arc_deck_sizes inv_1:A->Y:twin]]
     set pulse_order [expr {[lmap result [concat {*}$measured] {dict get $result width_in}]
         eq [lmap point [concat $large $small] {dict get $point width}]}]
 
-    # 17 bisections of cost c make min(4, 17 / 4) = 4 decks at 4.25c, cut
-    # 5 + 5 + 5 + 2, and 3 of 100c make max(1, 3 / 4) = 1 deck. One target,
-    # 317c / 4, had cut them 17 and 1 + 1 + 1.
+    # 61 bisections of cost c make min(2, 61 / 24) = 2 decks at 30.5c, cut
+    # 31 + 30, and 3 of 100c make max(1, 3 / 24) = 1 deck
     set ::run_decks {}
-    set bisected [feint::pulse::bisect_jobs $kit [list [list $cell $arc [cut_bisect_points 17]] \
+    set bisected [feint::pulse::bisect_jobs $kit [list [list $cell $arc [cut_bisect_points 61]] \
         [list $cell $twin_arc [cut_bisect_points 3 1e-14]]]]
     set bisect_sizes [list [arc_deck_sizes inv_1:A->Y] [arc_deck_sizes inv_1:A->Y:twin]]
     set serials {}
-    for {set serial 1} {$serial <= 20} {incr serial} {
+    for {set serial 1} {$serial <= 64} {incr serial} {
         lappend serials $serial
     }
     set bisect_order [expr {[lmap result [concat {*}$bisected] {dict get $result low}] eq $serials}]
     list $pulse_sizes $pulse_order $bisect_sizes $bisect_order [llength [lindex $bisected 0]] $::run_calls
-} -cleanup release_runner -result {{{25 25 25 22} 8} 1 {{5 5 5 2} 3} 1 17 {5 5}}
+} -cleanup release_runner -result {{{145 144} 8} 1 {{31 30} 3} 1 61 {3 3}}
 
 test deck-cut-least-points-boundary {an arc is one deck up to twice its least points less one, and two decks at twice} -setup hold_runner -body {
     set counts {}
-    foreach pulses {47 48} {
+    foreach pulses {191 192} {
         set ::run_decks {}
         feint::pulse::measure_jobs $kit [list [list $cell $arc [cut_measure_points $pulses]]]
         lappend counts [llength [arc_decks inv_1:A->Y label]]
     }
-    foreach bisections {7 8} {
+    foreach bisections {47 48} {
         set ::run_decks {}
         feint::pulse::bisect_jobs $kit [list [list $cell $arc [cut_bisect_points $bisections]]]
         lappend counts [llength [arc_decks inv_1:A->Y label]]

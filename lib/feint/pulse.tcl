@@ -8,10 +8,14 @@ namespace eval feint::pulse {
     variable points_a_deck      400
     variable crossing_tolerance 0.01e-12
 
-    # Loading the models costs as much as a few dozen transients, so an arc
-    # of few points is cut into fewer decks than two a worker
-    variable least_pulses      24
-    variable least_bisections  4
+    # Loading the models costs about 5.5 s of a core, as much as 30 to 50
+    # transients, so that in the CI run of commit 319f2a2 it took about half
+    # of the pulse method's core time. An arc is cut into no more decks than
+    # there are workers, and a deck holds at least about three times the
+    # loading in transients: 96 pulses, or 24 bisections of about four
+    # transients each as the refinement asks them.
+    variable least_pulses      96
+    variable least_bisections  24
 
     # Bisection
     variable resolution 0.1e-12
@@ -169,7 +173,7 @@ proc feint::pulse::measure {kit cell arc points} {
 # Decks an arc of COUNT points is cut into
 proc feint::pulse::deck_count {count least} {
     set workers [dict get [feint::runner::configure] jobs]
-    return [expr {max(1, min(2 * $workers, $count / $least))}]
+    return [expr {max(1, min($workers, $count / $least))}]
 }
 
 # Cost a deck of the arc aims at, from the arc's own points alone. The deck
@@ -450,7 +454,7 @@ proc feint::pulse::bisect_deck {bench points resolution steps} {
 
     set lists [dict create SLEWS {} LOADS {} RESTS {} SENSES {} LOWS {} HIGHS {} LOW_RESTS {} HIGH_RESTS {} \
         SETTLES {} MAX_STEPS {} \
-        RESOLUTIONS {} RELTOLS {}]
+        RESOLUTIONS {} RELTOLS {} OWNS {}]
     set needs {}
     set index 0
     foreach point $points {
@@ -484,13 +488,60 @@ proc feint::pulse::bisect_deck {bench points resolution steps} {
             error "pulse: $where at [describe $point] has reltol '$reltol', not between 0 and 0.1"
         }
         dict lappend lists RELTOLS $reltol
-        foreach name {bl bh ok lx hx n} {
+
+        # A point may ask for one pulse a fraction above its held width
+        set own [expr {[dict exists $point own] ? [dict get $point own] : 0.0}]
+        if {![string is double -strict $own] || $own < 0 || $own >= 1} {
+            error "pulse: $where at [describe $point] has own-k fraction '$own', not from 0 to below 1"
+        }
+        dict lappend lists OWNS $own
+        foreach name {bl bh ok lx hx n or} {
             lappend needs ${name}_$index
         }
         incr index
     }
     set text [deck $bench bisect.sp [llength $points] $lists [dict create STEP_LIMIT $steps]]
     return [dict create label "$where bisection, [llength $points] points" deck $text needs $needs]
+}
+
+# Whether a point's own-k pulse ran, from its printed flag
+proc feint::pulse::own_ran {values index} {
+    if {![dict exists $values or_$index]} {
+        error "pulse: bisection result $index has no own-k flag"
+    }
+    set flag [dict get $values or_$index]
+    if {$flag != 0 && $flag != 1} {
+        error "pulse: bisection result $index has own-k flag '$flag', not 0 or 1"
+    }
+    return [expr {$flag == 1}]
+}
+
+# Own-k pulse of a bisected point: its input width, the output's crossings
+# of half the supply and the width between the first two. A crossing
+# measured after a missing one, or a single crossing, fails the run, as
+# in a pulse deck.
+proc feint::pulse::own_result {point result values index} {
+    set width [expr {(1.0 + [dict get $point own]) * [dict get $result width]}]
+    set times {}
+    set gap 0
+    foreach tag {wa wb wc} {
+        if {![dict exists $values ${tag}_$index]} {
+            set gap 1
+        } elseif {$gap} {
+            return [dict create failed "own-k pulse has output crossing ${tag}_$index after a missing one"]
+        } else {
+            lappend times [dict get $values ${tag}_$index]
+        }
+    }
+    set crossings [llength $times]
+    if {$crossings == 1} {
+        return [dict create failed "own-k pulse's output crossed half the supply once, its window ends too early"]
+    }
+    set own [dict create width_in $width crossings $crossings width_out 0.0 glitch [expr {$crossings >= 3}]]
+    if {$crossings >= 2} {
+        dict set own width_out [expr {[lindex $times 1] - [lindex $times 0]}]
+    }
+    return $own
 }
 
 # Brackets
@@ -507,6 +558,9 @@ proc feint::pulse::collect_bisect {points values} {
             high_crosses [expr {int(round([dict get $values hx_$index]))}]]
         if {[dict get $result bracket_ok]} {
             dict set result width [expr {($low + $high) / 2.0}]
+        }
+        if {[own_ran $values $index]} {
+            dict set result own_run [own_result $point $result $values $index]
         }
         lappend results $result
         incr index

@@ -576,7 +576,7 @@ proc feint::idm::bisect_nodes {kit requests {bracketer feint::idm::bisect_bracke
             continue
         }
         if {$tolerance ne ""} {
-            set point [dict merge $point $guessed]
+            set point [own_asked [dict merge $point $guessed]]
         }
         dict set keys $id $key $point
     }
@@ -596,6 +596,17 @@ proc feint::idm::bisect_nodes {kit requests {bracketer feint::idm::bisect_bracke
     if {$round == 1 && [llength $again] > 0} {
         bisect_nodes $kit $again $bracketer $measurer 2
     }
+}
+
+# A bisection read against a tolerance runs its own-k pulse in its deck,
+# and so does the full bracket it falls back to
+proc feint::idm::own_asked {point} {
+    variable onset_fraction
+    dict set point own $onset_fraction
+    if {[dict exists $point full]} {
+        dict set point full [own_asked [dict get $point full]]
+    }
+    return $point
 }
 
 # Point of a cell centre: two pulses a tolerance either side of GUESS,
@@ -636,6 +647,8 @@ proc feint::idm::centre_holds {node own_step tolerance} {
 proc feint::idm::own_steepness {kit nodes round measurer} {
     variable cancel
     set asked {}
+    set ran {}
+    set ran_results {}
     set jobs {}
     dict for {id keys} $nodes {
         set arc [lindex [feint::cells::find_arcs $id] 0]
@@ -645,6 +658,15 @@ proc feint::idm::own_steepness {kit nodes round measurer} {
 
             # A failed bisection fails the node on its own
             if {[catch {held_width $id $key $node} width]} {
+                continue
+            }
+
+            # The bisection deck ran the pulse where its point asked for it
+            if {[dict exists $node own_run]} {
+                set own [dict get $node own_run]
+                lappend ran [list $arc $key $width [dict create width [expr {[dict exists $own width_in] \
+                    ? [dict get $own width_in] : (1.0 + $feint::idm::onset_fraction) * $width}]]]
+                lappend ran_results $own
                 continue
             }
             if {[catch {own_point $kit $arc $node $width} point]} {
@@ -658,26 +680,30 @@ proc feint::idm::own_steepness {kit nodes round measurer} {
             lappend jobs [list [dict get $arc cell] $arc $points]
         }
     }
-    if {[llength $jobs] == 0} {
-        return {}
-    }
 
-    # One batch. A deck that fails leaves every node of the batch without its
-    # k, and an arc whose results do not match its runs one by one every
-    # node of that arc.
-    feint::progress "refine: [llength $asked] runs at u = 0.005 Wc for each bisection's own k"
-    try {
-        set outputs [{*}$measurer $kit $jobs]
-    } trap {FEINT RUN} {message} {
-        set outputs [lmap job $jobs {lrepeat [llength [lindex $job 2]] [dict create failed $message]}]
-    }
+    # Runs of their own in one batch. A deck that fails leaves every node of
+    # the batch without its k, and an arc whose results do not match its
+    # runs one by one every node of that arc.
     set results {}
-    foreach job $jobs found $outputs {
-        set count [llength [lindex $job 2]]
-        if {[llength $found] != $count} {
-            set found [lrepeat $count [dict create failed "[llength $found] of $count results came back"]]
+    if {[llength $jobs] > 0} {
+        feint::progress "refine: [llength $asked] runs at u = 0.005 Wc for each bisection's own k"
+        try {
+            set outputs [{*}$measurer $kit $jobs]
+        } trap {FEINT RUN} {message} {
+            set outputs [lmap job $jobs {lrepeat [llength [lindex $job 2]] [dict create failed $message]}]
         }
-        lappend results {*}$found
+        foreach job $jobs found $outputs {
+            set count [llength [lindex $job 2]]
+            if {[llength $found] != $count} {
+                set found [lrepeat $count [dict create failed "[llength $found] of $count results came back"]]
+            }
+            lappend results {*}$found
+        }
+    }
+    lappend asked {*}$ran
+    lappend results {*}$ran_results
+    if {[llength $asked] == 0} {
+        return {}
     }
 
     set again {}
@@ -1910,17 +1936,83 @@ proc feint::idm::run_curve_probes {kit wanted} {
         }
         lappend list [list [dict get $arc cell] $arc $points]
     }
+    set ladders {}
+    set judged {}
     foreach job $list results [feint::pulse::measure_jobs $kit $list] {
         lassign $job cell arc points
-        set id [dict get $arc id]
+        lappend ladders [list $cell $arc [lmap {point half} $points {set point}]]
+        lappend judged [probe_entries $points $results]
+    }
+
+    # Pulses whose two runs disagree go down the ladder of near points
+    foreach job $ladders entries [probe_ladder $kit $ladders $judged] {
+        set id [dict get [lindex $job 1] id]
         set found [dict create]
-        foreach entry [probe_entries $points $results] {
+        foreach entry $entries {
             dict lappend found [list [dict get $entry slew] [dict get $entry load]] $entry
         }
-        dict for {point entries} $found {
-            dict set probes $id $point $entries
+        dict for {point own} $found {
+            dict set probes $id $point $own
         }
     }
+}
+
+# Probe pulses whose run at the bisection's step and at half of it
+# disagree run again at a quarter and then an eighth of it, as near unseen
+# points do. The finest run is judged, and a pulse is decided once two
+# successive runs agree. JOBS are {cell arc points} with each pulse at its
+# bisection's step, and ENTRIES their entries by job. The measuring command
+# is an argument, so that a test can stand in for ngspice.
+proc feint::idm::probe_ladder {kit jobs entries {measure feint::pulse::measure_jobs}} {
+    variable ladder_steps
+    if {[llength $jobs] != [llength $entries]} {
+        error "probe ladder: [llength $jobs] jobs and [llength $entries] lists of entries"
+    }
+    for {set round 2} {$round < [llength $ladder_steps]} {incr round} {
+        set fraction [lindex $ladder_steps $round]
+        set batch {}
+        set owners {}
+        for {set job_at 0} {$job_at < [llength $jobs]} {incr job_at} {
+            lassign [lindex $jobs $job_at] cell arc points
+            set own [lindex $entries $job_at]
+            if {[llength $points] != [llength $own]} {
+                error "probe ladder: [dict get $arc id] has [llength $points] pulses and [llength $own] entries"
+            }
+            set chosen {}
+            for {set at 0} {$at < [llength $points]} {incr at} {
+                set runs [dict get [lindex $own $at] runs]
+                if {[ladder_state [lmap run $runs {lindex $run 1}]] eq "more"} {
+                    set point [lindex $points $at]
+                    lappend chosen [dict replace $point step [expr {$fraction * [dict get $point step]}]]
+                    lappend owners [list $job_at $at]
+                }
+            }
+            if {[llength $chosen] > 0} {
+                lappend batch [list $cell $arc $chosen]
+            }
+        }
+        if {[llength $batch] == 0} {
+            break
+        }
+        feint::progress "refine curve: [llength $owners] probe pulses again at [format %g $fraction] of the step, their last two runs disagree"
+        set results [concat {*}[{*}$measure $kit $batch]]
+        set points [concat {*}[lmap job $batch {lindex $job 2}]]
+        if {[llength $results] != [llength $points]} {
+            error "probe ladder: [llength $points] runs asked, [llength $results] results came back"
+        }
+        foreach owner $owners point $points result $results {
+            lassign $owner job_at at
+            if {![dict exists $result width_out] || ![string is double -strict [dict get $result width_out]]} {
+                error "probe ladder: the run at [feint::pulse::describe $point] gave no output width"
+            }
+            set entry [lindex $entries $job_at $at]
+            set runs [list {*}[dict get $entry runs] [list [dict get $point step] [dict get $result width_out]]]
+            set entry [dict merge $entry $result [dict create runs $runs \
+                decided [expr {[ladder_state [lmap run $runs {lindex $run 1}]] eq "decided"}]]]
+            lset entries $job_at $at $entry
+        }
+    }
+    return $entries
 }
 
 # Cells whose breakpoint the limit refused, kept for the report
