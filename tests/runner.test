@@ -279,7 +279,7 @@ test run-account-pulse-decks {pulse and bisection decks add their transients and
     set found [list [feint::runner::cost nor2_1:A->Y] [feint::runner::cost or2_2:A->X]]
     set feint::runner::costs $saved
     set found
-} -result {{transients 33 seconds 5.75 decks 2 stages {other {transients 33 seconds 5.75}}} {transients 0 seconds 0.0 decks 0 stages {}}}
+} -result {{transients 33 seconds 5.75 decks 2 stages {other {transients 33 seconds 5.75 decks 2}}} {transients 0 seconds 0.0 decks 0 stages {}}}
 
 test run-account-stages {decks are accounted to the innermost step that in_stage names, and the step is restored after an error} -body {
     set saved $feint::runner::costs
@@ -295,6 +295,6 @@ test run-account-stages {decks are accounted to the innermost step that in_stage
     set found [list [dict get [feint::runner::cost nor2_1:A->Y] stages] $feint::runner::stage]
     set feint::runner::costs $saved
     set found
-} -result {{{curve probes} {transients 14 seconds 2.5} {curve nodes} {transients 7 seconds 1.0}} {}}
+} -result {{{curve probes} {transients 14 seconds 2.5 decks 2} {curve nodes} {transients 7 seconds 1.0 decks 1}} {}}
 
 cleanupTests

@@ -980,6 +980,42 @@ proc feint::idm::set_row {id entries} {
     return [format "%-22s %6d %7s %7s %7s %7s   %6d %7s %7s %7s %7s" $id {*}$cells]
 }
 
+# Core minutes, transients and decks of each arc's pulse method by step of
+# the method, from the costs that the runner kept by arc and step
+proc feint::idm::step_tables {arcs compared} {
+    set lines {}
+    set steps {template "curve nodes" "curve probes" "curve samples" "Wc nodes" "half step" "exp samples" "unseen points" other}
+    set heads {template "curve nd" "curve pr" "curve sm" "Wc nodes" "half st" "exp sm" unseen other}
+    lappend lines "" "Core minutes by step: template bisections and samples, curve nodes bisected to their tolerance," \
+        "curve probes at cell centres and edges, curve samples at new nodes, Wc grid nodes and centres, the runs" \
+        "at half the step and finer, exp-channel samples, unseen points, and decks of no named step" \
+        [format "%-22s%s" arc [join [lmap head $heads {format %9s $head}] ""]]
+    foreach arc $arcs {
+        set id [dict get $arc id]
+        set stages [dict get $compared $id cost stages]
+        set row [format "%-22s" $id]
+        foreach step $steps {
+            append row [format %9.1f [expr {[dict exists $stages $step seconds] ? [dict get $stages $step seconds] / 60.0 : 0.0}]]
+        }
+        lappend lines $row
+    }
+    foreach {field title} {transients "Transients by step, the same steps" decks \
+            "Decks by step, the same steps; each loads the models once, about 5.5 s of a core"} {
+        lappend lines "" $title [format "%-22s%s" arc [join [lmap head $heads {format %9s $head}] ""]]
+        foreach arc $arcs {
+            set id [dict get $arc id]
+            set stages [dict get $compared $id cost stages]
+            set row [format "%-22s" $id]
+            foreach step $steps {
+                append row [format %9d [expr {[dict exists $stages $step $field] ? int([dict get $stages $step $field]) : 0}]]
+            }
+            lappend lines $row
+        }
+    }
+
+    return $lines
+}
+
 proc feint::idm::compare_report {kit arcs} {
     variable compared
     variable subsets
@@ -1034,21 +1070,7 @@ proc feint::idm::compare_report {kit arcs} {
             [expr {int([dict get $cost transients])}] [expr {[dict get $cost seconds] / 60.0}]]
     }
 
-    set steps {template "curve nodes" "curve probes" "curve samples" "Wc nodes" "half step" "exp samples" "unseen points" other}
-    set heads {template "curve nd" "curve pr" "curve sm" "Wc nodes" "half st" "exp sm" unseen other}
-    lappend lines "" "Core minutes by step: template bisections and samples, curve nodes bisected to their tolerance," \
-        "curve probes at cell centres and edges, curve samples at new nodes, Wc grid nodes and centres, the runs" \
-        "at half the step and finer, exp-channel samples, unseen points, and decks of no named step" \
-        [format "%-22s%s" arc [join [lmap head $heads {format %9s $head}] ""]]
-    foreach arc $arcs {
-        set id [dict get $arc id]
-        set stages [dict get $compared $id cost stages]
-        set row [format "%-22s" $id]
-        foreach step $steps {
-            append row [format %9.1f [expr {[dict exists $stages $step seconds] ? [dict get $stages $step seconds] / 60.0 : 0.0}]]
-        }
-        lappend lines $row
-    }
+    lappend lines {*}[step_tables $arcs $compared]
 
     lappend lines "" "Slope product (s1 - 1)(s2 - 1) between Wc and 1.1 Wc at the template points, 1 for an involution"
     foreach arc $arcs {

@@ -496,6 +496,8 @@ proc feint::runner::account {label result} {
         }
     }
     dict set costs $id decks [expr {([dict exists $costs $id decks] ? [dict get $costs $id decks] : 0) + 1}]
+    dict set costs $id stages $name decks \
+        [expr {([dict exists $costs $id stages $name decks] ? [dict get $costs $id stages $name decks] : 0) + 1}]
 }
 
 # Runs a script in the caller's frame with the decks it runs accounted to a
