@@ -362,6 +362,21 @@ test compare-review-near-bisected-again {a near review point's Wc is bisected at
     set found
 } -cleanup release_compare -result {{near 0.000 1} {middle 1.000 1} {long 1.000 1} {near 0.000 1}}
 
+test bisect-at-points-named-failure {a point whose bisection at itself fails carries the reason under its own name, a held one its Wc and step; a batch that gives back fewer results fails} -setup hold_compare -body {
+    set high [feint::idm::near_bisection $::arc 30e-12 3e-15 high]
+    set low [feint::idm::near_bisection $::arc 30e-12 3e-15 low]
+    proc feint::pulse::bisect_jobs {args} {surface_bisections 1 [lindex $args 1]}
+    set bisected [feint::idm::bisect_at_points $::kit $::arc [dict create 4 $high 7 $low] \
+        [dict create 4 "inv_1:A->Y review point 9" 7 "inv_1:A->Y review point 12"]]
+    set failed [dict get $bisected 4 failed]
+    set kept [dict get $bisected 7]
+    proc feint::pulse::bisect_jobs {args} {list [lrange [lindex [surface_bisections 0 [lindex $args 1]] 0] 1 end]}
+    catch {feint::idm::bisect_at_points $::kit $::arc [dict create 4 $high 7 $low] [dict create 4 a 7 b]} short
+    list [string match "inv_1:A->Y review point 9 at *" $failed] \
+        [expr {abs([dict get $kept cancel] - [surface_wc 30e-12 3e-15 low]) < 1e-18}] \
+        [expr {[dict get $kept step] == [dict get $low step]}] $short
+} -cleanup release_compare -result {1 1 1 {inv_1:A->Y: 2 bisections asked, 1 results came back}}
+
 test compare-review-miss-unseen-pass {a review point that misses fails an arc whose unseen points pass} -setup hold_compare -body {
     compare_with 0.5 2.0
 } -cleanup release_compare -result {0 2.00 review 0.50 2.00}

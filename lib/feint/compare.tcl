@@ -85,8 +85,6 @@ proc fe_draw_review {args} {
 proc feint::idm::unseen_points {kit arc count} {
     variable templates
     variable polarities
-    variable resolution
-    variable bisect_steps
     set template [dict get $templates [dict get $arc cell]]
     set slews [dict get $template slews]
     set loads [dict get $template loads]
@@ -126,16 +124,12 @@ proc feint::idm::unseen_points {kit arc count} {
 
     # A point whose bisection fails is not placed, and fails as a miss
     set failures [dict create]
-    if {[dict size $bisections] > 0} {
-        set found [lindex [feint::pulse::bisect_jobs $kit [list [list [dict get $arc cell] $arc [dict values $bisections]]] \
-            -resolution $resolution -steps $bisect_steps] 0]
-        foreach index [dict keys $bisections] result $found {
-            set result [dict merge [dict get $bisections $index] $result]
-            if {[catch {held_width "[dict get $arc id] unseen point $index" bisected $result} cancel]} {
-                dict set failures $index $cancel
-            } else {
-                dict set cancels $index $cancel
-            }
+    set names [dict map {index point} $bisections {format "%s unseen point %d" [dict get $arc id] $index}]
+    dict for {index held} [bisect_at_points $kit $arc $bisections $names] {
+        if {[dict exists $held failed]} {
+            dict set failures $index [dict get $held failed]
+        } else {
+            dict set cancels $index [dict get $held cancel]
         }
     }
 
@@ -337,8 +331,6 @@ proc feint::idm::review_of {path arcs} {
 # point again, as an unseen near point's is, and the point runs at that
 # bisection's step; its width stays as drawn.
 proc feint::idm::with_review {kit arc points review} {
-    variable resolution
-    variable bisect_steps
     set found [lmap point $points {dict set point set unseen}]
     set id [dict get $arc id]
     if {![dict exists $review $id]} {
@@ -353,32 +345,47 @@ proc feint::idm::with_review {kit arc points review} {
                 [dict get $point polarity]]
         }
     }
-    set results [dict create]
-    if {[dict size $bisections] > 0} {
-        set runs [lindex [feint::pulse::bisect_jobs $kit [list [list [dict get $arc cell] $arc [dict values $bisections]]] \
-            -resolution $resolution -steps $bisect_steps] 0]
-        foreach index [dict keys $bisections] result $runs {
-            dict set results $index [dict merge [dict get $bisections $index] $result]
-        }
-    }
+    set names [dict map {index point} $bisections {format "%s review point %s" $id [dict get [lindex $own $index] index]}]
+    set held [bisect_at_points $kit $arc $bisections $names]
     for {set index 0} {$index < [llength $own]} {incr index} {
         set point [lindex $own $index]
         dict set point set review
-        if {[dict exists $results $index]} {
-            set result [dict get $results $index]
-            if {[catch {held_width "$id review point [dict get $point index]" bisected $result} cancel]} {
-                dict set point failed $cancel
-            } else {
-                dict set point cancel $cancel
-            }
+        if {[dict exists $held $index]} {
+            set point [dict merge $point [dict remove [dict get $held $index] step]]
         }
         if {![dict exists $point failed]} {
             set point [place_point $kit $arc $point]
-            if {[dict exists $results $index]} {
-                dict set point step [dict get $results $index step]
+            if {[dict exists $held $index]} {
+                dict set point step [dict get $held $index step]
             }
         }
         lappend found $point
+    }
+    return $found
+}
+
+# Wc of points bisected at themselves, in one batch of the arc: by index,
+# the cancellation width and the bisection's step, or the reason where the
+# bisection fails. BISECTIONS and NAMES are by index.
+proc feint::idm::bisect_at_points {kit arc bisections names} {
+    variable resolution
+    variable bisect_steps
+    set found [dict create]
+    if {[dict size $bisections] == 0} {
+        return $found
+    }
+    set runs [lindex [feint::pulse::bisect_jobs $kit [list [list [dict get $arc cell] $arc [dict values $bisections]]] \
+        -resolution $resolution -steps $bisect_steps] 0]
+    if {[llength $runs] != [dict size $bisections]} {
+        error "[dict get $arc id]: [dict size $bisections] bisections asked, [llength $runs] results came back"
+    }
+    foreach index [dict keys $bisections] result $runs {
+        set result [dict merge [dict get $bisections $index] $result]
+        if {[catch {held_width [dict get $names $index] bisected $result} cancel]} {
+            dict set found $index [dict create failed $cancel]
+        } else {
+            dict set found $index [dict create cancel $cancel step [dict get $result step]]
+        }
     }
     return $found
 }

@@ -2235,9 +2235,9 @@ proc feint::idm::limit_line {arc which cell axis} {
 # disagree, and their count by arc
 proc feint::idm::undecided_probe_lines {arcs} {
     variable undecided_probes
-    set lines [list "" "Curve probe pulses undecided, whose run at the step of the probe's Wc bisection and again at half" \
-        "of it differ by more than a tenth of the allowance; they neither pass nor add a breakpoint, and a cell" \
-        "whose other pulses hold is left undecided" \
+    set lines [list "" "Curve probe pulses undecided, whose runs at the step of the probe's Wc bisection, at half of it, a" \
+        "quarter and an eighth never agree twice in a row within a tenth of the allowance; they neither pass nor" \
+        "add a breakpoint, and a cell whose other pulses hold is left undecided" \
         [format "%-22s %-9s %-32s %s" arc place cell "pulse, s: output width at each step, ps"]]
     set total 0
     foreach arc $arcs {

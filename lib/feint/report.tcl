@@ -226,12 +226,12 @@ proc feint::report::pulse_report {corner reports wall_seconds {origin ""}} {
         a long pulse and three short ones for the exp-channel, and 12 unseen points an arc with the review points of the\
         case file where fe_compare was given one. Wc is read between nodes by a monotone cubic along each axis. The\
         refined grids' Wc nodes are bisected to a fifth of the tolerance of their own k, from one run 0.5 % above each\
-        bisection's Wc. At half the step two pulses a tolerance either side of each node's Wc decide it where the\
+        bisection's Wc in the bisection's own deck. At half the step two pulses a tolerance either side of each node's Wc decide it where the\
         narrower does not cross and the wider does, and the others are bisected again at half the step, then at a\
         quarter and an eighth where two successive runs disagree. A node's three onset samples, each curve probe and\
-        each near point run at the step of the Wc bisection they are read against. A probe runs again at half that\
-        step, and a near point at half, then at a quarter and an eighth while two successive runs differ by more than a\
-        tenth of the allowance." ""
+        each near point run at the step of the Wc bisection they are read against. Probes and near points run again at\
+        half that step, then at a quarter and an eighth while two successive runs differ by more than a tenth of the\
+        allowance." ""
     lappend lines "## 1. Cancellation Widths" "" \
         "The table below gives, per arc, the template points whose bisection failed, those that cancel below half the\
         input ramp (the input never reaches half the supply there, yet the output crosses), and how far the cancellation\
