@@ -333,16 +333,8 @@ proc feint::pulse::reduce {bench point values index} {
     dict set result input_crossings $inputs
 
     # Output crossings in order
-    set times {}
-    set gap 0
-    foreach tag {oa ob oc} {
-        if {![dict exists $values ${tag}_$index]} {
-            set gap 1
-        } elseif {$gap} {
-            error "pulse: $where has output crossing ${tag}_$index after a missing one"
-        } else {
-            lappend times [dict get $values ${tag}_$index]
-        }
+    if {[catch {crossing_times $values {oa ob oc} $index} times]} {
+        error "pulse: $where has $times"
     }
     set crossings [llength $times]
     dict set result crossings $crossings
@@ -516,22 +508,31 @@ proc feint::pulse::own_ran {values index} {
     return [expr {$flag == 1}]
 }
 
+# Output crossings of a point in order, up to the first missing one; a
+# crossing after a missing one is an error
+proc feint::pulse::crossing_times {values tags index} {
+    set times {}
+    set gap 0
+    foreach tag $tags {
+        if {![dict exists $values ${tag}_$index]} {
+            set gap 1
+        } elseif {$gap} {
+            error "output crossing ${tag}_$index after a missing one"
+        } else {
+            lappend times [dict get $values ${tag}_$index]
+        }
+    }
+    return $times
+}
+
 # Own-k pulse of a bisected point: its input width, the output's crossings
 # of half the supply and the width between the first two. A crossing
 # measured after a missing one, or a single crossing, fails the run, as
 # in a pulse deck.
 proc feint::pulse::own_result {point result values index} {
     set width [expr {(1.0 + [dict get $point own]) * [dict get $result width]}]
-    set times {}
-    set gap 0
-    foreach tag {wa wb wc} {
-        if {![dict exists $values ${tag}_$index]} {
-            set gap 1
-        } elseif {$gap} {
-            return [dict create failed "own-k pulse has output crossing ${tag}_$index after a missing one"]
-        } else {
-            lappend times [dict get $values ${tag}_$index]
-        }
+    if {[catch {crossing_times $values {wa wb wc} $index} times]} {
+        return [dict create failed "own-k pulse has $times"]
     }
     set crossings [llength $times]
     if {$crossings == 1} {
