@@ -334,6 +334,18 @@ pulse methods were built, and changed the design as the table states.
      - The round's nodes are bisected first. Each unchecked centre then runs two pulses a tolerance either side of the Wc that the grid's cubic gives there, in one deck that stops when they straddle Wc; only a centre whose pulses do not straddle it is bisected, from 2 % about the guess and then from the full bracket. The refinement report counts the centres that two pulses decided.
      - refine.test: centre-two-pulses, just inside and just past a tolerance on both sides, and bisect-brackets-wider-in-turn.
 
+   * - B26
+     - high
+     - Loading the kit's models costs about 5.5 s of a core per deck, as much as 30 to 50 transients (a deck of no points, timed once on one core). Each arc's batch was cut into up to two decks a worker and at least 24 pulses or 4 bisections a deck, and every bisection read against a tolerance ran its own-k pulse in a batch of its own. On nor2_1:A->Y alone with FEINT_JOBS=6 the pulse method of commit 319f2a2 ran 555 decks, 17,251 transients, 97.8 core-minutes, so about half of its core time loaded models; the Wc nodes ran 1,260 bisections in 168 decks.
+     - An arc is cut into no more decks than there are workers, and a deck holds at least 96 pulses or 24 bisections. A bisection read against a tolerance runs its own-k pulse at the end of its own deck, in the window of a pulse deck at the bisection's step, and the refinement reads its k from that run. The comparison report gives each arc's transients and decks by step beside its core minutes.
+     - pulse.test: pulse-rc-own-run (the own-k pulse against a pulse deck's run of the same width and the RC's hand value), pulse-own-flag-garbled, pulse-own-run-crossings, pulse-own-fraction-garbled, deck-cut-per-arc-counts, deck-cut-least-points-boundary, deck-cut-other-arc-unchanged; refine.test: own-k-from-bisection-deck; report.test: step-tables-by-arc. The same flow on commit 3d55a42 ran 175 decks and 62.6 core-minutes (Pulse Channels at tt, section 11).
+
+   * - B27
+     - medium
+     - A curve probe pulse whose runs at its bisection's step and at half of it differed by more than a tenth of the allowance was undecided. It neither passed nor added a breakpoint, and among the sampled agreeing cells it refuted the round's estimate as a miss does. On nor2_1:A->Y alone with FEINT_JOBS=6 on commit 319f2a2, 46 low-pulse probe pulses at s = 0.1 were undecided, at steps of 2 to 6 ps, and 175 agreeing cells were probed as refuted.
+     - A probe pulse whose two runs disagree runs again at a quarter and then an eighth of the step, as near unseen points do, and is judged at the finest run once two successive runs agree. Only a pulse that never agrees stays undecided.
+     - refine.test: probe-ladder-quarter-eighth, probe-ladder-tenth-at-quarter (just inside and just past a tenth, above and below), probe-ladder-missing-result, probe-ladder-garbled-width, probe-ladder-garbled-entries. On nor2_1:A->Y alone on commit 3d55a42, 91 probe pulses went to a quarter of the step, all were decided there and none stayed undecided. Decided misses still refuted the estimate in rounds 2 to 4, and 164 agreeing cells were probed as refuted.
+
 3. Measured and Not Taken
 -------------------------
 

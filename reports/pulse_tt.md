@@ -460,3 +460,26 @@ or2_2:A->X             review low  slew    97.99 ps load    258.1 fF Wc       79
 ```
 
 The main job (`make run` on all 16 arcs) was started on commit 7df25b2 with FEINT_JOBS=6 on cores 2 to 7 and stopped after 2 h 20 min, in the fourth round of its Wc grids, to free the cores for the review draw and run E. It gave no figure, so sections 1 to 8 still report the main job on commit aa8996f, and no arc other than the two CI arcs has been judged at its review points.
+
+## 11. Loading the Models, Own-k Pulses and the Probe Ladder
+
+A deck of no points, the bisection deck of nor2_1:A->Y with its loop run zero times, took 5.4 s on one otherwise idle core, and the same deck with 50 transients 10.4 s: loading the kit's models costs as much as 30 to 50 transients of these decks. The pulse method was then run on nor2_1:A->Y alone, the CI flow's pulse steps after the static sweep and Liberty of nor2_1, with FEINT_JOBS=6 on cores 2 to 7, once on commit 319f2a2 (run F0) and once on commit 3d55a42 (run F1) in the same build folder, with every deck's transients, decks and core time summed by step by a script outside the repository. Run F1 has three changes (design review, B26 and B27):
+
+- An arc is cut into no more decks than there are workers, and a deck holds at least 96 pulses or 24 bisections, where it held 24 pulses or 4 bisections and up to two decks a worker.
+- A bisection read against a tolerance runs its own-k pulse at the end of its own deck, in the window of a pulse deck at the bisection's step, where it ran in a pulse batch of its own.
+- A curve probe pulse whose runs at its step and at half of it disagree runs again at a quarter and then an eighth of the step.
+
+| Step | F0 core min | F0 transients | F0 decks | F1 core min | F1 transients | F1 decks |
+|---|---|---|---|---|---|---|
+| template | 3.3 | 927 | 23 | 1.8 | 927 | 6 |
+| curve nodes | 2.7 | 402 | 22 | 1.7 | 439 | 7 |
+| curve probes | 39.5 | 6,212 | 202 | 26.9 | 6,868 | 66 |
+| curve samples | 10.0 | 2,688 | 43 | 6.9 | 2,791 | 17 |
+| Wc nodes | 32.4 | 5,514 | 220 | 17.3 | 5,514 | 54 |
+| half step | 7.8 | 1,129 | 31 | 6.4 | 1,303 | 19 |
+| exp samples | 1.1 | 200 | 8 | 0.6 | 200 | 2 |
+| unseen points | 0.5 | 94 | 4 | 0.5 | 94 | 3 |
+| other | 0.4 | 85 | 2 | 0.4 | 85 | 1 |
+| whole method | 97.8 | 17,251 | 555 | 62.6 | 18,221 | 175 |
+
+The Wc grids ran the same 5,514 transients in a quarter of the decks and took 17.3 core-minutes against 32.4. The whole method fell by 36 %, while its transients rose by 6 %, because the probes' quarter-step runs (91 pulses, every one decided there) settled pulses that had been undecided, and the curve grid then grew differently. Decided misses still refuted the probe estimate in rounds 2 to 4, so 164 agreeing cells were probed as refuted, against 175. Both runs hold the arc: 0.32 at its 12 points in both, and 0.39 at its review points in both, near 0.27 in F0 and 0.31 in F1. Taking 5.5 s a deck out of F1's 62.6 core-minutes leaves 46.5 for its 18,221 transients, 0.15 s of a core each, so the transients, and the curve probes first among them, are now the larger part of the cost.
