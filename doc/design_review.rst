@@ -176,7 +176,7 @@ at a fresh draw of 24 points an arc.
      - high
      - CI on 2 cores took 6511 s on commit a95e6c3 and 7072 s on caf1176 against the 60-minute limit, before the macro, the timed paths and the circuits add their runs, and the main job cost about 1,560 core-minutes at one corner.
      - The pulse method is cut by its own levers, each measured on the CI arcs by step: local growth of both grids (R26, R30), curve probes only where two estimates disagree (B22), a half-step check by two pulses (B19), the Illinois finish (B18), deck cuts per arc (B20), and the Wc grids refined before the curve grid (B21). The limit is not met yet.
-     - The cost by step of runs A, B and C on the CI arcs, and the two-core run of ``.ci/run``, in Pulse Channels at tt, section 9, and of runs D and E in section 10, where the near region's changes (R23, R24, R27 to R29) and the centres decided by two pulses (B25) took the two-core run from 4500 to 6839 s. The limit is still missed, and pending row ``ci_two_core_budget`` holds it.
+     - The cost by step of runs A, B and C on the CI arcs, and the two-core run of ``.ci/run``, in Pulse Channels at tt, section 9, and of runs D and E in section 10, where the near region's changes (R23, R24, R27 to R29) and the centres decided by two pulses (B25) took the two-core run from 4500 to 6839 s; in section 11, the models' loading, own-k pulses inside the bisection deck and the probe ladder (B26, B27) on nor2_1:A->Y alone (runs F0 and F1) and the two-core run G on commit 7e1e400, 6392 s. The limit is still missed, and pending row ``ci_two_core_budget`` holds it.
    * - R26
      - high
      - On or2_2:A->X the curve samples at new nodes and the curve node bisections came to 5,075 to 6,264 transients, because every new curve breakpoint got a full set of samples along its whole line.

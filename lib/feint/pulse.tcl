@@ -9,11 +9,11 @@ namespace eval feint::pulse {
     variable crossing_tolerance 0.01e-12
 
     # Loading the models costs about 5.5 s of a core, as much as 30 to 50
-    # transients, so that in the CI run of commit 319f2a2 it took about half
-    # of the pulse method's core time. An arc is cut into no more decks than
-    # there are workers, and a deck holds at least about three times the
-    # loading in transients: 96 pulses, or 24 bisections of about four
-    # transients each as the refinement asks them.
+    # transients, and it took about half of the pulse method's core time
+    # when each arc's batch was cut into two decks a worker. An arc is cut
+    # into no more decks than there are workers, and a deck holds at least
+    # about three times the loading in transients: 96 pulses, or 24
+    # bisections of about four transients each as the refinement asks them.
     variable least_pulses      96
     variable least_bisections  24
 

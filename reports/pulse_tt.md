@@ -483,3 +483,14 @@ A deck of no points, the bisection deck of nor2_1:A->Y with its loop run zero ti
 | whole method | 97.8 | 17,251 | 555 | 62.6 | 18,221 | 175 |
 
 The Wc grids ran the same 5,514 transients in a quarter of the decks and took 17.3 core-minutes against 32.4. The whole method fell by 36 %, while its transients rose by 6 %, because the probes' quarter-step runs (91 pulses, every one decided there) settled pulses that had been undecided, and the curve grid then grew differently. Decided misses still refuted the probe estimate in rounds 2 to 4, so 164 agreeing cells were probed as refuted, against 175. Both runs hold the arc: 0.32 at its 12 points in both, and 0.39 at its review points in both, near 0.27 in F0 and 0.31 in F1. Taking 5.5 s a deck out of F1's 62.6 core-minutes leaves 46.5 for its 18,221 transients, 0.15 s of a core each, so the transients, and the curve probes first among them, are now the larger part of the cost.
+
+`.ci/run` was then run on a clean clone of commit 7e1e400, which has the three changes of run F1 and the steps tables of the comparison report, with `taskset -c 0,1`, FEINT_JOBS=2 and an empty HOME (run G), beside other runs on cores 2 to 7. It passed (516 passed, SIGNOFF PASS with faults 3 of 3, every miss listed) in 6392 s of wall time, against 6839 s for run D on commit 2408249 in section 10. Both arcs hold their points as in run E: nor2_1:A->Y 0.32 at its 12 points and 0.39 at its review points, or2_2:A->X 0.98 and 0.41. By step, from run G's comparison report:
+
+| Arc | Run | Template | Curve nodes | Curve probes | Curve samples | Wc nodes | Half step | Exp samples | Unseen | Other | Core min | Transients | Decks |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| nor2_1:A->Y | D | 2.3 | 2.5 | 25.2 | 7.3 | 25.0 | 5.8 | 0.7 | 0.3 | 0.0 | 69.0 | 17,121 | |
+| nor2_1:A->Y | G | 1.7 | 1.8 | 24.4 | 6.7 | 14.3 | 5.9 | 0.6 | 0.4 | 0.3 | 56.0 | 18,221 | 126 |
+| or2_2:A->X | D | 4.0 | 2.7 | 37.3 | 10.2 | 35.8 | 7.9 | 1.0 | 0.5 | 0.0 | 99.2 | 19,887 | |
+| or2_2:A->X | G | 3.3 | 1.9 | 38.3 | 9.6 | 28.9 | 6.9 | 0.9 | 0.5 | 0.5 | 90.9 | 20,025 | 96 |
+
+On two cores the cut is smaller than on six, 168.2 to 146.9 core-minutes for the pulse method, because two workers had cut each arc's batch into at most four decks where six had cut it into twelve. The Wc grids fell from 60.8 to 43.2 core-minutes, the curve probes stayed at 62.5 and 62.7, and the 222 decks of run G still load the models for about 20 core-minutes. The whole run is 107 minutes against the 45 that the budget allows, so `ci_two_core_budget` stays on the pending list with this figure. The main job was started on the same commit with FEINT_JOBS=8 on cores 2 to 7 and stopped after 77 minutes, in the second round of its Wc grids, so that the CI run of the last commit could have those cores; it gave no figure.
