@@ -2,7 +2,7 @@ FEINT static sweep @CELL@ @ARC@
 *****************************************************************************
 * static.sp: delay, transition and supply charge of one arc
 *****************************************************************************
-.lib "@MODELS@" @SECTION@
+@MODELS@
 .include "@NETLIST@"
 .temp @TEMP@
 

@@ -431,3 +431,247 @@ proc feint::kit::spice_ports {kit cell} {
     }
     return [string trim $ports]
 }
+
+###########################################################################
+# Device models
+###########################################################################
+
+# Loading the whole corner section parses the bipolar, diode, resistor,
+# capacitor and legacy models too, about 4.7 s of a core a deck against
+# 0.14 s for the files that define the devices a netlist uses. The section
+# is read at run time, so the list follows the kit and is never copied.
+
+namespace eval feint::kit {
+    variable model_files [dict create]
+}
+
+# SPICE lines joined over their + continuations, comments dropped
+proc feint::kit::spice_lines {path} {
+    set text [feint::read_file $path "device models"]
+    set lines {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {[string index $line 0] eq "+" && [llength $lines] > 0} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    return $lines
+}
+
+# Bare name of a binned model (nshort_model.12 is nshort_model)
+proc feint::kit::model_base {name} {
+    regsub {\.[0-9]+$} [string tolower $name] {} name
+    return $name
+}
+
+# Subcircuits and models that lines define, and what each subcircuit and
+# the lines outside them instantiate. Instances whose model cannot be told
+# from the line alone (diodes, bipolars and the like) are listed as opaque.
+proc feint::kit::instances {lines source} {
+    set defines {}
+    set uses [dict create {} {}]
+    set opaque [dict create {} {}]
+    set owner {}
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} [regsub -all {\s*=\s*} $line =]]
+        set first [string tolower [lindex $words 0]]
+        switch -glob -- $first {
+            .subckt {
+                set owner [model_base [lindex $words 1]]
+                lappend defines $owner
+                dict set uses $owner {}
+                dict set opaque $owner {}
+            }
+            .ends {
+                set owner {}
+            }
+            .model {
+                lappend defines [model_base [lindex $words 1]]
+            }
+            x* {
+                set name ""
+                foreach word [lrange $words 1 end] {
+                    if {[string first = $word] >= 0} {
+                        break
+                    }
+                    set name $word
+                }
+                if {$name eq ""} {
+                    error "$source: instance '$first' names no subcircuit"
+                }
+                dict lappend uses $owner [model_base $name]
+            }
+            m* {
+                if {[llength $words] < 6} {
+                    error "$source: transistor '$first' names no model"
+                }
+                dict lappend uses $owner [model_base [lindex $words 5]]
+            }
+            d* - q* - j* - z* - s* - w* - y* - u* - o* - t* - a* {
+                dict lappend opaque $owner $first
+            }
+        }
+    }
+    return [dict create defines [lsort -unique $defines] uses $uses opaque $opaque]
+}
+
+# Names that one definition of a record needs from elsewhere, with the
+# file's top-level instances, or an error where one is opaque
+proc feint::kit::needs_of {record name source} {
+    set names {}
+    set opaque {}
+    foreach owner [list {} $name] {
+        if {[dict exists $record uses $owner]} {
+            lappend names {*}[dict get $record uses $owner]
+            lappend opaque {*}[dict get $record opaque $owner]
+        }
+    }
+    if {[llength $opaque] > 0} {
+        error "device models: $source has instances whose models are not looked up: [join [lsort -unique $opaque] {, }]"
+    }
+    set defines [dict get $record defines]
+    return [lmap used [lsort -unique $names] {expr {$used in $defines ? [continue] : $used}}]
+}
+
+# What one included file defines and uses, through its own includes
+proc feint::kit::model_file {path} {
+    variable model_files
+    set path [file normalize $path]
+    if {[dict exists $model_files $path]} {
+        return [dict get $model_files $path]
+    }
+    if {![file isfile $path]} {
+        error "device models: $path is missing"
+    }
+    set lines [spice_lines $path]
+    set record [instances $lines $path]
+    foreach line $lines {
+        if {[regexp -nocase {^\.inc(?:lude)?\s+(?:"([^"]*)"|'([^']*)'|(\S+))} $line -> double single bare]} {
+            set nested [model_file [file join [file dirname $path] "$double$single$bare"]]
+        } elseif {[regexp -nocase {^\.lib\s+(?:"([^"]*)"|'([^']*)'|(\S+))\s+(\S+)} $line -> double single bare section]} {
+            set nested [section_record [file join [file dirname $path] "$double$single$bare"] $section]
+        } else {
+            continue
+        }
+        set record [merge_records $record $nested]
+    }
+    dict set model_files $path $record
+    return $record
+}
+
+# Parameter lines and includes of one section of a library file, in order
+proc feint::kit::section_items {path section} {
+    set items {}
+    set inside 0
+    set found 0
+    foreach line [spice_lines $path] {
+        set words [regexp -all -inline {\S+} $line]
+        set keyword [string tolower [lindex $words 0]]
+        if {!$inside} {
+            if {$keyword eq ".lib" && [llength $words] == 2 && [lindex $words 1] eq $section} {
+                set inside 1
+                set found 1
+            }
+            continue
+        }
+        if {$keyword eq ".endl"} {
+            break
+        }
+        if {$keyword eq ".param"} {
+            lappend items [list param $line]
+        } elseif {[regexp -nocase {^\.inc(?:lude)?\s+(?:"([^"]*)"|'([^']*)'|(\S+))} $line -> double single bare]} {
+            lappend items [list include [file normalize [file join [file dirname $path] "$double$single$bare"]]]
+        } else {
+            error "device models: section $section of $path has a line that is neither .param nor .include: $line"
+        }
+    }
+    if {!$found} {
+        error "device models: $path has no section '$section'"
+    }
+    return $items
+}
+
+proc feint::kit::merge_records {record nested} {
+    dict set record defines [lsort -unique [concat [dict get $record defines] [dict get $nested defines]]]
+    foreach field {uses opaque} {
+        dict for {owner names} [dict get $nested $field] {
+            set before [expr {[dict exists $record $field $owner] ? [dict get $record $field $owner] : {}}]
+            dict set record $field $owner [concat $before $names]
+        }
+    }
+    return $record
+}
+
+proc feint::kit::section_record {path section} {
+    set record [dict create defines {} uses [dict create {} {}] opaque [dict create {} {}]]
+    foreach item [section_items $path $section] {
+        lassign $item kind value
+        if {$kind eq "include"} {
+            set record [merge_records $record [model_file $value]]
+        }
+    }
+    return $record
+}
+
+# Deck lines that load the section's parameters, every file that defines
+# nothing, and the files that define the devices of NETLISTS and what those
+# devices use in turn
+proc feint::kit::model_lines {kit netlists} {
+    set library [dict get $kit models]
+    set section [dict get $kit section]
+    set items [section_items $library $section]
+
+    set needed {}
+    foreach netlist $netlists {
+        set found [instances [spice_lines $netlist] $netlist]
+        foreach name [dict get $found defines] {
+            lappend needed {*}[needs_of $found $name $netlist]
+        }
+        lappend needed {*}[needs_of $found {} $netlist]
+    }
+    set needed [lsort -unique $needed]
+    set devices $needed
+
+    # Files in section order, kept for what they define
+    set kept {}
+    set done {}
+    while {[llength $needed] > 0} {
+        set name [lindex $needed 0]
+        set needed [lrange $needed 1 end]
+        if {$name in $done} {
+            continue
+        }
+        lappend done $name
+        set owner ""
+        foreach item $items {
+            lassign $item kind path
+            if {$kind eq "include" && $name in [dict get [model_file $path] defines]} {
+                set owner $path
+                break
+            }
+        }
+        if {$owner eq ""} {
+            error "device models: no file of section $section of $library defines $name"
+        }
+        if {$owner ni $kept} {
+            lappend kept $owner
+        }
+        lappend needed {*}[needs_of [model_file $owner] $name $owner]
+    }
+
+    set lines [list "* Models of section $section for [join $devices {, }]"]
+    foreach item $items {
+        lassign $item kind value
+        if {$kind eq "param"} {
+            lappend lines $value
+        } elseif {$value in $kept || [llength [dict get [model_file $value] defines]] == 0} {
+            lappend lines ".include \"$value\""
+        }
+    }
+    return [join $lines \n]
+}

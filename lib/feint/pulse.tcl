@@ -8,12 +8,9 @@ namespace eval feint::pulse {
     variable points_a_deck      400
     variable crossing_tolerance 0.01e-12
 
-    # Loading the models costs about 5.5 s of a core, as much as 30 to 50
-    # transients, and it took about half of the pulse method's core time
-    # when each arc's batch was cut into two decks a worker. An arc is cut
-    # into no more decks than there are workers, and a deck holds at least
-    # about three times the loading in transients: 96 pulses, or 24
-    # bisections of about four transients each as the refinement asks them.
+    # An arc is cut into no more decks than there are workers, and a deck
+    # holds at least 96 pulses or 24 bisections. The floor was set when
+    # every deck loaded the whole corner section, about 5.5 s of a core.
     variable least_pulses      96
     variable least_bisections  24
 
@@ -43,7 +40,7 @@ proc feint::pulse::bench {kit cell arc} {
         lappend ports [feint::static::node $port]
     }
     set lines [list \
-        ".lib \"[dict get $kit models]\" [dict get $kit section]" \
+        [feint::kit::model_lines $kit [list [dict get $record netlist]]] \
         ".include \"[dict get $record netlist]\"" \
         ".temp [dict get $kit temp]" \
         "" \

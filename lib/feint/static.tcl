@@ -118,8 +118,7 @@ proc feint::static::deck {kit cell arc points} {
     return [string map [list \
         @CELL@ $cell \
         @ARC@ [dict get $arc id] \
-        @MODELS@ [dict get $kit models] \
-        @SECTION@ [dict get $kit section] \
+        @MODELS@ [feint::kit::model_lines $kit [list [dict get $record netlist]]] \
         @NETLIST@ [dict get $record netlist] \
         @TEMP@ [dict get $kit temp] \
         @VDD@ [dict get $kit vdd] \
@@ -520,7 +519,7 @@ proc feint::static::leakage_deck {kit cell} {
     set record [dict get $feint::cells $cell]
     set inputs [dict get $record inputs]
     set lines [list "FEINT leakage $cell" \
-        ".lib \"[dict get $kit models]\" [dict get $kit section]" \
+        [feint::kit::model_lines $kit [list [dict get $record netlist]]] \
         ".include \"[dict get $record netlist]\"" \
         ".temp [dict get $kit temp]" \
         "vvpwr vpwr 0 [dict get $kit vdd]" \
