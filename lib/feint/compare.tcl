@@ -1007,7 +1007,7 @@ proc feint::idm::step_tables {arcs compared} {
         lappend lines $row
     }
     foreach {field title} {transients "Transients by step, the same steps" decks \
-            "Decks by step, the same steps; each loads the models once, about 5.5 s of a core"} {
+            "Decks by step, the same steps; each loads the device models once"} {
         lappend lines "" $title [format "%-22s%s" arc [join [lmap head $heads {format %9s $head}] ""]]
         foreach arc $arcs {
             set id [dict get $arc id]
