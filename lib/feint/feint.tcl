@@ -31,6 +31,8 @@ foreach feint_file {
     sample.tcl
     degradation.tcl
     refine.tcl
+    wc_grid.tcl
+    curve_grid.tcl
     fit.tcl
     compare.tcl
     predict.tcl
