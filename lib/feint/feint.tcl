@@ -40,9 +40,10 @@ foreach feint_file {
     report.tcl
 } {
     set feint_path [file join $feint::library_dir $feint_file]
-    if {[file exists $feint_path]} {
-        source $feint_path
+    if {![file exists $feint_path]} {
+        error "feint: library file $feint_file is missing from $feint::library_dir"
     }
+    source $feint_path
 }
 unset -nocomplain feint_file feint_path
 
