@@ -15,7 +15,8 @@ came from probes of the pulse model. S1 to S6 were found later by reading the
 plan alone. R14 to R21 come from the second reading of the plan, on the
 degradation channel and its refinement, R25, R26 and R30 from the third,
 on its cost, and R23, R24 and R27 to R29 from the fourth, on the near region
-at a fresh draw of 24 points an arc.
+at a fresh draw of 24 points an arc. R33 came from a later reading, on the cost
+of the curve probes.
 
 .. list-table::
    :header-rows: 1
@@ -160,13 +161,13 @@ at a fresh draw of 24 points an arc.
    * - R27
      - high
      - The curve check at s = 0.1 ran at the point's default step. On nor2_1:A->Y at 60 ps and 13.9 fF (k = 43) the probe lies 0.85 to 1.5 ps above Wc, where a 0.2 ps shift of the pulse's own cancellation moves Wo by 3.4 to 4.4 ps, more than the check's threshold, so step error added breakpoints or hid a miss.
-     - Each probe's pulses run at the step of the Wc bisection at its own point and again at half of it. A pulse whose two runs differ by more than a tenth of the allowance is undecided; a probe whose only misses are undecided neither passes nor adds a breakpoint, and the refinement report lists its pulses by arc and cell. A decided miss beside an undecided pulse still adds its breakpoint.
-     - refine.test: probe-entries-tenth, probe-undecided-no-breakpoint, probe-state-decided-miss-counts and estimate-undecided-confirms-nothing.
+     - Each probe's pulses run at the step of the nearest Wc bisection of the Wc grid they read, and again at half of it. A pulse whose two runs differ by more than a tenth of the allowance is undecided; a probe whose only misses are undecided neither passes nor adds a breakpoint, and the refinement report lists its pulses by arc and cell. A decided miss beside an undecided pulse still adds its breakpoint.
+     - refine.test: probe-entries-tenth, probe-undecided-no-breakpoint, probe-state-decided-miss-counts, estimate-undecided-confirms-nothing and probe-grid-step.
    * - R28
      - high
      - nor2_1:A->Y at 60 ps and 13.9 fF, nearest unseen width u = 0.53 ps, Wo = 31.3 ps, allowance 2 ps: a Wc error just inside its tolerance moved Wo by 1.0 ps, a curve error just inside its check by another 1.0 ps, and the rerun was accepted within 0.5 ps, so a point could be 2.5 ps off while every check held.
      - The allowance is shared before any grid is refined: a third to the Wc error (the Wc tolerance), a third to the curve against its own bisected Wc (the curve probe's threshold), and a tenth to the agreement of a run with its rerun at half the step. The three shares are named settings of the refinement.
-     - refine.test: shares-inside-sum-inside, with each part at 0.99 and 1.01 of its share, tolerance-by-hand and curve-miss-past-share.
+     - refine.test: shares-inside-sum-inside, with each part at 0.99 and 1.01 of its share, tolerance-by-hand, and probe-miss-past-two-thirds and probe-miss-one-third-holds for the curve probes, which judge the Wc and curve shares together (R33).
    * - R29
      - medium
      - Wc nodes and midpoints were bisections without onset samples, so their tolerance rested on an interpolated k. On or2_2:A->X at 21 ps and 2.0 fF (Wc = 59.5 ps, k = 50) its own k gives 0.022 ps; a k of 7 gives 0.177 ps, and an error that size moves Wo by 7.1 ps.
@@ -187,6 +188,11 @@ at a fresh draw of 24 points an arc.
      - A node filled next to the outermost bisected node of a new Wc line can be 3 tolerances off while each neighbouring centre shows only 0.3 of it, so a point a quarter cell away sees 2.2 ps of output error.
      - The Wc grids start from the template. A new Wc line is bisected at the nodes that its missed cells read, then outward node by node until two successive nodes show an error of the old grid within their tolerance; the rest is filled from the old grid. The old error of every bisected node is reported, and every cell with a new bisected corner is checked again.
      - refine.test: wc-outward-two-within, wc-outward-stops-at-two, wc-outward-past-tolerance, wc-outward-failed-node and wc-outward-no-tolerance; the old errors in refine_tt.txt of each run. In run C the Wc grids of nor2_1:A->Y bisected 186 and 173 new nodes for high and low pulses and filled 45 and 58, those of or2_2:A->X 226 and 230 and filled 5 and 1, because a line whose old grid misses along its length is bisected whole.
+   * - R33
+     - high
+     - Curve probes bisected Wc at every probe, about three times the cost of a probe that reads Wc from the Wc grids, and took 6,868 of nor2_1:A->Y's 18,221 transients in the CI run on commit a4428ae. Reading Wc from the grid with pulses at s = 0.1 and 0.7 alone fails: on or2_2:A->X at 21 ps and 2.0 fF a grid Wc 6.3 tolerances off passes the pulse at s = 0.1 yet moves the output at u = 0.005 Wc by 2.0 to 2.25 times the bound, and a curve error and a Wc error of opposite sign can cancel until a later Wc line removes the Wc part.
+     - A probe reads Wc from the Wc grids by the cubic that every reader uses and adds one pulse per polarity at u = 0.005 Wc of the grid. Each pulse runs at the step of the nearest Wc bisection and at half of it, down the probe ladder, and is judged with the grid's Wc against two thirds of the allowance, the Wc and curve shares together. Wc is bisected only where a pulse misses; a bisected Wc off the grid's by more than the node's own tolerance gives the miss to the Wc grid, whose growth draws its new lines through the probe, and any other miss goes to the curve grid. A cell that passed, or missed on Wc alone, is probed again when a Wc node that the cubic reads for it changes. The refinement report counts the probes, their runs, their bisections, the misses given to a Wc grid and the cells probed again.
+     - refine.test: probe-wc-off-onset-fails (the failing case on a synthetic grid 6 tolerances off), probe-holds-not-bisected, probe-curve-miss-stays-curve, probe-wc-tolerance-limit (1.01 and 0.99 tolerances, above and below), probe-wc-miss-grows-wc-grid, probe-again-after-wc-line, probe-again-after-node-moves, probe-again-whatever-estimate, probe-miss-past-two-thirds, probe-miss-worst-both-orders, probe-miss-one-third-holds, probe-counts-reported, probe-grid-step, probe-missing-result and probe-garbled-result.
 
 2. Found While Building
 -----------------------
