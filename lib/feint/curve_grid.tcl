@@ -455,8 +455,9 @@ proc feint::idm::curve_probe_points {kit arc model slew load} {
 
 # Step of the Wc grid at a point, which the pulses read against its Wc run
 # at: that of a Wc bisection at the point itself, or else that of the
-# nearest bisected corner of the Wc cell about it, the finer of corners
-# equally near
+# nearest bisected node of the Wc grid, in cells along each axis, the finer
+# of nodes equally near. The corners of the cell about the point may all
+# be filled nodes of new lines, which no bisection placed.
 proc feint::idm::grid_step {arc slew load polarity} {
     variable cancel
     set id [dict get $arc id]
@@ -464,27 +465,44 @@ proc feint::idm::grid_step {arc slew load polarity} {
         return [bisection_step $arc $slew $load $polarity]
     }
     set grid [arc_grid $arc $polarity]
+    set slews [dict get $grid slews]
+    set loads [dict get $grid loads]
+    set x [grid_place $slews $slew]
+    set y [grid_place $loads $load]
     set best ""
-    foreach corner [grid_corners [dict get $grid slews] [dict get $grid loads] $slew $load] {
-        lassign $corner corner_slew corner_load weight
-        if {![dict exists $cancel $id [cancel_key $corner_slew $corner_load $polarity] step]} {
-            continue
-        }
-        set step [bisection_step $arc $corner_slew $corner_load $polarity]
-        if {$best eq ""} {
-            set best [list $weight $step]
-            continue
-        }
-        lassign $best best_weight best_step
-        if {$weight > $best_weight + 1e-9 || (abs($weight - $best_weight) <= 1e-9 && $step < $best_step)} {
-            set best [list $weight $step]
+    for {set i 0} {$i < [llength $slews]} {incr i} {
+        for {set j 0} {$j < [llength $loads]} {incr j} {
+            set node_slew [lindex $slews $i]
+            set node_load [lindex $loads $j]
+            if {![dict exists $cancel $id [cancel_key $node_slew $node_load $polarity] step]} {
+                continue
+            }
+            set distance [expr {hypot($i - $x, $j - $y)}]
+            set step [bisection_step $arc $node_slew $node_load $polarity]
+            if {$best eq ""} {
+                set best [list $distance $step]
+                continue
+            }
+            lassign $best best_distance best_step
+            if {$distance < $best_distance - 1e-9 || (abs($distance - $best_distance) <= 1e-9 && $step < $best_step)} {
+                set best [list $distance $step]
+            }
         }
     }
     if {$best eq ""} {
-        error [format "%s has no Wc bisection about slew %.4g ps, load %.4g fF for %s pulses to take a probe's step from" \
-            $id [expr {$slew*1e12}] [expr {$load*1e15}] $polarity]
+        error [format "%s has no Wc bisection in its %s pulse grid to take the step of a probe at slew %.4g ps, load %.4g fF from" \
+            $id $polarity [expr {$slew*1e12}] [expr {$load*1e15}]]
     }
     return [lindex $best 1]
+}
+
+# Place of a value on a grid axis in node indices, a fraction within its
+# interval and beyond the end intervals outside the nodes
+proc feint::idm::grid_place {values value} {
+    set at [segment $values $value]
+    set low [lindex $values $at]
+    set high [lindex $values [expr {$at + 1}]]
+    return [expr {$at + ($value - $low) / ($high - $low)}]
 }
 
 # Entries of a probe's pulses from their runs at the grid's step and at
