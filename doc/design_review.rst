@@ -192,7 +192,7 @@ of the curve probes.
      - high
      - Curve probes bisected Wc at every probe, about three times the cost of a probe that reads Wc from the Wc grids, and took 6,868 of nor2_1:A->Y's 18,221 transients in the CI run on commit a4428ae. Reading Wc from the grid with pulses at s = 0.1 and 0.7 alone fails: on or2_2:A->X at 21 ps and 2.0 fF a grid Wc 6.3 tolerances off passes the pulse at s = 0.1 yet moves the output at u = 0.005 Wc by 2.0 to 2.25 times the bound, and a curve error and a Wc error of opposite sign can cancel until a later Wc line removes the Wc part.
      - A probe reads Wc from the Wc grids by the cubic that every reader uses and adds one pulse per polarity at u = 0.005 Wc of the grid. Each pulse runs at the step of the nearest Wc bisection and at half of it, down the probe ladder, and is judged with the grid's Wc against two thirds of the allowance, the Wc and curve shares together. Wc is bisected only where a pulse misses; a bisected Wc off the grid's by more than the node's own tolerance gives the miss to the Wc grid, whose growth draws its new lines through the probe, and any other miss goes to the curve grid. A cell that passed, or missed on Wc alone, is probed again when a Wc node that the cubic reads for it changes. The refinement report counts the probes, their runs, their bisections, the misses given to a Wc grid and the cells probed again.
-     - refine.test: probe-wc-off-onset-fails (the failing case on a synthetic grid 6 tolerances off), probe-holds-not-bisected, probe-curve-miss-stays-curve, probe-wc-tolerance-limit (1.01 and 0.99 tolerances, above and below), probe-wc-miss-grows-wc-grid, probe-again-after-wc-line, probe-again-after-node-moves, probe-again-whatever-estimate, probe-miss-past-two-thirds, probe-miss-worst-both-orders, probe-miss-one-third-holds, probe-counts-reported, probe-grid-step, probe-missing-result and probe-garbled-result.
+     - refine.test: probe-wc-off-onset-fails (the failing case on a synthetic grid 6 tolerances off), probe-holds-not-bisected, probe-curve-miss-stays-curve, probe-wc-tolerance-limit (1.01 and 0.99 tolerances, above and below), probe-wc-miss-grows-wc-grid, probe-again-after-wc-line, probe-again-after-node-moves, probe-again-whatever-estimate, probe-miss-past-two-thirds, probe-miss-worst-both-orders, probe-miss-one-third-holds, probe-counts-reported, probe-grid-step, probe-missing-result and probe-garbled-result. The pulse part of flows/ci.tcl on nor2_1:A->Y alone on commit 24abac1, with ``taskset -c 6,7`` and FEINT_JOBS=2, spent 5,647 of its 17,416 transients and 13.5 of 34.9 core-minutes on the curve probes, against 6,868 of 18,221 transients in the CI run on a4428ae. Its 382 probes ran 4,757 pulses and bisected Wc for 271 polarities; 14 misses went to Wc grids already at the limit and no cell was probed again. Its worst ratios were 0.28 at the 12 unseen points and 0.41 at the review points, against 0.32 and 0.39 in that CI run.
 
 2. Found While Building
 -----------------------
