@@ -15,8 +15,8 @@ came from probes of the pulse model. S1 to S6 were found later by reading the
 plan alone. R14 to R21 come from the second reading of the plan, on the
 degradation channel and its refinement, R25, R26 and R30 from the third,
 on its cost, and R23, R24 and R27 to R29 from the fourth, on the near region
-at a fresh draw of 24 points an arc. R33 came from a later reading, on the cost
-of the curve probes.
+at a fresh draw of 24 points an arc. R31 to R34 and R36 come from the fifth,
+on the cost and coverage of the pulse method after the CI run on commit a4428ae.
 
 .. list-table::
    :header-rows: 1
@@ -188,6 +188,11 @@ of the curve probes.
      - A node filled next to the outermost bisected node of a new Wc line can be 3 tolerances off while each neighbouring centre shows only 0.3 of it, so a point a quarter cell away sees 2.2 ps of output error.
      - The Wc grids start from the template. A new Wc line is bisected at the nodes that its missed cells read, then outward node by node until two successive nodes show an error of the old grid within their tolerance; the rest is filled from the old grid. The old error of every bisected node is reported, and every cell with a new bisected corner is checked again.
      - refine.test: wc-outward-two-within, wc-outward-stops-at-two, wc-outward-past-tolerance, wc-outward-failed-node and wc-outward-no-tolerance; the old errors in refine_tt.txt of each run. In run C the Wc grids of nor2_1:A->Y bisected 186 and 173 new nodes for high and low pulses and filled 45 and 58, those of or2_2:A->X 226 and 230 and filled 5 and 1, because a line whose old grid misses along its length is bisected whole.
+   * - R31
+     - medium
+     - Every deck loaded the whole ``.lib tt`` section, which also parses the bipolar, diode, resistor, capacitor and legacy models, about 4.7 s of a core before its first transient. Run G's 222 pulse decks spent about 17 to 20 core-minutes loading models.
+     - Decks include only the files of the corner's section that define the devices their netlist uses, found through each subcircuit's own instances, with the section's ``.param`` lines and every file of the section that defines no device. The list is read from the kit at run time and never copied. A device that no file of the section defines, a netlist instance whose model cannot be told from its line, a section line that is neither a parameter nor an include, and a corner with no section fail with a message that names them.
+     - models.test: models-same-measures-six-cells (one static deck of each of the six cells, all 84 measures printed the same with the include as with the whole section), models-kit-fet-files, models-keeps-definers-and-parameters, models-binned-model-found-through-subcircuit, models-undefined-device, models-opaque-instance, models-no-section, models-stray-line, models-missing-include and models-missing-netlist. A deck of nor2_1 with no points loaded in 0.08 s of a core against 3.9 s with the whole section, three runs each on one core. Run J1 in Pulse Channels at tt, section 12.
    * - R33
      - high
      - Curve probes bisected Wc at every probe, about three times the cost of a probe that reads Wc from the Wc grids, and took 6,868 of nor2_1:A->Y's 18,221 transients in the CI run on commit a4428ae. Reading Wc from the grid with pulses at s = 0.1 and 0.7 alone fails: on or2_2:A->X at 21 ps and 2.0 fF a grid Wc 6.3 tolerances off passes the pulse at s = 0.1 yet moves the output at u = 0.005 Wc by 2.0 to 2.25 times the bound, and a curve error and a Wc error of opposite sign can cancel until a later Wc line removes the Wc part.

@@ -445,24 +445,6 @@ namespace eval feint::kit {
     variable model_files [dict create]
 }
 
-# SPICE lines joined over their + continuations, comments dropped
-proc feint::kit::spice_lines {path} {
-    set text [feint::read_file $path "device models"]
-    set lines {}
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "*"} {
-            continue
-        }
-        if {[string index $line 0] eq "+" && [llength $lines] > 0} {
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } else {
-            lappend lines $line
-        }
-    }
-    return $lines
-}
-
 # Bare name of a binned model (nshort_model.12 is nshort_model)
 proc feint::kit::model_base {name} {
     regsub {\.[0-9]+$} [string tolower $name] {} name
@@ -548,7 +530,7 @@ proc feint::kit::model_file {path} {
     if {![file isfile $path]} {
         error "device models: $path is missing"
     }
-    set lines [spice_lines $path]
+    set lines [feint::extract::read_lines $path]
     set record [instances $lines $path]
     foreach line $lines {
         if {[regexp -nocase {^\.inc(?:lude)?\s+(?:"([^"]*)"|'([^']*)'|(\S+))} $line -> double single bare]} {
@@ -569,7 +551,7 @@ proc feint::kit::section_items {path section} {
     set items {}
     set inside 0
     set found 0
-    foreach line [spice_lines $path] {
+    foreach line [feint::extract::read_lines $path] {
         set words [regexp -all -inline {\S+} $line]
         set keyword [string tolower [lindex $words 0]]
         if {!$inside} {
@@ -628,7 +610,7 @@ proc feint::kit::model_lines {kit netlists} {
 
     set needed {}
     foreach netlist $netlists {
-        set found [instances [spice_lines $netlist] $netlist]
+        set found [instances [feint::extract::read_lines $netlist] $netlist]
         foreach name [dict get $found defines] {
             lappend needed {*}[needs_of $found $name $netlist]
         }
