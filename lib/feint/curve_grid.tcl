@@ -623,10 +623,32 @@ proc feint::idm::probe_misses {model probe} {
     return $found
 }
 
+# Worst ratio of a polarity's pulses to the curve share, predicted with the
+# Wc bisected at the probe. A miss that the Wc grid caused can hide a curve
+# error beside it, and a Wc grid at its limit takes no new line, so the
+# curve is judged on its own as well.
+proc feint::idm::probe_curve_miss {model probe polarity} {
+    variable curve_share
+    set worst 0.0
+    foreach entry $probe {
+        if {[dict get $entry polarity] ne $polarity || ![dict get $entry decided]} {
+            continue
+        }
+        if {![dict exists $entry wc_bisected]} {
+            error "probe: the [dict get $entry polarity] pulses at [feint::pulse::describe $entry] have no bisected Wc to judge the curve on"
+        }
+        set predicted [table_width $model [dict get $entry slew] [dict get $entry load] $polarity \
+            [dict get $entry d1] [dict get $entry d2] [dict get $entry width_in] [dict get $entry wc_bisected]]
+        set worst [expr {max($worst, [ratio $predicted [dict get $entry width_out]] / $curve_share)}]
+    }
+    return $worst
+}
+
 # State of a probe's pulses: missed when a decided pulse misses and the
-# bisected Wc there leaves the miss to the curve, wc_missed when every miss
-# is the Wc grid's, undecided when none misses and a pulse's runs disagree,
-# and passed otherwise. WC lists the polarities whose miss is the Wc
+# curve is at fault, because the bisected Wc there is within tolerance of
+# the grid's or because the curve misses its own share on the bisected Wc,
+# wc_missed when every miss is the Wc grid's alone, undecided when none
+# misses and a pulse's runs disagree, and passed otherwise. WC lists the polarities whose miss is the Wc
 # grid's. An undecided pulse neither passes nor adds a breakpoint, so the
 # other polarity's miss still counts. A miss that no bisection has placed
 # yet is the curve's.
@@ -639,9 +661,12 @@ proc feint::idm::probe_state {model probe} {
         if {$miss <= 1.0} {
             continue
         }
-        if {[wc_missed $probe $polarity]} {
-            lappend wc $polarity
-        } else {
+        if {![wc_missed $probe $polarity]} {
+            set curve 1
+            continue
+        }
+        lappend wc $polarity
+        if {[probe_curve_miss $model $probe $polarity] > 1.0} {
             set curve 1
         }
     }
