@@ -14,10 +14,11 @@ FEINT bisection @WHERE@
 * Input pulse
 * Two ramps in series over the rest level keep each PWL strictly increasing.
 * A pulse narrower than its ramp turns back before the rail, and one narrower
-* than half its ramp never reaches half the supply.
+* than half its ramp never reaches half the supply. Each ramp is written in
+* collinear pieces, so that ngspice places a time point at every corner.
 vrest  pulse_rest  0           {rest}
-vfront pulse_front pulse_rest  pwl(0 0 {start} 0 {start+ramp} {swing})
-vback  @PIN@       pulse_front pwl(0 0 {start+width} 0 {start+width+ramp} {-swing})
+vfront pulse_front pulse_rest  pwl(0 0 @FRONT@)
+vback  @PIN@       pulse_front pwl(0 0 @BACK@)
 
 .control
 set num_threads=1
@@ -170,7 +171,7 @@ while point le @COUNT@
     let offset = width - $lows[$&point]
     alterparam wdelta=$&offset
     reset
-    option klu method=gear reltol=$reltols[$&point]
+    option klu method=@METHOD@ reltol=$reltols[$&point]
     tran $max_steps[$&point] $&stop 0 $max_steps[$&point]
     let serial = serial + 1
     let transients = transients + 1
@@ -229,7 +230,7 @@ while point le @COUNT@
     let offset = width - $lows[$&point]
     alterparam wdelta=$&offset
     reset
-    option klu method=gear reltol=$reltols[$&point]
+    option klu method=@METHOD@ reltol=$reltols[$&point]
     tran $max_steps[$&point] $&stop 0 $max_steps[$&point]
     let transients = transients + 1
     meas tran wa_$&index when v(@OUTPUT@)=@HALF@ cross=1

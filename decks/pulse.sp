@@ -14,10 +14,11 @@ FEINT pulse @WHERE@
 * Input pulse
 * Two ramps in series over the rest level keep each PWL strictly increasing.
 * A pulse narrower than its ramp turns back before the rail, and one narrower
-* than half its ramp never reaches half the supply.
+* than half its ramp never reaches half the supply. Each ramp is written in
+* collinear pieces, so that ngspice places a time point at every corner.
 vrest  pulse_rest  0           {rest}
-vfront pulse_front pulse_rest  pwl(0 0 {start} 0 {start+ramp} {swing})
-vback  @PIN@       pulse_front pwl(0 0 {start+width} 0 {start+width+ramp} {-swing})
+vfront pulse_front pulse_rest  pwl(0 0 @FRONT@)
+vback  @PIN@       pulse_front pwl(0 0 @BACK@)
 
 .control
 set num_threads=1
@@ -50,7 +51,7 @@ while point le @COUNT@
   alterparam wdelta=$wdeltas[$&point]
   alterparam rest=$rests[$&point]
   reset
-  option klu method=gear reltol=1e-3
+  option klu method=@METHOD@ reltol=@RELTOL@
 
   * A failed crossing measure leaves its mark of -1
   let oa_$&index = -1

@@ -19,8 +19,10 @@ vvnb  vnb  0 0
 @SIDES@
 
 * Input edge from a settled state, run once rising and once falling, so that
-* no edge sees inner nodes still moving from the one before
-vin @PIN@ 0 pwl(0 {from} {start} {from} {start+ramp} {to})
+* no edge sees inner nodes still moving from the one before. The ramp is
+* written in collinear pieces, so that ngspice places a time point at every
+* corner.
+vin @PIN@ 0 pwl(0 {from} @RAMP@)
 
 xdut @PORTS@ @CELL@
 cload @OUTPUT@ 0 {load}

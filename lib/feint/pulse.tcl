@@ -17,7 +17,6 @@ namespace eval feint::pulse {
     # Bisection
     variable resolution 0.1e-12
     variable step_limit 24
-    variable reltol     1e-3
 }
 
 ###########################################################################
@@ -132,6 +131,8 @@ proc feint::pulse::rest_level {bench polarity} {
 
 proc feint::pulse::deck {bench template count lists fields} {
     variable start
+    set integration [feint::static::integration]
+    set pieces [dict get $integration pieces]
     set map [list \
         @WHERE@         [dict get $bench where] \
         @VDD@           [dict get $bench vdd] \
@@ -141,7 +142,11 @@ proc feint::pulse::deck {bench template count lists fields} {
         @CIRCUIT@       [dict get $bench circuit] \
         @PIN@           [dict get $bench pin] \
         @OUTPUT@        [dict get $bench output] \
-        @COUNT@         $count]
+        @COUNT@         $count \
+        @METHOD@        [dict get $integration method] \
+        @RELTOL@        [dict get $integration reltol] \
+        @FRONT@         [feint::static::ramp_corners start ramp 0 swing $pieces] \
+        @BACK@          [feint::static::ramp_corners start+width ramp 0 -swing $pieces]]
     dict for {name values} $lists {
         set words {}
         foreach value $values {
@@ -440,6 +445,7 @@ proc feint::pulse::bisect_deck {bench points resolution steps} {
     if {[llength $points] == 0} {
         error "pulse: $where has no points to bisect"
     }
+    set integration [feint::static::integration]
 
     set lists [dict create SLEWS {} LOADS {} RESTS {} SENSES {} LOWS {} HIGHS {} LOW_RESTS {} HIGH_RESTS {} \
         SETTLES {} MAX_STEPS {} \
@@ -472,10 +478,8 @@ proc feint::pulse::bisect_deck {bench points resolution steps} {
             error "pulse: $where at [describe $point] has resolution '$own', not a positive time"
         }
         dict lappend lists RESOLUTIONS $own
-        set reltol [expr {[dict exists $point reltol] ? [dict get $point reltol] : $feint::pulse::reltol}]
-        if {![string is double -strict $reltol] || $reltol <= 0 || $reltol >= 0.1} {
-            error "pulse: $where at [describe $point] has reltol '$reltol', not between 0 and 0.1"
-        }
+        set reltol [expr {[dict exists $point reltol] ? [dict get $point reltol] : [dict get $integration reltol]}]
+        feint::static::check_reltol "pulse: $where at [describe $point]: reltol" $reltol
         dict lappend lists RELTOLS $reltol
 
         # A point may ask for one pulse a fraction above its held width

@@ -17,6 +17,12 @@ namespace eval feint::static {
     variable step_divisor       50.0
     variable capacitance_slew   50e-12
 
+    # Integration of every deck, and the collinear pieces of each input ramp
+    # that give ngspice a time point at every corner
+    variable method      gear
+    variable reltol      1e-3
+    variable ramp_pieces 1
+
     # Results by cell, then by group or arc
     variable results [dict create]
 }
@@ -40,6 +46,55 @@ proc feint::static::ramp_per_slew {kit} {
         error "slew thresholds of the kit header do not rise"
     }
     return [expr {[dict get $kit header slew_derate_from_library] / ($upper - $lower)}]
+}
+
+# Method, reltol and ramp pieces of the decks, each checked
+proc feint::static::integration {} {
+    foreach name {method reltol ramp_pieces} {
+        if {![info exists ::feint::static::$name] || [set ::feint::static::$name] eq ""} {
+            error "deck setting $name is missing"
+        }
+    }
+    set method $::feint::static::method
+    set reltol $::feint::static::reltol
+    set pieces $::feint::static::ramp_pieces
+    if {$method ni {gear trap}} {
+        error "deck setting method is '$method', not gear or trap"
+    }
+    check_reltol "deck setting reltol" $reltol
+    if {![regexp {^[1-9][0-9]*$} $pieces]} {
+        error "deck setting ramp_pieces is '$pieces', not a positive whole number"
+    }
+    return [dict create method $method reltol $reltol pieces $pieces]
+}
+
+proc feint::static::check_reltol {what reltol} {
+    if {![string is double -strict $reltol] || $reltol <= 0 || $reltol >= 0.1} {
+        error "$what is '$reltol', not between 0 and 0.1"
+    }
+}
+
+# ngspice line after each reset
+proc feint::static::option_line {method reltol} {
+    return "option klu method=$method reltol=$reltol"
+}
+
+# Corners of a straight ramp in PIECES collinear pieces, as ngspice
+# expressions, from level FIRST at START to LAST a RAMP later. One piece
+# gives the plain ramp's two corners.
+proc feint::static::ramp_corners {start ramp first last pieces} {
+    set corners [list "{$start}" [expr {$first eq "0" ? "0" : "{$first}"}]]
+    for {set piece 1} {$piece < $pieces} {incr piece} {
+        set fraction "$piece/$pieces"
+        if {$first eq "0"} {
+            set level "{$last*$fraction}"
+        } else {
+            set level "{$first+($last-$first)*$fraction}"
+        }
+        lappend corners "{$start+$ramp*$fraction}" $level
+    }
+    lappend corners "{$start+$ramp}" "{$last}"
+    return [join $corners]
 }
 
 # Output edges of an arc: the first follows the input rise
@@ -97,6 +152,8 @@ proc feint::static::deck {kit cell arc points} {
     foreach port [dict get $record ports] {
         lappend ports [node $port]
     }
+    set integration [integration]
+    set option [option_line [dict get $integration method] [dict get $integration reltol]]
     set body {}
     set index 0
     foreach point $points {
@@ -108,7 +165,7 @@ proc feint::static::deck {kit cell arc points} {
                 "alterparam from=$from" \
                 "alterparam to=$to" \
                 "reset" \
-                "option klu method=gear reltol=1e-3" \
+                $option \
                 "tran [format %.4e [dict get $point step]] [format %.6e [dict get $point stop]] 0 [format %.4e [dict get $point step]]"
             lappend body {*}[measures $kit $arc $index $point $tag]
             lappend body "destroy all"
@@ -125,6 +182,7 @@ proc feint::static::deck {kit cell arc points} {
         @RAMP_PER_SLEW@ [ramp_per_slew $kit] \
         @SIDES@ [join $sides \n] \
         @PIN@ [node $pin] \
+        @RAMP@ [ramp_corners start ramp from to [dict get $integration pieces]] \
         @PORTS@ [join $ports] \
         @OUTPUT@ [node [dict get $arc output]] \
         @POINTS@ [join $body \n]] [template static.sp]]
