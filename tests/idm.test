@@ -116,6 +116,33 @@ test idm-bisect-defaults {the method bisects to 0.1 ps in at most 24 steps from 
     list [format %.1e $feint::idm::resolution] $feint::idm::bisect_steps [format %.1e $feint::idm::bisect_low]
 } -result {1.0e-13 24 5.0e-13}
 
+set saved_factor $feint::idm::step_factor
+
+test idm-step-factor {the step is the output edge's fiftieth, held to 1 ps below 100 ps of delay and to 0.05 ps at least, all times the step factor} -body {
+    set slow {delay_rise 300e-12 delay_fall 200e-12 transition_rise 400e-12 transition_fall 500e-12}
+    set fast {delay_rise 60e-12 delay_fall 50e-12 transition_rise 80e-12 transition_fall 90e-12}
+    set sharp {delay_rise 120e-12 delay_fall 110e-12 transition_rise 1e-12 transition_fall 2e-12}
+    set found {}
+    foreach factor {1.0 2.0 4.0} {
+        set feint::idm::step_factor $factor
+        lappend found [lmap values [list $slow $fast $sharp] {format %.4g [expr {[feint::idm::step $values] * 1e12}]}]
+    }
+    set found
+} -cleanup {
+    set feint::idm::step_factor $saved_factor
+} -result {{8 1 0.05} {16 2 0.1} {32 4 0.2}}
+
+test idm-step-factor-garbled {a step factor of zero, below zero, empty or not a number fails} -body {
+    set found {}
+    foreach factor {0 -1 {} two} {
+        set feint::idm::step_factor $factor
+        lappend found [catch {feint::idm::step {delay_rise 1e-10 delay_fall 1e-10 transition_rise 1e-10 transition_fall 1e-10}} message] $message
+    }
+    set found
+} -cleanup {
+    set feint::idm::step_factor $saved_factor
+} -result {1 {step factor '0' is not a positive number} 1 {step factor '-1' is not a positive number} 1 {step factor '' is not a positive number} 1 {step factor 'two' is not a positive number}}
+
 test idm-bracket-both-orders {the bracket reaches past the greater delay and transition in either order} -body {
     # 0.5 + 2 * 30 + 6 * 12 + 50 = 182.5 ps, the same with rise and fall swapped;
     # a delay of -40 ps counts as 40 ps: 0.5 + 80 + 72 + 50 = 202.5 ps

@@ -19,6 +19,9 @@ namespace eval feint::idm {
     variable bisect_steps 24
     variable bisect_low   0.5e-12
 
+    # Largest transient step of a point, as a multiple of the output-edge rule
+    variable step_factor 1.0
+
     # Exp-channel samples
     variable short_first 1.1
 
@@ -117,12 +120,16 @@ proc feint::idm::settle {values} {
 }
 
 proc feint::idm::step {values} {
+    variable step_factor
+    if {![string is double -strict $step_factor] || $step_factor <= 0} {
+        error "step factor '$step_factor' is not a positive number"
+    }
     set delay [expr {max([dict get $values delay_rise], [dict get $values delay_fall])}]
     set step [expr {min([dict get $values transition_rise], [dict get $values transition_fall]) / 50.0}]
     if {$delay < 100e-12} {
         set step [expr {min($step, 1e-12)}]
     }
-    return [expr {max($step, 0.05e-12)}]
+    return [expr {$step_factor * max($step, 0.05e-12)}]
 }
 
 ###########################################################################
