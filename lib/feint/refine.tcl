@@ -1233,14 +1233,15 @@ proc feint::idm::cancel_table {arc grid polarity} {
     return [dict create index_1 [dict get $grid slews] index_2 [dict get $grid loads] values $rows]
 }
 
-# Checks each Wc node at half its step. Two pulses a tolerance either side
-# of its Wc decide it when the narrower does not cross and the wider does.
-# Where they disagree it is bisected again at half the step, then at a
-# quarter and an eighth, and a node whose bisections never agree twice in a
-# row within its tolerance is undecided. The bracket runner is a command,
-# so a test can stand its own results in for ngspice.
+# Checks each Wc node at half its step. Two pulses the run share of its
+# tolerance either side of its Wc decide it when the narrower does not cross
+# and the wider does. Where they disagree it is bisected again at half the
+# step, then at a quarter and an eighth, and a node whose bisections never
+# agree twice in a row within that share is undecided. The bracket runner
+# is a command, so a test can stand its own results in for ngspice.
 proc feint::idm::half_step_nodes {kit requests models {runner feint::idm::bisect_brackets}} {
     variable cancel
+    variable run_share
     set ends [dict create]
     foreach request $requests {
         lassign $request arc slew load polarity
@@ -1269,8 +1270,8 @@ proc feint::idm::half_step_nodes {kit requests models {runner feint::idm::bisect
         return
     }
 
-    # Pulses a tolerance either side of Wc
-    feint::progress "refine Wc: [tcl::mathop::+ {*}[lmap points [dict values $ends] {dict size $points}]] nodes at half the step, a pulse a tolerance either side of Wc"
+    # Pulses a run share of the tolerance either side of Wc
+    feint::progress "refine Wc: [tcl::mathop::+ {*}[lmap points [dict values $ends] {dict size $points}]] nodes at half the step, a pulse $run_share of a tolerance either side of Wc"
     set found [{*}$runner $kit $ends]
     set keys [dict create]
     dict for {id points} $ends {
@@ -1294,9 +1295,10 @@ proc feint::idm::half_step_nodes {kit requests models {runner feint::idm::bisect
     }
 
     # A node whose ends disagree is bisected again at half the step, then at
-    # a quarter and an eighth of it where two successive runs disagree, and
-    # is decided from the coarser of the first two successive runs that
-    # agree. Its half_width is the finer of those two.
+    # a quarter and an eighth of it where two successive runs disagree by
+    # more than the run share of its tolerance, and is decided from the
+    # coarser of the first two successive runs that agree. Its half_width is
+    # the finer of those two.
     set attempts {half quarter eighth}
     foreach attempt $attempts {
         feint::progress "refine Wc: [tcl::mathop::+ {*}[lmap points [dict values $keys] {dict size $points}]] nodes again at [expr {$attempt eq "eighth" ? "an" : "a"}] $attempt of the step"
@@ -1326,7 +1328,7 @@ proc feint::idm::half_step_nodes {kit requests models {runner feint::idm::bisect
                     set coarse [dict get $node finer width]
                 }
                 dict lappend node runs $finer
-                if {abs($finer - $coarse) <= $tolerance} {
+                if {abs($finer - $coarse) <= $run_share * $tolerance} {
                     if {$attempt ne "half"} {
                         set node [dict merge $node [dict get $node finer]]
                     }
@@ -1339,8 +1341,9 @@ proc feint::idm::half_step_nodes {kit requests models {runner feint::idm::bisect
                     dict set retry $id $key [finer_point [lindex [feint::cells::find_arcs $id] 0] \
                         [dict merge $node [dict get $node finer]] $tolerance]
                 } else {
-                    dict set node undecided [format "Wc %s ps at the step and at a half, a quarter and an eighth of it, tolerance %.4f ps" \
-                        [join [lmap width [dict get $node runs] {format %.4f [expr {$width*1e12}]}] ", "] [expr {$tolerance*1e12}]]
+                    dict set node undecided [format "Wc %s ps at the step and at a half, a quarter and an eighth of it, tolerance %.4f ps, runs to agree within %.4f ps" \
+                        [join [lmap width [dict get $node runs] {format %.4f [expr {$width*1e12}]}] ", "] [expr {$tolerance*1e12}] \
+                        [expr {$run_share * $tolerance * 1e12}]]
                     dict unset node finer
                     dict unset node runs
                 }
@@ -1354,8 +1357,12 @@ proc feint::idm::half_step_nodes {kit requests models {runner feint::idm::bisect
     }
 }
 
-# Bisection at half a node's step, from its own bracket widened by its tolerance
+# Bisection at half a node's step, from its own bracket widened by its
+# tolerance. It is resolved to half the run share of the tolerance at most,
+# so that two runs that agree within the share are not told apart by their
+# brackets alone.
 proc feint::idm::finer_point {arc result tolerance} {
+    variable run_share
     set slew [dict get $result slew]
     set load [dict get $result load]
     set polarity [dict get $result polarity]
@@ -1364,7 +1371,8 @@ proc feint::idm::finer_point {arc result tolerance} {
     set width [dict get $result width]
     set half [expr {[dict get $result high] - [dict get $result low] + 2.0 * $tolerance}]
     dict set point step [expr {[dict get $result step] / 2.0}]
-    dict set point resolution [expr {[dict exists $result resolution] ? [dict get $result resolution] : $feint::idm::resolution}]
+    set had [expr {[dict exists $result resolution] ? [dict get $result resolution] : $feint::idm::resolution}]
+    dict set point resolution [expr {min($had, $run_share * $tolerance / 2.0)}]
     dict set point low [expr {max($feint::idm::bisect_low, $width - $half)}]
     dict set point high [expr {$width + $half}]
     dict set point full [bisection_point $values $slew $load $polarity]
@@ -1372,16 +1380,18 @@ proc feint::idm::finer_point {arc result tolerance} {
     return $point
 }
 
-# Pulses a tolerance either side of a node's Wc at half its step, as a
-# bisection point without a full bracket. Its resolution of 2.1 tolerances
-# lies above their distance, so the bisection deck stops after its two end
-# trials.
+# Pulses the run share of a tolerance either side of a node's Wc at half
+# its step, as a bisection point without a full bracket. Its resolution of
+# 2.1 such shares lies above their distance, so the bisection deck stops
+# after its two end trials.
 proc feint::idm::ends_point {arc result tolerance} {
+    variable run_share
     set point [dict remove [finer_point $arc $result $tolerance] full]
     set width [dict get $result width]
-    dict set point low [expr {$width - $tolerance}]
-    dict set point high [expr {$width + $tolerance}]
-    dict set point resolution [expr {2.1 * $tolerance}]
+    set share [expr {$run_share * $tolerance}]
+    dict set point low [expr {$width - $share}]
+    dict set point high [expr {$width + $share}]
+    dict set point resolution [expr {2.1 * $share}]
     return $point
 }
 
