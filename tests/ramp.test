@@ -19,15 +19,17 @@ set rc_bench [dict create where "pulse_rc in->out" circuit [read $channel] pin i
 close $channel
 
 set point {slew 1e-10 load 1e-14 start 2e-12 stop 1.002e-9 step 1e-12}
-set saved_settings [list $feint::static::method $feint::static::reltol $feint::static::ramp_pieces]
+set saved_settings [list $feint::pulse::method $feint::pulse::reltol $feint::pulse::ramp_pieces \
+    $feint::static::method $feint::static::reltol $feint::static::ramp_pieces]
 
 proc restore_settings {} {
-    lassign $::saved_settings feint::static::method feint::static::reltol feint::static::ramp_pieces
+    lassign $::saved_settings feint::pulse::method feint::pulse::reltol feint::pulse::ramp_pieces \
+        feint::static::method feint::static::reltol feint::static::ramp_pieces
 }
 
 # Input of an RC pulse deck sampled at TIMES, under PIECES pieces a ramp
 proc input_samples {pieces point times} {
-    set feint::static::ramp_pieces $pieces
+    set feint::pulse::ramp_pieces $pieces
     set plan [feint::pulse::measure_plan $::rc_bench [list $point] {1} 1]
     set deck [lindex $plan 0 0]
     set lines {}
@@ -51,59 +53,59 @@ proc input_samples {pieces point times} {
 test ramp-settings-checked {gear and trap with whole positive pieces pass} -body {
     set found {}
     foreach {method pieces} {gear 1 trap 8 trap 12} {
-        set feint::static::method $method
-        set feint::static::ramp_pieces $pieces
-        lappend found [feint::static::integration]
+        set feint::pulse::method $method
+        set feint::pulse::ramp_pieces $pieces
+        lappend found [feint::static::integration pulse]
     }
     set found
 } -cleanup restore_settings -result [list \
-    [list method gear reltol $feint::static::reltol pieces 1] \
-    [list method trap reltol $feint::static::reltol pieces 8] \
-    [list method trap reltol $feint::static::reltol pieces 12]]
+    [list method gear reltol $feint::pulse::reltol pieces 1] \
+    [list method trap reltol $feint::pulse::reltol pieces 8] \
+    [list method trap reltol $feint::pulse::reltol pieces 12]]
 
 test ramp-settings-garbled-method {a method other than gear or trap fails and names it} -body {
     set found {}
     foreach method {euler Trap {gear trap}} {
-        set feint::static::method $method
-        lappend found [catch {feint::static::integration} message] $message
+        set feint::pulse::method $method
+        lappend found [catch {feint::static::integration pulse} message] $message
     }
     set found
-} -cleanup restore_settings -result {1 {deck setting method is 'euler', not gear or trap} 1 {deck setting method is 'Trap', not gear or trap} 1 {deck setting method is 'gear trap', not gear or trap}}
+} -cleanup restore_settings -result {1 {pulse deck setting method is 'euler', not gear or trap} 1 {pulse deck setting method is 'Trap', not gear or trap} 1 {pulse deck setting method is 'gear trap', not gear or trap}}
 
 test ramp-settings-garbled-pieces {pieces of zero, below zero, a fraction, a word or with a sign fail} -body {
     set found {}
     foreach pieces {0 -2 2.5 eight +8 08} {
-        set feint::static::ramp_pieces $pieces
-        lappend found [catch {feint::static::integration} message] $message
+        set feint::pulse::ramp_pieces $pieces
+        lappend found [catch {feint::static::integration pulse} message] $message
     }
     set found
-} -cleanup restore_settings -result {1 {deck setting ramp_pieces is '0', not a positive whole number} 1 {deck setting ramp_pieces is '-2', not a positive whole number} 1 {deck setting ramp_pieces is '2.5', not a positive whole number} 1 {deck setting ramp_pieces is 'eight', not a positive whole number} 1 {deck setting ramp_pieces is '+8', not a positive whole number} 1 {deck setting ramp_pieces is '08', not a positive whole number}}
+} -cleanup restore_settings -result {1 {pulse deck setting ramp_pieces is '0', not a positive whole number} 1 {pulse deck setting ramp_pieces is '-2', not a positive whole number} 1 {pulse deck setting ramp_pieces is '2.5', not a positive whole number} 1 {pulse deck setting ramp_pieces is 'eight', not a positive whole number} 1 {pulse deck setting ramp_pieces is '+8', not a positive whole number} 1 {pulse deck setting ramp_pieces is '08', not a positive whole number}}
 
 test ramp-settings-garbled-reltol {a reltol of zero, of 0.1 or not a number fails} -body {
     set found {}
     foreach reltol {0 0.1 1e-3x} {
-        set feint::static::reltol $reltol
-        lappend found [catch {feint::static::integration} message] $message
+        set feint::pulse::reltol $reltol
+        lappend found [catch {feint::static::integration pulse} message] $message
     }
     set found
-} -cleanup restore_settings -result {1 {deck setting reltol is '0', not between 0 and 0.1} 1 {deck setting reltol is '0.1', not between 0 and 0.1} 1 {deck setting reltol is '1e-3x', not between 0 and 0.1}}
+} -cleanup restore_settings -result {1 {pulse deck setting reltol is '0', not between 0 and 0.1} 1 {pulse deck setting reltol is '0.1', not between 0 and 0.1} 1 {pulse deck setting reltol is '1e-3x', not between 0 and 0.1}}
 
 test ramp-settings-missing {a setting that is empty or unset fails every deck that is built, naming it} -body {
     set found {}
-    set feint::static::method ""
+    set feint::pulse::method ""
     lappend found [catch {feint::pulse::measure_plan $rc_bench {{slew 1e-10 load 1e-14 width 2e-10 polarity high stop 2e-9 step 1e-12}} {1} 1} message] $message
     restore_settings
-    unset feint::static::ramp_pieces
+    unset feint::pulse::ramp_pieces
     lappend found [catch {feint::pulse::bisect_deck $rc_bench {{slew 1e-10 load 1e-14 polarity high low 1e-12 high 4e-10 stop_extra 1e-9 step 1e-12}} 1e-13 24} message] $message
     set found
 } -cleanup {
-    set feint::static::ramp_pieces [lindex $saved_settings 2]
+    set feint::pulse::ramp_pieces [lindex $saved_settings 2]
     restore_settings
-} -result {1 {deck setting method is missing} 1 {deck setting ramp_pieces is missing}}
+} -result {1 {pulse deck setting method is missing} 1 {pulse deck setting ramp_pieces is missing}}
 
 test ramp-settings-in-decks {the pulse and bisection decks set the method and reltol after each reset, and a bisection point's own reltol overrides the setting} -body {
-    set feint::static::method trap
-    set feint::static::reltol 1e-4
+    set feint::pulse::method trap
+    set feint::pulse::reltol 1e-4
     set pulse [dict get [lindex [feint::pulse::measure_plan $rc_bench {{slew 1e-10 load 1e-14 width 2e-10 polarity high stop 2e-9 step 1e-12}} {1} 1] 0 0] deck]
     set bisect [dict get [feint::pulse::bisect_deck $rc_bench [list \
         {slew 1e-10 load 1e-14 polarity high low 1e-12 high 4e-10 stop_extra 1e-9 step 1e-12} \
@@ -152,7 +154,27 @@ test ramp-pieces-static-deck {the static deck writes its input in the set number
 } -cleanup {
     set feint::cells $saved_cells
     restore_settings
-} -result {2 1 9 1 {deck setting ramp_pieces is '0', not a positive whole number}}
+} -result {2 1 9 1 {static deck setting ramp_pieces is '0', not a positive whole number}}
+
+test ramp-settings-static-apart {the static deck takes its own settings, which the pulse settings leave alone, and a missing static setting or an unknown kind fails} -body {
+    set saved_cells $feint::cells
+    set feint::cells [dict create ramp_rc_cell [dict create name ramp_rc_cell ports {A VGND VNB VPB VPWR Y} \
+        netlist [file join $cases_dir ramp_rc_cell.spice]]]
+    set arc {id ramp_rc_cell:A->Y pin A output Y sense positive_unate side {}}
+    set feint::pulse::method gear
+    set feint::pulse::reltol 1e-5
+    set feint::static::method trap
+    set feint::static::reltol 2e-4
+    set text [feint::static::deck $kit ramp_rc_cell $arc [list $point]]
+    set found [list [regexp -all {option klu method=trap reltol=2e-4\n} $text] [regexp -all {gear|1e-5} $text]]
+    unset feint::static::reltol
+    lappend found [catch {feint::static::deck $kit ramp_rc_cell $arc [list $point]} message] $message
+    lappend found [catch {feint::static::integration bisect} message] $message
+} -cleanup {
+    set feint::cells $saved_cells
+    set feint::static::reltol [lindex $saved_settings 4]
+    restore_settings
+} -result {2 0 1 {static deck setting reltol is missing} 1 {deck settings of 'bisect', not static or pulse}}
 
 # A 100 ps slew makes a full ramp of 166.667 ps from 2 ps. The rising
 # corners of eight pieces lie 20.833 ps apart, at 0.225 V steps.
@@ -162,7 +184,7 @@ set ramp [expr {1e-10 * [feint::static::ramp_per_slew $kit]}]
 # Corners of a PWL of a pulse deck, evaluated as ngspice evaluates its
 # braced expressions, in double precision
 proc deck_corners {source pieces width} {
-    set feint::static::ramp_pieces $pieces
+    set feint::pulse::ramp_pieces $pieces
     set text [dict get [lindex [feint::pulse::measure_plan $::rc_bench \
         [list [dict create slew 1e-10 load 1e-14 width $width polarity high stop 1e-9 step 2e-12]] {1} 1] 0 0] deck]
     regexp -line "^$source .* pwl\\(0 0 (.*)\\)$" $text -> list

@@ -17,6 +17,12 @@ namespace eval feint::pulse {
     # Bisection
     variable resolution 0.1e-12
     variable step_limit 24
+
+    # Integration of the pulse and bisection decks, and the collinear pieces
+    # of each input ramp, from the convergence study of the cancellation width
+    variable method      trap
+    variable reltol      1e-4
+    variable ramp_pieces 8
 }
 
 ###########################################################################
@@ -131,7 +137,7 @@ proc feint::pulse::rest_level {bench polarity} {
 
 proc feint::pulse::deck {bench template count lists fields} {
     variable start
-    set integration [feint::static::integration]
+    set integration [feint::static::integration pulse]
     set pieces [dict get $integration pieces]
     set map [list \
         @WHERE@         [dict get $bench where] \
@@ -445,7 +451,7 @@ proc feint::pulse::bisect_deck {bench points resolution steps} {
     if {[llength $points] == 0} {
         error "pulse: $where has no points to bisect"
     }
-    set integration [feint::static::integration]
+    set integration [feint::static::integration pulse]
 
     set lists [dict create SLEWS {} LOADS {} RESTS {} SENSES {} LOWS {} HIGHS {} LOW_RESTS {} HIGH_RESTS {} \
         SETTLES {} MAX_STEPS {} \

@@ -17,8 +17,9 @@ namespace eval feint::static {
     variable step_divisor       50.0
     variable capacitance_slew   50e-12
 
-    # Integration of every deck, and the collinear pieces of each input ramp
-    # that give ngspice a time point at every corner
+    # Integration of the static decks, and the collinear pieces of each input
+    # ramp that give ngspice a time point at every corner. The convergence
+    # study measured the cancellation width alone, so these stay as they were.
     variable method      gear
     variable reltol      1e-3
     variable ramp_pieces 1
@@ -48,22 +49,25 @@ proc feint::static::ramp_per_slew {kit} {
     return [expr {[dict get $kit header slew_derate_from_library] / ($upper - $lower)}]
 }
 
-# Method, reltol and ramp pieces of the decks, each checked
-proc feint::static::integration {} {
+# Method, reltol and ramp pieces of the static or the pulse decks, each checked
+proc feint::static::integration {kind} {
+    if {$kind ni {static pulse}} {
+        error "deck settings of '$kind', not static or pulse"
+    }
     foreach name {method reltol ramp_pieces} {
-        if {![info exists ::feint::static::$name] || [set ::feint::static::$name] eq ""} {
-            error "deck setting $name is missing"
+        if {![info exists ::feint::${kind}::$name] || [set ::feint::${kind}::$name] eq ""} {
+            error "$kind deck setting $name is missing"
         }
     }
-    set method $::feint::static::method
-    set reltol $::feint::static::reltol
-    set pieces $::feint::static::ramp_pieces
+    set method [set ::feint::${kind}::method]
+    set reltol [set ::feint::${kind}::reltol]
+    set pieces [set ::feint::${kind}::ramp_pieces]
     if {$method ni {gear trap}} {
-        error "deck setting method is '$method', not gear or trap"
+        error "$kind deck setting method is '$method', not gear or trap"
     }
-    check_reltol "deck setting reltol" $reltol
+    check_reltol "$kind deck setting reltol" $reltol
     if {![regexp {^[1-9][0-9]*$} $pieces]} {
-        error "deck setting ramp_pieces is '$pieces', not a positive whole number"
+        error "$kind deck setting ramp_pieces is '$pieces', not a positive whole number"
     }
     return [dict create method $method reltol $reltol pieces $pieces]
 }
@@ -152,7 +156,7 @@ proc feint::static::deck {kit cell arc points} {
     foreach port [dict get $record ports] {
         lappend ports [node $port]
     }
-    set integration [integration]
+    set integration [integration static]
     set option [option_line [dict get $integration method] [dict get $integration reltol]]
     set body {}
     set index 0
