@@ -161,13 +161,13 @@ on the cost and coverage of the pulse method after the CI run on commit a4428ae.
    * - R27
      - high
      - The curve check at s = 0.1 ran at the point's default step. On nor2_1:A->Y at 60 ps and 13.9 fF (k = 43) the probe lies 0.85 to 1.5 ps above Wc, where a 0.2 ps shift of the pulse's own cancellation moves Wo by 3.4 to 4.4 ps, more than the check's threshold, so step error added breakpoints or hid a miss.
-     - Each probe's pulses run at the step of the nearest Wc bisection of the Wc grid they read, and again at half of it. A pulse whose two runs differ by more than a tenth of the allowance is undecided; a probe whose only misses are undecided neither passes nor adds a breakpoint, and the refinement report lists its pulses by arc and cell. A decided miss beside an undecided pulse still adds its breakpoint.
-     - refine.test: probe-entries-tenth, probe-undecided-no-breakpoint, probe-state-decided-miss-counts, estimate-undecided-confirms-nothing and probe-grid-step.
+     - Each probe's pulses run at the step of the Wc bisection at its own point and again at half of it. A pulse whose two runs differ by more than a tenth of the allowance is undecided; a probe whose only misses are undecided neither passes nor adds a breakpoint, and the refinement report lists its pulses by arc and cell. A decided miss beside an undecided pulse still adds its breakpoint.
+     - refine.test: probe-entries-tenth, probe-undecided-no-breakpoint, probe-state-decided-miss-counts and estimate-undecided-confirms-nothing.
    * - R28
      - high
      - nor2_1:A->Y at 60 ps and 13.9 fF, nearest unseen width u = 0.53 ps, Wo = 31.3 ps, allowance 2 ps: a Wc error just inside its tolerance moved Wo by 1.0 ps, a curve error just inside its check by another 1.0 ps, and the rerun was accepted within 0.5 ps, so a point could be 2.5 ps off while every check held.
      - The allowance is shared before any grid is refined: a third to the Wc error (the Wc tolerance), a third to the curve against its own bisected Wc (the curve probe's threshold), and a tenth to the agreement of a run with its rerun at half the step. The three shares are named settings of the refinement.
-     - refine.test: shares-inside-sum-inside, with each part at 0.99 and 1.01 of its share, tolerance-by-hand, and probe-miss-past-two-thirds and probe-miss-one-third-holds for the curve probes, which judge the Wc and curve shares together (R33).
+     - refine.test: shares-inside-sum-inside, with each part at 0.99 and 1.01 of its share, tolerance-by-hand and curve-miss-past-share.
    * - R29
      - medium
      - Wc nodes and midpoints were bisections without onset samples, so their tolerance rested on an interpolated k. On or2_2:A->X at 21 ps and 2.0 fF (Wc = 59.5 ps, k = 50) its own k gives 0.022 ps; a k of 7 gives 0.177 ps, and an error that size moves Wo by 7.1 ps.
@@ -193,11 +193,16 @@ on the cost and coverage of the pulse method after the CI run on commit a4428ae.
      - Every deck loaded the whole ``.lib tt`` section, which also parses the bipolar, diode, resistor, capacitor and legacy models, about 4.7 s of a core before its first transient. Run G's 222 pulse decks spent about 17 to 20 core-minutes loading models.
      - Decks include only the files of the corner's section that define the devices their netlist uses, found through each subcircuit's own instances, with the section's ``.param`` lines and every file of the section that defines no device. The list is read from the kit at run time and never copied. A device that no file of the section defines, a netlist instance whose model cannot be told from its line, a section line that is neither a parameter nor an include, and a corner with no section fail with a message that names them.
      - models.test: models-same-measures-six-cells (one static deck of each of the six cells, all 84 measures printed the same with the include as with the whole section), models-kit-fet-files, models-keeps-definers-and-parameters, models-binned-model-found-through-subcircuit, models-undefined-device, models-opaque-instance, models-no-section, models-stray-line, models-missing-include and models-missing-netlist. A deck of nor2_1 with no points loaded in 0.08 s of a core against 3.9 s with the whole section, three runs each on one core. Run J1 in Pulse Channels at tt, section 12.
+   * - R32
+     - high
+     - On nor2_1:A->Y at 10 ps and 54.9 fF, low pulse (tolerance 0.56 ps), gear integration at the output edge's step of about 8 ps put Wc 3.0 ps off, and the half-step ladder ran to a quarter or an eighth of the step. A node whose half-step rerun agreed within 0.9 of its tolerance passed and could lie 1.2 tolerances from converged.
+     - Each input ramp of the pulse and bisection decks is written as eight collinear PWL pieces, so that ngspice places a time point at every corner, and these decks integrate with the trapezoidal method at reltol 1e-4 and the present step rule. The choice comes from a convergence study of the 100 template nodes of both polarities of the two CI arcs against trapezoidal runs at a sixteenth of the step: gear with one piece, as before, was worst at 3.05 node tolerances (median 0.090), trapezoidal with eight pieces at 0.35 (median 0.038) for 15 % more core time a node. No choice down to a quarter of the step met a tenth of every node's tolerance, because the worst nodes (light loads, tolerances of 0.013 to 0.02 ps) hardly move with the step. A node's run at half the step must now agree with its run within a tenth of its tolerance, and one that does not goes down the ladder, whose runs are resolved to half that tenth. The static decks keep gear, one piece and reltol 1e-3, because the study measured Wc alone and the static tables moved by up to 1.6 % in delay under the new setting with no converged reference to say which is closer.
+     - ramp.test: ramp-pieces-corners-on-ramp, ramp-pieces-same-waveform, ramp-pieces-narrow-pulse, ramp-pieces-text, ramp-pieces-static-deck, ramp-settings-checked, ramp-settings-garbled-method, ramp-settings-garbled-pieces, ramp-settings-garbled-reltol, ramp-settings-missing, ramp-settings-in-decks, ramp-settings-static-apart and ramp-point-reltol-garbled; idm.test: idm-step-factor and idm-step-factor-garbled; refine.test: half-step-ladder-tenth (0.99 and 1.01 tenths, the finer run above and below), half-step-ladder-finer-resolution and half-step-ends-just-past. The study is ``flows/convergence.tcl`` (Pulse Channels at tt, section 12). The nodes of the first refinement round were not run in it.
    * - R33
      - high
-     - Curve probes bisected Wc at every probe, about three times the cost of a probe that reads Wc from the Wc grids, and took 6,868 of nor2_1:A->Y's 18,221 transients in the CI run on commit a4428ae. Reading Wc from the grid with pulses at s = 0.1 and 0.7 alone fails: on or2_2:A->X at 21 ps and 2.0 fF a grid Wc 6.3 tolerances off passes the pulse at s = 0.1 yet moves the output at u = 0.005 Wc by 2.0 to 2.25 times the bound, and a curve error and a Wc error of opposite sign can cancel until a later Wc line removes the Wc part.
-     - A probe reads Wc from the Wc grids by the cubic that every reader uses and adds one pulse per polarity at u = 0.005 Wc of the grid. Each pulse runs at the step of the nearest Wc bisection and at half of it, down the probe ladder, and is judged with the grid's Wc against two thirds of the allowance, the Wc and curve shares together. Wc is bisected only where a pulse misses; a bisected Wc off the grid's by more than the node's own tolerance gives the miss to the Wc grid, whose growth draws its new lines through the probe, and any other miss goes to the curve grid. A cell that passed, or missed on Wc alone, is probed again when a Wc node that the cubic reads for it changes. The refinement report counts the probes, their runs, their bisections, the misses given to a Wc grid and the cells probed again.
-     - refine.test: probe-wc-off-onset-fails (the failing case on a synthetic grid 6 tolerances off), probe-holds-not-bisected, probe-curve-miss-stays-curve, probe-wc-tolerance-limit (1.01 and 0.99 tolerances, above and below), probe-wc-miss-grows-wc-grid, probe-again-after-wc-line, probe-again-after-node-moves, probe-again-whatever-estimate, probe-miss-past-two-thirds, probe-miss-worst-both-orders, probe-miss-one-third-holds, probe-counts-reported, probe-grid-step, probe-missing-result and probe-garbled-result. The pulse part of flows/ci.tcl on nor2_1:A->Y alone on commit 24abac1, with ``taskset -c 6,7`` and FEINT_JOBS=2, spent 5,647 of its 17,416 transients and 13.5 of 34.9 core-minutes on the curve probes, against 6,868 of 18,221 transients in the CI run on a4428ae. Its 382 probes ran 4,757 pulses and bisected Wc for 271 polarities; 14 misses went to Wc grids already at the limit and no cell was probed again. Its worst ratios were 0.28 at the 12 unseen points and 0.41 at the review points, against 0.32 and 0.39 in that CI run.
+     - Curve probes bisected Wc at every probe, about three times the cost of a probe that reads Wc from the Wc grids, and took 6,868 of nor2_1:A->Y's 18,221 transients in the CI run on commit a4428ae. Reading Wc from the grid with pulses at s = 0.1 and 0.7 alone fails: on or2_2:A->X at 21 ps and 2.0 fF a grid Wc 6.3 tolerances off passes the pulse at s = 0.1 yet moves the output at u = 0.005 Wc by 2.0 to 2.25 times the bound.
+     - Built and measured, then taken out again, so probes still bisect Wc at their own point. The probes that read the Wc grids (commits c80e35b and 24abac1, with the curve judged on the bisected Wc as well in 188ab5c) ran a pulse per polarity at u = 0.005 Wc beside s = 0.1 and 0.7, judged them against two thirds of the allowance and bisected Wc only where a pulse missed. On both CI arcs with the lighter model include (runs J2a and J2b) they cut the transients of the pulse method by 4 to 5 %, and or2_2:A->X then missed one of its 12 unseen points, 1.27 times the bound at 88.52 ps, 51.19 fF, high pulse of 174.6 ps (near), where it had held at 0.98. Its Wc grids were at 16 by 16 already and took none of the 94 to 257 probe misses that the bisected Wc gave them. A probe that reads the grids needs grids that hold (R34) before it can save cost without losing the arc.
+     - Runs J2a and J2b in Pulse Channels at tt, section 12. The tests of those commits went out with them.
 
 2. Found While Building
 -----------------------

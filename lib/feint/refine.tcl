@@ -259,7 +259,8 @@ proc fe_refine_template {args} {
         dict set feint::idm::before [dict get $arc id] [feint::idm::model_of $arc]
     }
 
-    # The Wc grids go first, because every curve probe reads its Wc from them
+    # The Wc grids go first, so that every curve probe starts its
+    # bisection from a Wc that is close already
     feint::idm::tighten $kit $arcs
     feint::idm::refine_cancels $kit $arcs $limit
     feint::idm::refine_curves $kit $arcs $limit
@@ -429,7 +430,7 @@ proc feint::idm::refine_report {kit arcs} {
         "probed too and counted as refuted. A Wc grid's passed column counts the cell centres that two pulses" \
         "a tolerance either side of the interpolated Wc decided without a bisection. Then every cell at the" \
         "limit, with Wc at its corners, the old grid's error at every bisected Wc node, the own k of every" \
-        "bisection read against a tolerance, the counts of the curve probes, and the undecided probe pulses." "" \
+        "bisection read against a tolerance, and the undecided probe pulses." "" \
         [format "%-22s %-6s %6s %6s %8s %9s %8s %7s %7s %12s" arc grid slews loads "at limit" undecided \
             "new real" filled "passed" "sample/miss/refuted"]]
     set cells {}
@@ -493,7 +494,6 @@ proc feint::idm::refine_report {kit arcs} {
         lappend lines none
     }
     lappend lines {*}[own_lines $arcs]
-    lappend lines {*}[probe_lines $arcs]
     lappend lines {*}[undecided_probe_lines $arcs]
     lappend lines "" "Grids whose refinement stopped on a failed node or channel"
     set stopped 0
@@ -608,47 +608,14 @@ proc feint::idm::limit_line {arc which cell axis} {
         [join [lmap value $loads {format %.4g [expr {$value*1e15}]}] ..] [join $widths " "]]
 }
 
-# Curve probes of each arc: the points probed, their runs, the Wc
-# bisections at probes whose pulses missed, the misses given to a Wc grid,
-# the cells probed again and the cells left missed on Wc alone
-proc feint::idm::probe_lines {arcs} {
-    variable counts
-    variable checked
-    set lines [list "" \
-        "Curve probes: the cell centres and edges probed, each with pulses at s = 0.1, s = 0.7 and u = 0.005 Wc of" \
-        "the Wc grid for both polarities; their runs at the step of the nearest Wc bisection, at half of it and" \
-        "down the ladder; the Wc bisections at probes whose pulses missed two thirds of the allowance; the misses" \
-        "among them that the bisected Wc gave to a Wc grid; the cells probed again because the Wc nodes under" \
-        "them changed; and the cells whose last probe missed on Wc alone." \
-        [format "%-22s %8s %8s %11s %10s %8s %8s" arc probes runs bisections "Wc misses" again "Wc left"]]
-    foreach arc $arcs {
-        set id [dict get $arc id]
-        set number [dict create probes 0 probe_pulses 0 probe_bisections 0 wc_misses 0 reprobed 0]
-        if {[dict exists $counts $id curve]} {
-            set number [dict merge $number [dict filter [dict get $counts $id curve] key {*}[dict keys $number]]]
-        }
-        set left 0
-        if {[dict exists $checked $id curve]} {
-            foreach cell [cells [arc_grid $arc curve]] {
-                set check [check_of $id curve $cell]
-                if {$check ne "" && [dict get $check state] eq "wc_missed"} {
-                    incr left
-                }
-            }
-        }
-        lappend lines [format "%-22s %8d %8d %11d %10d %8d %8d" $id {*}[dict values $number] $left]
-    }
-    return $lines
-}
-
 # Undecided curve probes by arc and cell, with the runs of each pulse that
 # disagree, and their count by arc
 proc feint::idm::undecided_probe_lines {arcs} {
     variable undecided_probes
-    set lines [list "" "Curve probe pulses undecided, whose runs at the step of the nearest Wc bisection, at half of it, a" \
+    set lines [list "" "Curve probe pulses undecided, whose runs at the step of the probe's Wc bisection, at half of it, a" \
         "quarter and an eighth never agree twice in a row within a tenth of the allowance; they neither pass nor" \
         "add a breakpoint, and a cell whose other pulses hold is left undecided" \
-        [format "%-22s %-9s %-32s %s" arc place cell "pulse, s or onset: output width at each step, ps"]]
+        [format "%-22s %-9s %-32s %s" arc place cell "pulse, s: output width at each step, ps"]]
     set total 0
     foreach arc $arcs {
         set id [dict get $arc id]
@@ -663,8 +630,7 @@ proc feint::idm::undecided_probe_lines {arcs} {
             set texts {}
             foreach run $runs {
                 lassign $run polarity check pairs
-                set place_text [expr {[string is double -strict $check] ? [format %.1f $check] : $check}]
-                lappend texts [format "%s %s: %s" $polarity $place_text [join [lmap pair $pairs {
+                lappend texts [format "%s %.1f: %s" $polarity $check [join [lmap pair $pairs {
                     format "%.3f at %.4f" [expr {[lindex $pair 1]*1e12}] [expr {[lindex $pair 0]*1e12}]}] ", "]]
             }
             lappend lines [format "%-22s %-9s %-32s %s" $id [string map {_ " "} $place] $cell [join $texts "; "]]

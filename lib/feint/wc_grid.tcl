@@ -510,26 +510,39 @@ proc feint::idm::refine_cancels {kit arcs limit {bisector feint::idm::bisect_nod
             }
         }
 
-        # Missed centres
+        # Missed centres, then their edges
         set missed {}
+        set requests {}
         foreach entry $active {
             lassign $entry arc polarity
             set id [dict get $arc id]
+            set model [dict get $models $id]
+            set grid [arc_grid $arc $polarity]
             if {![dict exists $unchecked $entry]} {
                 continue
             }
             try {
-                set table [cancel_table $arc [arc_grid $arc $polarity] $polarity]
+                set table [cancel_table $arc $grid $polarity]
                 set own_missed {}
+                set own {}
                 foreach cell [dict get $unchecked $entry] {
                     lassign [dict get $cell centre] slew load
                     set tolerance [node_own_tolerance $arc $slew $load $polarity]
                     set error [expr {[cancel_between $table $slew $load] - [cancel_width $arc $slew $load $polarity]}]
+                    set miss [expr {abs($error) / $tolerance}]
                     if {abs($error) > $tolerance} {
-                        lappend own_missed [list $entry $cell [expr {abs($error) / $tolerance}]]
+                        lappend own_missed [list $entry $cell $miss]
+                        if {[full $grid $limit]} {
+                            continue
+                        }
+                        foreach edge {slew_edge load_edge} {
+                            lassign [dict get $cell $edge] edge_slew edge_load
+                            lappend own [node_request $arc $model $edge_slew $edge_load $polarity]
+                        }
                     }
                 }
                 lappend missed {*}$own_missed
+                lappend requests {*}$own
                 foreach cell [dict get $unchecked $entry] {
                     set_check $id $polarity $cell [dict create state passed]
                 }
@@ -540,87 +553,60 @@ proc feint::idm::refine_cancels {kit arcs limit {bisector feint::idm::bisect_nod
                 stop_refining $id $polarity $message
             }
         }
-        set active [grow_wc $kit $missed $models $limit $bisector]
+        feint::runner::in_stage "Wc nodes" {
+            {*}$bisector $kit $requests
+        }
+
+        # Breakpoints
+        set additions [dict create]
+        foreach item $missed {
+            lassign $item entry cell miss
+            lassign $entry arc polarity
+            if {![refining [dict get $arc id] $polarity]} {
+                continue
+            }
+            try {
+                set table [cancel_table $arc [arc_grid $arc $polarity] $polarity]
+                set misses {1 1}
+                if {![full [arc_grid $arc $polarity] $limit]} {
+                    set misses {}
+                    foreach edge {slew_edge load_edge} {
+                        lassign [dict get $cell $edge] edge_slew edge_load
+                        set error [expr {[cancel_between $table $edge_slew $edge_load] \
+                            - [cancel_width $arc $edge_slew $edge_load $polarity]}]
+                        lappend misses [expr {abs($error) > [node_own_tolerance $arc $edge_slew $edge_load $polarity]}]
+                    }
+                }
+                foreach breakpoint [cell_breakpoints $cell {*}$misses] {
+                    dict lappend additions $entry [list $breakpoint $cell $miss]
+                }
+            } on error {message} {
+                stop_refining [dict get $arc id] $polarity $message
+            }
+        }
+        set next {}
+        set lines {}
+        dict for {entry wanted} $additions {
+            lassign $entry arc polarity
+            set id [dict get $arc id]
+            if {![refining $id $polarity]} {
+                continue
+            }
+            set old [arc_grid $arc $polarity]
+            lassign [grow $old [ranked $wanted] $limit] grid added refused
+            note_limits $id $polarity $wanted $refused
+            if {[llength $added] == 0} {
+                continue
+            }
+            lassign [split_new_nodes $old $grid [asked_cells $wanted $added]] read rest
+            lappend lines [dict create entry $entry old $old grid $grid added $added read $read rest $rest]
+            lappend next $entry
+        }
+        grow_cancels $kit $lines $models $bisector
+        set active $next
     }
 
     half_step_all $kit $arcs $models $halver
-}
-
-# Breakpoints of missed Wc cells, each item {entry cell miss} with ENTRY
-# {arc polarity}. Below the limit the edges of a cell choose its axes; the
-# nodes of the new lines are bisected about the cell and outward. Returns
-# the entries whose grids grew.
-proc feint::idm::grow_wc {kit missed models limit bisector} {
-    # Edges of the missed cells
-    set requests {}
-    foreach item $missed {
-        lassign $item entry cell miss
-        lassign $entry arc polarity
-        set id [dict get $arc id]
-        if {![refining $id $polarity] || [full [arc_grid $arc $polarity] $limit]} {
-            continue
-        }
-        try {
-            set own {}
-            foreach edge {slew_edge load_edge} {
-                lappend own [node_request $arc [dict get $models $id] {*}[dict get $cell $edge] $polarity]
-            }
-            lappend requests {*}$own
-        } on error {message} {
-            stop_refining $id $polarity $message
-        }
-    }
-    feint::runner::in_stage "Wc nodes" {
-        {*}$bisector $kit $requests
-    }
-
-    # Breakpoints
-    set additions [dict create]
-    foreach item $missed {
-        lassign $item entry cell miss
-        lassign $entry arc polarity
-        if {![refining [dict get $arc id] $polarity]} {
-            continue
-        }
-        try {
-            set table [cancel_table $arc [arc_grid $arc $polarity] $polarity]
-            set misses {1 1}
-            if {![full [arc_grid $arc $polarity] $limit]} {
-                set misses {}
-                foreach edge {slew_edge load_edge} {
-                    lassign [dict get $cell $edge] edge_slew edge_load
-                    set error [expr {[cancel_between $table $edge_slew $edge_load] \
-                        - [cancel_width $arc $edge_slew $edge_load $polarity]}]
-                    lappend misses [expr {abs($error) > [node_own_tolerance $arc $edge_slew $edge_load $polarity]}]
-                }
-            }
-            foreach breakpoint [cell_breakpoints $cell {*}$misses] {
-                dict lappend additions $entry [list $breakpoint $cell $miss]
-            }
-        } on error {message} {
-            stop_refining [dict get $arc id] $polarity $message
-        }
-    }
-    set next {}
-    set lines {}
-    dict for {entry wanted} $additions {
-        lassign $entry arc polarity
-        set id [dict get $arc id]
-        if {![refining $id $polarity]} {
-            continue
-        }
-        set old [arc_grid $arc $polarity]
-        lassign [grow $old [ranked $wanted] $limit] grid added refused
-        note_limits $id $polarity $wanted $refused
-        if {[llength $added] == 0} {
-            continue
-        }
-        lassign [split_new_nodes $old $grid [asked_cells $wanted $added]] read rest
-        lappend lines [dict create entry $entry old $old grid $grid added $added read $read rest $rest]
-        lappend next $entry
-    }
-    grow_cancels $kit $lines $models $bisector
-    return $next
 }
 
 # Requests of the unchecked cell centres, each about the Wc that the grid's
