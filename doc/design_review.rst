@@ -203,6 +203,11 @@ on the cost and coverage of the pulse method after the CI run on commit a4428ae.
      - Curve probes bisected Wc at every probe, about three times the cost of a probe that reads Wc from the Wc grids, and took 6,868 of nor2_1:A->Y's 18,221 transients in the CI run on commit a4428ae. Reading Wc from the grid with pulses at s = 0.1 and 0.7 alone fails: on or2_2:A->X at 21 ps and 2.0 fF a grid Wc 6.3 tolerances off passes the pulse at s = 0.1 yet moves the output at u = 0.005 Wc by 2.0 to 2.25 times the bound.
      - Built and measured, then taken out again, so probes still bisect Wc at their own point. The probes that read the Wc grids (commits c80e35b and 24abac1, with the curve judged on the bisected Wc as well in 188ab5c) ran a pulse per polarity at u = 0.005 Wc beside s = 0.1 and 0.7, judged them against two thirds of the allowance and bisected Wc only where a pulse missed. On both CI arcs with the lighter model include (runs J2a and J2b) they cut the transients of the pulse method by 4 to 5 %, and or2_2:A->X then missed one of its 12 unseen points, 1.27 times the bound at 88.52 ps, 51.19 fF, high pulse of 174.6 ps (near), where it had held at 0.98. Its Wc grids were at 16 by 16 already and took none of the 94 to 257 probe misses that the bisected Wc gave them. A probe that reads the grids needs grids that hold (R34) before it can save cost without losing the arc.
      - Runs J2a and J2b in Pulse Channels at tt, section 12. The tests of those commits went out with them.
+   * - R34
+     - high
+     - The 200 bisected high-pulse Wc nodes of nor2_1:A->Y in the CI run on commit a4428ae agree with converged runs within 0.55 of their tolerance (median 0.05), so the grids follow the surface and not noise. On converged 17 by 17 surfaces a 9 by 9 monotone cubic holds 83 % of held-out nodes on nor2_1:A->Y (worst 7.5 tolerances) and 50 % on or2_2:A->X (worst 434). The misses lie along the line where Wc equals the input ramp and along the bend between input-limited and output-limited cancellation.
+     - Not built yet. Grids that follow these lines are to be chosen by a held-out study on converged surfaces of the CI arcs. Until then the grids of both CI arcs reach 16 by 16 with cells that still miss, and curve probes that read the Wc grids cannot save their cost (R33).
+     - Pending row ``review_case_r34``.
 
 2. Found While Building
 -----------------------

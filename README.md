@@ -67,7 +67,9 @@ The written pulse model is the degradation channel. At each template point and p
 
 An input pulse is two straight ramps of the table's slew. Its width is the time between their starts, which is its 50 % width whenever it reaches half the supply. A pulse narrower than its ramp turns back before the rail and is measured like any other. Each ramp of the pulse and bisection decks is written as eight collinear PWL pieces, so that ngspice places a time point at every corner, and these decks integrate with the trapezoidal method at reltol 1e-4. The choice comes from `flows/convergence.tcl`, which bisects Wc at the 5 by 5 template nodes of nor2_1:A->Y and or2_2:A->X under each method, number of pieces, step factor and reltol and compares it with runs at a sixteenth of the step. The static decks keep gear, one piece and reltol 1e-3, because the study measured the cancellation width alone. The settings are `feint::pulse::method`, `reltol` and `ramp_pieces`, their static counterparts in `feint::static`, and `feint::idm::step_factor`, which scales the largest step of every pulse point. An arc whose degradation channel misses the bound of 5 % or 2 ps at an unseen point, or whose widest samples' edge delays miss its static tables, is printed with its error, is left out of the tables and stands on `signoff/pending`. A near unseen point's Wc is bisected at the point as a node of the model's tolerance there would be. The point runs at that bisection's step and at half of it, then at a quarter and an eighth while two successive runs differ by more than a tenth of the allowance, and is judged at its finest run; a point whose runs never agree twice in a row is undecided and fails its arc. `fe_compare -review FILE` runs the review points that `fe_draw_review` wrote to FILE beside each arc's own unseen points, a near one with its Wc bisected at the point again and its runs down the same steps, and an arc passes only if both sets hold. An arc that FILE lacks fails. The comparison report gives each set's worst ratio by region apart, and `unseen_tt.txt` names each point's set.
 
-`FEINT_JOBS` sets the number of ngspice processes that run at once (default: the number of cores). Results of every deck are cached under `build/cache`, keyed by the deck text with its included project files, the model path and the ngspice version. Decks are cut by cost for the worker count, so a cache serves a later run with the same `FEINT_JOBS`. The pulse and bisection decks of each arc are cut from that arc's own points, so a change in one arc leaves the decks of the others as they were.
+Every deck includes only the device models that its netlist needs. The corner's section of the kit's `libs.tech/combined/sky130.lib.spice` is read at run time, and the deck gets the section's `.param` lines, every file of the section that defines no device, and the files that define the subcircuits and models the netlist instantiates, followed through each subcircuit's own instances. For the six cells that is the corner's parameter files, `models_global.spice` and `models_fet.spice`, which load in under 0.1 s of a core against about 4 s for the whole section. A device that no file of the section defines, or an instance whose model cannot be told from its line, fails with its name.
+
+`FEINT_JOBS` sets the number of ngspice processes that run at once (default: the number of cores). Results of every deck are cached under `build/cache`, keyed by the deck text with its included project files inlined, which holds the paths of the kit files it includes, and by the ngspice version. Decks are cut by cost for the worker count, so a cache serves a later run with the same `FEINT_JOBS`. The pulse and bisection decks of each arc are cut from that arc's own points, so a change in one arc leaves the decks of the others as they were.
 
 ## 4. Layout
 
