@@ -494,3 +494,46 @@ The Wc grids ran the same 5,514 transients in a quarter of the decks and took 17
 | or2_2:A->X | G | 3.3 | 1.9 | 38.3 | 9.6 | 28.9 | 6.9 | 0.9 | 0.5 | 0.5 | 90.9 | 20,025 | 96 |
 
 On two cores the cut is smaller than on six, 168.2 to 146.9 core-minutes for the pulse method, because two workers had cut each arc's batch into at most four decks where six had cut it into twelve. The Wc grids fell from 60.8 to 43.2 core-minutes, the curve probes stayed at 62.5 and 62.7, and the 222 decks of run G still load the models for about 20 core-minutes. The whole run is 107 minutes against the 45 that the budget allows, so `ci_two_core_budget` stays on the pending list with this figure. The main job was started on the same commit with FEINT_JOBS=8 on cores 2 to 7 and stopped after 77 minutes, in the second round of its Wc grids, so that the CI run of the last commit could have those cores; it gave no figure.
+
+## 12. Model Include, Integration Method and Probes on the Grids
+
+Each deck now loads only the device models that its netlist needs (design review, R31). A deck of nor2_1 with no transient loaded in 0.08 s of a core with the generated include against 3.9 s with the whole `.lib tt` section, three runs each on one core of this machine. One static deck of each of the six cells printed all 84 of its measures the same with either include (models.test).
+
+The flow of CI, `flows/ci.tcl`, was run from an empty build folder in a clean clone of each commit below, beside other runs on the remaining cores. Run J1 is commit f923f7a with FEINT_JOBS=4 on cores 0 to 3. Its first invocation stopped at the histograms because gnuplot was not installed on this machine yet, and its second, after `apt-get install gnuplot-nox`, served every deck from the cache and finished in 56 s. Runs J2a and J2b add the curve probes that read the Wc grids (R33), J2a on commit 302daff (e995c11 with the probes of 24abac1 merged) with FEINT_JOBS=4 on cores 0 to 3, and J2b on commit 188ab5c, which also judges the curve on the bisected Wc where a miss goes to the Wc grid, with FEINT_JOBS=6 on cores 0 to 3, 6 and 7. Run J3 is commit c189891, which has the include and the integration method chosen below but not those probes, with FEINT_JOBS=6 on cores 0 to 3, 6 and 7; it took 2123 s of wall time. The transients of J1 equal those of the CI run on a4428ae step by step, because the include changes no printed result.
+
+| Arc | Run | Template | Curve nodes | Curve probes | Curve samples | Wc nodes | Half step | Exp samples | Unseen | Other | Core min | Transients |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| nor2_1:A->Y | a4428ae, 6 cores | | | | | | | | | | 43.3 | 18,221 |
+| nor2_1:A->Y | J1 | 0.8 | 0.6 | 11.3 | 3.1 | 6.2 | 2.6 | 0.2 | 0.1 | 0.2 | 25.0 | 18,221 |
+| nor2_1:A->Y | J2a | 0.8 | 0.8 | 10.7 | 3.4 | 6.8 | 2.7 | 0.2 | 0.1 | 0.2 | 25.7 | 17,416 |
+| nor2_1:A->Y | J2b | 1.1 | 1.0 | 12.9 | 3.8 | 9.3 | 3.1 | 0.2 | 0.2 | 0.2 | 31.8 | 17,416 |
+| nor2_1:A->Y | J3 | 1.0 | 0.5 | 12.1 | 4.2 | 8.1 | 3.3 | 0.2 | 0.1 | 0.2 | 29.7 | 16,744 |
+| or2_2:A->X | a4428ae, 6 cores | | | | | | | | | | 66.0 | 20,025 |
+| or2_2:A->X | J1 | 1.6 | 0.8 | 20.7 | 5.5 | 14.7 | 3.9 | 0.5 | 0.3 | 0.3 | 48.1 | 20,025 |
+| or2_2:A->X | J2a | 1.7 | 0.8 | 9.7 | 3.0 | 16.3 | 3.8 | 0.5 | 0.3 | 0.3 | 36.3 | 14,280 |
+| or2_2:A->X | J2b | 2.1 | 1.5 | 24.8 | 4.9 | 21.6 | 5.0 | 0.5 | 0.4 | 0.3 | 61.1 | 18,951 |
+| or2_2:A->X | J3 | 2.1 | 0.8 | 26.4 | 7.5 | 19.3 | 5.9 | 0.5 | 0.4 | 0.3 | 63.1 | 20,290 |
+
+The include took a third off the core time a transient, from 0.14 s in the CI run on a4428ae to 0.08 s in J1 for nor2_1:A->Y. Core minutes of the three runs are not comparable with each other beyond that, because J2b ran six workers where J1 and J2a ran four, beside different loads; the transients are. Run J1 holds both arcs exactly as before: nor2_1:A->Y 0.32 at its 12 unseen points and 0.39 at its review points, or2_2:A->X 0.98 and 0.41.
+
+The probes that read the Wc grids took 4 to 5 % off the transients in J2b and lost or2_2:A->X. It missed one of its 12 unseen points, 1.27 times the bound at 88.52 ps, 51.19 fF, high pulse of 174.6 ps (near), where the prediction moved from 105.0 to 106.5 ps against 100.1 ps in ngspice. In J2a its curve grid stopped at 14 by 12, because 77 cells were left missed on Wc alone, and in J2b it reached 16 by 16 again, with 257 of 365 probe bisections giving their miss to Wc grids that were at 16 by 16 already. nor2_1:A->Y held, at 0.28 and 0.41. The change was therefore taken out again, and probes bisect Wc at their own point as before.
+
+The integration method was chosen by `flows/convergence.tcl` on commit f718aa4, with FEINT_JOBS=2 on cores 4 and 5. It bisects Wc at all 100 template nodes of both polarities of nor2_1:A->Y and or2_2:A->X under each choice of method, PWL pieces a ramp, step factor and reltol, and compares it with trapezoidal runs at a sixteenth of the present step, eight pieces and reltol 1e-4 (742 transients, 868 core seconds). Every run is bisected to 0.002 ps or a fiftieth of the node's present tolerance, the finer, and errors are given in tolerances from the reference's own k. The step factors 0.5 and 0.25 were added after 1, 2 and 4 had run, because none of those met a tenth of every node's tolerance. The nodes of the first refinement round were not run.
+
+| Method | Pieces | Step factor | reltol | Worst, tolerances | Median | Nodes over 0.1 | Core s | ms a transient |
+|---|---|---|---|---|---|---|---|---|
+| gear | 1 | 1 | 1e-3 | 3.048 | 0.090 | 48 | 60.7 | 92.8 |
+| gear | 1 | 0.5 | 1e-3 | 1.500 | 0.036 | 19 | 108.6 | 168.3 |
+| gear | 1 | 0.25 | 1e-3 | 0.439 | 0.036 | 20 | 194.3 | 301.7 |
+| gear | 8 | 1 | 1e-3 | 0.649 | 0.082 | 46 | 65.7 | 102.0 |
+| trap | 1 | 1 | 1e-4 | 2.000 | 0.039 | 24 | 68.8 | 106.7 |
+| trap | 8 | 4 | 1e-4 | 1.476 | 0.201 | 65 | 31.6 | 48.3 |
+| trap | 8 | 2 | 1e-4 | 0.730 | 0.073 | 44 | 47.4 | 73.8 |
+| trap | 8 | 1 | 1e-3 | 0.319 | 0.046 | 29 | 61.8 | 96.5 |
+| trap | 8 | 1 | 1e-4 | 0.347 | 0.038 | 21 | 69.6 | 108.4 |
+| trap | 8 | 0.5 | 1e-4 | 0.367 | 0.022 | 12 | 128.5 | 200.2 |
+| trap | 8 | 0.25 | 1e-4 | 0.324 | 0.014 | 7 | 222.1 | 346.0 |
+
+The first row is the setting before this change. The run-time check compares a node's run at half the step with its run at the step, and by that measure trapezoidal integration with eight pieces at reltol 1e-4 leaves 7 of the 100 nodes over a tenth of their tolerance (worst 0.21, median 0.010), against 44 (worst 2.13, median 0.068) for the setting before. The pulse and bisection decks therefore integrate with the trapezoidal method at the present step and reltol 1e-4 on ramps of eight pieces, for about 15 % more core time a transient, and a node's half-step run must now agree within a tenth of its tolerance. No choice met a tenth of every node's tolerance against the reference, because the worst nodes, at light loads with tolerances of 0.013 to 0.02 ps, move little with the step (nor2_1:A->Y, high pulse, 35 ps, 0.5 fF: 0.347, 0.329 and 0.324 tolerances at step factors 1, 0.5 and 0.25). A node there agrees with its half-step run while it lies a third of a tolerance from the reference, so the half-step check cannot see that part of the error. The static decks keep gear, one piece and reltol 1e-3, because the study measured Wc alone.
+
+Run J3 holds both arcs: nor2_1:A->Y 0.28 at its 12 unseen points and 0.39 at its review points, or2_2:A->X 0.97 and 0.41, against 0.32, 0.39, 0.98 and 0.41 before. Its transients fell by 8 % on nor2_1:A->Y and rose by 1 % on or2_2:A->X, 37,034 for the two arcs against 38,246, and its runs at half the step and finer took 1,240 and 1,378 transients against 1,303 and 1,106, because the tighter check sends more of or2_2:A->X's nodes down the ladder. At six workers its core time a transient, 0.106 s on nor2_1:A->Y, is that of J2b's gear runs at six workers, 0.110 s, so the trapezoidal method's extra cost a transient did not show beside the load of the machine. The integration method is kept for the accuracy of the nodes, with the pulse method's cost about as it was, and the cuts of this section come from the model include.
