@@ -226,9 +226,11 @@ proc feint::report::pulse_report {corner reports wall_seconds {origin ""}} {
         a long pulse and three short ones for the exp-channel, and 12 unseen points an arc with the review points of the\
         case file where fe_compare was given one. Wc is read between nodes by a monotone cubic along each axis. The\
         refined grids' Wc nodes are bisected to a fifth of the tolerance of their own k, from one run 0.5 % above each\
-        bisection's Wc in the bisection's own deck. At half the step two pulses a tolerance either side of each node's Wc decide it where the\
-        narrower does not cross and the wider does, and the others are bisected again at half the step, then at a\
-        quarter and an eighth where two successive runs disagree. A node's three onset samples, each curve probe and\
+        bisection's Wc in the bisection's own deck. At half the step two pulses a tenth of its tolerance either side of each node's Wc decide it where\
+        the narrower does not cross and the wider does, and the others are bisected again at half the step, then at a\
+        quarter and an eighth where two successive runs differ by more than that tenth. Pulse and bisection decks\
+        integrate by the method $feint::pulse::method at reltol $feint::pulse::reltol on input ramps of\
+        $feint::pulse::ramp_pieces collinear pieces. A node's three onset samples, each curve probe and\
         each near point run at the step of the Wc bisection they are read against. Probes and near points run again at\
         half that step, then at a quarter and an eighth while two successive runs differ by more than a tenth of the\
         allowance." ""

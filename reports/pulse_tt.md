@@ -537,3 +537,14 @@ The integration method was chosen by `flows/convergence.tcl` on commit f718aa4, 
 The first row is the setting before this change. The run-time check compares a node's run at half the step with its run at the step, and by that measure trapezoidal integration with eight pieces at reltol 1e-4 leaves 7 of the 100 nodes over a tenth of their tolerance (worst 0.21, median 0.010), against 44 (worst 2.13, median 0.068) for the setting before. The pulse and bisection decks therefore integrate with the trapezoidal method at the present step and reltol 1e-4 on ramps of eight pieces, for about 15 % more core time a transient, and a node's half-step run must now agree within a tenth of its tolerance. No choice met a tenth of every node's tolerance against the reference, because the worst nodes, at light loads with tolerances of 0.013 to 0.02 ps, move little with the step (nor2_1:A->Y, high pulse, 35 ps, 0.5 fF: 0.347, 0.329 and 0.324 tolerances at step factors 1, 0.5 and 0.25). A node there agrees with its half-step run while it lies a third of a tolerance from the reference, so the half-step check cannot see that part of the error. The static decks keep gear, one piece and reltol 1e-3, because the study measured Wc alone.
 
 Run J3 holds both arcs: nor2_1:A->Y 0.28 at its 12 unseen points and 0.39 at its review points, or2_2:A->X 0.97 and 0.41, against 0.32, 0.39, 0.98 and 0.41 before. Its transients fell by 8 % on nor2_1:A->Y and rose by 1 % on or2_2:A->X, 37,034 for the two arcs against 38,246, and its runs at half the step and finer took 1,240 and 1,378 transients against 1,303 and 1,106, because the tighter check sends more of or2_2:A->X's nodes down the ladder. At six workers its core time a transient, 0.106 s on nor2_1:A->Y, is that of J2b's gear runs at six workers, 0.110 s, so the trapezoidal method's extra cost a transient did not show beside the load of the machine. The integration method is kept for the accuracy of the nodes, with the pulse method's cost about as it was, and the cuts of this section come from the model include.
+
+`.ci/run` was then run on a clean clone of commit c189891 with `taskset -c 4,5`, FEINT_JOBS=2 and an empty HOME (run K), beside runs J3 and a six-core `.ci/run` of commit e7fed72 on the other cores for its first 78 minutes. Cores 0 and 1 were busy with run J3 when it started, so it ran on cores 4 and 5. It passed in 5631 s (548 passed, SIGNOFF PASS with faults 3 of 3, every miss listed), against 6392 s for run G on commit 7e1e400. The tests and the static sweep and Liberty of the six cells took about 17 minutes, and the pulse method of the two CI arcs about 77, 129.1 core-minutes for 37,034 transients.
+
+| Arc | Run | Template | Curve nodes | Curve probes | Curve samples | Wc nodes | Half step | Exp samples | Unseen | Other | Core min | Transients | Decks |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| nor2_1:A->Y | G | 1.7 | 1.8 | 24.4 | 6.7 | 14.3 | 5.9 | 0.6 | 0.4 | 0.3 | 56.0 | 18,221 | 126 |
+| nor2_1:A->Y | K | 2.0 | 0.9 | 12.5 | 5.2 | 15.0 | 6.0 | 0.3 | 0.1 | 0.2 | 42.2 | 16,744 | 105 |
+| or2_2:A->X | G | 3.3 | 1.9 | 38.3 | 9.6 | 28.9 | 6.9 | 0.9 | 0.5 | 0.5 | 90.9 | 20,025 | 96 |
+| or2_2:A->X | K | 4.2 | 1.6 | 26.4 | 9.1 | 33.7 | 10.7 | 0.6 | 0.4 | 0.3 | 86.9 | 20,290 | 98 |
+
+Both arcs hold their points as in run J3. The two-core run is 94 minutes against the 45 that the budget allows, so `ci_two_core_budget` stays on the pending list with this figure. The six-core `.ci/run` of commit e7fed72, which differs from c189891 in the pulse report alone, passed in 2300 s with FEINT_JOBS=6 on cores 0 to 3, 6 and 7 (548 passed, SIGNOFF PASS, every miss listed), against 2562 s for the run on a4428ae. Both runs were made in a folder with no `../shared/lock`, so sign-off compared no lock there; `signoff lock` in the work tree reported LOCK PASS.
