@@ -436,10 +436,10 @@ proc feint::kit::spice_ports {kit cell} {
 # Device models
 ###########################################################################
 
-# Loading the whole corner section parses the bipolar, diode, resistor,
-# capacitor and legacy models too, about 4.7 s of a core a deck against
-# 0.14 s for the files that define the devices a netlist uses. The section
-# is read at run time, so the list follows the kit and is never copied.
+# The whole corner section also parses the bipolar, diode, resistor,
+# capacitor and legacy models, which costs a deck many times its short
+# transients, so a deck includes only the files its devices need. The
+# section is read at run time, so the list follows the kit.
 
 namespace eval feint::kit {
     variable model_files [dict create]
