@@ -548,3 +548,5 @@ Run J3 holds both arcs: nor2_1:A->Y 0.28 at its 12 unseen points and 0.39 at its
 | or2_2:A->X | K | 4.2 | 1.6 | 26.4 | 9.1 | 33.7 | 10.7 | 0.6 | 0.4 | 0.3 | 86.9 | 20,290 | 98 |
 
 Both arcs hold their points as in run J3. The two-core run is 94 minutes against the 45 that the budget allows, so `ci_two_core_budget` stays on the pending list with this figure. The six-core `.ci/run` of commit e7fed72, which differs from c189891 in the pulse report alone, passed in 2300 s with FEINT_JOBS=6 on cores 0 to 3, 6 and 7 (548 passed, SIGNOFF PASS, every miss listed), against 2562 s for the run on a4428ae. Both runs were made in a folder with no `../shared/lock`, so sign-off compared no lock there; `signoff lock` in the work tree reported LOCK PASS.
+
+A last `.ci/run` was made on a clean clone of commit 4124107 in a folder beside the shared documents, so that sign-off compared the lock, with FEINT_JOBS=8 on all eight cores and an empty HOME. It passed in 2017 s (548 passed, SIGNOFF PASS with the lock compared and faults 3 of 3, every miss listed), with the same ratios as run J3.
