@@ -128,6 +128,25 @@ proc set_runs {ratios jobs} {
     return $found
 }
 
+# Runs of set_runs with each near point of a set that SHIFTS holds moved by
+# its allowances, by the fraction of its Wc bisection's step that it runs at
+proc ladder_runs {ratios shifts jobs} {
+    set found {}
+    foreach job $jobs results [set_runs $ratios $jobs] {
+        set arc [lindex $job 1]
+        lappend found [lmap point [lindex $job 2] result $results {
+            if {[dict get $point region] eq "near" && [dict exists $shifts [dict get $point set]]} {
+                set own [feint::idm::near_bisection $arc [dict get $point slew] [dict get $point load] [dict get $point polarity]]
+                set fraction [format %.3g [expr {[dict get $point step] / [dict get $own step]}]]
+                set width [dict get $result width_out]
+                dict set result width_out [expr {$width + [dict get $shifts [dict get $point set] $fraction] * [feint::idm::allowed $width]}]
+            }
+            set result
+        }]
+    }
+    return $found
+}
+
 proc hold_compare {} {
     hold_arc
     stand_in feint::pulse::bisect_jobs {surface_bisections 0 [lindex $args 1]}
@@ -406,5 +425,15 @@ test compare-review-miss-names-point {the summary of a review miss names the rev
     compare_with 0.5 2.0
     string match "worst 2.00 times the bound at * (*, review point *)*" [dict get $feint::idm::compared inv_1:A->Y summary]
 } -cleanup release_compare -result 1
+
+test compare-undecided-summary-runs {an undecided near point as an arc's worst is summed up with its runs from the step down} -setup hold_compare -body {
+    set ::shifts {unseen {1 1.6 0.5 0.8 0.25 0.4 0.125 0.2}}
+    proc feint::pulse::measure_jobs {args} {ladder_runs $::ratios $::shifts [lindex $args 1]}
+    set ::ratios {unseen 0.5}
+    fe_compare -arc inv_1:A->Y -spice -unseen 6
+    set result [dict get $feint::idm::compared inv_1:A->Y]
+    list [dict get $result pass] [dict get $result table worst ratio] \
+        [regexp {^worst inf times .* \(near\): .*, undecided: \S+ ps at a step of \S+ ps(, \S+ ps at a step of \S+ ps){3}$} [dict get $result summary]]
+} -cleanup release_compare -result {0 Inf 1}
 
 cleanupTests

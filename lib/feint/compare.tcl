@@ -768,8 +768,8 @@ proc feint::idm::miss_summary {table delays {faults {}}} {
             [expr {[dict get $worst width_out]*1e12}]]
     }
     if {![dict get $worst decided] && ![dict exists $worst failed]} {
-        append summary [format ", undecided: %.4g ps at the step and %.4g ps at half of it" \
-            [expr {[dict get $worst width_full]*1e12}] [expr {[dict get $worst width_out]*1e12}]]
+        append summary ", undecided: [join [lmap run [dict get $worst runs] {format "%.4g ps at a step of %.4g ps" \
+            [expr {[lindex $run 1]*1e12}] [expr {[lindex $run 0]*1e12}]}] {, }]"
     }
     if {[llength $faults] > 0} {
         append summary "; [llength $faults] channels or Wc nodes failed or undecided, first [lindex $faults 0]"
