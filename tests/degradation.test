@@ -774,9 +774,29 @@ test row-garbled-fault-count {an arc line whose fault count is not a count fails
     row_of [row_case fault_count "arc inv_1:A->Y 0.2 one\n[row_line high 6.700000000e-11]" "pulse_method not finished in full"]
 } -returnCodes error -match glob -result {unseen points: */unseen_tt.txt line 2 is garbled: 'arc inv_1:A->Y 0.2 one'}
 
-test row-garbled-set {an unseen line whose set is neither unseen nor review fails} -body {
+test row-garbled-set {an unseen line whose set is none of the known sets fails} -body {
     row_of [row_case garbled_set "$row_missing\n[row_line low 7.000000000e-11 spare]" "pulse_method not finished in full"]
 } -returnCodes error -match glob -result {unseen points: */unseen_tt.txt line 5 is garbled: 'unseen * 1 spare'}
+
+test row-case-set-counted {unseen lines of the case set are read and counted beside the unseen and review points} -body {
+    set row [row_of [row_case case_counted "arc inv_1:A->Y 0.2 0\n[row_line high 6.700000000e-11]\n[row_line high 6.700000000e-11 review]\n[row_line high 6.700000000e-11 case]\n$row_near" \
+        "pulse_method not finished in full"]]
+    dict get $row counts
+} -result {unseen 2 review 2 case 1}
+
+test row-worst-case-or-review {the worst point is a case point where that misses most and a review point where that does, in either order of lines} -body {
+    # 13 ps off 80 ps (3.25) against 1 ps off 68 ps (0.29)
+    set found {}
+    foreach {name lines} [list \
+            case_first "[row_line high 8.000000000e-11 case]\n[row_line high 6.800000000e-11 review]" \
+            case_last "[row_line high 6.800000000e-11 review]\n[row_line high 8.000000000e-11 case]" \
+            review_first "[row_line high 8.000000000e-11 review]\n[row_line high 6.800000000e-11 case]" \
+            review_last "[row_line high 6.800000000e-11 case]\n[row_line high 8.000000000e-11 review]"] {
+        set row [row_of [row_case $name "arc inv_1:A->Y 0.2 0\n$lines\n$row_near" "pulse_method not finished in full"]]
+        lappend found [dict get $row unseen set] [format %.4f [dict get $row unseen ratio]]
+    }
+    set found
+} -result {case 3.2500 case 3.2500 review 3.2500 review 3.2500}
 
 test row-missing-set {an unseen line without its set, as format 1 wrote it, fails, and so does a file of format 1} -body {
     set folder [row_case no_set "$row_missing\n[lrange [row_line low 7.000000000e-11] 0 end-1]" "pulse_method not finished in full"]
@@ -800,7 +820,7 @@ proc pulse_row_in {name unseen} {
         cd $saved
     }
     return [list [lsearch -inline -glob [split $output \n] "unseen_ratio = *"] \
-        [lsearch -inline -glob [split $output \n] "pulse_row: * review points judged together"]]
+        [lsearch -inline -glob [split $output \n] "pulse_row: * judged together"]]
 }
 
 test pulse-row-review-figure {pulse_row's unseen ratio is a review point's where that is the worst, the unseen point's where it is not} -body {
@@ -808,7 +828,11 @@ test pulse-row-review-figure {pulse_row's unseen ratio is a review point's where
     set review_worse [pulse_row_in review_worse "arc inv_1:A->Y 0.2 0\n[row_line high 8.000000000e-11 review]\n$row_near"]
     set unseen_worse [pulse_row_in unseen_worse "arc inv_1:A->Y 0.2 0\n[row_line high 6.800000000e-11 review]\n$row_near"]
     list {*}$review_worse {*}$unseen_worse
-} -result {{unseen_ratio = 3.2500} {pulse_row: 1 unseen points and 2 review points judged together} {unseen_ratio = 0.8571} {pulse_row: 1 unseen points and 2 review points judged together}}
+} -result {{unseen_ratio = 3.2500} {pulse_row: 1 unseen points, 2 review points and 0 case points judged together} {unseen_ratio = 0.8571} {pulse_row: 1 unseen points, 2 review points and 0 case points judged together}}
+
+test pulse-row-case-figure {pulse_row counts the case points and gives a case point's ratio where that is the worst} -body {
+    pulse_row_in case_worse "arc inv_1:A->Y 0.2 0\n[row_line high 6.800000000e-11 review]\n[row_line high 8.000000000e-11 case]\n$row_near"
+} -result {{unseen_ratio = 3.2500} {pulse_row: 1 unseen points, 2 review points and 1 case points judged together}}
 
 test model-faults-listed {a failed channel and an undecided Wc node are each a fault of the model} -body {
     set channels [wide_channels]

@@ -1,5 +1,5 @@
 ###########################################################################
-# review.test: review points drawn, read and judged with the unseen points
+# review.test: review points and fixed cases judged with unseen points
 ###########################################################################
 
 source [file join [file dirname [file normalize [info script]]] setup.tcl]
@@ -372,7 +372,7 @@ test compare-review-near-bisected-again {a near review point's Wc is bisected at
         dict set point cancel [expr {[dict get $point cancel] + 1e-12}]
     }]
     set found {}
-    foreach point [feint::idm::with_review $::kit $::arc {} $case] {
+    foreach point [feint::idm::with_sets $::kit $::arc {} [dict create review $case]] {
         set surface [surface_wc [dict get $point slew] [dict get $point load] [dict get $point polarity]]
         set own [feint::idm::near_bisection $::arc [dict get $point slew] [dict get $point load] [dict get $point polarity]]
         lappend found [list [dict get $point region] [format %.3f [expr {([dict get $point cancel] - $surface) * 1e12}]] \
@@ -413,7 +413,7 @@ test compare-review-report-sets {the comparison report gives each set's count an
     set lines [split [feint::read_file [file join $feint::build reports compare_tt.txt] report] \n]
     set at [lsearch -glob $lines "Points by set:*"]
     regexp -all -inline {\S+} [lsearch -inline -glob [lrange $lines $at end] "inv_1:A->Y *"]
-} -cleanup release_compare -result {inv_1:A->Y 6 0.50 0.50 0.50 0.50 4 2.00 2.00 2.00 2.00}
+} -cleanup release_compare -result {inv_1:A->Y 6 0.50 0.50 0.50 0.50 4 2.00 2.00 2.00 2.00 0 - - - -}
 
 test compare-review-unseen-file-sets {the unseen file of fe_compare keeps each point's set when read back} -setup hold_compare -body {
     compare_with 0.5 0.5
@@ -435,5 +435,191 @@ test compare-undecided-summary-runs {an undecided near point as an arc's worst i
     list [dict get $result pass] [dict get $result table worst ratio] \
         [regexp {^worst inf times .* \(near\): .*, undecided: \S+ ps at a step of \S+ ps(, \S+ ps at a step of \S+ ps){3}$} [dict get $result summary]]
 } -cleanup release_compare -result {0 Inf 1}
+
+###########################################################################
+# Fixed case
+###########################################################################
+
+set fixed_path [file join $cases_dir case_points.txt]
+
+# The fixed case with one line replaced or dropped, in a scratch file
+proc fixed_variant {name at line} {
+    set lines [split [string trim [feint::read_file $::fixed_path case]] \n]
+    set lines [expr {$line eq "" ? [lreplace $lines $at $at] : [lreplace $lines $at $at $line]}]
+    return [feint::write_file [file join [scratch_dir case-$name] case_points.txt] $lines]
+}
+
+# Pass, worst ratio and its set, and the worst of each set of RATIOS, from
+# fe_compare on six unseen points and the files that ARGS name
+proc compare_sets {ratios args} {
+    set ::ratios $ratios
+    fe_compare -arc inv_1:A->Y -spice -unseen 6 {*}$args
+    set result [dict get $feint::idm::compared inv_1:A->Y]
+    set entries [dict get $result entries]
+    set found [list [dict get $result pass] [format %.2f [dict get $result table worst ratio]] [dict get $result table worst set]]
+    foreach name [dict keys $ratios] {
+        lappend found [format %.2f [dict get [feint::idm::set_worst $entries $name table_ratio] worst]]
+    }
+    return $found
+}
+
+# Runs, decision and ratio of each case point of the last comparison
+proc case_ladders {} {
+    set found {}
+    foreach entry [dict get $feint::idm::compared inv_1:A->Y entries] {
+        if {[dict get $entry set] eq "case"} {
+            lappend found [list [dict get $entry region] [expr {[dict exists $entry runs] ? [llength [dict get $entry runs]] : 1}] \
+                [dict get $entry decided] [feint::idm::ratio_text [dict get $entry table_ratio]]]
+        }
+    }
+    return $found
+}
+
+test case-read-points {the committed case reads as three points of inv_1:A->Y and one of nand2_1:A->Y, each of the case set} -body {
+    set read [feint::idm::read_review $fixed_path case]
+    set own [dict get $read inv_1:A->Y]
+    list [dict keys $read] [lmap point $own {dict get $point index}] [lmap point $own {dict get $point region}] \
+        [lsort -unique [lmap point $own {dict get $point kind}]] [dict get [lindex $own 1] width] [dict get [lindex $own 1] cancel]
+} -result {{inv_1:A->Y nand2_1:A->Y} {0 1 2} {near near middle} case 1.7388e-10 1.656e-10}
+
+test case-read-r37 {the case of design review R37 reads as its ten near points, at the slews and loads of the review's axes} -body {
+    set read [feint::idm::read_review [file join $cases_dir case_r37.txt] case]
+    set found {}
+    dict for {id points} $read {
+        foreach point $points {
+            lappend found [format "%s %d %s %s %.2f %.2f" $id [dict get $point index] [dict get $point polarity] \
+                [dict get $point region] [expr {[dict get $point slew] * 1e12}] [expr {[dict get $point load] * 1e15}]]
+        }
+    }
+    join $found \n
+} -result {nor2_1:A->Y 0 low near 167.51 3.45
+nor2_1:A->Y 1 low near 167.51 2.50
+nor2_1:A->Y 2 low near 1096.69 62.39
+or2_2:A->X 0 high near 229.12 90.26
+or2_2:A->X 1 high near 313.37 90.26
+or2_2:A->X 2 high near 586.24 200.75
+or2_2:A->X 3 high near 313.37 134.61
+or2_2:A->X 4 high near 428.62 134.61
+or2_2:A->X 5 low near 586.24 90.26
+or2_2:A->X 6 low near 586.24 134.61}
+
+test case-read-missing-file {a missing case file fails and names it} -body {
+    feint::idm::read_review [file join $cases_dir no_case_points.txt] case
+} -returnCodes error -match glob -result {fixed case */no_case_points.txt is missing}
+
+test case-read-wrong-title {a case under another title, a review file among them, fails} -body {
+    list [catch {feint::idm::read_review [fixed_variant title 0 "# feint fixed case, format 2"] case} other] $other \
+        [catch {feint::idm::read_review $case_path case} review] $review
+} -match glob -result {1 {fixed case: */case_points.txt does not start with '# feint fixed case, format 1'} 1 {fixed case: */review_points.txt does not start with '# feint fixed case, format 1'}}
+
+test case-read-missing-case-line {a case without its '# case:' line fails} -body {
+    feint::idm::read_review [fixed_variant no_case 1 ""] case
+} -returnCodes error -match glob -result {fixed case: */case_points.txt line 2 does not name its case in '# case: ...'}
+
+test case-read-empty-case-text {a '# case:' line that names nothing fails, with or without a space} -body {
+    list [catch {feint::idm::read_review [fixed_variant empty 1 "# case: "] case} spaced] $spaced \
+        [catch {feint::idm::read_review [fixed_variant bare 1 "# case:"] case} bare] $bare
+} -match glob -result {1 {fixed case: */case_points.txt line 2 does not name its case in '# case: ...'} 1 {fixed case: */case_points.txt line 2 does not name its case in '# case: ...'}}
+
+test case-read-garbled-point {a point line with a word for a load, or a field too few, fails and names its line} -body {
+    list [catch {feint::idm::read_review [fixed_variant word 3 "point inv_1:A->Y 1 high near 1.6e-10 heavy 1.7388e-10 1.656e-10"] case} word] $word \
+        [catch {feint::idm::read_review [fixed_variant short 2 "point inv_1:A->Y 0 low near 1.3e-10 1.1e-14 1.51524e-10"] case} short] $short
+} -match glob -result {1 {fixed case: */case_points.txt line 4 is garbled, a slew, load or width is not a positive number: *} 1 {fixed case: */case_points.txt line 3 is garbled, 8 fields where a point has 9: *}}
+
+test case-read-unknown-set {a set that no file of fixed points holds fails} -body {
+    feint::idm::read_review $fixed_path spare
+} -returnCodes error -result {no file of fixed points holds the set 'spare'}
+
+test case-of-named-arcs-only {a case judges the compared arcs that it names and leaves the others out} -setup hold_arc -body {
+    set only_inv [fixed_variant only_inv 5 ""]
+    list [dict keys [feint::idm::case_of $fixed_path [list $::arc]]] \
+        [dict keys [feint::idm::case_of $only_inv [list $::arc $::other_arc]]] \
+        [llength [dict get [feint::idm::case_of $fixed_path [list $::arc $::other_arc]] inv_1:A->Y]]
+} -cleanup release_arc -result {inv_1:A->Y inv_1:A->Y 3}
+
+test case-names-no-arc-fails {a case that names none of the compared arcs fails fe_compare before any run} -setup hold_compare -body {
+    set ::runs {}
+    list [catch {fe_compare -arc nand2_1:A->Y -spice -case [fixed_variant only_inv 5 ""]} message] $message $::runs
+} -cleanup release_compare -match glob -result {1 {fe_compare: the fixed case */case_points.txt names none of the compared arcs nand2_1:A->Y} {}}
+
+test compare-case-missing-file {fe_compare with a missing case file fails} -setup hold_compare -body {
+    fe_compare -arc inv_1:A->Y -spice -case [file join $cases_dir no_case_points.txt]
+} -cleanup release_compare -returnCodes error -match glob -result {fixed case */no_case_points.txt is missing}
+
+test compare-case-usage {fe_compare's usage names -case beside -review} -body {
+    feint::usage fe_compare
+} -result {fe_compare [-arc name] -spice [-unseen count] [-review path] [-case path] [-histogram]}
+
+test compare-case-near-bisected-again {a near case point's Wc is bisected at the point again and it runs at that bisection's step; the middle point keeps the case's Wc} -setup hold_compare -body {
+    # Every Wc of the case 1 ps above the surface, which the bisections stand in for
+    set case [feint::idm::read_review $::fixed_path case]
+    dict set case inv_1:A->Y [lmap point [dict get $case inv_1:A->Y] {
+        dict set point cancel [expr {[dict get $point cancel] + 1e-12}]
+    }]
+    set found {}
+    foreach point [feint::idm::with_sets $::kit $::arc {} [dict create case $case]] {
+        set surface [surface_wc [dict get $point slew] [dict get $point load] [dict get $point polarity]]
+        set own [feint::idm::near_bisection $::arc [dict get $point slew] [dict get $point load] [dict get $point polarity]]
+        lappend found [list [dict get $point set] [dict get $point region] \
+            [format %.3f [expr {([dict get $point cancel] - $surface) * 1e12}]] [expr {[dict get $point step] == [dict get $own step]}]]
+    }
+    set found
+} -cleanup release_compare -result {{case near 0.000 1} {case near 0.000 1} {case middle 1.000 1}}
+
+test with-sets-order-and-unknown {points follow the order unseen, review, case whatever the order given, and a set not known fails} -setup hold_compare -body {
+    set extra [dict create case [feint::idm::read_review $::fixed_path case] review [feint::idm::read_review $::case_path]]
+    set sets [lmap point [feint::idm::with_sets $::kit $::arc {} $extra] {dict get $point set}]
+    list $sets [catch {feint::idm::with_sets $::kit $::arc {} [dict create spare {}]} message] $message
+} -cleanup release_compare -result {{review review review review case case case} 1 {inv_1:A->Y: points of an unknown set 'spare'}}
+
+test compare-case-near-ladder {near case points whose runs disagree at the step and at half of it run at a quarter and an eighth, and are judged at the eighth where the last two agree; the middle point runs once} -setup hold_compare -body {
+    set ::shifts {case {1 0.4 0.5 0.2 0.25 0 0.125 0}}
+    proc feint::pulse::measure_jobs {args} {ladder_runs $::ratios $::shifts [lindex $args 1]}
+    compare_sets {unseen 0.5 case 0.7} -case $fixed_path
+    case_ladders
+} -cleanup release_compare -result {{near 4 1 0.70} {near 4 1 0.70} {middle 1 1 0.70}}
+
+test compare-case-undecided-fails {near case points whose runs never agree twice in a row are undecided and fail the arc} -setup hold_compare -body {
+    set ::shifts {case {1 1.6 0.5 0.8 0.25 0.4 0.125 0.2}}
+    proc feint::pulse::measure_jobs {args} {ladder_runs $::ratios $::shifts [lindex $args 1]}
+    set sets [compare_sets {unseen 0.5 case 0.5} -case $fixed_path]
+    list [lrange $sets 0 2] [case_ladders]
+} -cleanup release_compare -result {{0 inf case} {{near 4 0 inf} {near 4 0 inf} {middle 1 1 0.50}}}
+
+test compare-case-worse-than-review {a case point worse than every review point is the arc's worst and fails it} -setup hold_compare -body {
+    compare_sets {unseen 0.5 review 0.8 case 1.5} -review $case_path -case $fixed_path
+} -cleanup release_compare -result {0 1.50 case 0.50 0.80 1.50}
+
+test compare-review-worse-than-case {a review point worse than every case point is the arc's worst and fails it} -setup hold_compare -body {
+    compare_sets {unseen 0.5 review 1.5 case 0.8} -review $case_path -case $fixed_path
+} -cleanup release_compare -result {0 1.50 review 0.50 1.50 0.80}
+
+test compare-case-just-past-bound {case points just past the bound fail an arc whose other sets pass, all sets just inside pass it} -setup hold_compare -body {
+    concat [compare_sets {unseen 0.5 review 0.5 case 1.01} -review $case_path -case $fixed_path] \
+        [compare_sets {unseen 0.98 review 0.97 case 0.99} -review $case_path -case $fixed_path]
+} -cleanup release_compare -result {0 1.01 case 0.50 0.50 1.01 1 0.99 case 0.98 0.97 0.99}
+
+test compare-case-without-review {a case alone beside the unseen points is judged without a review file} -setup hold_compare -body {
+    compare_sets {unseen 0.5 case 0.6} -case $fixed_path
+} -cleanup release_compare -result {1 0.60 case 0.50 0.60}
+
+test compare-case-report-sets {the comparison report gives the case's count and worst ratios beside the other sets} -setup hold_compare -body {
+    compare_sets {unseen 0.5 review 0.5 case 2.0} -review $case_path -case $fixed_path
+    set lines [split [feint::read_file [file join $feint::build reports compare_tt.txt] report] \n]
+    set at [lsearch -glob $lines "Points by set:*"]
+    list [regexp -all -inline {\S+} [lindex $lines [expr {$at + 2}]]] \
+        [regexp -all -inline {\S+} [lsearch -inline -glob [lrange $lines $at end] "inv_1:A->Y *"]]
+} -cleanup release_compare -result {{arc unseen worst near middle long review worst near middle long case worst near middle long} {inv_1:A->Y 6 0.50 0.50 0.50 0.50 4 0.50 0.50 0.50 0.50 3 2.00 2.00 2.00 -}}
+
+test compare-case-unseen-file-sets {the unseen file of fe_compare names the case points' set, and reads back} -setup hold_compare -body {
+    compare_sets {unseen 0.5 review 0.5 case 0.5} -review $case_path -case $fixed_path
+    set read [feint::idm::read_unseen [file join $feint::build reports unseen_tt.txt]]
+    lmap entry [dict get $read inv_1:A->Y entries] {dict get $entry set}
+} -cleanup release_compare -result {unseen unseen unseen unseen unseen unseen review review review review case case case}
+
+test compare-case-miss-names-point {the summary of a case miss names the case point} -setup hold_compare -body {
+    compare_sets {unseen 0.5 case 2.0} -case $fixed_path
+    string match "worst 2.00 times the bound at * (*, case point *)*" [dict get $feint::idm::compared inv_1:A->Y summary]
+} -cleanup release_compare -result 1
 
 cleanupTests
