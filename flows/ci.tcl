@@ -18,5 +18,5 @@ fe_fit -arc $pulse_arcs -channel table
 fe_refine_template -arc $pulse_arcs
 fe_sample -arc $pulse_arcs -points 4
 fe_fit -arc $pulse_arcs -channel exp
-fe_compare -arc $pulse_arcs -spice -unseen 12 -review tests/cases/review_20261221.txt -histogram
+fe_compare -arc $pulse_arcs -spice -unseen 12 -review tests/cases/review_20261221.txt -case tests/cases/case_r37.txt -histogram
 fe_predict -arc $pulse_arcs -table degradation -out tables/

@@ -17,5 +17,5 @@ fe_fit -channel table
 fe_refine_template
 fe_sample -points 4
 fe_fit -channel exp
-fe_compare -spice -unseen 12 -review tests/cases/review_20261221.txt -histogram
+fe_compare -spice -unseen 12 -review tests/cases/review_20261221.txt -case tests/cases/case_r37.txt -histogram
 fe_predict -table degradation -out tables/
