@@ -29,7 +29,7 @@ proc surface_wc {slew load polarity} {
 
 set held_names {
     feint::kit feint::cells feint::build feint::idm::templates feint::idm::channels feint::idm::cancel
-    feint::idm::grids feint::idm::filled feint::idm::history feint::idm::before feint::idm::compared
+    feint::idm::grids feint::idm::filled feint::idm::history feint::idm::before feint::idm::compared feint::idm::splits
     feint::idm::subsets feint::idm::unseen_seed
 }
 
@@ -44,7 +44,7 @@ proc hold_arc {} {
     set feint::build [scratch_dir review]
     set feint::idm::templates [dict create sky130_fd_sc_hd__inv_1 \
         [dict create name test slews $::template_slews loads $::template_loads]]
-    foreach name {channels cancel grids filled history before compared subsets} {
+    foreach name {channels cancel grids filled history before compared subsets splits} {
         set feint::idm::$name [dict create]
     }
     set tables [dict create]

@@ -4,7 +4,7 @@
 
 namespace eval feint::idm {
     variable least_degradation 0.1e-12
-    variable channel_format    "# feint degradation channel, format 2"
+    variable channel_format    "# feint degradation channel, format 3"
 }
 
 ###########################################################################
@@ -79,13 +79,23 @@ proc feint::idm::build_channel {where d1 d2 cancel results resolution} {
 # Monotone cubic
 ###########################################################################
 
-# Fritsch-Carlson tangents of pairs sorted by s
-proc feint::idm::tangents {pairs} {
+# Fritsch-Carlson tangents of pairs sorted by s. RULE mean takes each inner
+# tangent as the mean of its two secants and each end one as its secant.
+# RULE three_point takes the slope of the parabola through a node and its
+# neighbours, weighted by the intervals, and at each end the parabola's end
+# slope, so that a quadratic is exact on an uneven grid; an end slope
+# against its secant's sign is zero. Either is then limited to the
+# monotone region.
+proc feint::idm::tangents {pairs {rule mean}} {
     set count [llength $pairs]
     if {$count < 2} {
         error "monotone cubic: needs two pairs or more, not $count"
     }
+    if {$rule ni {mean three_point}} {
+        error "monotone cubic: tangent rule '$rule' is not mean or three_point"
+    }
     set secants {}
+    set widths {}
     for {set i 0} {$i < $count - 1} {incr i} {
         lassign [lindex $pairs $i] x0 y0
         lassign [lindex $pairs [expr {$i + 1}]] x1 y1
@@ -93,14 +103,27 @@ proc feint::idm::tangents {pairs} {
             error "monotone cubic: s does not rise at pair [expr {$i + 1}]"
         }
         lappend secants [expr {($y1 - $y0) / ($x1 - $x0)}]
+        lappend widths [expr {double($x1 - $x0)}]
     }
-    set slopes [list [lindex $secants 0]]
-    for {set i 1} {$i < $count - 1} {incr i} {
-        set left [lindex $secants [expr {$i - 1}]]
-        set right [lindex $secants $i]
-        lappend slopes [expr {$left * $right <= 0 ? 0.0 : ($left + $right) / 2.0}]
+    if {$rule eq "mean" || $count == 2} {
+        set slopes [list [lindex $secants 0]]
+        for {set i 1} {$i < $count - 1} {incr i} {
+            set left [lindex $secants [expr {$i - 1}]]
+            set right [lindex $secants $i]
+            lappend slopes [expr {$left * $right <= 0 ? 0.0 : ($left + $right) / 2.0}]
+        }
+        lappend slopes [lindex $secants end]
+    } else {
+        set slopes [list [end_slope [lindex $secants 0] [lindex $secants 1] [lindex $widths 0] [lindex $widths 1]]]
+        for {set i 1} {$i < $count - 1} {incr i} {
+            set left [lindex $secants [expr {$i - 1}]]
+            set right [lindex $secants $i]
+            set before [lindex $widths [expr {$i - 1}]]
+            set after [lindex $widths $i]
+            lappend slopes [expr {$left * $right <= 0 ? 0.0 : ($after * $left + $before * $right) / ($before + $after)}]
+        }
+        lappend slopes [end_slope [lindex $secants end] [lindex $secants end-1] [lindex $widths end] [lindex $widths end-1]]
     }
-    lappend slopes [lindex $secants end]
 
     # Limit the tangents to the monotone region
     for {set i 0} {$i < $count - 1} {incr i} {
@@ -120,6 +143,13 @@ proc feint::idm::tangents {pairs} {
         }
     }
     return $slopes
+}
+
+# Slope at the end of a parabola through three nodes, from the end
+# interval's secant and width and the next one's
+proc feint::idm::end_slope {secant next width next_width} {
+    set slope [expr {((2.0 * $width + $next_width) * $secant - $width * $next) / ($width + $next_width)}]
+    return [expr {$slope * $secant <= 0 ? 0.0 : $slope}]
 }
 
 # y at s; beyond the last pair y holds its last value
@@ -187,7 +217,7 @@ proc feint::idm::monotone_at {xs ys x} {
     for {set node $first} {$node <= $last} {incr node} {
         lappend pairs [list [expr {double([lindex $xs $node])}] [expr {double([lindex $ys $node])}]]
     }
-    return [curve $pairs [tangents $pairs] $x]
+    return [curve $pairs [tangents $pairs three_point] $x]
 }
 
 proc feint::idm::node_number {ys at} {
@@ -251,10 +281,59 @@ proc feint::idm::grid_window {values value {wide 1}} {
     }]
 }
 
-# Wc between the nodes of a table of index_1 slews, index_2 loads and values
+# Wc between the nodes of a table of index_1 slews, index_2 loads and
+# values. A table may hold split cells by cell key, each with its own three
+# slews, loads and values; a point inside one is read from the innermost.
 proc feint::idm::cancel_between {table slew load} {
+    set splits [expr {[dict exists $table splits] ? [dict get $table splits] : {}}]
+    set split [split_holding $splits [dict get $table index_1] [dict get $table index_2] $slew $load]
+    if {$split ne ""} {
+        set table $split
+    }
     return [grid_cubic [dict get $table index_1] [dict get $table index_2] \
         [list apply {{rows i j} {lindex $rows $i $j}} [dict get $table values]] $slew $load]
+}
+
+###########################################################################
+# Split cells
+###########################################################################
+
+# Innermost split cell that holds a point, or an empty string. SPLITS holds
+# by cell key a dict whose index_1 and index_2 are the three slews and
+# loads of the split cell. A cell of the grid holds a point on its lower
+# edges, as a table's interval does, and a point outside the grid is read
+# from the grid alone.
+proc feint::idm::split_holding {splits slews loads slew load} {
+    if {[dict size $splits] == 0} {
+        return ""
+    }
+    set i [segment $slews $slew]
+    set j [segment $loads $load]
+    set s0 [lindex $slews $i]
+    set s1 [lindex $slews [expr {$i + 1}]]
+    set l0 [lindex $loads $j]
+    set l1 [lindex $loads [expr {$j + 1}]]
+    set found ""
+    while {$slew >= $s0 && $slew <= $s1 && $load >= $l0 && $load <= $l1} {
+        set key "[node_name $s0 $l0] [node_name $s1 $l1]"
+        if {![dict exists $splits $key]} {
+            break
+        }
+        set found [dict get $splits $key]
+        set slew_mid [lindex [dict get $found index_1] 1]
+        set load_mid [lindex [dict get $found index_2] 1]
+        if {$slew < $slew_mid} {
+            set s1 $slew_mid
+        } else {
+            set s0 $slew_mid
+        }
+        if {$load < $load_mid} {
+            set l1 $load_mid
+        } else {
+            set l0 $load_mid
+        }
+    }
+    return $found
 }
 
 ###########################################################################
@@ -316,8 +395,9 @@ proc feint::idm::cancel_grids {arc} {
     set cancels [dict create]
     foreach polarity {high low} {
         set grid [arc_grid $arc $polarity]
+        set splits [arc_splits $arc $polarity]
         set nodes [dict create]
-        foreach point [grid_points $grid] {
+        foreach point [concat [grid_points $grid] [split_points $splits $grid]] {
             lassign $point slew load
             set key [point_key $slew $load $polarity]
             if {![dict exists $cancel $id $key]} {
@@ -333,7 +413,8 @@ proc feint::idm::cancel_grids {arc} {
                 dict set nodes $key [dict create status ok width [filled_value $arc $polarity $slew $load] filled 1]
             }
         }
-        dict set cancels $polarity [dict create slews [dict get $grid slews] loads [dict get $grid loads] nodes $nodes]
+        dict set cancels $polarity [dict create slews [dict get $grid slews] loads [dict get $grid loads] nodes $nodes \
+            splits [dict map {key split} $splits {dict filter $split key index_1 index_2}]]
     }
     return $cancels
 }
@@ -418,15 +499,30 @@ proc feint::idm::corners {model slew load} {
     return [grid_corners [dict get $model slews] [dict get $model loads] $slew $load]
 }
 
-# Cancellation width between Wc nodes, by the monotone cubic. A failed
-# corner of the cell is named with its reason.
+# Cancellation width between Wc nodes, by the monotone cubic, or by the
+# cubic on the three slews and loads of the innermost split cell that holds
+# the point. A failed node of the cell is named with its reason.
 proc feint::idm::model_cancel {model slew load polarity} {
     set grid [dict get $model cancels $polarity]
-    set slews [dict get $grid slews]
-    set loads [dict get $grid loads]
-    foreach corner [grid_corners $slews $loads $slew $load] {
-        lassign $corner s l weight
-        set key [point_key $s $l $polarity]
+    set splits [expr {[dict exists $grid splits] ? [dict get $grid splits] : {}}]
+    set split [split_holding $splits [dict get $grid slews] [dict get $grid loads] $slew $load]
+    if {$split ne ""} {
+        set slews [dict get $split index_1]
+        set loads [dict get $split index_2]
+        set grid [dict create slews $slews loads $loads nodes [dict get $grid nodes]]
+        set points {}
+        foreach s $slews {
+            foreach l $loads {
+                lappend points [list $s $l]
+            }
+        }
+    } else {
+        set slews [dict get $grid slews]
+        set loads [dict get $grid loads]
+        set points [lmap corner [grid_corners $slews $loads $slew $load] {lrange $corner 0 1}]
+    }
+    foreach point $points {
+        set key [point_key {*}$point $polarity]
         if {![dict exists $grid nodes $key]} {
             error "no Wc node at $key"
         }
@@ -561,9 +657,11 @@ proc feint::idm::fit_table_arc {arc {subset {}}} {
 # POLARITY filled CANCEL D1 D2 K' line followed by 'from SLEW LOAD WEIGHT'
 # lines of the sampled channels it sums, or 'point SLEW LOAD POLARITY failed
 # REASON'; then per polarity 'cancel POLARITY slews' and 'cancel POLARITY
-# loads' lines of its Wc grid and a 'node POLARITY SLEW LOAD ok WC', 'node
-# POLARITY SLEW LOAD filled WC' or 'node POLARITY SLEW LOAD failed REASON'
-# line per node. Times in seconds, loads in farads.
+# loads' lines of its Wc grid, a 'split POLARITY S0 S1 S2 L0 L1 L2' line per
+# split cell with its three slews and loads, and a 'node POLARITY SLEW LOAD
+# ok WC', 'node POLARITY SLEW LOAD filled WC' or 'node POLARITY SLEW LOAD
+# failed REASON' line per node of the grid and of its split cells. Times in
+# seconds, loads in farads.
 proc feint::idm::write_channels {arc path} {
     variable channel_format
     set id [dict get $arc id]
@@ -600,6 +698,10 @@ proc feint::idm::write_channels {arc path} {
     dict for {polarity grid} [dict get $model cancels] {
         lappend lines "cancel $polarity slews [join [lmap value [dict get $grid slews] {format %.9e $value}]]"
         lappend lines "cancel $polarity loads [join [lmap value [dict get $grid loads] {format %.9e $value}]]"
+        dict for {key split} [dict get $grid splits] {
+            lappend lines "split $polarity [join [lmap value [concat [dict get $split index_1] [dict get $split index_2]] {
+                format %.9e $value}]]"
+        }
         dict for {key node} [dict get $grid nodes] {
             lassign [split $key ,] slew load
             if {[dict get $node status] eq "ok"} {
@@ -625,6 +727,7 @@ proc feint::idm::read_channels {path} {
     set loads {}
     set channels [dict create]
     set cancels [dict create]
+    set split_lines {}
     set key ""
     set number 1
     foreach line [lrange $lines 1 end] {
@@ -694,6 +797,14 @@ proc feint::idm::read_channels {path} {
                 dict set cancels $polarity $axis $values
                 set key ""
             }
+            split {
+                set values [lrange $words 2 end]
+                if {[lindex $words 1] ni {high low} || [llength $values] != 6 || ![all_numbers $values]} {
+                    error $garbled
+                }
+                lappend split_lines [list [lindex $words 1] [lrange $values 0 2] [lrange $values 3 5] $number]
+                set key ""
+            }
             node {
                 lassign $words - polarity slew load status width
                 if {$polarity ni {high low} || ![all_numbers [list $slew $load]]} {
@@ -749,18 +860,66 @@ proc feint::idm::read_channels {path} {
             error "degradation channel: $path has no Wc grid for $polarity pulses"
         }
         set grid [dict get $cancels $polarity]
-        set expected [expr {[llength [dict get $grid slews]] * [llength [dict get $grid loads]]}]
-        if {![dict exists $grid nodes] || [dict size [dict get $grid nodes]] != $expected} {
+        set splits [read_splits $path $polarity $grid [lmap line $split_lines {
+            expr {[lindex $line 0] eq $polarity ? [lrange $line 1 end] : [continue]}}]]
+        dict set cancels $polarity splits $splits
+        set points [concat [grid_points $grid] [split_points $splits $grid]]
+        if {![dict exists $grid nodes] || [dict size [dict get $grid nodes]] != [llength $points]} {
             error "degradation channel: $path holds [expr {[dict exists $grid nodes] ? [dict size [dict get $grid nodes]] : 0}]\
-                Wc nodes for $polarity pulses, not the $expected of its grid"
+                Wc nodes for $polarity pulses, not the [llength $points] of its grid and split cells"
         }
-        foreach point [grid_points $grid] {
+        foreach point $points {
             if {![dict exists $grid nodes [point_key {*}$point $polarity]]} {
                 error "degradation channel: $path has no Wc node [point_key {*}$point $polarity]"
             }
         }
     }
     return [model $slews $loads $channels $cancels]
+}
+
+# Split cells of one polarity from their lines, each {slews loads number}.
+# A split cell must be a cell of the grid or a quarter of another split
+# cell, and its middle slew and load the means of its ends.
+proc feint::idm::read_splits {path polarity grid lines} {
+    set cells [dict create]
+    foreach cell [cells $grid] {
+        dict set cells [cell_key $cell] 1
+    }
+    set splits [dict create]
+    set waiting $lines
+    while {[llength $waiting] > 0} {
+        set left {}
+        foreach line $waiting {
+            lassign $line slews loads number
+            lassign $slews s0 s1 s2
+            lassign $loads l0 l1 l2
+            set where "degradation channel: $path line $number"
+            if {!($s0 < $s1 && $s1 < $s2 && $l0 < $l1 && $l1 < $l2)} {
+                error "$where: a split cell's slews and loads do not rise"
+            }
+            if {abs($s1 - ($s0 + $s2) / 2.0) > 1e-6 * $s2 || abs($l1 - ($l0 + $l2) / 2.0) > 1e-6 * $l2} {
+                error "$where: a split cell's middle slew or load is not the mean of its ends"
+            }
+            set key "[node_name $s0 $l0] [node_name $s2 $l2]"
+            if {[dict exists $splits $key]} {
+                error "$where repeats the split cell $key of $polarity pulses"
+            }
+            if {![dict exists $cells $key]} {
+                lappend left $line
+                continue
+            }
+            dict set splits $key [dict create index_1 $slews index_2 $loads]
+            foreach child [cells [dict create slews $slews loads $loads]] {
+                dict set cells [cell_key $child] 1
+            }
+        }
+        if {[llength $left] == [llength $waiting]} {
+            lassign [lindex $left 0] slews loads number
+            error "degradation channel: $path line $number splits a cell that is neither a cell of the $polarity Wc grid nor a quarter of a split cell"
+        }
+        set waiting $left
+    }
+    return $splits
 }
 
 proc feint::idm::all_numbers {values} {

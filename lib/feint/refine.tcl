@@ -13,6 +13,11 @@ namespace eval feint::idm {
     variable onset_fraction   0.005
     variable refine_limit     16
 
+    # Split cells of the Wc grids by arc and polarity, each quartered cell
+    # with its three slews and loads and its depth below the tensor grid
+    variable splits      [dict create]
+    variable split_depth 3
+
     # Shares of a near point's allowance, so that what the Wc check, the
     # curve check and the half-step rerun each accept cannot add up past it
     variable wc_share    [expr {1.0 / 3.0}]
@@ -83,11 +88,74 @@ proc feint::idm::filled_value {arc which slew load} {
     return [dict get $filled [dict get $arc id] $which [node_name $slew $load]]
 }
 
-# Nodes of a grid that are sampled or bisected, not filled
+# Nodes of a grid that are sampled or bisected, not filled, with those of
+# a Wc grid's split cells
 proc feint::idm::real_points {arc which} {
-    return [lmap point [grid_points [arc_grid $arc $which]] {
+    set points [lmap point [grid_points [arc_grid $arc $which]] {
         expr {[filled_at $arc $which {*}$point] ? [continue] : $point}
     }]
+    if {$which ne "curve"} {
+        lappend points {*}[split_points [arc_splits $arc $which] [arc_grid $arc $which]]
+    }
+    return $points
+}
+
+###########################################################################
+# Split cells
+###########################################################################
+
+# A Wc grid at its breakpoint limit follows a bend by quartering the cells
+# that still miss, each about its centre, without a breakpoint across the
+# whole grid. SPLITS maps a cell key to the split's three slews (index_1),
+# three loads (index_2) and depth, 1 for a quartered cell of the grid.
+proc feint::idm::arc_splits {arc polarity} {
+    variable splits
+    set id [dict get $arc id]
+    if {[dict exists $splits $id $polarity]} {
+        return [dict get $splits $id $polarity]
+    }
+    return [dict create]
+}
+
+# Nodes of split cells that GRID does not hold, each once
+proc feint::idm::split_points {splits grid} {
+    set seen [dict create]
+    foreach point [grid_points $grid] {
+        dict set seen [node_name {*}$point] 1
+    }
+    set found {}
+    dict for {key split} $splits {
+        foreach slew [dict get $split index_1] {
+            foreach load [dict get $split index_2] {
+                set name [node_name $slew $load]
+                if {![dict exists $seen $name]} {
+                    dict set seen $name 1
+                    lappend found [list $slew $load]
+                }
+            }
+        }
+    }
+    return $found
+}
+
+# Cells that no split divides, each with its depth below the grid
+proc feint::idm::leaves {grid splits} {
+    set found {}
+    set waiting [lmap cell [cells $grid] {dict set cell depth 0}]
+    while {[llength $waiting] > 0} {
+        set cell [lindex $waiting 0]
+        set waiting [lrange $waiting 1 end]
+        set key [cell_key $cell]
+        if {![dict exists $splits $key]} {
+            lappend found $cell
+            continue
+        }
+        set split [dict get $splits $key]
+        foreach child [cells [dict create slews [dict get $split index_1] loads [dict get $split index_2]]] {
+            lappend waiting [dict set child depth [expr {[dict get $cell depth] + 1}]]
+        }
+    }
+    return $found
 }
 
 # Weights of sampled curve nodes that a grid gives at a point, as {slew load weight}
@@ -389,6 +457,21 @@ proc feint::idm::note_limits {id which wanted refused} {
     }
 }
 
+# Cells of a grid, or of a Wc grid and its split cells, whose last check
+# missed: once refinement ends, those at the limit
+proc feint::idm::missed_cells {arc which} {
+    set id [dict get $arc id]
+    set grid [arc_grid $arc $which]
+    set found {}
+    foreach cell [expr {$which eq "curve" ? [cells $grid] : [leaves $grid [arc_splits $arc $which]]}] {
+        set check [check_of $id $which $cell]
+        if {$check ne "" && [dict get $check state] eq "missed"} {
+            lappend found [expr {[dict exists $cell depth] ? $cell : [dict set cell depth 0]}]
+        }
+    }
+    return $found
+}
+
 # A grid at the limit on both axes can take no breakpoint, so the edges of
 # its missed cells, which only choose the axis, are not probed
 proc feint::idm::full {grid limit} {
@@ -428,10 +511,12 @@ proc feint::idm::refine_report {kit arcs} {
         "that agree, one in [set feint::idm::probe_every] by place is probed all the same, and a miss or an undecided" \
         "probe among them refutes the estimate of its arc in that round, whose other agreeing cells are then" \
         "probed too and counted as refuted. A Wc grid's passed column counts the cell centres that two pulses" \
-        "a tolerance either side of the interpolated Wc decided without a bisection. Then every cell at the" \
-        "limit, with Wc at its corners, the old grid's error at every bisected Wc node, the own k of every" \
-        "bisection read against a tolerance, and the undecided probe pulses." "" \
-        [format "%-22s %-6s %6s %6s %8s %9s %8s %7s %7s %12s" arc grid slews loads "at limit" undecided \
+        "a tolerance either side of the interpolated Wc decided without a bisection. A Wc grid that takes no" \
+        "more breakpoints quarters each cell that still misses, down to [set feint::idm::split_depth] levels below the grid, and its split" \
+        "column counts the cells quartered. Then every cell at the limit that still misses, with Wc at its" \
+        "corners, the old grid's error at every bisected Wc node, the own k of every bisection read against a" \
+        "tolerance, and the undecided probe pulses." "" \
+        [format "%-22s %-6s %6s %6s %6s %8s %9s %8s %7s %7s %12s" arc grid slews loads split "at limit" undecided \
             "new real" filled "passed" "sample/miss/refuted"]]
     set cells {}
     foreach arc $arcs {
@@ -439,28 +524,35 @@ proc feint::idm::refine_report {kit arcs} {
         foreach which {curve high low} {
             set grid [arc_grid $arc $which]
             set number [dict create sampled 0 bisected 0 filled 0 estimated 0 estimate_probed 0 estimate_missed 0 \
-                estimate_refuted 0 centre_pulses 0]
+                estimate_refuted 0 centre_pulses 0 split 0]
             if {[dict exists $counts $id $which]} {
                 set number [dict merge $number [dict get $counts $id $which]]
             }
-            set count 0
-            if {[dict exists $limits $id $which]} {
-                set count [dict size [dict get $limits $id $which]]
-                dict for {cell axis} [dict get $limits $id $which] {
-                    lappend cells [limit_line $arc $which $cell $axis]
+            set missed [missed_cells $arc $which]
+            set count [llength $missed]
+            foreach cell $missed {
+                set key [list [dict get $cell slews] [dict get $cell loads]]
+                if {$which ne "curve"} {
+                    set axis "depth [dict get $cell depth]"
+                } elseif {[dict exists $limits $id $which $key]} {
+                    set axis [join [dict get $limits $id $which $key] ,]
+                } else {
+                    set axis -
                 }
+                lappend cells [limit_line $arc $which $key $axis]
             }
             set undecided 0
             if {$which ne "curve"} {
-                foreach point [grid_points $grid] {
+                foreach point [real_points $arc $which] {
                     set key [point_key {*}$point $which]
                     if {[dict exists $feint::idm::cancel $id $key undecided]} {
                         incr undecided
                     }
                 }
             }
-            lappend lines [format "%-22s %-6s %6d %6d %8d %9s %8d %7d %7s %12s" $id $which [llength [dict get $grid slews]] \
-                [llength [dict get $grid loads]] $count [expr {$which eq "curve" ? "-" : $undecided}] \
+            lappend lines [format "%-22s %-6s %6d %6d %6s %8d %9s %8d %7d %7s %12s" $id $which [llength [dict get $grid slews]] \
+                [llength [dict get $grid loads]] [expr {$which eq "curve" ? "-" : [dict get $number split]}] \
+                $count [expr {$which eq "curve" ? "-" : $undecided}] \
                 [expr {[dict get $number sampled] + [dict get $number bisected]}] [dict get $number filled] \
                 [dict get $number [expr {$which eq "curve" ? "estimated" : "centre_pulses"}]] \
                 [expr {$which eq "curve" ? "[dict get $number estimate_probed]/[dict get $number estimate_missed]/[dict get $number estimate_refuted]" : "-"}]]
@@ -603,7 +695,7 @@ proc feint::idm::limit_line {arc which cell axis} {
             }
         }
     }
-    return [format "%-22s %-6s %-11s slew %s ps, load %s fF: Wc %s ps" [dict get $arc id] $which [join $axis ,] \
+    return [format "%-22s %-6s %-11s slew %s ps, load %s fF: Wc %s ps" [dict get $arc id] $which $axis \
         [join [lmap value $slews {format %.4g [expr {$value*1e12}]}] ..] \
         [join [lmap value $loads {format %.4g [expr {$value*1e15}]}] ..] [join $widths " "]]
 }

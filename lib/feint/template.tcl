@@ -19,7 +19,7 @@ proc fe_define_template {args} {
         error "fe_define_template: no cells read; run fe_read_cells first"
     }
     set feint::idm::templates [dict create]
-    foreach state {grids filled checked counts old_errors history undecided_probes} {
+    foreach state {grids filled checked counts old_errors history undecided_probes splits} {
         set feint::idm::$state [dict create]
     }
     dict for {cell record} $feint::cells {

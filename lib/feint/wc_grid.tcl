@@ -526,11 +526,8 @@ proc feint::idm::refine_cancels {kit arcs limit {bisector feint::idm::bisect_nod
                 set own_missed {}
                 set own {}
                 foreach cell [dict get $unchecked $entry] {
-                    lassign [dict get $cell centre] slew load
-                    set tolerance [node_own_tolerance $arc $slew $load $polarity]
-                    set error [expr {[cancel_between $table $slew $load] - [cancel_width $arc $slew $load $polarity]}]
-                    set miss [expr {abs($error) / $tolerance}]
-                    if {abs($error) > $tolerance} {
+                    set miss [centre_miss $arc $table $polarity $cell]
+                    if {$miss > 1.0} {
                         lappend own_missed [list $entry $cell $miss]
                         if {[full $grid $limit]} {
                             continue
@@ -606,7 +603,126 @@ proc feint::idm::refine_cancels {kit arcs limit {bisector feint::idm::bisect_nod
         set active $next
     }
 
+    split_cancels $kit $arcs $models $bisector
     half_step_all $kit $arcs $models $halver
+}
+
+# Interpolated Wc less the bisected one at a cell's centre, over the
+# centre's own tolerance
+proc feint::idm::centre_miss {arc table polarity cell} {
+    lassign [dict get $cell centre] slew load
+    set tolerance [node_own_tolerance $arc $slew $load $polarity]
+    return [expr {abs([cancel_between $table $slew $load] - [cancel_width $arc $slew $load $polarity]) / $tolerance}]
+}
+
+# Cells that still miss once the grid takes no breakpoint are quartered
+# about their centres, down to split_depth below the grid: the midpoints of
+# their edges are bisected, and each quarter's centre is judged as a cell
+# of the grid is. A quarter reads the cubic on its split cell's three slews
+# and loads, so its neighbours keep their checks.
+proc feint::idm::split_cancels {kit arcs models bisector} {
+    variable splits
+    variable split_depth
+    variable cancel
+    set round 0
+    while {1} {
+        incr round
+
+        # Missed cells above the depth limit and their edge midpoints
+        set requests {}
+        set quartered {}
+        foreach arc $arcs {
+            set id [dict get $arc id]
+            foreach polarity {high low} {
+                if {![refining $id $polarity]} {
+                    continue
+                }
+                try {
+                    set own {}
+                    set cells {}
+                    foreach cell [leaves [arc_grid $arc $polarity] [arc_splits $arc $polarity]] {
+                        set check [check_of $id $polarity $cell]
+                        if {$check eq "" || [dict get $check state] ne "missed" || [dict get $cell depth] >= $split_depth} {
+                            continue
+                        }
+                        lassign [dict get $cell slews] s0 s1
+                        lassign [dict get $cell loads] l0 l1
+                        lassign [dict get $cell centre] slew_mid load_mid
+                        foreach point [list [list $slew_mid $l0] [list $slew_mid $l1] [list $s0 $load_mid] [list $s1 $load_mid]] {
+                            if {![dict exists $cancel $id [cancel_key {*}$point $polarity]]} {
+                                lappend own [node_request $arc [dict get $models $id] {*}$point $polarity]
+                            }
+                        }
+                        lappend cells $cell
+                    }
+                    lappend requests {*}$own
+                    foreach cell $cells {
+                        lappend quartered [list $arc $polarity $cell]
+                    }
+                } on error {message} {
+                    stop_refining $id $polarity $message
+                }
+            }
+        }
+        if {[llength $quartered] == 0} {
+            return
+        }
+        feint::progress "refine Wc: split round $round, [llength $quartered] cells quartered, [llength $requests] edge midpoints"
+        feint::runner::in_stage "Wc nodes" {
+            {*}$bisector $kit $requests
+        }
+
+        # Quarters, each unchecked
+        set unchecked [dict create]
+        foreach item $quartered {
+            lassign $item arc polarity cell
+            set id [dict get $arc id]
+            if {![refining $id $polarity]} {
+                continue
+            }
+            lassign [dict get $cell slews] s0 s1
+            lassign [dict get $cell loads] l0 l1
+            lassign [dict get $cell centre] slew_mid load_mid
+            set split [dict create index_1 [list $s0 $slew_mid $s1] index_2 [list $l0 $load_mid $l1] \
+                depth [expr {[dict get $cell depth] + 1}]]
+            dict set splits $id $polarity [cell_key $cell] $split
+            count_nodes $id $polarity split 1
+            foreach child [cells [dict create slews [dict get $split index_1] loads [dict get $split index_2]]] {
+                dict lappend unchecked [list $arc $polarity] $child
+            }
+        }
+        set active [dict keys $unchecked]
+        set requests [centre_requests $active $unchecked $models]
+        feint::progress "refine Wc: split round $round, [llength $requests] quarter centres, each first by two pulses a tolerance either side of its interpolated Wc"
+        feint::runner::in_stage "Wc nodes" {
+            {*}$bisector $kit $requests
+        }
+        foreach request $requests {
+            lassign $request arc slew load polarity
+            set key [cancel_key $slew $load $polarity]
+            if {[dict exists $cancel [dict get $arc id] $key steps] && [dict get $cancel [dict get $arc id] $key steps] eq "0"} {
+                count_nodes [dict get $arc id] $polarity centre_pulses 1
+            }
+        }
+
+        # Quarters judged as cells of the grid
+        foreach entry $active {
+            lassign $entry arc polarity
+            set id [dict get $arc id]
+            if {![refining $id $polarity]} {
+                continue
+            }
+            try {
+                set table [cancel_table $arc [arc_grid $arc $polarity] $polarity]
+                foreach cell [dict get $unchecked $entry] {
+                    set miss [centre_miss $arc $table $polarity $cell]
+                    set_check $id $polarity $cell [dict create state [expr {$miss > 1.0 ? "missed" : "passed"}] miss $miss]
+                }
+            } on error {message} {
+                stop_refining $id $polarity $message
+            }
+        }
+    }
 }
 
 # Requests of the unchecked cell centres, each about the Wc that the grid's
@@ -819,9 +935,9 @@ proc feint::idm::grow_cancels {kit lines models bisector} {
     }
 }
 
-# Wc table of a grid from its bisected nodes; an undecided or failed node fails it
-proc feint::idm::cancel_table {arc grid polarity} {
-    variable cancel
+# Wc table of a grid from its bisected nodes, with the arc's split cells
+# unless SPLITS is 0; an undecided or failed node fails it
+proc feint::idm::cancel_table {arc grid polarity {splits 1}} {
     set rows {}
     foreach slew [dict get $grid slews] {
         set row {}
@@ -830,15 +946,30 @@ proc feint::idm::cancel_table {arc grid polarity} {
                 lappend row [filled_value $arc $polarity $slew $load]
                 continue
             }
-            set result [dict get $cancel [dict get $arc id] [cancel_key $slew $load $polarity]]
-            if {[dict exists $result undecided]} {
-                error "[dict get $arc id] Wc node at [cancel_key $slew $load $polarity] is undecided: [dict get $result undecided]"
-            }
-            lappend row [cancel_width $arc $slew $load $polarity]
+            lappend row [table_node $arc $slew $load $polarity]
         }
         lappend rows $row
     }
-    return [dict create index_1 [dict get $grid slews] index_2 [dict get $grid loads] values $rows]
+    set table [dict create index_1 [dict get $grid slews] index_2 [dict get $grid loads] values $rows splits {}]
+    if {!$splits} {
+        return $table
+    }
+    dict for {key split} [arc_splits $arc $polarity] {
+        set values [lmap slew [dict get $split index_1] {
+            lmap load [dict get $split index_2] {table_node $arc $slew $load $polarity}
+        }]
+        dict set table splits $key [dict merge $split [dict create values $values]]
+    }
+    return $table
+}
+
+proc feint::idm::table_node {arc slew load polarity} {
+    variable cancel
+    set result [dict get $cancel [dict get $arc id] [cancel_key $slew $load $polarity]]
+    if {[dict exists $result undecided]} {
+        error "[dict get $arc id] Wc node at [cancel_key $slew $load $polarity] is undecided: [dict get $result undecided]"
+    }
+    return [cancel_width $arc $slew $load $polarity]
 }
 
 ###########################################################################
