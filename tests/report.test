@@ -116,7 +116,8 @@ test report-cancel-missing {a missing cancellation report fails} -body {
 test step-tables-by-arc {the comparison report's steps give each arc's core minutes, transients and decks in their own columns, a step without decks as zero, for two arcs with unequal costs in either order} -body {
     set compared [dict create \
         a:A->Y {cost {stages {template {seconds 120.0 transients 40 decks 2} {Wc nodes} {seconds 30.0 transients 300 decks 5}}}} \
-        b:B->Y {cost {stages {template {seconds 60.0 transients 20 decks 1} other {seconds 6.0 transients 2 decks 1}}}}]
+        b:B->Y {cost {stages {template {seconds 60.0 transients 20 decks 1} {limit cells} {seconds 12.0 transients 50 decks 2} \
+            other {seconds 6.0 transients 2 decks 1}}}}]
     set found {}
     foreach ids {{a:A->Y b:B->Y} {b:B->Y a:A->Y}} {
         set lines [feint::idm::step_tables [lmap id $ids {dict create id $id}] $compared]
@@ -125,6 +126,6 @@ test step-tables-by-arc {the comparison report's steps give each arc's core minu
         }]
     }
     set found
-} -result {{{{2.0 0.0 0.0 0.0 0.5 0.0 0.0 0.0 0.0} {40 0 0 0 300 0 0 0 0} {2 0 0 0 5 0 0 0 0}} {{1.0 0.0 0.0 0.0 0.0 0.0 0.0 0.0 0.1} {20 0 0 0 0 0 0 0 2} {1 0 0 0 0 0 0 0 1}}} {{{1.0 0.0 0.0 0.0 0.0 0.0 0.0 0.0 0.1} {20 0 0 0 0 0 0 0 2} {1 0 0 0 0 0 0 0 1}} {{2.0 0.0 0.0 0.0 0.5 0.0 0.0 0.0 0.0} {40 0 0 0 300 0 0 0 0} {2 0 0 0 5 0 0 0 0}}}}
+} -result {{{{2.0 0.0 0.0 0.0 0.5 0.0 0.0 0.0 0.0 0.0} {40 0 0 0 300 0 0 0 0 0} {2 0 0 0 5 0 0 0 0 0}} {{1.0 0.0 0.0 0.0 0.0 0.0 0.0 0.0 0.2 0.1} {20 0 0 0 0 0 0 0 50 2} {1 0 0 0 0 0 0 0 2 1}}} {{{1.0 0.0 0.0 0.0 0.0 0.0 0.0 0.0 0.2 0.1} {20 0 0 0 0 0 0 0 50 2} {1 0 0 0 0 0 0 0 2 1}} {{2.0 0.0 0.0 0.0 0.5 0.0 0.0 0.0 0.0 0.0} {40 0 0 0 300 0 0 0 0 0} {2 0 0 0 5 0 0 0 0 0}}}}
 
 cleanupTests

@@ -30,7 +30,7 @@ proc surface_wc {slew load polarity} {
 set held_names {
     feint::kit feint::cells feint::build feint::idm::templates feint::idm::channels feint::idm::cancel
     feint::idm::grids feint::idm::filled feint::idm::history feint::idm::before feint::idm::compared feint::idm::splits
-    feint::idm::subsets feint::idm::unseen_seed
+    feint::idm::subsets feint::idm::unseen_seed feint::idm::checked feint::idm::probes
 }
 
 # Flat static tables, template nodes on the surface, one channel everywhere
@@ -44,7 +44,7 @@ proc hold_arc {} {
     set feint::build [scratch_dir review]
     set feint::idm::templates [dict create sky130_fd_sc_hd__inv_1 \
         [dict create name test slews $::template_slews loads $::template_loads]]
-    foreach name {channels cancel grids filled history before compared subsets splits} {
+    foreach name {channels cancel grids filled history before compared subsets splits checked probes} {
         set feint::idm::$name [dict create]
     }
     set tables [dict create]
@@ -413,7 +413,7 @@ test compare-review-report-sets {the comparison report gives each set's count an
     set lines [split [feint::read_file [file join $feint::build reports compare_tt.txt] report] \n]
     set at [lsearch -glob $lines "Points by set:*"]
     regexp -all -inline {\S+} [lsearch -inline -glob [lrange $lines $at end] "inv_1:A->Y *"]
-} -cleanup release_compare -result {inv_1:A->Y 6 0.50 0.50 0.50 0.50 4 2.00 2.00 2.00 2.00 0 - - - -}
+} -cleanup release_compare -result {inv_1:A->Y 6 0.50 0.50 0.50 0.50 4 2.00 2.00 2.00 2.00 0 - - - - 0 - - - -}
 
 test compare-review-unseen-file-sets {the unseen file of fe_compare keeps each point's set when read back} -setup hold_compare -body {
     compare_with 0.5 0.5
@@ -609,7 +609,7 @@ test compare-case-report-sets {the comparison report gives the case's count and 
     set at [lsearch -glob $lines "Points by set:*"]
     list [regexp -all -inline {\S+} [lindex $lines [expr {$at + 2}]]] \
         [regexp -all -inline {\S+} [lsearch -inline -glob [lrange $lines $at end] "inv_1:A->Y *"]]
-} -cleanup release_compare -result {{arc unseen worst near middle long review worst near middle long case worst near middle long} {inv_1:A->Y 6 0.50 0.50 0.50 0.50 4 0.50 0.50 0.50 0.50 3 2.00 2.00 2.00 -}}
+} -cleanup release_compare -result {{arc unseen worst near middle long review worst near middle long case worst near middle long limit worst near middle long} {inv_1:A->Y 6 0.50 0.50 0.50 0.50 4 0.50 0.50 0.50 0.50 3 2.00 2.00 2.00 - 0 - - - -}}
 
 test compare-case-unseen-file-sets {the unseen file of fe_compare names the case points' set, and reads back} -setup hold_compare -body {
     compare_sets {unseen 0.5 review 0.5 case 0.5} -review $case_path -case $fixed_path
@@ -621,5 +621,112 @@ test compare-case-miss-names-point {the summary of a case miss names the case po
     compare_sets {unseen 0.5 case 2.0} -case $fixed_path
     string match "worst 2.00 times the bound at * (*, case point *)*" [dict get $feint::idm::compared inv_1:A->Y summary]
 } -cleanup release_compare -result 1
+
+###########################################################################
+# Cells at the limit
+###########################################################################
+
+# Marks cells of a grid of the synthetic arc as missed, each {slews loads}
+proc miss_cells {which cells} {
+    foreach cell $cells {
+        lassign $cell slews loads
+        feint::idm::set_check inv_1:A->Y $which [dict create slews $slews loads $loads] {state missed miss 1.5}
+    }
+}
+
+test limit-points-places-once {two missed Wc cells that share an edge give pulses 0.5 % and 5 % above Wc at their centres and edge midpoints, the shared midpoint once} -setup hold_arc -body {
+    miss_cells high {{{10e-12 50e-12} {1e-15 5e-15}} {{50e-12 200e-12} {1e-15 5e-15}}}
+    set points [feint::idm::limit_points $::arc]
+    list [llength $points] [lsort -unique [lmap point $points {dict get $point fraction}]] \
+        [lsort -unique [lmap point $points {dict get $point polarity}]] \
+        [lsort -unique [lmap point $points {dict get $point region}]] \
+        [lsort -real -unique [lmap point $points {format %.6g [expr {[dict get $point slew] * 1e12}]}]] \
+        [lsort -real -unique [lmap point $points {format %.6g [expr {[dict get $point load] * 1e15}]}]] \
+        [expr {[lmap point $points {dict get $point index}] eq [lsearch -all $points *]}]
+} -cleanup release_arc -result {18 {0.005 0.05} high near {10 30 50 125 200} {1 3 5} 1}
+
+test limit-none-without-miss {an arc whose cells all passed has no cells at the limit} -setup hold_arc -body {
+    foreach cell [feint::idm::cells [feint::idm::arc_grid $::arc high]] {
+        feint::idm::set_check inv_1:A->Y high $cell {state passed miss 0.5}
+    }
+    list [llength [feint::idm::limit_points $::arc]] [llength [lindex [feint::idm::limit_probes $::arc 0] 0]]
+} -cleanup release_arc -result {0 0}
+
+test compare-limit-just-past-bound {pulses at a Wc cell at the limit just past the bound fail an arc whose unseen points pass, just inside they pass it; each place is bisected once and its pulses lie 0.5 % and 5 % above its Wc} -setup {
+    hold_compare
+    rename feint::pulse::bisect_jobs ::counted_bisect_jobs
+    proc feint::pulse::bisect_jobs {args} {
+        foreach job [lindex $args 1] {
+            foreach point [lindex $job 2] {
+                lappend ::bisected [list [dict get $point slew] [dict get $point load] [dict get $point polarity]]
+            }
+        }
+        ::counted_bisect_jobs {*}$args
+    }
+} -body {
+    miss_cells low {{{50e-12 200e-12} {5e-15 20e-15}}}
+    set found {}
+    foreach ratio {1.01 0.99} {
+        set ::bisected {}
+        lappend found {*}[compare_sets [dict create unseen 0.5 limit $ratio]]
+    }
+    set limit [lmap entry [dict get $feint::idm::compared inv_1:A->Y entries] {
+        expr {[dict get $entry set] eq "limit" ? $entry : [continue]}}]
+    set widths [lmap entry $limit {
+        format %.4f [expr {[dict get $entry width_in] / [surface_wc [dict get $entry slew] [dict get $entry load] low]}]}]
+    set places [lsort -unique [lmap entry $limit {list [dict get $entry slew] [dict get $entry load]}]]
+    set bisected_places [lsort -unique [lmap item $::bisected {
+        expr {[lsearch -exact $places [lrange $item 0 1]] >= 0 && [lindex $item 2] eq "low" ? [lrange $item 0 1] : [continue]}}]]
+    set read [feint::idm::read_unseen [file join $feint::build reports unseen_tt.txt]]
+    list $found [llength $limit] [lsort -unique $widths] [llength $places] [expr {[llength $bisected_places] == 5}] \
+        [llength [lmap entry [dict get $read inv_1:A->Y entries] {expr {[dict get $entry set] eq "limit" ? 1 : [continue]}}]]
+} -cleanup {
+    rename feint::pulse::bisect_jobs {}
+    rename ::counted_bisect_jobs feint::pulse::bisect_jobs
+    release_compare
+} -result {{0 1.01 limit 0.50 1.01 1 0.99 limit 0.50 0.99} 10 {1.0050 1.0500} 5 1 10}
+
+# Probe of a curve cell's centre as the refinement keeps it, whose pulses
+# ngspice puts RATIO bounds below the refined model's prediction
+proc hold_probe {cell ratio} {
+    lassign [dict get $cell centre] slew load
+    set model [feint::idm::model_of $::arc]
+    set values [feint::idm::static_at $::arc $slew $load]
+    set entries {}
+    foreach polarity {high low} {
+        lassign [feint::idm::edge_delays $::arc $values $polarity] d1 d2
+        set cancel [surface_wc $slew $load $polarity]
+        foreach s {0.1 0.7} {
+            set width [expr {$cancel + $s * $s * max(abs($d1), abs($d2))}]
+            set predicted [feint::idm::table_width $model $slew $load $polarity $d1 $d2 $width]
+            set out [expr {$predicted / (1.0 + 0.05 * $ratio)}]
+            lappend entries [dict create slew $slew load $load polarity $polarity width $width kind probe check $s \
+                cancel $cancel d1 $d1 d2 $d2 width_in $width width_out $out decided 1 \
+                runs [list [list 1e-12 $out] [list 0.5e-12 $out]]]
+        }
+    }
+    dict set feint::idm::probes inv_1:A->Y [dict get $cell centre] $entries
+}
+
+test compare-limit-probes-rejudged {a curve cell at the limit is judged by its probe's pulses against the bound with the refined model, just past it fails the arc and just inside passes it, with no new run} -setup hold_compare -body {
+    set cell [lindex [feint::idm::cells [feint::idm::arc_grid $::arc curve]] 3]
+    miss_cells curve [list [list [dict get $cell slews] [dict get $cell loads]]]
+    set found {}
+    foreach ratio {1.01 0.99} {
+        hold_probe $cell $ratio
+        lappend found {*}[compare_sets [dict create unseen 0.5 limit 0.5]]
+        lappend found [llength [lmap run $::runs {expr {[lindex $run 0] eq "limit" ? 1 : [continue]}}]]
+    }
+    set found
+} -cleanup release_compare -result {0 1.01 limit 0.50 1.01 0 1 0.99 limit 0.50 0.99 0}
+
+test compare-limit-probe-missing {a curve cell at the limit without a probe fails its arc and names it} -setup hold_compare -body {
+    set cell [lindex [feint::idm::cells [feint::idm::arc_grid $::arc curve]] 0]
+    miss_cells curve [list [list [dict get $cell slews] [dict get $cell loads]]]
+    compare_sets [dict create unseen 0.5]
+    list [dict get $feint::idm::compared inv_1:A->Y pass] \
+        [string match "*not placed, the curve cell at the limit about it has no probe to judge*" \
+            [dict get $feint::idm::compared inv_1:A->Y summary]]
+} -cleanup release_compare -result {0 1}
 
 cleanupTests

@@ -8,7 +8,10 @@ namespace eval feint::idm {
     variable case_format   "# feint fixed case, format 1"
 
     # Sets of points in the order of the reports, the arc's own unseen points first
-    variable point_sets {unseen review case}
+    variable point_sets {unseen review case limit}
+
+    # Excess widths of the pulses that judge a Wc cell at the limit, over its Wc
+    variable limit_fractions {0.005 0.05}
 
     # Files of fixed points by set: title line, key of line 2 and what it names
     variable point_files [dict create \
@@ -376,23 +379,31 @@ proc feint::idm::with_sets {kit arc points extra} {
     set id [dict get $arc id]
     foreach name [lrange $point_sets 1 end] {
         if {[dict exists $extra $name $id]} {
-            lappend found {*}[set_points $kit $arc $name [dict get $extra $name $id]]
+            feint::runner::in_stage [expr {$name eq "limit" ? "limit cells" : "unseen points"}] {
+                lappend found {*}[set_points $kit $arc $name [dict get $extra $name $id]]
+            }
         }
     }
     return $found
 }
 
 # Points of one set of an arc, placed. A near point's Wc is bisected at the
-# point again, as an unseen near point's is, and the point runs at that
-# bisection's step; its width stays as given.
+# point again, as an unseen near point's is, once for the points of one
+# place, and the point runs at that bisection's step. Its width stays as
+# given, or is its fraction above that Wc.
 proc feint::idm::set_points {kit arc name own} {
     set id [dict get $arc id]
     set bisections [dict create]
+    set places [dict create]
     for {set index 0} {$index < [llength $own]} {incr index} {
         set point [lindex $own $index]
         if {![dict exists $point failed] && [dict get $point region] eq "near"} {
-            dict set bisections $index [near_bisection $arc [dict get $point slew] [dict get $point load] \
-                [dict get $point polarity]]
+            set place [point_key [dict get $point slew] [dict get $point load] [dict get $point polarity]]
+            if {![dict exists $places $place]} {
+                dict set places $place $index
+                dict set bisections $index [near_bisection $arc [dict get $point slew] [dict get $point load] \
+                    [dict get $point polarity]]
+            }
         }
     }
     set names [dict map {index point} $bisections {format "%s %s point %s" $id $name [dict get [lindex $own $index] index]}]
@@ -401,18 +412,90 @@ proc feint::idm::set_points {kit arc name own} {
     for {set index 0} {$index < [llength $own]} {incr index} {
         set point [lindex $own $index]
         dict set point set $name
-        if {[dict exists $held $index]} {
-            set point [dict merge $point [dict remove [dict get $held $index] step]]
+        set place [point_key [dict get $point slew] [dict get $point load] [dict get $point polarity]]
+        set bisected [expr {[dict exists $places $place] ? [dict get $places $place] : ""}]
+        if {[dict exists $held $bisected]} {
+            set point [dict merge $point [dict remove [dict get $held $bisected] step]]
+            if {[dict exists $point fraction] && ![dict exists $point failed]} {
+                dict set point width [expr {(1.0 + [dict get $point fraction]) * [dict get $point cancel]}]
+            }
         }
         if {![dict exists $point failed]} {
             set point [place_point $kit $arc $point]
-            if {[dict exists $held $index]} {
-                dict set point step [dict get $held $index step]
+            if {[dict exists $held $bisected]} {
+                dict set point step [dict get $held $bisected step]
             }
         }
         lappend found $point
     }
     return $found
+}
+
+###########################################################################
+# Cells at the limit
+###########################################################################
+
+# A cell that still misses its check when refinement ends is judged by the
+# bound itself. A Wc cell gets pulses 0.5 % and 5 % above the Wc bisected
+# at its centre and at the midpoints of its edges, each place once, placed
+# and run as near points are. Returns the points, in the form of a set's
+# points.
+proc feint::idm::limit_points {arc} {
+    variable limit_fractions
+    set points {}
+    set seen [dict create]
+    foreach polarity {high low} {
+        foreach cell [missed_cells $arc $polarity] {
+            lassign [dict get $cell slews] s0 s1
+            lassign [dict get $cell loads] l0 l1
+            lassign [dict get $cell centre] slew_mid load_mid
+            foreach place [list [list $slew_mid $load_mid] [list $slew_mid $l0] [list $slew_mid $l1] \
+                    [list $s0 $load_mid] [list $s1 $load_mid]] {
+                set key [point_key {*}$place $polarity]
+                if {[dict exists $seen $key]} {
+                    continue
+                }
+                dict set seen $key 1
+                foreach fraction $limit_fractions {
+                    lappend points [dict create slew [lindex $place 0] load [lindex $place 1] polarity $polarity \
+                        region near index [llength $points] kind limit fraction $fraction]
+                }
+            }
+        }
+    }
+    return $points
+}
+
+# A curve cell at the limit is judged by the pulses of its centre's probe,
+# which ran at its own Wc bisection and down the step ladder: the refined
+# model predicts them against the bound. Returns {points results}, a probe
+# that is missing being a point that could not be placed.
+proc feint::idm::limit_probes {arc first} {
+    variable probes
+    set id [dict get $arc id]
+    set points {}
+    set results {}
+    foreach cell [missed_cells $arc curve] {
+        set centre [dict get $cell centre]
+        if {![dict exists $probes $id $centre]} {
+            lassign $centre slew load
+            foreach polarity {high low} {
+                lappend points [dict create slew $slew load $load polarity $polarity region near set limit \
+                    index [expr {$first + [llength $points]}] kind limit \
+                    failed "the curve cell at the limit about it has no probe to judge"]
+            }
+            continue
+        }
+        foreach entry [dict get $probes $id $centre] {
+            set values [static_at $arc [dict get $entry slew] [dict get $entry load]]
+            set first_delay [lindex [edge_delays $arc $values [dict get $entry polarity]] 0]
+            set point [dict merge $entry [dict create set limit index [expr {$first + [llength $points]}] \
+                region [region [dict get $entry width_in] [dict get $entry cancel] $first_delay]]]
+            lappend points $point
+            lappend results $point
+        }
+    }
+    return [list $points $results]
 }
 
 # Wc of points bisected at themselves, in one batch of the arc: by index,
@@ -512,11 +595,20 @@ proc feint::idm::compare {kit arcs count {extra {}}} {
     variable subsets
     set jobs {}
     set drawn [dict create]
+    set probed [dict create]
     foreach arc $arcs {
+        set id [dict get $arc id]
+        set own $extra
+        set limit [limit_points $arc]
+        if {[llength $limit] > 0} {
+            dict set own limit $id $limit
+        }
         set points [feint::runner::in_stage "unseen points" {unseen_points $kit $arc $count}]
-        set points [with_sets $kit $arc $points $extra]
+        set points [with_sets $kit $arc $points $own]
         lappend jobs [list [dict get $arc cell] $arc [placed_points $points]]
-        dict set drawn [dict get $arc id] $points
+        dict set drawn $id $points
+        dict set probed $id [limit_probes $arc [llength $limit]]
+        feint::progress "compare: $id, [llength $limit] pulses at Wc cells and [llength [lindex [dict get $probed $id] 0]] probe pulses of curve cells at the limit"
     }
     feint::progress "compare: [llength $jobs] arcs, $count unseen points each, near points at their Wc step and finer"
     set outputs [feint::runner::in_stage "unseen points" {unseen_runs $kit $jobs}]
@@ -525,6 +617,7 @@ proc feint::idm::compare {kit arcs count {extra {}}} {
         set id [dict get $arc id]
         set model [model_of $arc]
         set entries [unseen_entries $arc $model [dict get $drawn $id] $results]
+        lappend entries {*}[unseen_entries $arc $model {*}[dict get $probed $id]]
 
         set table [region_worst $entries table_ratio]
         set exp [region_worst $entries exp_ratio]
@@ -1059,11 +1152,13 @@ proc feint::idm::set_columns {first groups} {
 # the method, from the costs that the runner kept by arc and step
 proc feint::idm::step_tables {arcs compared} {
     set lines {}
-    set steps {template "curve nodes" "curve probes" "curve samples" "Wc nodes" "half step" "exp samples" "unseen points" other}
-    set heads {template "curve nd" "curve pr" "curve sm" "Wc nodes" "half st" "exp sm" unseen other}
+    set steps {template "curve nodes" "curve probes" "curve samples" "Wc nodes" "half step" "exp samples" "unseen points" \
+        "limit cells" other}
+    set heads {template "curve nd" "curve pr" "curve sm" "Wc nodes" "half st" "exp sm" unseen limit other}
     lappend lines "" "Core minutes by step: template bisections and samples, curve nodes bisected to their tolerance," \
-        "curve probes at cell centres and edges, curve samples at new nodes, Wc grid nodes and centres, the runs" \
-        "at half the step and finer, exp-channel samples, unseen points, and decks of no named step" \
+        "curve probes at cell centres and edges, curve samples at new nodes, Wc grid nodes, centres and split" \
+        "cells, the runs at half the step and finer, exp-channel samples, the runs of every judged point, the" \
+        "Wc bisections at the places of cells at the limit, and decks of no named step" \
         [format "%-22s%s" arc [join [lmap head $heads {format %9s $head}] ""]]
     foreach arc $arcs {
         set id [dict get $arc id]
