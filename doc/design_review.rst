@@ -16,7 +16,8 @@ plan alone. R14 to R21 come from the second reading of the plan, on the
 degradation channel and its refinement, R25, R26 and R30 from the third,
 on its cost, and R23, R24 and R27 to R29 from the fourth, on the near region
 at a fresh draw of 24 points an arc. R31 to R34 and R36 come from the fifth,
-on the cost and coverage of the pulse method after the CI run on commit a4428ae.
+on the cost and coverage of the pulse method after the CI run on commit a4428ae,
+and R37 from converged points that no unseen or review point reached.
 
 .. list-table::
    :header-rows: 1
@@ -206,13 +207,18 @@ on the cost and coverage of the pulse method after the CI run on commit a4428ae.
    * - R34
      - high
      - The 200 bisected high-pulse Wc nodes of nor2_1:A->Y in the CI run on commit a4428ae agree with converged runs within 0.55 of their tolerance (median 0.05), so the grids follow the surface and not noise. On converged 17 by 17 surfaces a 9 by 9 monotone cubic holds 83 % of held-out nodes on nor2_1:A->Y (worst 7.5 tolerances) and 50 % on or2_2:A->X (worst 434). The misses lie along the line where Wc equals the input ramp and along the bend between input-limited and output-limited cancellation.
-     - Not built yet. Grids that follow these lines are to be chosen by a held-out study on converged surfaces of the CI arcs. Until then the grids of both CI arcs reach 16 by 16 with cells that still miss, and curve probes that read the Wc grids cannot save their cost (R33).
-     - Pending row ``review_case_r34``.
+     - Built for the Wc grids, which quarter each cell still missed at the breakpoint limit, down to three levels, and read Wc by a cubic with three-point tangents (R37). The curve grid does not follow the bends yet.
+     - refine.test: refine-full-grid-quarters-missed-cell, refine-split-depth-limit; degradation.test: split-quarters-biquadratic-exact, tangents-three-point-quadratic. Pending row ``review_case_r34``.
    * - R36
      - high
      - Section 11 of the plan counted the measured levers as reaching the budget. At their most generous they take about 17 (models), 40 (probes) and 13 (half-step runs) core-minutes off run G's 146.9, which leaves at least 60 to 70, about twice the 30 budgeted, and a two-core CI run of 66 to 81 minutes.
      - Each lever was measured on the CI arcs before the next was taken. The model include took the core time a transient from 0.14 to 0.08 s at equal transients (R31). The trapezoidal method on ramps of eight pieces moved the transients by −8 and +1 % while the nodes came ten times closer to converged (R32). Probes that read the Wc grids saved 4 to 5 % of the transients and lost or2_2:A->X, so they were taken out (R33). The two-core CI run fell from 6392 to 5631 s, still past the budget, and the rest must come from grids that follow the bends (R34).
      - Runs J1 to J3 and K in Pulse Channels at tt, section 12; pending row ``ci_two_core_budget``.
+   * - R37
+     - high
+     - Ten bend points: or2_2:A->X missed 20 times.
+     - Split Wc cells; cells at the limit judged by the bound.
+     - tests/cases/case_r37.txt; review.test: compare-limit-just-past-bound; run M2, Pulse Channels at tt, section 13.
 
 2. Found While Building
 -----------------------
