@@ -458,14 +458,16 @@ proc feint::idm::note_limits {id which wanted refused} {
 }
 
 # Cells of a grid, or of a Wc grid and its split cells, whose last check
-# missed: once refinement ends, those at the limit
+# missed, or that no check reached because the grid stopped refining: once
+# refinement ends, those at the limit
 proc feint::idm::missed_cells {arc which} {
     set id [dict get $arc id]
+    set stopped [expr {![refining $id $which]}]
     set grid [arc_grid $arc $which]
     set found {}
     foreach cell [expr {$which eq "curve" ? [cells $grid] : [leaves $grid [arc_splits $arc $which]]}] {
         set check [check_of $id $which $cell]
-        if {$check ne "" && [dict get $check state] eq "missed"} {
+        if {($check eq "" && $stopped) || ($check ne "" && [dict get $check state] eq "missed")} {
             lappend found [expr {[dict exists $cell depth] ? $cell : [dict set cell depth 0]}]
         }
     }

@@ -496,19 +496,7 @@ proc feint::idm::refine_cancels {kit arcs limit {bisector feint::idm::bisect_nod
         feint::runner::in_stage "Wc nodes" {
             {*}$bisector $kit $requests
         }
-        set requests [centre_requests $active $unchecked $models]
-        feint::progress "refine Wc: round $round, [llength $requests] cell centres, each first by two pulses a tolerance either side of its interpolated Wc"
-        feint::runner::in_stage "Wc nodes" {
-            {*}$bisector $kit $requests
-        }
-        foreach request $requests {
-            lassign $request arc slew load polarity
-            set key [cancel_key $slew $load $polarity]
-            if {[dict exists $feint::idm::cancel [dict get $arc id] $key steps]
-                    && [dict get $feint::idm::cancel [dict get $arc id] $key steps] eq "0"} {
-                count_nodes [dict get $arc id] $polarity centre_pulses 1
-            }
-        }
+        bisect_centres $kit $active $unchecked $models $bisector "round $round, %d cell centres"
 
         # Missed centres, then their edges
         set missed {}
@@ -692,18 +680,7 @@ proc feint::idm::split_cancels {kit arcs models bisector} {
             }
         }
         set active [dict keys $unchecked]
-        set requests [centre_requests $active $unchecked $models]
-        feint::progress "refine Wc: split round $round, [llength $requests] quarter centres, each first by two pulses a tolerance either side of its interpolated Wc"
-        feint::runner::in_stage "Wc nodes" {
-            {*}$bisector $kit $requests
-        }
-        foreach request $requests {
-            lassign $request arc slew load polarity
-            set key [cancel_key $slew $load $polarity]
-            if {[dict exists $cancel [dict get $arc id] $key steps] && [dict get $cancel [dict get $arc id] $key steps] eq "0"} {
-                count_nodes [dict get $arc id] $polarity centre_pulses 1
-            }
-        }
+        bisect_centres $kit $active $unchecked $models $bisector "split round $round, %d quarter centres"
 
         # Quarters judged as cells of the grid
         foreach entry $active {
@@ -721,6 +698,25 @@ proc feint::idm::split_cancels {kit arcs models bisector} {
             } on error {message} {
                 stop_refining $id $polarity $message
             }
+        }
+    }
+}
+
+# Unchecked cell centres bisected, each first by two pulses about its
+# interpolated Wc, and those the two pulses decided counted. WHAT names the
+# batch in the progress line, with %d for its count.
+proc feint::idm::bisect_centres {kit active unchecked models bisector what} {
+    variable cancel
+    set requests [centre_requests $active $unchecked $models]
+    feint::progress "refine Wc: [format $what [llength $requests]], each first by two pulses a tolerance either side of its interpolated Wc"
+    feint::runner::in_stage "Wc nodes" {
+        {*}$bisector $kit $requests
+    }
+    foreach request $requests {
+        lassign $request arc slew load polarity
+        set key [cancel_key $slew $load $polarity]
+        if {[dict exists $cancel [dict get $arc id] $key steps] && [dict get $cancel [dict get $arc id] $key steps] eq "0"} {
+            count_nodes [dict get $arc id] $polarity centre_pulses 1
         }
     }
 }
@@ -942,10 +938,6 @@ proc feint::idm::cancel_table {arc grid polarity {splits 1}} {
     foreach slew [dict get $grid slews] {
         set row {}
         foreach load [dict get $grid loads] {
-            if {[filled_at $arc $polarity $slew $load]} {
-                lappend row [filled_value $arc $polarity $slew $load]
-                continue
-            }
             lappend row [table_node $arc $slew $load $polarity]
         }
         lappend rows $row
@@ -963,8 +955,13 @@ proc feint::idm::cancel_table {arc grid polarity {splits 1}} {
     return $table
 }
 
+# Wc of a node of a table, filled or bisected; a split cell's corner may be
+# a filled node of the grid
 proc feint::idm::table_node {arc slew load polarity} {
     variable cancel
+    if {[filled_at $arc $polarity $slew $load]} {
+        return [filled_value $arc $polarity $slew $load]
+    }
     set result [dict get $cancel [dict get $arc id] [cancel_key $slew $load $polarity]]
     if {[dict exists $result undecided]} {
         error "[dict get $arc id] Wc node at [cancel_key $slew $load $polarity] is undecided: [dict get $result undecided]"
