@@ -218,7 +218,7 @@ and R37 from converged points that no unseen or review point reached.
      - high
      - Ten bend points: or2_2:A->X missed 20 times.
      - Split Wc cells; cells at the limit judged by the bound.
-     - tests/cases/case_r37.txt; review.test: compare-limit-just-past-bound; run M2, Pulse Channels at tt, section 13.
+     - tests/cases/case_r37.txt; review.test: compare-limit-just-past-bound; run M3, Pulse Channels at tt, section 13.
 
 2. Found While Building
 -----------------------

@@ -328,7 +328,7 @@ Of the 16 arcs, 11 meet the bound at all 12 unseen points and their edge delays 
 
 The five misses stand on the pending list by name with their measured error:
 
-- or2_2:A->X, 1.61 times the bound at a near high pulse at 88.52 ps and 51.19 fF. The interpolated Wc is 1.80 ps off there, in a Wc grid cell at the limit where Wc rises by 41 ps across 12 fF at the lower slew. Its row now carries the figure of CI's run M2 (section 13), 4.14 times the bound at a cell at the limit.
+- or2_2:A->X, 1.61 times the bound at a near high pulse at 88.52 ps and 51.19 fF. The interpolated Wc is 1.80 ps off there, in a Wc grid cell at the limit where Wc rises by 41 ps across 12 fF at the lower slew. Its row now carries the figure of CI's run M3 (section 13), 4.14 times the bound at a cell at the limit.
 - maj3_1:C->X[!A&B], 3.53 times the bound at a near high pulse at 84.21 ps and 1.11 fF, where k is 53 ps per square-root ps. The interpolated Wc is 0.333 ps off and explains 0.83 of the error, in a cell at the limit.
 - xor2_1:A->X[B] and xor2_1:B->X[A] hold the pulse bound (0.24 and 0.25) but miss the edge check: the up edge of the widest sample at 10 ps and 0.5 fF is 6.0 and 6.8 ps faster than the static tables, 1.11 and 1.56 times the bound. The cause is not studied yet.
 - buf_8:A->X has no cancellation width at its six template points at 5 ns slew. No pulse of the bisection bracket crosses there, because the bracket's reach takes no account of the input ramp. Its worst point is infinite.
@@ -557,24 +557,22 @@ The ten points of design review R37 are the fixed case `tests/cases/case_r37.txt
 
 Converged cuts of Wc across those bends, bisected to 0.004 ps at a quarter of the present largest step in a diagnostic run outside the repository, show smooth bends and not kinks. Along the load at 167.51 ps, nor2_1:A->Y's low-pulse Wc bends with a second difference of up to 1.06 ps/fF² near 3.5 fF. Along the load at 229.12 ps, or2_2:A->X's high-pulse Wc turns from 0.44 to 3.6 ps/fF between 44 and 104 fF, with a second difference of up to 0.093 ps/fF², where its grid had no load breakpoint between 60.5 and 120.2 fF. The monotone cubic of run F0's grids missed these cuts by up to 0.51 ps on nor2_1:A->Y and 16.1 ps on or2_2:A->X. With three-point tangents, which are exact for a quadratic on an uneven grid, the same nodes missed by up to 0.35 and 11.7 ps, so the grids also had to follow the bends. The Wc grids therefore split each cell that still misses at the breakpoint limit into quarters, down to three levels below the grid, and cells that still miss at the end are judged by the bound itself as the limit set of `fe_compare`.
 
-Run M2 is `flows/ci.tcl` on a clean clone of commit 1fadf63 with FEINT_JOBS=6, 52 minutes of wall time for the static sweep, the Liberty and the pulse method. Run M1, `make flow` on commit 0f19ee9 with the split cells but without the limit set, ran the same transients for the refinement and took 47 minutes. Each arc's worst ratio by set of points, over all and near, middle and long, from run M2's comparison report:
+Run M3 is `.ci/run` on a clean clone of commit 6adfbce beside the shared documents, with `taskset -c 2-7`, FEINT_JOBS=6 and an empty HOME, beside the two-core run of the same commit on cores 0 and 1. It passed in 3532 s (597 passed, SIGNOFF PASS with the lock compared and faults 3 of 3, every miss listed). Each arc's worst ratio by set of points, over all and near, middle and long, from its comparison report:
 
 | Arc | Unseen (12) | Review (24) | Case of R37 | Limit | Written |
 |---|---|---|---|---|---|
-| nor2_1:A->Y | 0.28 (0.17, 0.28, 0.03) | 0.39 (0.27, 0.39, 0.01) | 0.14 (3 points) | 0.57 (76 points) | yes |
+| nor2_1:A->Y | 0.28 (0.17, 0.28, 0.03) | 0.39 (0.27, 0.39, 0.01) | 0.31 (3 points) | 0.57 (76 points) | yes |
 | or2_2:A->X | 0.73 (0.47, 0.73, 0.03) | 0.40 (0.34, 0.40, 0.08) | 3.71 (7 points) | 4.14 (568 points) | no |
 
-nor2_1:A->Y holds every point of every set. Its grid Wc is within 0.044 ps of the Wc bisected at its three case points, against 0.28 to 1.43 ps in run F0. Its low-pulse grid split 38 cells and its high-pulse grid none, and no Wc cell is left at the limit. Its 19 curve cells at the limit are judged by their 76 probe pulses, at worst 0.57 times the bound.
+nor2_1:A->Y holds every point of every set. Its grid Wc is within 0.015 ps of the Wc bisected at its three case points, against 0.28 to 1.43 ps in run F0. Its low-pulse grid split 68 cells and its high-pulse grid none, and no Wc cell is left at the limit. Its 19 curve cells at the limit are judged by their 76 probe pulses, at worst 0.57 times the bound.
 
-or2_2:A->X's grid Wc is now within 0.21 ps of the bisected one at its seven case points, but it still misses at three of them, by 3.71, 1.55 and 1.16 times the bound, where the interpolated Wc explains 18 % of the error or less. Its high-pulse grid split 399 cells and its low-pulse grid 46, and 34 quarters of the high-pulse grid still miss at the depth limit, in a band along the bend from 132 ps and 60.5 fF to 897 ps and 277 fF. Of the 568 pulses that judge its cells at the limit, 300 at those Wc cells and 268 probe pulses of its 67 curve cells at the limit, 261 miss the bound, and at 260 of them the interpolated Wc explains under half of the error. The curve grid, which takes no split cells, is what is off, so or2_2:A->X is left out of the tables and stands on the pending list with its error.
+or2_2:A->X's grid Wc is now within 0.21 ps of the bisected one at its seven case points, but it still misses at three of them, by 3.71, 1.55 and 1.16 times the bound, where the interpolated Wc explains 18 % of the error or less. Its high-pulse grid split 399 cells and its low-pulse grid 67, and 34 quarters of the high-pulse grid still miss at the depth limit, in a band along the bend from 132 ps and 60.5 fF to 897 ps and 277 fF. Of the 568 pulses that judge its cells at the limit, 300 at those Wc cells and 268 probe pulses of its 67 curve cells at the limit, 261 miss the bound, and at 260 of them the interpolated Wc explains under half of the error. The curve grid, which takes no split cells, is what is off, so or2_2:A->X is left out of the tables and stands on the pending list with its error.
 
-The transients of each step in run M2:
+The transients of each step in run M3:
 
 | Arc | Template | Curve nodes | Curve probes | Curve samples | Wc nodes | Half step | Exp samples | Unseen | Limit | Core min | Transients |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| nor2_1:A->Y | 927 | 365 | 6,084 | 2,613 | 4,853 | 1,416 | 200 | 217 | 0 | 28.1 | 16,675 |
-| or2_2:A->X | 948 | 260 | 5,976 | 2,817 | 32,415 | 4,942 | 200 | 901 | 1,947 | 155.6 | 50,406 |
+| nor2_1:A->Y | 927 | 365 | 6,059 | 2,613 | 6,909 | 1,664 | 200 | 217 | 0 | 32.8 | 18,954 |
+| or2_2:A->X | 948 | 260 | 5,896 | 2,817 | 34,257 | 5,172 | 200 | 901 | 1,947 | 177.5 | 52,398 |
 
-nor2_1:A->Y costs what it did in run K (16,744 transients). or2_2:A->X's Wc nodes rose from 7,126 transients in the CI run on a4428ae to 32,415, most of them for the split cells of its high-pulse grid, and the Wc bisections at its cells at the limit add 1,947. The two CI arcs together ran 67,081 transients against 37,034 in run K.
-
-Sign-off was run on run M2's build with the pending list of this commit: SIGNOFF PASS with the lock compared and faults 3 of 3, and every miss listed. nor2_1:A->Y is the arc that the unseen row judges and that carries the planted faults.
+nor2_1:A->Y costs 13 % more transients than in run K (16,744). or2_2:A->X's Wc nodes rose from 7,126 transients in the CI run on a4428ae to 34,257, most of them for the split cells of its high-pulse grid, and the Wc bisections at its cells at the limit add 1,947. The two CI arcs together ran 71,352 transients against 37,034 in run K. nor2_1:A->Y is the arc that the unseen row judges and that carries the planted faults.
