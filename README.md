@@ -13,7 +13,7 @@ The two commands below do all set-up on a fresh machine.
 
 The committed `reports/pulse_tt.md` is the report of the main job finished on commit aa8996f: the degradation tables of 11 of the 16 arcs were written, and the other 5 were listed on `signoff/pending` with their measured error. Its section 9 adds the cost of the pulse method on the two CI arcs after the cuts of commits 0c1e756 to 7e852fd, and sections 10 to 12 add later runs of CI's sample, with the convergence study behind the decks' integration method in section 12. Section 13 gives run M3, `.ci/run` on commit 6adfbce, with the split Wc cells, the cells at the limit judged by the bound and the ten points of design review R37: nor2_1:A->Y holds every set of points, at worst 0.57 times the bound, while or2_2:A->X misses by up to 4.14 times, mostly in its curve grid, so its tables are not written and it stands on the list. The main job was not run again, so the other arcs' figures stand as measured on aa8996f.
 
-`make check` ends in a line `N passed, N failed` for the tcltest suite, then runs the flow and sign-off. CI's sample writes the Liberty of all six cells, because the kit median is a figure of the corner, and runs the pulse method on nor2_1:A->Y and or2_2:A->X, the arcs that the specification's example commands name. It fails on a failed test, a failed flow, a sign-off verdict of SIGNOFF FAIL or SIGNOFF ERROR, or a pending list that holds an accuracy check or lacks a miss of the run. CI (`.ci/run`) installs the Debian packages it uses, checks the tools, calls `make check` and prints its wall time. On a clean clone of commit c189891 it took 5631 s with `taskset -c 4,5` and FEINT_JOBS=2, against 6392 s on commit 7e1e400 and 6839 s on 2408249, so CI is still over the specification's 60 minutes; the pulse report's sections 9 to 12 give the cost by step, and `signoff/pending` holds the row `ci_two_core_budget` until the 2-core run meets 45 minutes. The comparison report gives each arc's core minutes, transients and decks by step of the pulse method. Sign-off's `[[bench]]` pulse runs `bin/pulse_row`, which predicts the unseen and review points of the run afresh from the channel files and prints the worst ratio of the arcs that do not stand on `signoff/pending`, for the `[[spec]]` rows unseen_points and edge_delays; the planted faults of `tests/faults/` are `[[fault]]` entries on that row.
+`make check` ends in a line `N passed, N failed` for the tcltest suite, then runs the flow and sign-off. CI's sample writes the Liberty of all six cells, because the kit median is a figure of the corner, and runs the pulse method on nor2_1:A->Y and or2_2:A->X, the arcs that the specification's example commands name. It fails on a failed test, a failed flow, a sign-off verdict of SIGNOFF FAIL or SIGNOFF ERROR, or a pending list that holds an accuracy check or lacks a miss of the run. CI (`.ci/run`) installs the Debian packages it uses, checks the tools, calls `make check` and prints its wall time. On a clean clone of commit 6adfbce it took 7145 s with `taskset -c 0,1` and FEINT_JOBS=2, against 5631 s on commit c189891 before the split Wc cells, so CI is over the specification's 60 minutes on two cores. The pulse report's sections 9 to 13 give the cost by step, and `signoff/pending` holds the row `ci_two_core_budget` until the 2-core run meets 45 minutes. With six cores the same commit took 3532 s. The comparison report gives each arc's core minutes, transients and decks by step of the pulse method. Sign-off's `[[bench]]` pulse runs `bin/pulse_row`, which predicts the unseen and review points of the run afresh from the channel files and prints the worst ratio of the arcs that do not stand on `signoff/pending`, for the `[[spec]]` rows unseen_points and edge_delays; the planted faults of `tests/faults/` are `[[fault]]` entries on that row.
 
 ## 2. Tools
 

@@ -576,3 +576,5 @@ The transients of each step in run M3:
 | or2_2:A->X | 948 | 260 | 5,896 | 2,817 | 34,257 | 5,172 | 200 | 901 | 1,947 | 177.5 | 52,398 |
 
 nor2_1:A->Y costs 13 % more transients than in run K (16,744). or2_2:A->X's Wc nodes rose from 7,126 transients in the CI run on a4428ae to 34,257, most of them for the split cells of its high-pulse grid, and the Wc bisections at its cells at the limit add 1,947. The two CI arcs together ran 71,352 transients against 37,034 in run K. nor2_1:A->Y is the arc that the unseen row judges and that carries the planted faults.
+
+The two-core run T3 is `.ci/run` on a clean clone of the same commit with `taskset -c 0,1`, FEINT_JOBS=2 and an empty HOME, beside run M3 for its first hour and a main job on cores 2 to 7 after it. It passed in 7145 s with the same figures (597 passed, SIGNOFF PASS with the lock compared and faults 3 of 3, every miss listed), against 5631 s for run K on commit c189891. Its pulse method took 193.1 core-minutes for the 71,352 transients (nor2_1:A->Y 32.0, or2_2:A->X 161.1), so `ci_two_core_budget` stays on the pending list with this figure.
