@@ -65,7 +65,7 @@ The written pulse model is the degradation channel. At each template point and p
 
 `fe_refine_template` refines two grids of each arc from the 5 by 5 template, up to 16 breakpoints an axis, and each grid grows only where a cell misses. The Wc grids go first, so that the curve grid's probes bisect from a Wc that is close already. A cell of the curve grid is probed at its centre, with Wc bisected there and pulses at s = 0.1 and 0.7, unless its bilinear prediction and a monotone cubic through the neighbouring nodes agree within a quarter of the allowance. One agreeing cell in four, by its place in the grid, is probed all the same, and a miss among those refutes the estimate of its arc for that round, so that every other agreeing cell of the round is probed too. A probe's pulses run at the step of the Wc bisection at its own point and again at half of it. A probe whose two runs differ by more than a tenth of the allowance is undecided: it neither passes nor adds a breakpoint, and the refinement report lists it by arc and cell. A probe that misses its prediction by more than a third of the bound adds a breakpoint, whose new nodes are sampled only where the missed cell reads them. The other nodes of the new line are filled with the weights of the sampled nodes that the grid before gave there, so every cell that does not touch a missed cell predicts exactly as before and keeps its check. The Wc grid of each polarity starts from the template and grows by bisections alone, where the interpolated Wc in the middle of a cell misses the bisected one by more than its tolerance: the Wc error that moves the output by a third of the allowance at 0.5 % above Wc, from the onset steepness k there. A cell's centre is judged after the round's nodes, first by two pulses a tolerance either side of the interpolated Wc, which decide it when the narrower does not cross and the wider does; only a centre that misses is bisected. Every Wc bisection, at a node, a cell's midpoint or a curve probe, adds one run at 0.5 % above its Wc at its own step and reads its own k from it. A node is first bisected to the tolerance of the k interpolated from the curve grid, then once more to its own tolerance where that is tighter, and a node whose own run fails or never crosses has no k and is undecided. A new Wc line is bisected at the nodes that the missed cell reads and outward from them until two successive nodes show an error of the grid before within their tolerance, and the rest of the line is filled from that grid. Each Wc node is bisected to a fifth of its tolerance, a margin finer on a new bisection, and its three onset samples run at the step of that bisection; a curve node bisected again at another step has its onset samples placed on the new Wc and run again. At half the step, two pulses a tenth of its tolerance either side of its Wc decide it when the narrower does not cross and the wider does. Otherwise it is bisected again at half the step, then at a quarter and an eighth of it while two successive runs differ by more than a tenth of the tolerance, each of these runs resolved to half that tenth, and a node whose runs never agree is undecided and keeps its arc out of the tables. Where the limit refuses breakpoints, those of the worst-missed cells go in first, and a grid at the limit on both axes judges its cell centres but probes no cell edge. Once a Wc grid takes no more breakpoints, each cell that still misses is split into quarters about its centre: the midpoints of its edges are bisected, and each quarter's centre is judged as a cell of the grid is, down to three levels below the grid (`feint::idm::split_depth`). Wc inside a split cell is read from the cubic on its three slews and loads, so its neighbours keep their values and checks, and the grid follows a bend of the (slew, load) plane without a breakpoint across the whole axis. Every Wc cubic takes three-point tangents, the slope of the parabola through a node and its neighbours, which is exact for a quadratic on an uneven grid. A cell that still misses when refinement ends, a quarter at the depth limit or a curve cell at the breakpoint limit, is a cell at the limit and is judged by the bound itself in `fe_compare`, as its limit set: a Wc cell gets pulses 0.5 % and 5 % above the Wc bisected at its centre and at the midpoints of its edges, run as near points are, and a curve cell's probe pulses are predicted again with the refined model. The refinement report counts each grid's new nodes that were sampled or bisected and those filled, and gives the old error at every bisected Wc node. The comparison report splits each arc's core time by step of the method. `fe_define_template -points_of_use FILE` adds the (slew, load) pairs of the file, one `ARC SLEW_PS LOAD_FF` a line, to every grid of the arc.
 
-An input pulse is two straight ramps of the table's slew. The tables hold only for such pulses, and not for a pulse whose two edges differ in transition, such as one that a real gate drives. Its width is the time between their starts, which is its 50 % width whenever it reaches half the supply. A pulse narrower than its ramp turns back before the rail and is measured like any other. Each ramp of the pulse and bisection decks is written as eight collinear PWL pieces, so that ngspice places a time point at every corner, and these decks integrate with the trapezoidal method at reltol 1e-4. The choice comes from `flows/convergence.tcl`, which bisects Wc at the 5 by 5 template nodes of nor2_1:A->Y and or2_2:A->X under each method, number of pieces, step factor and reltol and compares it with runs at a sixteenth of the step. The static decks keep gear, one piece and reltol 1e-3, because the study measured the cancellation width alone. The settings are `feint::pulse::method`, `reltol` and `ramp_pieces`, their static counterparts in `feint::static`, and `feint::idm::step_factor`, which scales the largest step of every pulse point. An arc whose degradation channel misses the bound of 5 % or 2 ps at an unseen point, or whose widest samples' edge delays miss its static tables, is printed with its error, is left out of the tables and stands on `signoff/pending`. A near unseen point's Wc is bisected at the point as a node of the model's tolerance there would be. The point runs at that bisection's step and at half of it, then at a quarter and an eighth while two successive runs differ by more than a tenth of the allowance, and is judged at its finest run; a point whose runs never agree twice in a row is undecided and fails its arc. `fe_compare -review FILE` runs the review points that `fe_draw_review` wrote to FILE beside each arc's own unseen points, a near one with its Wc bisected at the point again and its runs down the same steps, and an arc passes only if both sets hold. An arc that FILE lacks fails. `fe_compare -case FILE` judges the points of a fixed case in the same way, such as the ten points of design review R37 in `tests/cases/case_r37.txt`, and an arc passes only if they hold too. A case judges only the compared arcs that it names, and one that names none of them fails. An arc passes only if its cells at the limit hold the bound as well. The comparison report gives each set's worst ratio by region apart, and `unseen_tt.txt` names each point's set.
+An input pulse is two straight ramps of the table's slew. The tables hold only for such pulses, and not for a pulse whose two edges differ in transition, such as one that a real gate drives. A pulse's width is the time between the starts of its two ramps, which is its 50 % width whenever it reaches half the supply. A pulse narrower than its ramp turns back before the rail and is measured like any other. Each ramp of the pulse and bisection decks is written as eight collinear PWL pieces, so that ngspice places a time point at every corner, and these decks integrate with the trapezoidal method at reltol 1e-4. The choice comes from `flows/convergence.tcl`, which bisects Wc at the 5 by 5 template nodes of nor2_1:A->Y and or2_2:A->X under each method, number of pieces, step factor and reltol and compares it with runs at a sixteenth of the step. The static decks keep gear, one piece and reltol 1e-3, because the study measured the cancellation width alone. The settings are `feint::pulse::method`, `reltol` and `ramp_pieces`, their static counterparts in `feint::static`, and `feint::idm::step_factor`, which scales the largest step of every pulse point. An arc whose degradation channel misses the bound of 5 % or 2 ps at an unseen point, or whose widest samples' edge delays miss its static tables, is printed with its error, is left out of the tables and stands on `signoff/pending`. A near unseen point's Wc is bisected at the point as a node of the model's tolerance there would be. The point runs at that bisection's step and at half of it, then at a quarter and an eighth while two successive runs differ by more than a tenth of the allowance, and is judged at its finest run; a point whose runs never agree twice in a row is undecided and fails its arc. `fe_compare -review FILE` runs the review points that `fe_draw_review` wrote to FILE beside each arc's own unseen points, a near one with its Wc bisected at the point again and its runs down the same steps, and an arc passes only if both sets hold. An arc that FILE lacks fails. `fe_compare -case FILE` judges the points of a fixed case in the same way, such as the ten points of design review R37 in `tests/cases/case_r37.txt`, and an arc passes only if they hold too. A case judges only the compared arcs that it names, and one that names none of them fails. An arc passes only if its cells at the limit hold the bound as well. The comparison report gives each set's worst ratio by region apart, and `unseen_tt.txt` names each point's set.
 
 Every deck includes only the device models that its netlist needs. The corner's section of the kit's `libs.tech/combined/sky130.lib.spice` is read at run time, and the deck gets the section's `.param` lines, every file of the section that defines no device, and the files that define the subcircuits and models the netlist instantiates, followed through each subcircuit's own instances. For the six cells that is the corner's parameter files, `models_global.spice` and `models_fet.spice`, which load in under 0.1 s of a core against about 4 s for the whole section. A device that no file of the section defines, or an instance whose model cannot be told from its line, fails with its name.
 
